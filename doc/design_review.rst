@@ -1,0 +1,240 @@
+======================
+skcell7t design review
+======================
+
+1. Design reviewed
+==================
+
+The plan for skcellsynth (the architecture) was reviewed against the
+specification before any design work started. The reviewers worked concrete
+cases through the template, the synthesiser, the cells, the block and the
+budgets at the worst corner, with real loads and parasitics, and reported
+only faults they could show with a failing case. The plan was then fixed, and
+each finding is kept below with the test or run that covers it.
+
+2. Findings
+===========
+
+The findings of the design review are listed below, most serious first.
+Where a covering part is not built yet, its row stands in the pending list of
+sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - A 0.58 um poly contact channel leaves the p diffusion 0.19 um from the
+       poly contact, where Magic's deck asks 0.235 um (licon.9 + psdm.5a), and
+       the implant edge 0.04 um from the licon, where licon.9 asks 0.11 um.
+       An inverter drawn at those heights gave 7 to 8 markers.
+     - blocks every cell with a gate
+     - The p strip starts at 1.34 um, the implant boundary is at 1.215 um and
+       the nwell edge at 1.12 um. Magic's value is named in the rule table.
+     - tests/test_template.py::test_channel_rule_sums, and
+       ``signoff run signoff/skcell7t.toml`` item drc on every cell
+   * - DR-2
+     - Diffusion 0.175 um from the row edge stops a gate end cap 0.045 um
+       from the edge, so the mirrored row's aligned end cap is 0.09 um away
+       (poly.2 asks 0.21 um). Every nfet finger over 0.51 um and pfet finger
+       over 0.82 um fails, including the folded fingers of INV X4 and BUF X2.
+     - blocks abutment and the routed block
+     - Every diffusion keeps 0.235 um from the row edge. The n strip runs
+       from 0.235 to 0.745 um and the p strip from 1.34 to 2.145 um.
+     - tests/test_template.py::test_row_edge_clearance, signoff item
+       abutment (every pair and flip), and item routed with the 4-bit block
+       part
+   * - DR-3
+     - A transmission gate drawn as a cut poly column cannot be contacted.
+       The channel holds one poly track, two stacked pads need 0.75 um, pads
+       in neighbouring columns end 0.19 um apart (poly.2 asks 0.21 um) and a
+       pad between two n-to-p straps is 0.06 um from each (li.3 asks
+       0.17 um). xor2_tg, latn and fa_tg cannot be drawn.
+     - blocks three of the five core cells
+     - Poly is never cut. Fingers pair into columns by gate net, so a
+       transmission-gate pair gives an A column and an A_N column. Gate
+       positions come from compaction with a pad pitch of 0.48 um and
+       0.34 um from pad to strap, the channel is counted as a resource, and
+       every strap moved to met1 is reported per cell.
+     - tests/test_place.py (a transmission-gate pair gives two columns),
+       tests/test_compact.py::test_one_contact_per_column, and signoff drc
+       and lvs on skcell7t_xor2_tg now and on skcell7t_latn and
+       skcell7t_fa_tg in the parts that add them
+   * - DR-4
+     - On a fixed 0.46 um gate grid a contacted end needs 0.475 um from the
+       gate centre and a diffusion break 0.95 um between gate centres, so a
+       row takes k + 2b + 2 sites rather than k + b + 1. INV X4 and BUF X2
+       come out wider than the kit's inv_4 and buf_2.
+     - wrong area claims and placer cost
+     - Gate positions come from compaction on the 0.005 um grid and the width
+       is rounded up to whole sites. INV X4 and BUF X2 are expected at 5 and
+       4 sites.
+     - tests/test_template.py::test_inverter_row_width, and the datasheet
+       width table (sites beside the kit cell)
+   * - DR-5
+     - The template exported the largest tap pitch (about 29.9 um), which
+       tapcell reads as its distance and doubles in inner rows. Row starts
+       then lie 30 um from any tap and a 25 um wide adder has no tap in its
+       inner rows (LU.2 and LU.3 in Magic). A lone cell also fails LU because
+       the project's site has no default tap in sign-off.
+     - blocks the routed block
+     - The template exports tapcell's own distance of 14 um, as the kit's
+       flow uses. The worst diffusion-to-tap distance is tested under
+       OpenROAD's pattern, including a block narrower than two distances,
+       and sign-off is given ``tap = "skcell7t_tap"``.
+     - tests/test_taps.py, with ``signoff run --early`` and routed drc in the
+       block part
+   * - DR-6
+     - COUT is a pass node, so a full ripple passes through every upstream
+       transmission gate. Stage increments were 99, 96, 84 and 57 ps at tt
+       (144 to 103 ps at ss) against a 30 ps single-cell arc, so a detector
+       pulse sized from the single arc ends before the next carry moves and
+       the output register captures a stale sum. Icarus with single-point
+       delays and the per-cell arcs of sign-off both miss it.
+     - wrong sums on required vectors, unseen by CI
+     - Every port is a gate input or a restored output, so COUT and SUM are
+       restored. A transistor-level completion bench of the 4-bit chain
+       holds request arrival minus last carry settling above 0 at every
+       corner, and the pulse is sized from it.
+     - tests/test_cdl.py (a port that reaches only pass devices is refused).
+       The completion bench and its row are not built yet and stand in the
+       pending list.
+   * - DR-7
+     - The handshake has no reset. In Icarus each C-element output starts at
+       x and stays there, because each waits on the other through the
+       completion loop, so the first vector fails. In silicon each C-element
+       powers up at either level and gives a phantom request or a wait that
+       never ends.
+     - use case 5 cannot run, start-up undefined
+     - skcell7t_c2r resets Y to 0, adder4 gets a RESET port and its
+       testbench a reset phase, and the datasheet gives the shortest RESET
+       pulse. Verilog initial values are not used.
+     - the sequential-cells part (skcell7t_c2r, signoff logic) and the block
+       part (Icarus bench from reset), pending
+   * - DR-8
+     - Folding has more than one forbidden band. An nfet of W = 1.2 um folds
+       into three 0.40 um fingers, below the smallest model. A 1.5 um
+       Schmitt feedback nfet halves to 0.75 um, inside the first gap, so the
+       planted fault's build is refused and sign-off counts no catch. INV X4
+       at 4 x 0.42 um gives three fingers, not four.
+     - Schmitt fault not caught, cells refused
+     - Every gap of the new strips is listed (nfet 0.51 to 0.84, 1.02 to
+       1.26, 1.53 to 1.68 and 2.04 to 2.10 um). The Schmitt feedback nfet
+       lies between 0.84 and 1.02 um, and the predicted finger count comes
+       from the fold formula.
+     - tests/test_fold.py (every gap edge, both strips). The fault entry for
+       the Schmitt cell comes with that part.
+   * - DR-9
+     - The Schmitt fault window is narrow. Hysteresis was 0.743, 0.649, 0.745
+       and 0.745 V at tt, ss, sf and fs, and 0.545 to 0.662 V with a
+       feedback device halved, so a datasheet value is caught by both patches
+       only between about 0.563 and 0.649 V.
+     - fault may pass unnoticed
+     - The datasheet hysteresis sits in the middle of the window at the
+       worst corner, with the window stated, and schmitt_dc also runs at sf
+       and fs.
+     - schmitt_dc bench and the Schmitt fault in the sequential-cells part,
+       pending
+   * - DR-10
+     - The C-element fights its feedback inverter. Against a 0.42/0.15 um
+       keeper, two series 0.88 um pfets left the state node at 0.15 to
+       0.31 V at every corner tried, 1.76 um failed at tt and sf, and about
+       5 um is needed at 1.6 V and -40 C.
+     - C-element may not switch at a corner
+     - The feedback inverter is weakened by stacking minimum devices,
+       because L is fixed. A c2_margin bench runs at tt, ss, sf and fs with a
+       limit below the detector pulse.
+     - c2_margin bench in the sequential-cells part, pending
+   * - DR-11
+     - At 0.5 V the p to n current ratio spans 0.10 (sf) to 49 (fs). Two
+       0.57 um nfets against a 0.42 um keeper leave the state node at 98 % of
+       the supply at tt, and 20 um nfets still leave 83 % at fs, so 0.5 V
+       variants of the same C-element cannot switch.
+     - next release cannot pass logic
+     - The 0.5 V library uses a C-element whose feedback is switched off by
+       its inputs, with its own L in the template and its own sign-off
+       configuration.
+     - pending row until the 0.5 V library exists
+   * - DR-12
+     - CI was estimated at 57 of its 60 minutes on 2 cores, with 4 to 6
+       minutes of characterisation per corner and one core for each planted
+       fault.
+     - CI may run past its limit
+     - Every stage prints its time and the first landing measures the split.
+       A stage that does not fit is made faster, never skipped.
+     - .ci/run prints the time of each stage, read from the first landing's
+       CI log
+
+The tap pattern behind DR-5 was read back from the installed OpenROAD
+(tests/cases/tap_pattern_openroad.txt, regenerated by flow/tap_pattern.tcl).
+The bottom and top rows get a tap every distance, and inner rows one every
+two distances, starting one distance in on even rows and two on odd rows.
+With every point of a row counted as diffusion and each tap taken as the
+centre line of its cell, the worst distance under the 14 um setting is
+about 14.25 um. Note that tapcell places no tap at all in a core narrower
+than 14.26 um, and tests/test_taps.py keeps that case as an expected failure.
+
+3. Cases from a second review
+=============================
+
+A second reading of the plan against the specification found the three cases
+below. Nothing has been simulated for them yet, because the parts they
+concern are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - rule the part must follow
+     - covered by
+   * - R2-1
+     - A carry can switch twice in one addition. From A = 0001, B = 0001 to
+       A = 1110, B = 0000, carry 1 falls while carries 2 to 4 each pulse
+       0-1-0. The slow Schmitt path absorbs a short carry pulse, so the
+       detector pulse is cut short and the request can overtake the last
+       carry.
+     - wrong sum on a vector that full-ripple tests do not cover
+     - The completion bench sizes the detector pulse and the delay after the
+       last latch for carries that switch twice, and takes the worst
+       completion margin over such operand pairs as well as over full
+       ripples.
+     - not built yet: on the pending list
+   * - R2-2
+     - No completion check includes the wires of the routed block. A long
+       COUT route (about 20 fF behind a 3 kohm driver, about 40 ps) can use
+       up a small margin while every other check still passes.
+     - margin loss unseen by CI
+     - The wire R and C extracted from the routed block are added to the
+       completion bench, and the completion row is held on that netlist at
+       both corners.
+     - not built yet: on the pending list
+   * - R2-3
+     - The completion margin counts only the last carry. It ignores SUM
+       settling and the setup time of the output latch, so a positive margin
+       can still capture a SUM that has not settled.
+     - stale sum captured with a positive margin
+     - The specification's row is kept, and a project row is added at both
+       corners. It requires the register's closing edge to come later than
+       the last SUM or COUT settling plus the latch setup time on the worst
+       vector.
+     - not built yet: on the pending list
+
+4. Found sound
+==============
+
+The nwell spacings, the 0.43 um contacted pitch, the li1 rail with an mcon
+at every site, the track file and the 7 x 0.34 um row hold as planned, and
+the 0.42 um device floor matches the smallest bin of the kit's models. The
+Liberty conventions follow the kit's hd Liberty, and the dropped-licon and
+swapped-pin faults fail LVS once the cells pass DRC. CP-SAT with one worker
+and a fixed seed, with single-threaded ngspice, gives repeatable views, and
+both the exact column search and characterisation (about 1,500 table points
+per corner) fit the budget.

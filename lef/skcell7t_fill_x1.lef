@@ -1,0 +1,55 @@
+# ----------------------------------------------------------------------------
+# skcell7t_fill_x1.lef  Abstract written by skcellsynth from the drawn cell
+# ----------------------------------------------------------------------------
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO skcell7t_fill_x1
+  CLASS CORE SPACER ;
+  FOREIGN skcell7t_fill_x1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE skcell7t_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.120 0.460 0.120 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.120 0.650 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 0.460 2.620 ;
+      LAYER li1 ;
+        RECT 0.000 2.295 0.460 2.465 ;
+    END
+  END VPWR
+END skcell7t_fill_x1
+
+END LIBRARY

@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# skcell7t_inv_x1.lef  Abstract written by skcellsynth from the drawn cell
+# ----------------------------------------------------------------------------
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO skcell7t_inv_x1
+  CLASS CORE ;
+  FOREIGN skcell7t_inv_x1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE skcell7t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.765 0.315 0.935 ;
+        RECT 0.145 0.765 0.560 0.935 ;
+        RECT 0.390 0.765 0.560 0.935 ;
+        RECT 0.390 0.765 0.650 0.935 ;
+        RECT 0.480 0.765 0.650 0.935 ;
+        RECT 0.480 0.765 0.650 1.185 ;
+        RECT 0.480 0.855 0.650 1.185 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.390 -0.085 0.560 0.085 ;
+        RECT 0.390 -0.085 0.560 0.595 ;
+        RECT 0.390 0.265 0.560 0.595 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.120 1.380 0.120 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.120 1.570 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+      LAYER li1 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.390 1.445 0.560 2.115 ;
+        RECT 0.390 1.445 0.560 2.465 ;
+        RECT 0.390 2.295 0.560 2.465 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.820 0.265 0.990 0.595 ;
+        RECT 0.820 0.265 0.990 0.935 ;
+        RECT 0.820 0.765 0.990 0.935 ;
+        RECT 0.820 0.765 0.990 1.105 ;
+        RECT 0.820 0.765 1.235 0.935 ;
+        RECT 0.820 0.935 0.990 1.105 ;
+        RECT 0.820 0.935 0.990 1.275 ;
+        RECT 0.820 1.105 0.990 1.275 ;
+        RECT 0.820 1.105 0.990 2.115 ;
+        RECT 0.820 1.445 0.990 2.115 ;
+        RECT 1.065 0.765 1.235 0.935 ;
+    END
+  END Y
+END skcell7t_inv_x1
+
+END LIBRARY

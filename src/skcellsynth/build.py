@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# build.py  One cell from CDL to GDS, LEF and report
+# ----------------------------------------------------------------------------
+
+import re
+import time
+from pathlib import Path
+
+from . import template as tp
+from .cdl import read_cdl
+from .compact import compact, pad_groups
+from .draw import fill_cell, logic_cell, tap_cell, write_gds
+from .fold import fold_netlist
+from .lef import write_lef
+from .model import NetlistError
+from .place import place
+from .route import RouteError, route
+
+WIDENING_STEPS = 6
+WIDENING = 115
+
+
+def synthesise(cdl_path):
+    """Returns the drawing and a report. Raises NetlistError or RouteError
+    and writes nothing."""
+    start = time.process_time()
+    netlist = read_cdl(cdl_path)
+    if not netlist.devices:
+        drawing = _special_cell(netlist)
+        report = {"cell": netlist.name, "sites": drawing.width // tp.SITE_WIDTH, "width_um": tp.um(drawing.width),
+                  "devices": 0, "fingers": 0, "breaks": 0, "row_breaks": 0, "met1_nets": {}}
+    else:
+        fingers = fold_netlist(netlist)
+        placement = place(fingers)
+        frame, routed = _compact_and_route(netlist, placement)
+        drawing = logic_cell(frame, routed, netlist.directions)
+        report = {"cell": netlist.name, "sites": frame.width // tp.SITE_WIDTH, "width_um": tp.um(frame.width),
+                  "devices": len(netlist.devices), "fingers": len(fingers),
+                  "breaks": placement.breaks, "row_breaks": placement.row_breaks,
+                  "columns": [column.gate for column in placement.columns],
+                  "met1_nets": drawing.report["met1_nets"]}
+    drawing.ports = list(netlist.ports)
+    report["cpu_s"] = round(time.process_time() - start, 3)
+    return drawing, report
+
+
+def _compact_and_route(netlist, placement):
+    """Widen the gaps around a net that the router cannot finish, a fixed
+    number of times."""
+    extra = {}
+    ports = netlist.signal_ports()
+    last_error = None
+    for _ in range(WIDENING_STEPS + 1):
+        frame = compact(netlist.name, placement, ports, extra_space=extra)
+        try:
+            return frame, route(frame)
+        except RouteError as error:
+            last_error = error
+            touched = _columns_of(frame, error.net)
+            for index in range(len(placement.columns) - 1):
+                if index in touched or index + 1 in touched or not touched:
+                    extra[index] = extra.get(index, 0) + WIDENING
+    raise last_error
+
+
+def _columns_of(frame, net):
+    placement = frame.placement
+    touched = set()
+    for index, column in enumerate(placement.columns):
+        nets = set()
+        for row in ("n", "p"):
+            pair = placement.row_nets(index, row)
+            if pair:
+                nets.update(pair)
+        if net == column.gate or net in nets:
+            touched.add(index)
+    return touched
+
+
+def _special_cell(netlist):
+    """Cells without devices: the tap has only the rail ports, a filler has
+    all four supplies and takes its width from the _xN suffix of its name."""
+    ports = set(netlist.ports)
+    if ports == {"VGND", "VPWR"}:
+        return tap_cell(netlist.name)
+    match = re.search(r"_x(\d+)$", netlist.name)
+    if ports == {"VGND", "VPWR", "VPB", "VNB"} and match:
+        return fill_cell(netlist.name, int(match.group(1)))
+    raise NetlistError(netlist.path, 1, "a cell without devices must be a tap (ports VGND VPWR) "
+                                         "or a filler named ..._xN with the four supply ports")
+
+
+def build(cdl_path, out):
+    drawing, report = synthesise(cdl_path)
+    out = Path(out)
+    gds = out / "gds" / f"{drawing.name}.gds"
+    lef = out / "lef" / f"{drawing.name}.lef"
+    for folder in (gds.parent, lef.parent):
+        folder.mkdir(parents=True, exist_ok=True)
+    write_gds(drawing, gds)
+    lef.write_text(write_lef(drawing))
+    return report

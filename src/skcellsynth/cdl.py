@@ -1,0 +1,416 @@
+# ----------------------------------------------------------------------------
+# cdl.py  CDL netlist reader with connection checks
+# ----------------------------------------------------------------------------
+"""W and L are read in um and stored as integer nanometres. Every refusal
+raises NetlistError with the file, the line and the reason."""
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import fold, template
+from .model import NFET, PFET, SUPPLIES, Device, Netlist, NetlistError
+from .rules import value as rv
+
+KINDS       = {NFET: "n", PFET: "p"}
+BODIES      = {"n": "VNB", "p": "VPB"}
+KIND_NAMES  = {"n": "nfet", "p": "pfet"}
+RAILS       = ("VPWR", "VGND")
+KEYS        = ("W", "L", "M")
+
+LIBRARY_L   = rv("poly_width")               # 150
+W_MIN       = template.NFET_W_MIN            # 360
+GRID        = template.GRID                  # 5
+ROUNDING    = 1e-9                           # um
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    subckt: str
+    line: int
+
+
+@dataclass
+class Block:
+    name: str
+    ports: list
+    line: int
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+
+def _um(length):
+    return f"{template.um(length):g}"
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_cdl(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise NetlistError(path, 0, "the file is not UTF-8 text") from None
+    except OSError as error:
+        raise NetlistError(path, 0, f"cannot read the file ({error.strerror})") from None
+
+    lines = text.splitlines()
+    cards = _cards(path, lines)
+    blocks = _blocks(path, cards, len(lines))
+    if not blocks:
+        raise NetlistError(path, len(lines), "no .SUBCKT in the file")
+
+    for block in blocks.values():
+        _check_block_ports(path, block)
+
+    cell = next(iter(blocks.values()))
+    devices = _flatten(path, blocks, cell, {}, "", [cell.name])
+    _check_bodies(path, devices)
+    _check_nets(path, cell, devices)
+    directions = _directions(path, cell, devices)
+
+    return Netlist(name=cell.name, ports=list(cell.ports), devices=devices,
+                   path=str(path), directions=directions)
+
+
+def _syntax(path, line, reason):
+    return NetlistError(path, line, f"syntax error: {reason}")
+
+
+def _cards(path, lines):
+    """(line, tokens) per card, with continuations joined to their card."""
+    cards = []
+    for number, raw in enumerate(lines, 1):
+        text = raw.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not cards:
+                raise _syntax(path, number, "continuation line with no card before it")
+            cards[-1][1].extend(_tokens(text[1:]))
+            continue
+        cards.append((number, _tokens(text)))
+    return cards
+
+
+def _tokens(text):
+    return re.sub(r"\s*=\s*", "=", text).split()
+
+
+def _blocks(path, cards, last_line):
+    blocks = {}
+    current = None
+    for line, tokens in cards:
+        head = tokens[0].upper()
+
+        # subcircuit boundaries
+        if head == ".SUBCKT":
+            if current is not None:
+                raise NetlistError(path, line, f"missing .ENDS: .SUBCKT {current.name} "
+                                               f"(line {current.line}) is still open")
+            current = _subckt(path, line, tokens, blocks)
+            blocks[current.name] = current
+        elif head == ".ENDS":
+            if current is None:
+                raise _syntax(path, line, ".ENDS with no open .SUBCKT")
+            if len(tokens) > 2 or (len(tokens) == 2 and tokens[1] != current.name):
+                raise _syntax(path, line, f".ENDS does not close .SUBCKT {current.name}")
+            current = None
+
+        # devices and instances
+        elif head[0] in "MX":
+            if current is None:
+                raise _syntax(path, line, f"{tokens[0]} lies outside a .SUBCKT")
+            if head[0] == "M":
+                _add_devices(current, _devices(path, line, tokens), path, line)
+            else:
+                current.instances.append(_instance(path, line, tokens))
+        else:
+            raise _syntax(path, line, f"unknown card {tokens[0]}")
+
+    if current is not None:
+        raise NetlistError(path, last_line, f"missing .ENDS for .SUBCKT {current.name} "
+                                            f"(line {current.line})")
+    return blocks
+
+
+def _subckt(path, line, tokens, blocks):
+    if len(tokens) < 2:
+        raise _syntax(path, line, ".SUBCKT has no name")
+    name, ports = tokens[1], tokens[2:]
+    if name in blocks:
+        raise _syntax(path, line, f".SUBCKT {name} is defined twice")
+    for index, port in enumerate(ports):
+        if "=" in port:
+            raise _syntax(path, line, f"unknown key in {port}, .SUBCKT takes no parameters")
+        if port in ports[:index]:
+            raise _syntax(path, line, f"port {port} is listed twice")
+    return Block(name=name, ports=ports, line=line)
+
+
+def _add_devices(block, devices, path, line):
+    names = {device.name for device in block.devices}
+    for device in devices:
+        if device.name in names:
+            raise _syntax(path, line, f"device name {device.name} is used twice")
+        names.add(device.name)
+        block.devices.append(device)
+
+
+# ----------------------------------------------------------------------------
+# Device cards
+# ----------------------------------------------------------------------------
+
+def _number(path, line, key, text):
+    body = text[:-1] if text[-1:] in ("u", "U") else text
+    try:
+        number = float(body)
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number):
+        raise _syntax(path, line, f"cannot read {key}={text} as a number")
+    return number
+
+
+def _devices(path, line, tokens):
+    name = tokens[0]
+    positional = []
+    values = {}
+    for token in tokens[1:]:
+        if "=" not in token:
+            if values:
+                raise _syntax(path, line, f"{name}: terminal or model {token} after the parameters")
+            positional.append(token)
+            continue
+        key, _, text = token.partition("=")
+        if key.upper() not in KEYS:
+            raise _syntax(path, line, f"{name}: unknown key {key}")
+        if key.upper() in values:
+            raise _syntax(path, line, f"{name}: key {key} is given twice")
+        if not text:
+            raise _syntax(path, line, f"{name}: {key} has no value")
+        values[key.upper()] = _number(path, line, key, text)
+
+    # terminals and parameters
+    if len(positional) < 5:
+        raise _syntax(path, line, f"{name}: missing terminals, a device needs drain, "
+                                  f"gate, source, body and model")
+    if len(positional) > 5:
+        raise _syntax(path, line, f"{name}: {len(positional)} terminals and model, 5 expected")
+    for key in ("W", "L"):
+        if key not in values:
+            raise _syntax(path, line, f"{name}: missing {key}")
+    copies = values.get("M", 1.0)
+    if copies < 1 or not copies.is_integer():
+        raise _syntax(path, line, f"{name}: m={copies:g} is not a whole number of devices")
+
+    drain, gate, source, body, model_name = positional
+    kind = KINDS.get(model_name.lower())
+    if kind is None:
+        raise NetlistError(path, line, f"{name}: device model {model_name} is not {NFET} or {PFET}")
+
+    # length and width
+    l_um, w_um = values["L"], values["W"]
+    if abs(l_um - LIBRARY_L / 1000) > ROUNDING:
+        raise NetlistError(path, line, f"{name}: L = {l_um:g} um, the library's L is "
+                                       f"{_um(LIBRARY_L)} um")
+    if w_um < W_MIN / 1000 - ROUNDING:
+        raise NetlistError(path, line, f"{name}: W = {w_um:g} um is below the least "
+                                       f"width of {_um(W_MIN)} um")
+    step = GRID / 1000
+    if abs(w_um - round(w_um / step) * step) > ROUNDING:
+        raise NetlistError(path, line, f"{name}: W = {w_um:g} um is off the {step:g} um grid")
+    w = round(w_um * 1000)
+    try:
+        fold.finger_widths(kind, w)
+    except fold.FoldError as error:
+        raise NetlistError(path, line, f"{name}: {error.reason}") from None
+
+    # parallel copies from m
+    names = [name] + [f"{name}_m{index}" for index in range(2, int(copies) + 1)]
+    return [Device(name=copy, kind=kind, drain=drain, gate=gate, source=source, body=body,
+                   w=w, l=round(l_um * 1000), line=line) for copy in names]
+
+
+def _instance(path, line, tokens):
+    name = tokens[0]
+    rest = [token for token in tokens[1:] if token != "/"]
+    for token in rest:
+        if "=" in token:
+            raise _syntax(path, line, f"{name}: unknown key in {token}, instances take no parameters")
+    if not rest:
+        raise _syntax(path, line, f"{name}: missing subcircuit name")
+    return Instance(name=name, nets=rest[:-1], subckt=rest[-1], line=line)
+
+
+# ----------------------------------------------------------------------------
+# Flattening
+# ----------------------------------------------------------------------------
+
+def _flatten(path, blocks, block, mapping, prefix, stack):
+    def net(local):
+        return mapping.get(local, prefix + local)
+
+    devices = [Device(name=prefix + device.name, kind=device.kind, drain=net(device.drain),
+                      gate=net(device.gate), source=net(device.source), body=net(device.body),
+                      w=device.w, l=device.l, line=device.line)
+               for device in block.devices]
+
+    for instance in block.instances:
+        child = blocks.get(instance.subckt)
+        if child is None:
+            raise _syntax(path, instance.line, f"{instance.name}: unknown subcircuit "
+                                               f"{instance.subckt}")
+        if child.name in stack:
+            raise _syntax(path, instance.line, f"{instance.name}: subcircuit {child.name} "
+                                               f"instantiates itself")
+        if len(instance.nets) != len(child.ports):
+            raise _syntax(path, instance.line, f"{instance.name}: {len(instance.nets)} nets "
+                                               f"for the {len(child.ports)} ports of {child.name}")
+        child_mapping = dict(zip(child.ports, (net(local) for local in instance.nets)))
+        devices.extend(_flatten(path, blocks, child, child_mapping,
+                                prefix + instance.name + "_", stack + [child.name]))
+
+    if not prefix:
+        seen = set()
+        for device in devices:
+            if device.name in seen:
+                raise _syntax(path, device.line, f"device name {device.name} occurs twice "
+                                                 f"after flattening")
+            seen.add(device.name)
+    return devices
+
+
+# ----------------------------------------------------------------------------
+# Connection checks
+# ----------------------------------------------------------------------------
+
+def _check_block_ports(path, block):
+    used = set()
+    for device in block.devices:
+        for terminal in (device.drain, device.gate, device.source, device.body):
+            used.add(terminal)
+            if terminal in SUPPLIES and terminal not in block.ports:
+                raise NetlistError(path, device.line, f"{device.name}: supply net {terminal} "
+                                                      f"is not a port of {block.name}")
+    for instance in block.instances:
+        for terminal in instance.nets:
+            used.add(terminal)
+            if terminal in SUPPLIES and terminal not in block.ports:
+                raise NetlistError(path, instance.line, f"{instance.name}: supply net "
+                                                        f"{terminal} is not a port of {block.name}")
+
+    for port in block.ports:
+        if port not in SUPPLIES and port not in used:
+            raise NetlistError(path, block.line, f"port {port} of {block.name} is not "
+                                                 f"connected to any device")
+
+
+def _check_bodies(path, devices):
+    for device in devices:
+        expected = BODIES[device.kind]
+        if device.body != expected:
+            kind = KIND_NAMES[device.kind]
+            raise NetlistError(path, device.line, f"{device.name}: body terminal is "
+                                                  f"{device.body}, but every {kind} body "
+                                                  f"must be {expected}")
+
+
+def _check_nets(path, cell, devices):
+    touches = {}
+    for device in devices:
+        for terminal, net in (("drain", device.drain), ("gate", device.gate),
+                              ("source", device.source)):
+            touches.setdefault(net, []).append((device, terminal))
+
+    for net, connections in touches.items():
+        if net in cell.ports:
+            continue
+        first = connections[0][0]
+        if len({device.name for device, _ in connections}) == 1:
+            raise NetlistError(path, first.line, f"dangling net {net}: it reaches only "
+                                                 f"device {first.name}")
+        if all(terminal == "gate" for _, terminal in connections):
+            raise NetlistError(path, first.line, f"dangling net {net}: it reaches only "
+                                                 f"gates, so nothing drives it")
+
+
+# ----------------------------------------------------------------------------
+# Port directions
+# ----------------------------------------------------------------------------
+
+def _channel_reach(devices, rail, kind):
+    """Nets joined to a rail through channels of one device kind."""
+    reached = set()
+    frontier = [rail]
+    while frontier:
+        net = frontier.pop()
+        for device in devices:
+            if device.kind != kind or net not in (device.drain, device.source):
+                continue
+            other = device.source if device.drain == net else device.drain
+            if other in RAILS or other in reached:
+                continue
+            reached.add(other)
+            frontier.append(other)
+    return reached
+
+
+def _restored(port, devices, ports, blocking):
+    """True when a channel path leads from the port to VPWR or VGND through
+    internal nets only (stack nodes, never ports or other stage outputs)."""
+    seen = {port}
+    frontier = [port]
+    while frontier:
+        net = frontier.pop()
+        for device in devices:
+            if net not in (device.drain, device.source) or device.drain == device.source:
+                continue
+            other = device.source if device.drain == net else device.drain
+            if other in RAILS:
+                return True
+            if other in seen or other in ports or other in blocking:
+                continue
+            seen.add(other)
+            frontier.append(other)
+    return False
+
+
+def _directions(path, cell, devices):
+    # A net with a p path to VPWR and an n path to VGND is a stage output.
+    # Paths through such nets are pass paths, so they do not restore a port.
+    outputs = (_channel_reach(devices, "VPWR", "p")
+               & _channel_reach(devices, "VGND", "n"))
+
+    directions = {}
+    for port in cell.ports:
+        if port in SUPPLIES:
+            directions[port] = "inout"
+            continue
+
+        on_gate = any(device.gate == port for device in devices)
+        on_diffusion = [device for device in devices if port in (device.drain, device.source)]
+        if not on_gate and not on_diffusion:
+            raise NetlistError(path, cell.line, f"port {port} of {cell.name} is not "
+                                                f"connected to any device")
+        if not on_diffusion:
+            directions[port] = "input"
+        elif _restored(port, devices, cell.ports, outputs):
+            directions[port] = "output"
+        elif on_gate:
+            raise NetlistError(path, on_diffusion[0].line,
+                               f"input port {port} drives gates and also reaches the "
+                               f"diffusion of pass device {on_diffusion[0].name}, but every "
+                               f"input must drive gates only")
+        else:
+            names = ", ".join(device.name for device in on_diffusion)
+            raise NetlistError(path, on_diffusion[0].line,
+                               f"port {port} reaches only sources and drains of pass "
+                               f"devices ({names}), so it is neither an input nor a "
+                               f"restored output")
+    return directions

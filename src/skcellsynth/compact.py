@@ -1,0 +1,297 @@
+# ----------------------------------------------------------------------------
+# compact.py  Gate, contact and pad positions at rule distances
+# ----------------------------------------------------------------------------
+"""Turns a placement into x positions on the 5 nm grid. Gates, diffusion
+contacts and poly contact pads are CP-SAT variables tied by difference
+constraints, and the cell width is the least whole number of sites."""
+
+from collections import Counter
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from . import template as tp
+from .model import Placement
+
+SUPPLY_RAILS = {"n": "VGND", "p": "VPWR"}
+UNIT = tp.GRID
+
+
+@dataclass
+class Contact:
+    x: int
+    row: str              # "n" or "p"
+    net: str
+    x_min: int = 0        # diffusion extent on both sides of the licon
+    x_max: int = 0
+
+
+@dataclass
+class Pad:
+    x: int
+    net: str
+    columns: list         # column indices joined by this pad's poly
+
+
+@dataclass
+class DiffRect:
+    row: str
+    x0: int
+    x1: int
+    y0: int
+    y1: int
+
+
+@dataclass
+class Frame:
+    name: str
+    width: int
+    gates: list                               # x of each column
+    placement: Placement
+    contacts: list = field(default_factory=list)
+    pads: list = field(default_factory=list)
+    diffusion: list = field(default_factory=list)
+    poly: list = field(default_factory=list)  # (x0, y0, x1, y1)
+    ports: list = field(default_factory=list)
+    strap_nets: set = field(default_factory=set)
+
+
+class CompactionError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Row analysis
+# ----------------------------------------------------------------------------
+
+def net_use(placement, ports):
+    """Count every terminal of every net: diffusion sides, gates and ports."""
+    use = Counter()
+    for index, column in enumerate(placement.columns):
+        for row in ("n", "p"):
+            nets = placement.row_nets(index, row)
+            if nets:
+                use.update(nets)
+        use[column.gate] += 1
+    use.update(ports)
+    return use
+
+
+def row_runs(placement, row):
+    """Lists of (column index, left net, right net) that share diffusion."""
+    runs, run = [], []
+    for index in range(len(placement.columns)):
+        nets = placement.row_nets(index, row)
+        if nets is None:
+            continue
+        if run and (run[-1][0] != index - 1 or run[-1][2] != nets[0]):
+            runs.append(run)
+            run = []
+        run.append((index, nets[0], nets[1]))
+    if run:
+        runs.append(run)
+    return runs
+
+
+def junctions(placement, ports):
+    """Every diffusion junction as (row, left column or None, right column or
+    None, net, contacted)."""
+    use = net_use(placement, ports)
+    found = []
+    for row in ("n", "p"):
+        for run in row_runs(placement, row):
+            first, last = run[0], run[-1]
+            found.append((row, None, first[0], first[1], True))
+            for (left, _, net), (right, _, _) in zip(run, run[1:]):
+                # a net that only joins these two fingers needs no contact
+                contacted = net in ports or use[net] > 2
+                found.append((row, left, right, net, contacted))
+            found.append((row, last[0], None, last[2], True))
+    return found
+
+
+def pad_groups(placement):
+    """Neighbouring columns on one gate net share a pad."""
+    groups = []
+    for index, column in enumerate(placement.columns):
+        if groups and placement.columns[groups[-1][-1]].gate == column.gate and groups[-1][-1] == index - 1:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    return groups
+
+
+# ----------------------------------------------------------------------------
+# Compaction
+# ----------------------------------------------------------------------------
+
+def compact(name, placement, ports, extra_space=None, min_sites=0):
+    """extra_space maps a column boundary index to nm added between the
+    two gates; the router asks for it when a channel is too crowded."""
+    extra_space = extra_space or {}
+    units = lambda length: -(-length // UNIT)
+    model = cp_model.CpModel()
+    count = len(placement.columns)
+    big = units(200000)
+
+    gates = [model.NewIntVar(0, big, f"g{i}") for i in range(count)]
+    right_edge = model.NewIntVar(0, big, "width")
+
+    # gate to gate
+    for index in range(count - 1):
+        model.Add(gates[index + 1] - gates[index] >= units(tp.PITCH_SHARED + extra_space.get(index, 0)))
+
+    # diffusion junctions and contacts
+    found = junctions(placement, ports)
+    contact_vars = []
+    for row, left, right, net, contacted in found:
+        if left is not None and right is not None:
+            if contacted:
+                x = model.NewIntVar(0, big, f"c{row}{left}")
+                model.Add(x - gates[left] >= units(tp.PITCH_CONTACTED // 2))
+                model.Add(gates[right] - x >= units(tp.PITCH_CONTACTED // 2))
+                contact_vars.append((x, row, net, left, right))
+            else:
+                model.Add(gates[right] - gates[left] >= units(tp.PITCH_SHARED))
+        elif left is None:
+            x = model.NewIntVar(0, big, f"s{row}{right}")
+            model.Add(gates[right] - x == units(tp.PITCH_CONTACTED // 2))
+            model.Add(x >= units(tp.SIDE_TO_GATE - tp.PITCH_CONTACTED // 2))
+            contact_vars.append((x, row, net, None, right))
+        else:
+            x = model.NewIntVar(0, big, f"e{row}{left}")
+            model.Add(x - gates[left] == units(tp.PITCH_CONTACTED // 2))
+            model.Add(right_edge - x >= units(tp.SIDE_TO_GATE - tp.PITCH_CONTACTED // 2))
+            contact_vars.append((x, row, net, left, None))
+
+    # diffusion breaks within a row
+    for row in ("n", "p"):
+        runs = row_runs(placement, row)
+        for before, after in zip(runs, runs[1:]):
+            model.Add(gates[after[0][0]] - gates[before[-1][0]] >= units(tp.PITCH_BREAK))
+
+    # side clearance of every gate, also for columns with one device
+    model.Add(gates[0] >= units(tp.SIDE_TO_GATE))
+    model.Add(right_edge - gates[-1] >= units(tp.SIDE_TO_GATE))
+
+    # poly contact pads
+    groups = pad_groups(placement)
+    strap_contacts = [item for item in contact_vars if item[2] not in SUPPLY_RAILS.values()]
+    pad_vars = []
+    for number, group in enumerate(groups):
+        gate_net = placement.columns[group[0]].gate
+        pad = model.NewIntVar(0, big, f"p{number}")
+        # the pad must overlap its gate strip
+        reach = units(tp.PAD_HALF_X + tp.GATE_HALF - 15)
+        model.Add(pad >= gates[group[0]] - reach)
+        model.Add(pad <= gates[group[-1]] + reach)
+        if group[0] > 0:
+            model.Add(pad - gates[group[0] - 1] >= units(tp.PAD_TO_GATE))
+        if group[-1] < count - 1:
+            model.Add(gates[group[-1] + 1] - pad >= units(tp.PAD_TO_GATE))
+        model.Add(pad >= units(tp.PAD_HALF_X + tp.PAD_SIDE_CLEAR))
+        model.Add(right_edge - pad >= units(tp.PAD_HALF_X + tp.PAD_SIDE_CLEAR))
+        for x, row, net, left, right in strap_contacts:
+            if net == gate_net:
+                continue
+            # a contact right of the group's first gate lies right of the pad
+            if left is not None and left >= group[-1]:
+                model.Add(x - pad >= units(tp.PAD_TO_STRAP))
+            elif right is not None and right <= group[0]:
+                model.Add(pad - x >= units(tp.PAD_TO_STRAP))
+        pad_vars.append((pad, gate_net, group))
+    for (first, _, _), (second, _, _) in zip(pad_vars, pad_vars[1:]):
+        model.Add(second - first >= units(tp.PAD_PITCH))
+
+    model.Add(right_edge >= units(min_sites * tp.SITE_WIDTH))
+    model.Minimize(right_edge * 1000 + sum(gates))
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    solver.parameters.max_deterministic_time = 10.0
+    status = solver.Solve(model)
+    if status != cp_model.OPTIMAL:
+        raise CompactionError(f"{name}: compaction found no optimal solution ({solver.StatusName(status)})")
+
+    value = lambda var: solver.Value(var) * UNIT
+    tight = value(right_edge)
+    width = tp.sites_for(tight) * tp.SITE_WIDTH
+    shift = ((width - tight) // 2) // UNIT * UNIT
+
+    frame = Frame(name=name, width=width, gates=[value(g) + shift for g in gates],
+                  placement=placement, ports=list(ports))
+    for x, row, net, left, right in contact_vars:
+        frame.contacts.append(Contact(x=value(x) + shift, row=row, net=net))
+    for pad, gate_net, group in pad_vars:
+        frame.pads.append(Pad(x=value(pad) + shift, net=gate_net, columns=group))
+    frame.strap_nets = {item[2] for item in strap_contacts}
+    _diffusion(frame)
+    _poly(frame)
+    return frame
+
+
+# ----------------------------------------------------------------------------
+# Diffusion and poly shapes
+# ----------------------------------------------------------------------------
+
+def _row_y(row, w):
+    if row == "n":
+        return tp.N_BOTTOM, tp.N_BOTTOM + w
+    return tp.P_BOTTOM, tp.P_BOTTOM + w
+
+
+def _diffusion(frame):
+    placement = frame.placement
+    half = tp.CONTACT_HALF + 40
+    for row in ("n", "p"):
+        for run in row_runs(placement, row):
+            for position, (index, _, _) in enumerate(run):
+                finger = placement.columns[index].finger(row)
+                gate = frame.gates[index]
+                y0, y1 = _row_y(row, finger.w)
+                if position == 0:
+                    x0 = gate - tp.CONTACTED_END
+                else:
+                    neighbour = run[position - 1][0]
+                    x0 = _junction_edge(frame, row, neighbour, index, finger.w, side="left")
+                if position == len(run) - 1:
+                    x1 = gate + tp.CONTACTED_END
+                else:
+                    neighbour = run[position + 1][0]
+                    x1 = _junction_edge(frame, row, index, neighbour, finger.w, side="right")
+                frame.diffusion.append(DiffRect(row, x0, x1, y0, y1))
+    for contact in frame.contacts:
+        contact.x_min = contact.x - half
+        contact.x_max = contact.x + half
+
+
+def _junction_edge(frame, row, left, right, w, side):
+    """A wider finger stops 0.075 um short of a narrower neighbour's gate
+    (poly.4); the narrower one runs up to the wider one's gate."""
+    placement = frame.placement
+    left_w = placement.columns[left].finger(row).w
+    right_w = placement.columns[right].finger(row).w
+    if side == "right":
+        if w <= right_w:
+            return frame.gates[right] - tp.GATE_HALF
+        return frame.gates[right] - tp.GATE_HALF - 2 * tp.GATE_HALF
+    if w <= left_w:
+        return frame.gates[left] + tp.GATE_HALF
+    return frame.gates[left] + tp.GATE_HALF + 2 * tp.GATE_HALF
+
+
+def _poly(frame):
+    placement = frame.placement
+    for index, column in enumerate(placement.columns):
+        gate = frame.gates[index]
+        bottom = tp.N_BOTTOM - 130 if column.n is not None else tp.PAD_BOTTOM
+        if column.p is not None:
+            top = tp.P_BOTTOM + column.p.w + 130
+        else:
+            top = tp.PAD_TOP
+        frame.poly.append((gate - tp.GATE_HALF, bottom, gate + tp.GATE_HALF, top))
+    for pad in frame.pads:
+        frame.poly.append((pad.x - tp.PAD_HALF_X, tp.PAD_BOTTOM, pad.x + tp.PAD_HALF_X, tp.PAD_TOP))
+        xs = [frame.gates[i] for i in pad.columns] + [pad.x]
+        if len(xs) > 2:
+            frame.poly.append((min(xs) - tp.GATE_HALF, tp.PAD_BOTTOM, max(xs) + tp.GATE_HALF, tp.PAD_TOP))

@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# draw.py  Cell geometry and GDS output through gdsfactory
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import gdsfactory as gf
+import klayout.db as kdb
+
+# gdsfactory would otherwise look for a PDK module named by $PDK
+gf.gpdk.PDK.activate()
+
+from . import template as tp
+from .layers import LAYERS
+from .route import MCON_HALF, Grid
+
+# li1 and met1 wires are drawn through cross-sections of the project's own
+LI1_WIRE = gf.cross_section.cross_section(width=0.17, layer=LAYERS["li1"], port_names=("in", "out"))
+MET1_WIRE = gf.cross_section.cross_section(width=0.14, layer=LAYERS["met1"], port_names=("in", "out"))
+
+
+@dataclass
+class Drawing:
+    name: str
+    width: int
+    shapes: list = field(default_factory=list)      # (layer, rect, net or None)
+    labels: list = field(default_factory=list)      # (layer, pin layer, text, rect)
+    pins: dict = field(default_factory=dict)        # port -> direction
+    ports: list = field(default_factory=list)       # in the schematic's order
+    kind: str = "core"                              # core, welltap or spacer
+    report: dict = field(default_factory=dict)
+
+    def add(self, layer, rect, net=None):
+        self.shapes.append((layer, tuple(int(v) for v in rect), net))
+
+
+# ----------------------------------------------------------------------------
+# Shared row furniture
+# ----------------------------------------------------------------------------
+
+def _rails(drawing):
+    width = drawing.width
+    half = tp.MET1_RAIL_WIDTH // 2
+    li = tp.LI_RAIL_WIDTH // 2
+    for net, y in (("VGND", 0), ("VPWR", tp.HEIGHT)):
+        drawing.add("met1", (0, y - half, width, y + half), net)
+        drawing.add("li1", (0, y - li, width, y + li), net)
+        for site in range(width // tp.SITE_WIDTH):
+            x = tp.PIN_X0 + site * tp.SITE_WIDTH
+            drawing.add("mcon", (x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF), net)
+        drawing.labels.append(("met1_label", "met1_pin", net, (0, y - half, width, y + half)))
+
+
+def _frame_layers(drawing, wells=True):
+    width = drawing.width
+    if wells:
+        drawing.add("nwell", (-tp.NWELL_SIDE, tp.NWELL_BOTTOM, width + tp.NWELL_SIDE, tp.NWELL_TOP))
+    drawing.add("areaid_sc", (0, 0, width, tp.HEIGHT))
+    drawing.add("prboundary", (0, 0, width, tp.HEIGHT))
+
+
+def _logic_implants(drawing):
+    width = drawing.width
+    drawing.add("nsdm", (0, -tp.IMPLANT_OVERHANG, width, tp.NSDM_TOP))
+    drawing.add("psdm", (0, tp.IMPLANT_EDGE, width, tp.HEIGHT + tp.IMPLANT_OVERHANG))
+
+
+def _body_labels(drawing):
+    x = tp.PIN_X0
+    drawing.labels.append(("nwell_label", "nwell_pin", "VPB",
+                           (x - MCON_HALF, tp.HEIGHT - MCON_HALF - 170, x + MCON_HALF, tp.HEIGHT - 170 + MCON_HALF)))
+    drawing.labels.append(("pwell_label", "pwell_pin", "VNB",
+                           (x - MCON_HALF, -55, x + MCON_HALF, 55)))
+
+
+# ----------------------------------------------------------------------------
+# Logic cells
+# ----------------------------------------------------------------------------
+
+def logic_cell(frame, routed, directions):
+    drawing = Drawing(name=frame.name, width=frame.width)
+    grid = Grid(frame)
+    width = frame.width
+
+    # wells and implants
+    _frame_layers(drawing)
+    _logic_implants(drawing)
+
+    # diffusion and poly
+    for rect in frame.diffusion:
+        drawing.add("diff", (rect.x0, rect.y0, rect.x1, rect.y1))
+    for rect in frame.poly:
+        drawing.add("poly", rect)
+
+    # contacts
+    licon = tp.CONTACT_HALF
+    for contact in frame.contacts:
+        y = tp.ROW_N if contact.row == "n" else tp.ROW_P
+        drawing.add("licon1", (contact.x - licon, y - licon, contact.x + licon, y + licon), contact.net)
+        if contact.row == "p" and grid.second_licon(contact.x):
+            y = tp.ROW_P_SECOND
+            drawing.add("licon1", (contact.x - licon, y - licon, contact.x + licon, y + licon), contact.net)
+    for pad in frame.pads:
+        drawing.add("licon1", (pad.x - licon, tp.PCON_BOTTOM, pad.x + licon, tp.PCON_TOP), pad.net)
+    if frame.pads:
+        drawing.add("npc", (0, tp.NPC_BOTTOM, width, tp.NPC_TOP))
+
+    # routed metal, rails included
+    for net, shapes in routed.shapes.items():
+        for layer, rect in shapes:
+            drawing.add(layer, rect, net)
+    half = tp.MET1_RAIL_WIDTH // 2
+    for net, y in (("VGND", 0), ("VPWR", tp.HEIGHT)):
+        drawing.labels.append(("met1_label", "met1_pin", net, (0, y - half, width, y + half)))
+
+    # signal pins on their li1 crossings
+    for port, (x, y) in sorted(routed.pins.items()):
+        drawing.labels.append(("li1_label", "li1_pin", port, (x - 85, y - 85, x + 85, y + 85)))
+        drawing.pins[port] = directions.get(port, "inout")
+    _body_labels(drawing)
+    drawing.report = {"met1_nets": dict(routed.met1_nets)}
+    return drawing
+
+
+# ----------------------------------------------------------------------------
+# Tap and filler cells
+# ----------------------------------------------------------------------------
+
+def tap_cell(name):
+    drawing = Drawing(name=name, width=tp.TAP_SITES * tp.SITE_WIDTH, kind="welltap")
+    width = drawing.width
+    x0, x1 = tp.TAP_SIDE, width - tp.TAP_SIDE
+    _frame_layers(drawing)
+    _rails(drawing)
+
+    # implant bands at both rails, as in every other cell
+    drawing.add("nsdm", (0, -tp.IMPLANT_OVERHANG, width, tp.IMPLANT_OVERHANG))
+    drawing.add("psdm", (0, tp.TAP_NSDM_TOP, width, tp.HEIGHT + tp.IMPLANT_OVERHANG))
+
+    # p tap to VGND
+    drawing.add("psdm", (0, tp.IMPLANT_OVERHANG, width, tp.TAP_PSDM_TOP))
+    drawing.add("tap", (x0, tp.PTAP_BOTTOM, x1, tp.PTAP_TOP))
+    centre = (tp.PTAP_BOTTOM + tp.PTAP_TOP) // 2 // 5 * 5
+    for x in _tap_licons(width):
+        drawing.add("licon1", (x - 85, centre - 85, x + 85, centre + 85), "VGND")
+        drawing.add("li1", (x - 85, 0, x + 85, centre + 85 + 80), "VGND")
+
+    # n tap to VPWR
+    drawing.add("nsdm", (0, tp.TAP_NSDM_BOTTOM, width, tp.TAP_NSDM_TOP))
+    drawing.add("tap", (x0, tp.NTAP_BOTTOM, x1, tp.NTAP_TOP))
+    centre = (tp.NTAP_BOTTOM + tp.NTAP_TOP) // 2 // 5 * 5
+    for x in _tap_licons(width):
+        drawing.add("licon1", (x - 85, centre - 85, x + 85, centre + 85), "VPWR")
+        drawing.add("li1", (x - 85, centre - 85 - 80, x + 85, tp.HEIGHT), "VPWR")
+    return drawing
+
+
+def _tap_licons(width):
+    """One licon in the middle keeps licon.7's 0.12 um in x."""
+    return [width // 2]
+
+
+def fill_cell(name, sites):
+    drawing = Drawing(name=name, width=sites * tp.SITE_WIDTH, kind="spacer")
+    _frame_layers(drawing)
+    _logic_implants(drawing)
+    _rails(drawing)
+    _body_labels(drawing)
+    return drawing
+
+
+# ----------------------------------------------------------------------------
+# GDS
+# ----------------------------------------------------------------------------
+
+def to_component(drawing):
+    component = gf.Component(drawing.name)
+    nm = 0.001
+    for layer, rect, _ in drawing.shapes:
+        if not _wire(component, layer, rect):
+            x0, y0, x1, y1 = rect
+            component.add_polygon([(x0 * nm, y0 * nm), (x1 * nm, y0 * nm), (x1 * nm, y1 * nm), (x0 * nm, y1 * nm)],
+                                  layer=LAYERS[layer])
+    for label_layer, pin_layer, text, rect in drawing.labels:
+        x0, y0, x1, y1 = rect
+        component.add_polygon([(x0 * nm, y0 * nm), (x1 * nm, y0 * nm), (x1 * nm, y1 * nm), (x0 * nm, y1 * nm)],
+                              layer=LAYERS[pin_layer])
+        component.add_label(text, position=((x0 + x1) / 2 * nm, (y0 + y1) / 2 * nm), layer=LAYERS[label_layer])
+    return component
+
+
+def _wire(component, layer, rect):
+    """Draw a rectangle of exactly wire width as an extruded path."""
+    section = {"li1": LI1_WIRE, "met1": MET1_WIRE}.get(layer)
+    if section is None:
+        return False
+    x0, y0, x1, y1 = rect
+    width = round(section.width * 1000)
+    nm = 0.001
+    if y1 - y0 == width and x1 - x0 > width:
+        points = [(x0 * nm, (y0 + y1) / 2 * nm), (x1 * nm, (y0 + y1) / 2 * nm)]
+    elif x1 - x0 == width and y1 - y0 > width:
+        points = [((x0 + x1) / 2 * nm, y0 * nm), ((x0 + x1) / 2 * nm, y1 * nm)]
+    else:
+        return False
+    wire = gf.path.extrude(gf.Path(points), cross_section=section)
+    for layer_index, polygons in wire.get_polygons().items():
+        for polygon in polygons:
+            component.add_polygon(polygon, layer=layer_index)
+    wire.delete()
+    return True
+
+
+def write_gds(drawing, path):
+    """Timestamps are left out so that two builds give the same bytes."""
+    component = to_component(drawing)
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    options.gds2_write_cell_properties = False
+    options.gds2_write_file_properties = False
+    component.write_gds(path, save_options=options, with_metadata=False)
+    return path

@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# model.py  Netlist, finger and column records shared by all stages
+# ----------------------------------------------------------------------------
+"""Widths are integer nanometres throughout."""
+
+from dataclasses import dataclass, field
+
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+class NetlistError(Exception):
+    """A netlist that cannot be built. The message gives file, line and reason."""
+
+    def __init__(self, path, line, reason):
+        self.path = str(path)
+        self.line = line
+        self.reason = reason
+        super().__init__(f"{self.path}:{line}: {reason}")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str          # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    body: str
+    w: int
+    l: int
+    line: int = 0
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list
+    devices: list
+    path: str = ""
+    directions: dict = field(default_factory=dict)   # port -> "input" | "output" | "inout"
+
+    def nets(self):
+        names = set()
+        for device in self.devices:
+            names.update((device.drain, device.gate, device.source))
+        return names
+
+    def signal_ports(self):
+        return [port for port in self.ports if port not in SUPPLIES]
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    index: int
+    kind: str          # "n" or "p"
+    gate: str
+    left: str          # diffusion net on the left when not flipped
+    right: str
+    w: int
+
+    @property
+    def label(self):
+        return f"{self.device}.{self.index}"
+
+    def nets(self, flipped):
+        return (self.right, self.left) if flipped else (self.left, self.right)
+
+
+@dataclass(frozen=True)
+class Column:
+    gate: str
+    n: Finger = None
+    p: Finger = None
+
+    def finger(self, row):
+        return self.n if row == "n" else self.p
+
+
+@dataclass
+class Placement:
+    """Column order with the flip of every finger, and its cost."""
+    columns: list                  # Column, left to right
+    flips: list                    # (n_flipped, p_flipped) per column
+    breaks: int = 0                # column boundaries cut in either row
+    row_breaks: int = 0            # cuts summed over both rows
+
+    def row_nets(self, index, row):
+        column = self.columns[index]
+        finger = column.finger(row)
+        if finger is None:
+            return None
+        flipped = self.flips[index][0 if row == "n" else 1]
+        return finger.nets(flipped)
+
+
+# ----------------------------------------------------------------------------
+# Placement cost
+# ----------------------------------------------------------------------------
+
+def row_cuts(columns, flips, row):
+    """Indices i where the row's diffusion is cut between column i and the
+    next occupied column. An empty column in between always cuts."""
+    side = 0 if row == "n" else 1
+    cuts = []
+    last_index, last_right = None, None
+    for index, column in enumerate(columns):
+        finger = column.finger(row)
+        if finger is None:
+            continue
+        left, right = finger.nets(flips[index][side])
+        if last_index is not None and (last_index != index - 1 or last_right != left):
+            cuts.append(last_index)
+        last_index, last_right = index, right
+    return cuts
+
+
+def placement_cost(columns, flips):
+    """(diffusion breaks summed over both rows, column boundaries cut in
+    either row). Both placers minimise this pair in this order."""
+    n_cuts = row_cuts(columns, flips, "n")
+    p_cuts = row_cuts(columns, flips, "p")
+    return len(n_cuts) + len(p_cuts), len(set(n_cuts) | set(p_cuts))

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* bad_number.cdl  Width that is not a number
+* ----------------------------------------------------------------------------
+* Refusal: syntax error (unparsable number)
+.SUBCKT bad_number A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.5l L=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.80 L=0.15
+.ENDS

@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* dangling_net.cdl  Internal net on one device terminal
+* ----------------------------------------------------------------------------
+* Refusal: net with no second device (N1)
+.SUBCKT dangling_net A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.51 L=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.80 L=0.15
+MN1 N1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.51 L=0.15
+.ENDS

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* port_mismatch.cdl  Signal port with no device
+* ----------------------------------------------------------------------------
+* Refusal: port list that does not match the nets (B unused)
+.SUBCKT port_mismatch A B VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.51 L=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.80 L=0.15
+.ENDS

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* w_0p355_pfet.cdl  pfet one grid step below 0.36 um
+* ----------------------------------------------------------------------------
+* Refusal: W below 0.36 um (pfet 0.355 um)
+.SUBCKT w_0p355_pfet A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.51 L=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.355 L=0.15
+.ENDS
