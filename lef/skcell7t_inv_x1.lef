@@ -18,7 +18,11 @@ MACRO skcell7t_inv_x1
     PORT
       LAYER li1 ;
         RECT 0.145 0.765 0.315 0.935 ;
-        RECT 0.145 0.765 0.560 0.935 ;
+        RECT 0.145 0.765 0.430 0.935 ;
+        RECT 0.260 0.765 0.430 0.935 ;
+        RECT 0.260 0.765 0.545 0.935 ;
+        RECT 0.375 0.765 0.545 0.935 ;
+        RECT 0.375 0.765 0.560 0.935 ;
         RECT 0.390 0.765 0.560 0.935 ;
         RECT 0.390 0.765 0.650 0.935 ;
         RECT 0.480 0.765 0.650 0.935 ;
@@ -65,9 +69,11 @@ MACRO skcell7t_inv_x1
         RECT 0.000 2.140 1.380 2.620 ;
       LAYER li1 ;
         RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.375 1.525 0.545 1.695 ;
+        RECT 0.375 1.525 0.545 2.465 ;
+        RECT 0.375 1.525 0.560 1.695 ;
+        RECT 0.375 2.295 0.545 2.465 ;
         RECT 0.390 1.445 0.560 2.115 ;
-        RECT 0.390 1.445 0.560 2.465 ;
-        RECT 0.390 2.295 0.560 2.465 ;
     END
   END VPWR
   PIN Y
@@ -76,15 +82,21 @@ MACRO skcell7t_inv_x1
     PORT
       LAYER li1 ;
         RECT 0.820 0.265 0.990 0.595 ;
-        RECT 0.820 0.265 0.990 0.935 ;
+        RECT 0.820 0.345 1.005 0.515 ;
         RECT 0.820 0.765 0.990 0.935 ;
         RECT 0.820 0.765 0.990 1.105 ;
-        RECT 0.820 0.765 1.235 0.935 ;
+        RECT 0.820 0.765 1.005 0.935 ;
         RECT 0.820 0.935 0.990 1.105 ;
         RECT 0.820 0.935 0.990 1.275 ;
         RECT 0.820 1.105 0.990 1.275 ;
         RECT 0.820 1.105 0.990 2.115 ;
         RECT 0.820 1.445 0.990 2.115 ;
+        RECT 0.835 0.345 1.005 0.515 ;
+        RECT 0.835 0.345 1.005 0.935 ;
+        RECT 0.835 0.765 1.005 0.935 ;
+        RECT 0.835 0.765 1.120 0.935 ;
+        RECT 0.950 0.765 1.120 0.935 ;
+        RECT 0.950 0.765 1.235 0.935 ;
         RECT 1.065 0.765 1.235 0.935 ;
     END
   END Y

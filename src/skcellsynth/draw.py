@@ -12,7 +12,7 @@ gf.gpdk.PDK.activate()
 
 from . import template as tp
 from .layers import LAYERS
-from .route import MCON_HALF, Grid
+from .route import MCON_HALF, second_licon
 
 # li1 and met1 wires are drawn through cross-sections of the project's own
 LI1_WIRE = gf.cross_section.cross_section(width=0.17, layer=LAYERS["li1"], port_names=("in", "out"))
@@ -79,7 +79,6 @@ def _body_labels(drawing):
 
 def logic_cell(frame, routed, directions):
     drawing = Drawing(name=frame.name, width=frame.width)
-    grid = Grid(frame)
     width = frame.width
 
     # wells and implants
@@ -97,7 +96,7 @@ def logic_cell(frame, routed, directions):
     for contact in frame.contacts:
         y = tp.ROW_N if contact.row == "n" else tp.ROW_P
         drawing.add("licon1", (contact.x - licon, y - licon, contact.x + licon, y + licon), contact.net)
-        if contact.row == "p" and grid.second_licon(contact.x):
+        if contact.row == "p" and second_licon(frame, contact.x):
             y = tp.ROW_P_SECOND
             drawing.add("licon1", (contact.x - licon, y - licon, contact.x + licon, y + licon), contact.net)
     for pad in frame.pads:

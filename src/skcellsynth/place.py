@@ -207,9 +207,42 @@ def build_model(columns):
             if index in cuts:
                 cp.AddImplication(cuts[index], boundary)
         boundaries.append(boundary)
-    weight = count + 1
-    cp.Minimize(weight * sum(cut for cuts in row_cuts for cut in cuts.values()) + sum(boundaries))
+    # channel demand: the column span of every signal net, least weight
+    spans = []
+    for net, members in sorted(net_columns(columns).items()):
+        if len(members) < 2:
+            continue
+        low = cp.NewIntVar(0, count - 1, f"low_{net}")
+        high = cp.NewIntVar(0, count - 1, f"high_{net}")
+        for index in members:
+            cp.Add(low <= position[index])
+            cp.Add(high >= position[index])
+        spans.append(high - low)
+    span_weight = 1
+    boundary_weight = count * max(1, len(spans)) + 1
+    cut_weight = boundary_weight * (count + 1)
+    cp.Minimize(cut_weight * sum(cut for cuts in row_cuts for cut in cuts.values())
+                + boundary_weight * sum(boundaries) + span_weight * sum(spans))
     return cp, arcs, flip
+
+
+def net_columns(columns):
+    """Columns that each signal net touches, by gate or diffusion."""
+    touched = {}
+    for index, column in enumerate(columns):
+        nets = {column.gate}
+        for row in ROWS:
+            finger = column.finger(row)
+            if finger:
+                nets.update((finger.left, finger.right))
+        for net in nets - {"VGND", "VPWR"}:
+            touched.setdefault(net, set()).add(index)
+    return touched
+
+
+def channel_span(placement):
+    positions = net_columns(placement.columns)
+    return sum(max(members) - min(members) for members in positions.values())
 
 
 def add_hint(cp, columns, arcs, flip):
@@ -257,7 +290,7 @@ def place_columns(columns, seed=SEED, work_limit=WORK_LIMIT):
 
 
 def cost(placement):
-    return placement.row_breaks, placement.breaks
+    return placement.row_breaks, placement.breaks, channel_span(placement)
 
 
 def cheapest(placements):

@@ -1,15 +1,19 @@
 # ----------------------------------------------------------------------------
-# route.py  li1-first maze router with met1 as second layer
+# route.py  li1-first router with met1 as second layer
 # ----------------------------------------------------------------------------
-"""Routes on a grid whose columns are the contact, pad, gate and pin x
-positions and whose rows are the template's li1 rows. Every node and edge
-carries its drawn rectangle, and a step is taken only where that rectangle
-keeps the layer's spacing to every other net's shapes."""
+"""The grid's columns are the contact, pad, gate and pin x positions plus a
+quarter-site raster, and its rows are the template's li1 and met1 rows.
+Every node, edge and via is an element with its drawn rectangle, and two
+elements conflict when their rectangles break the layer's spacing. Nets
+are routed by negotiated congestion: conflicts are allowed but priced, the
+price of contested elements grows every pass, and the result is taken only
+from a pass without any conflict."""
 
 import heapq
+from collections import Counter
+from dataclasses import dataclass, field
 
 import klayout.db as kdb
-from dataclasses import dataclass, field
 
 from . import template as tp
 from .rules import value as rv
@@ -21,22 +25,29 @@ VIA_HALF_Y = rv("mcon_size") // 2 + rv("met1_mcon_enc")                # 115
 HALF_M1 = rv("met1_width") // 2                                        # 70
 MCON_HALF = rv("mcon_size") // 2
 
-LI_ROWS = ("VGND", "N", "R1", "PAD", "R2", "P", "VPWR")
+LI_ROWS = ("VGND", "N", "R1", "PAD", "R2", "P", "P2", "VPWR")
 ROW_Y = {"VGND": 0, "N": tp.ROW_N, "R1": tp.ROW_1, "PAD": tp.ROW_PAD, "R2": tp.ROW_2,
-         "P": tp.ROW_P, "VPWR": tp.HEIGHT}
-M1_ROWS = ("M1", "V1", "V2", "M3", "M4")
-M1_Y = {"M1": 510, "V1": tp.ROW_1, "V2": tp.ROW_2, "M3": 1530, "M4": 1870}
-VIA_ROWS = {"V1": "R1", "V2": "R2"}
+         "P": tp.ROW_P, "P2": tp.ROW_P2, "VPWR": tp.HEIGHT}
+# met1 rows: vias land on n contacts (mcon at 0.51 um over the contact's li1),
+# on the two channel rows and on the p row; M4 runs clear of the VPWR rail.
+M1_ROWS = ("M1", "V1", "V2", "VP", "M4")
+M1_Y = {"M1": 510, "V1": tp.ROW_1, "V2": tp.ROW_2, "VP": tp.ROW_P, "M4": 1930}
+VIA_ROWS = {"M1": "N", "V1": "R1", "V2": "R2", "VP": "P"}
+RAILS = ("VGND", "VPWR")
 
 MET1_COST = 3
 VIA_COST = 1500
-ITERATIONS = 8
+PASSES = 40
+PRESENT_START = 1000.0
+PRESENT_GROWTH = 1.6
+HISTORY_STEP = 800.0
 
 
 class RouteError(Exception):
-    def __init__(self, message, net=None):
+    def __init__(self, message, net=None, box=None):
         super().__init__(message)
         self.net = net
+        self.box = box
 
 
 @dataclass
@@ -45,6 +56,7 @@ class Routed:
     shapes: dict = field(default_factory=dict)       # net -> list of (layer, rect)
     pins: dict = field(default_factory=dict)         # port -> (x, y) pin crossing
     met1_nets: dict = field(default_factory=dict)    # net -> met1 area in nm2
+    passes: int = 0
 
     def add(self, net, layer, rect):
         self.shapes.setdefault(net, []).append((layer, rect))
@@ -58,23 +70,26 @@ def gaps(a, b):
     return max(a[0] - b[2], b[0] - a[2]), max(a[1] - b[3], b[1] - a[3])
 
 
-def joined(a, b):
-    dx, dy = gaps(a, b)
-    return (dx < 0 and dy <= 0) or (dy < 0 and dx <= 0)
-
-
 def apart(a, b, space):
     dx, dy = gaps(a, b)
     return max(dx, dy) >= space
 
 
-def span(a, b):
-    return (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
-
-
 # ----------------------------------------------------------------------------
 # Grid
 # ----------------------------------------------------------------------------
+
+def second_licon(frame, x):
+    """A VPWR contact gets a second licon where its diffusion is tall
+    enough. Other p contacts keep one, which leaves the li1 row above them
+    free for routing."""
+    if not any(c.x == x and c.row == "p" and c.net == "VPWR" for c in frame.contacts):
+        return False
+    top_needed = tp.ROW_P_SECOND + MCON_HALF + rv("diff_licon_enc")
+    half = MCON_HALF + rv("diff_licon_enc")
+    return any(d.row == "p" and d.x0 <= x - half and d.x1 >= x + half and d.y1 >= top_needed
+               for d in frame.diffusion)
+
 
 class Grid:
     def __init__(self, frame):
@@ -82,183 +97,125 @@ class Grid:
         self.width = frame.width
         self.contacts = {(c.x, c.row): c for c in frame.contacts}
         self.pads = {p.x: p for p in frame.pads}
-        pins = [tp.PIN_X0 + tp.SITE_WIDTH * i for i in range(frame.width // tp.SITE_WIDTH)]
-        self.pin_xs = pins
-        xs = set(pins) | set(frame.gates) | {c.x for c in frame.contacts} | set(self.pads)
-        self.xs = sorted(x for x in xs if HALF_LI + 85 <= x <= frame.width - HALF_LI - 85)
+        self.pin_xs = [tp.PIN_X0 + tp.SITE_WIDTH * i for i in range(frame.width // tp.SITE_WIDTH)]
+        xs = set(self.pin_xs) | set(frame.gates) | {c.x for c in frame.contacts} | set(self.pads)
+        xs |= set(range(tp.PIN_X0 // 2, frame.width, tp.SITE_WIDTH // 4))
+        self.xs = sorted(x for x in xs if 2 * HALF_LI <= x <= frame.width - 2 * HALF_LI)
+
+        self.elements = []            # (layer, rect)
+        self.element_index = {}
+        self.nodes = {}               # (layer, x, row) -> element
+        self.edges = {}               # node -> list of (node, [elements], cost)
+        self._build()
+        self._conflicts()
+
+    # element bookkeeping
+    def element(self, layer, rect):
+        key = (layer, rect)
+        if key not in self.element_index:
+            self.element_index[key] = len(self.elements)
+            self.elements.append(key)
+        return self.element_index[key]
 
     def second_licon(self, x):
-        contact = self.contacts.get((x, "p"))
-        if contact is None:
-            return False
-        top_needed = tp.ROW_P_SECOND + 85 + rv("diff_licon_enc")
-        covering = [d for d in self.frame.diffusion
-                    if d.row == "p" and d.x0 <= x - 125 and d.x1 >= x + 125]
-        return any(d.y1 >= top_needed for d in covering)
+        return (x, "p") in self.contacts and second_licon(self.frame, x)
 
-    def li_node(self, x, row):
-        if row == "N":
-            if (x, "n") in self.contacts:
-                return (x - HALF_LI, tp.ROW_N - 85 - 80, x + HALF_LI, tp.ROW_N + 85 + 80)
-        if row == "P":
-            if (x, "p") in self.contacts:
-                top = tp.ROW_P_SECOND + 85 + 80 if self.second_licon(x) else tp.ROW_P + 85 + 80
-                return (x - HALF_LI, tp.ROW_P - 85 - 80, x + HALF_LI, top)
+    def li_rect(self, x, row):
+        if row == "N" and (x, "n") in self.contacts:
+            return (x - HALF_LI, tp.ROW_N - 165, x + HALF_LI, tp.ROW_N + 165)
+        if row == "P" and (x, "p") in self.contacts:
+            top = tp.ROW_P_SECOND + 165 if self.second_licon(x) else tp.ROW_P + 165
+            return (x - HALF_LI, tp.ROW_P - 165, x + HALF_LI, top)
         if row == "PAD" and x in self.pads:
             return (x - HALF_LI, tp.PCON_BOTTOM - 80, x + HALF_LI, tp.PCON_TOP + 80)
-        if row in ("VGND", "VPWR"):
-            y = ROW_Y[row]
-            return (x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI)
         y = ROW_Y[row]
         return (x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI)
 
-    def m1_node(self, x, row):
+    def m1_rect(self, x, row):
         y = M1_Y[row]
-        if row in VIA_ROWS:
-            return (x - VIA_HALF_X, y - VIA_HALF_Y, x + VIA_HALF_X, y + VIA_HALF_Y)
         return (x - HALF_M1, y - HALF_M1, x + HALF_M1, y + HALF_M1)
 
-    def node_rect(self, node):
-        layer, x, row = node
-        return self.li_node(x, row) if layer == "li1" else self.m1_node(x, row)
-
-    def neighbours(self, node):
-        """(next node, step rectangles as (layer, rect), cost)."""
-        layer, x, row = node
-        index = self.xs.index(x)
-        rows = LI_ROWS if layer == "li1" else M1_ROWS
-        here = self.node_rect(node)
-        found = []
-
-        # along the row
-        if row not in ("VGND", "VPWR"):
-            for step in (-1, 1):
-                j = index + step
-                if 0 <= j < len(self.xs):
-                    other = (layer, self.xs[j], row)
-                    band = self._band(layer, row, x, self.xs[j])
-                    cost = abs(self.xs[j] - x) * (1 if layer == "li1" else MET1_COST)
-                    found.append((other, [(layer, band), (layer, self.node_rect(other))], cost))
-
-        # across rows
-        r = rows.index(row)
-        for step in (-1, 1):
-            k = r + step
-            if 0 <= k < len(rows):
-                other = (layer, x, rows[k])
-                there = self.node_rect(other)
-                half = HALF_LI if layer == "li1" else HALF_M1
-                bar = (x - half, min(here[1], there[1]), x + half, max(here[3], there[3]))
-                cost = abs(there[1] - here[1]) * (1 if layer == "li1" else MET1_COST)
-                found.append((other, [(layer, bar), (layer, there)], cost))
-
-        # between layers
-        if layer == "li1" and row in ("R1", "R2"):
-            m1row = "V1" if row == "R1" else "V2"
-            other = ("met1", x, m1row)
-            found.append((other, [("mcon", self.mcon(x, row)), ("met1", self.node_rect(other))], VIA_COST))
-        if layer == "met1" and row in VIA_ROWS:
-            other = ("li1", x, VIA_ROWS[row])
-            found.append((other, [("mcon", self.mcon(x, VIA_ROWS[row])), ("li1", self.node_rect(other))], VIA_COST))
-        return found
+    def via_pad(self, x, row):
+        y = self.via_y(row)
+        return (x - VIA_HALF_X, y - VIA_HALF_Y, x + VIA_HALF_X, y + VIA_HALF_Y)
 
     def mcon(self, x, row):
-        y = ROW_Y[row]
+        y = self.via_y(row)
         return (x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
 
-    def _band(self, layer, row, x0, x1):
-        lo, hi = min(x0, x1), max(x0, x1)
-        if layer == "li1":
-            y = ROW_Y[row]
-            return (lo - HALF_LI, y - HALF_LI, hi + HALF_LI, y + HALF_LI)
-        y = M1_Y[row]
-        half = VIA_HALF_Y if row in VIA_ROWS else HALF_M1
-        return (lo - HALF_M1, y - half, hi + HALF_M1, y + half)
+    @staticmethod
+    def via_y(row):
+        return M1_Y["M1"] if row == "N" else ROW_Y[row]
+
+    def _build(self):
+        for x in self.xs:
+            for row in LI_ROWS:
+                self.nodes[("li1", x, row)] = self.element("li1", self.li_rect(x, row))
+            for row in M1_ROWS:
+                self.nodes[("met1", x, row)] = self.element("met1", self.m1_rect(x, row))
+
+        def link(a, b, rects, cost):
+            elements = [self.element(layer, rect) for layer, rect in rects]
+            self.edges.setdefault(a, []).append((b, elements + [self.nodes[b]], cost))
+            self.edges.setdefault(b, []).append((a, elements + [self.nodes[a]], cost))
+
+        for left, right in zip(self.xs, self.xs[1:]):
+            for row in LI_ROWS[1:-1]:
+                y = ROW_Y[row]
+                band = (left - HALF_LI, y - HALF_LI, right + HALF_LI, y + HALF_LI)
+                link(("li1", left, row), ("li1", right, row), [("li1", band)], right - left)
+            for row in M1_ROWS:
+                y = M1_Y[row]
+                band = (left - HALF_M1, y - HALF_M1, right + HALF_M1, y + HALF_M1)
+                link(("met1", left, row), ("met1", right, row), [("met1", band)], (right - left) * MET1_COST)
+        for x in self.xs:
+            for lower, upper in zip(LI_ROWS, LI_ROWS[1:]):
+                a, b = self.li_rect(x, lower), self.li_rect(x, upper)
+                bar = (x - HALF_LI, min(a[1], b[1]), x + HALF_LI, max(a[3], b[3]))
+                link(("li1", x, lower), ("li1", x, upper), [("li1", bar)], b[1] - a[1])
+            for lower, upper in zip(M1_ROWS, M1_ROWS[1:]):
+                a, b = self.m1_rect(x, lower), self.m1_rect(x, upper)
+                bar = (x - HALF_M1, a[1], x + HALF_M1, b[3])
+                link(("met1", x, lower), ("met1", x, upper), [("met1", bar)], (b[1] - a[1]) * MET1_COST)
+            for m1row, lirow in VIA_ROWS.items():
+                if lirow == "N" and (x, "n") not in self.contacts:
+                    continue
+                link(("li1", x, lirow), ("met1", x, m1row),
+                     [("mcon", self.mcon(x, lirow)), ("met1", self.via_pad(x, lirow))], VIA_COST)
+
+    def _conflicts(self):
+        """Pairs of elements on one layer closer than its spacing."""
+        bins = {}
+        size = 600
+        for index, (layer, rect) in enumerate(self.elements):
+            for key in range((rect[0] - 200) // size, (rect[2] + 200) // size + 1):
+                bins.setdefault((layer, key), []).append(index)
+        self.conflicts = [set() for _ in self.elements]
+        for members in bins.values():
+            for i, a in enumerate(members):
+                layer, rect_a = self.elements[a]
+                for b in members[i + 1:]:
+                    if b in self.conflicts[a]:
+                        continue
+                    if not apart(rect_a, self.elements[b][1], SPACE[layer]):
+                        self.conflicts[a].add(b)
+                        self.conflicts[b].add(a)
+        for index in range(len(self.elements)):
+            self.conflicts[index].add(index)
 
 
 # ----------------------------------------------------------------------------
-# Occupancy
+# Fixed shapes and terminals
 # ----------------------------------------------------------------------------
-
-class Occupancy:
-    def __init__(self):
-        self.shapes = {"li1": [], "met1": [], "mcon": []}
-
-    def add(self, net, layer, rect):
-        self.shapes[layer].append((net, rect))
-
-    def remove_net(self, net, keep):
-        for layer in self.shapes:
-            self.shapes[layer] = [(owner, rect) for owner, rect in self.shapes[layer]
-                                  if owner != net or (layer, rect) in keep]
-
-    def legal(self, net, layer, rect):
-        space = SPACE[layer]
-        for owner, other in self.shapes[layer]:
-            if layer == "mcon":
-                if other != rect and not apart(rect, other, space):
-                    return False
-            elif owner != net and not apart(rect, other, space):
-                return False
-        return True
-
-
-# ----------------------------------------------------------------------------
-# Router
-# ----------------------------------------------------------------------------
-
-def route(frame):
-    grid = Grid(frame)
-    fixed = fixed_shapes(grid)
-    terminals = net_terminals(grid)
-    signal_nets = sorted((net for net in terminals if net not in ("VGND", "VPWR")),
-                         key=lambda net: (-len(terminals[net]), net))
-    order = ["VGND", "VPWR"] + signal_nets
-    order = [net for net in order if net in terminals]
-
-    failed = None
-    for _ in range(ITERATIONS):
-        occupancy = Occupancy()
-        for net, layer, rect in fixed:
-            occupancy.add(net, layer, rect)
-        result = Routed(width=frame.width)
-        failed = None
-        for net in order:
-            try:
-                path_shapes, pin = route_net(grid, occupancy, net, terminals[net], net in frame.ports)
-            except RouteError as error:
-                failed = error
-                break
-            for layer, rect in path_shapes:
-                result.add(net, layer, rect)
-            if pin:
-                result.pins[net] = pin
-        if failed is None:
-            break
-        order.remove(failed.net)
-        order.insert(2, failed.net)
-    if failed is not None:
-        raise failed
-
-    for net, layer, rect in fixed:
-        result.add(net, layer, rect)
-    fill_notches(result)
-    check_mcons(result)
-    for net, shapes in result.shapes.items():
-        area = sum((r[2] - r[0]) * (r[3] - r[1]) for layer, r in shapes if layer == "met1")
-        if area and net not in ("VGND", "VPWR"):
-            result.met1_nets[net] = area
-    return result
-
 
 def fixed_shapes(grid):
     frame = grid.frame
     shapes = []
     for contact in frame.contacts:
         row = "N" if contact.row == "n" else "P"
-        shapes.append((contact.net, "li1", grid.li_node(contact.x, row)))
+        shapes.append((contact.net, "li1", grid.li_rect(contact.x, row)))
     for pad in frame.pads:
-        shapes.append((pad.net, "li1", grid.li_node(pad.x, "PAD")))
+        shapes.append((pad.net, "li1", grid.li_rect(pad.x, "PAD")))
     width = frame.width
     shapes.append(("VGND", "li1", (0, -HALF_LI, width, HALF_LI)))
     shapes.append(("VPWR", "li1", (0, tp.HEIGHT - HALF_LI, width, tp.HEIGHT + HALF_LI)))
@@ -280,111 +237,245 @@ def net_terminals(grid):
         terminals.setdefault(contact.net, []).append([("li1", contact.x, row)])
     for pad in frame.pads:
         terminals.setdefault(pad.net, []).append([("li1", pad.x, "PAD")])
-    for net, row in (("VGND", "VGND"), ("VPWR", "VPWR")):
+    for net in RAILS:
         if net in terminals:
-            terminals[net].append([("li1", x, row) for x in grid.xs])
+            terminals[net].append([("li1", x, net) for x in grid.xs])
     return terminals
 
 
-def route_net(grid, occupancy, net, terminals, is_port):
+def forbidden_for(grid, fixed):
+    """For each element, the nets whose fixed shapes it would touch. An
+    element may be used only by a net when no other net is in its set."""
+    owners = [set() for _ in grid.elements]
+    for net, layer, rect in fixed:
+        for index, (element_layer, element_rect) in enumerate(grid.elements):
+            if element_layer == layer and not apart(rect, element_rect, SPACE[layer]):
+                if layer == "mcon" and rect == element_rect:
+                    continue
+                owners[index].add(net)
+    return owners
+
+
+# ----------------------------------------------------------------------------
+# Negotiated routing
+# ----------------------------------------------------------------------------
+
+class Usage:
+    """pressure[e][net] counts the elements of net that conflict with e."""
+
+    def __init__(self, grid):
+        self.grid = grid
+        self.pressure = [Counter() for _ in grid.elements]
+        self.used = {}
+
+    def add(self, net, elements):
+        for element in elements:
+            for other in self.grid.conflicts[element]:
+                self.pressure[other][net] += 1
+        self.used.setdefault(net, []).extend(elements)
+
+    def remove(self, net):
+        for element in self.used.pop(net, []):
+            for other in self.grid.conflicts[element]:
+                self.pressure[other][net] -= 1
+                if not self.pressure[other][net]:
+                    del self.pressure[other][net]
+
+    def others(self, element, net):
+        return sum(1 for owner in self.pressure[element] if owner != net)
+
+
+def route(frame):
+    grid = Grid(frame)
+    fixed = fixed_shapes(grid)
+    owners = forbidden_for(grid, fixed)
+    terminals = net_terminals(grid)
+    signal_nets = sorted((net for net in terminals if net not in RAILS),
+                         key=lambda net: (-len(terminals[net]), net))
+    order = [net for net in RAILS if net in terminals] + signal_nets
+    ports = set(frame.ports)
+
+    usage = Usage(grid)
+    history = [0.0] * len(grid.elements)
+    present = PRESENT_START
+    paths, pins = {}, {}
+    for number in range(1, PASSES + 1):
+        for net in order:
+            usage.remove(net)
+            usage.remove("__pin__" + net)
+            elements, pin = route_net(grid, usage, history, present, owners, net, terminals[net], net in ports)
+            usage.add(net, elements)
+            paths[net] = elements
+            if pin:
+                pins[net] = pin
+                keepout = grid.element_index[("met1", grid.via_pad(*pin_node(pin)))]
+                usage.add("__pin__" + net, [keepout])
+
+        contested = [e for net in order for e in paths[net] if usage.others(e, net)]
+        if not contested:
+            try:
+                return _result(grid, fixed, paths, pins, number)
+            except RouteError as error:
+                if error.box is None:
+                    raise
+                # a notch that cannot be filled: price the net's shapes by it
+                contested = [e for net in order for e in paths[net]
+                             if grid.elements[e][0] != "mcon" and not apart(grid.elements[e][1], error.box, SPACE["li1"])]
+        for element in set(contested):
+            history[element] += HISTORY_STEP
+        present *= PRESENT_GROWTH
+    worst = Counter(net for net in order for e in paths[net] if e in set(contested))
+    raise RouteError(f"{frame.name}: {len(contested)} contested elements after {PASSES} passes",
+                     worst.most_common(1)[0][0] if worst else None)
+
+
+def pin_node(pin):
+    x, y = pin
+    return x, ("R1" if y == tp.ROW_1 else "R2")
+
+
+def route_net(grid, usage, history, present, owners, net, terminals, is_port):
+    def price(element, avoid=frozenset()):
+        if owners[element] - {net} or element in avoid:
+            return None
+        crowd = usage.others(element, net)
+        return (history[element] + 1.0) * present * crowd + history[element] * 0.1
+
+    elements, tree = connect(grid, price, net, terminals)
+    if not is_port:
+        return elements, None
+
+    targets = [("li1", x, row) for x in grid.pin_xs for row in ("R1", "R2") if ("li1", x, row) in grid.nodes]
+    keep_price, own = {}, {}
+    for node in targets:
+        keepout = grid.element_index[("met1", grid.via_pad(node[1], node[2]))]
+        own[node] = own_met1(grid, elements, keepout)
+        crowd = usage.others(keepout, net) + own[node]
+        keep_price[node] = (history[keepout] + 1.0) * present * crowd
+
+    # reach the pin in li1 alone where possible, so that no met1 of the
+    # net's own comes near the crossing that the block's router uses
+    li1_only = lambda element: price(element) if grid.elements[element][0] == "li1" else None
+    found = search(grid, li1_only, tree, dict.fromkeys(targets, 0), end_price=keep_price)
+    if found is None:
+        found = search(grid, price, tree, dict.fromkeys(targets, 0), end_price=keep_price)
+    if found is None:
+        raise RouteError(f"{grid.frame.name}: net {net} cannot reach a pin crossing", net)
+    nodes, steps = found
+    pin_at = nodes[-1]
+
+    # the chosen crossing sits by the net's own met1: route again with
+    # that met1 kept away and the crossing as one more terminal
+    if own[pin_at]:
+        keepout = grid.element_index[("met1", grid.via_pad(pin_at[1], pin_at[2]))]
+        avoid = frozenset(e for e in grid.conflicts[keepout] if grid.elements[e][0] == "met1")
+        try:
+            elements, tree = connect(grid, lambda e: price(e, avoid), net, terminals + [[pin_at]])
+            steps = []
+        except RouteError:
+            pass
+    return elements + steps, (pin_at[1], ROW_Y[pin_at[2]])
+
+
+def connect(grid, price, net, terminals):
+    elements = []
     tree = set(terminals[0])
-    shapes = []
+    for node in tree:
+        elements.append(grid.nodes[node])
     remaining = [list(t) for t in terminals[1:]]
     while remaining:
         targets = {node: i for i, t in enumerate(remaining) for node in t}
-        path = search(grid, occupancy, net, tree, targets)
-        if path is None:
-            raise RouteError(f"{grid.frame.name}: net {net} could not be routed", net)
-        nodes, steps = path
+        found = search(grid, price, tree, targets)
+        if found is None:
+            raise RouteError(f"{grid.frame.name}: net {net} has no path", net)
+        nodes, steps = found
         reached = targets[nodes[-1]]
         tree.update(nodes)
+        # a rail terminal is one shape, so all of it joins the tree
         tree.update(remaining[reached])
-        for layer, rect in steps:
-            occupancy.add(net, layer, rect)
-            shapes.append((layer, rect))
+        elements.extend(steps)
         remaining.pop(reached)
-
-    pin = None
-    if is_port:
-        pin, steps = connect_pin(grid, occupancy, net, tree)
-        for layer, rect in steps:
-            occupancy.add(net, layer, rect)
-            shapes.append((layer, rect))
-    return shapes, pin
+    return elements, tree
 
 
-def connect_pin(grid, occupancy, net, tree):
-    """Reach a pin crossing on the 0.85 or 1.19 row and keep met1 clear
-    around it, so the block's router can drop its own via there."""
-    targets = {}
-    for x in grid.pin_xs:
-        if x not in grid.xs:
-            continue
-        for row in ("R1", "R2"):
-            keepout = pin_keepout(x, row)
-            if all(apart(keepout, rect, SPACE["met1"]) for owner, rect in occupancy.shapes["met1"]):
-                targets[("li1", x, row)] = 0
-    if not targets:
-        raise RouteError(f"{grid.frame.name}: no free pin crossing for {net}", net)
-    path = search(grid, occupancy, net, tree, targets)
-    if path is None:
-        raise RouteError(f"{grid.frame.name}: net {net} cannot reach a pin crossing", net)
-    nodes, steps = path
-    x, row = nodes[-1][1], nodes[-1][2]
-    steps = list(steps) + [("li1", grid.li_node(x, row))]
-    occupancy.add("__pin__" + net, "met1", pin_keepout(x, row))
-    return (x, ROW_Y[row]), steps
+def own_met1(grid, elements, keepout):
+    conflicts = grid.conflicts[keepout]
+    return sum(1 for element in set(elements) if element in conflicts and grid.elements[element][0] == "met1")
 
 
-def pin_keepout(x, row):
-    y = ROW_Y[row]
-    return (x - VIA_HALF_X, y - VIA_HALF_Y, x + VIA_HALF_X, y + VIA_HALF_Y)
+def search(grid, price, sources, targets, end_price=None):
+    """Dijkstra from every node of the tree to the cheapest target node."""
+    cache = {}
 
+    def cost_of(element):
+        if element not in cache:
+            cache[element] = price(element)
+        return cache[element]
 
-def search(grid, occupancy, net, sources, targets):
-    """Dijkstra from every node of the tree to the nearest target node."""
-    legal_cache = {}
-
-    def legal(layer, rect):
-        key = (layer, rect)
-        if key not in legal_cache:
-            legal_cache[key] = occupancy.legal(net, layer, rect)
-        return legal_cache[key]
-
-    best = {}
-    heap = []
+    best, previous, heap = {}, {}, []
     for node in sorted(sources):
-        best[node] = 0
-        heapq.heappush(heap, (0, node))
-    previous = {}
-    for node in sorted(sources):
-        if node in targets:
-            return [node], []
+        best[node] = 0.0
+        heapq.heappush(heap, (0.0, node))
+    end_price = end_price or {}
+    done = set()
     while heap:
         cost, node = heapq.heappop(heap)
-        if cost > best.get(node, float("inf")):
+        if cost > best.get(node, float("inf")) or node in done:
             continue
+        done.add(node)
         if node in targets:
-            nodes, steps = [node], []
-            while node in previous:
-                node, step = previous[node]
-                nodes.append(node)
-                steps.extend(step)
-            return list(reversed(nodes)), steps
-        for other, step, step_cost in grid.neighbours(node):
-            if not all(legal(layer, rect) for layer, rect in step):
+            if node in end_price and ("end", node) not in best:
+                best[("end", node)] = cost + end_price[node]
+                heapq.heappush(heap, (cost + end_price[node], ("end", node)))
                 continue
+            if node not in end_price:
+                return _trace(node, previous)
+        if node[0] == "end":
+            return _trace(node[1], previous)
+        for other, elements, step_cost in grid.edges.get(node, ()):
             total = cost + step_cost
-            if total < best.get(other, float("inf")):
-                best[other] = total
-                previous[other] = (node, step)
-                heapq.heappush(heap, (total, other))
+            for element in elements:
+                extra = cost_of(element)
+                if extra is None:
+                    break
+                total += extra
+            else:
+                if total < best.get(other, float("inf")):
+                    best[other] = total
+                    previous[other] = (node, elements)
+                    heapq.heappush(heap, (total, other))
     return None
 
 
+def _trace(node, previous):
+    nodes, steps = [node], []
+    while node in previous:
+        node, elements = previous[node]
+        nodes.append(node)
+        steps.extend(elements)
+    return list(reversed(nodes)), steps
+
+
 # ----------------------------------------------------------------------------
-# Clean-up
+# Result and clean-up
 # ----------------------------------------------------------------------------
+
+def _result(grid, fixed, paths, pins, passes):
+    result = Routed(width=grid.width, pins=dict(pins), passes=passes)
+    for net in sorted(paths):
+        for element in sorted(set(paths[net])):
+            layer, rect = grid.elements[element]
+            result.add(net, layer, rect)
+    for net, layer, rect in fixed:
+        result.add(net, layer, rect)
+    fill_notches(result)
+    check_mcons(result)
+    for net, shapes in result.shapes.items():
+        area = sum((r[2] - r[0]) * (r[3] - r[1]) for layer, r in shapes if layer == "met1")
+        if area and net not in RAILS:
+            result.met1_nets[net] = area
+    return result
+
 
 def fill_notches(result):
     """Close gaps below the spacing inside one net's merged shapes; such a
@@ -393,8 +484,8 @@ def fill_notches(result):
         space = SPACE[layer]
         for net, shapes in result.shapes.items():
             region = kdb.Region()
-            for l, rect in shapes:
-                if l == layer:
+            for shape_layer, rect in shapes:
+                if shape_layer == layer:
                     region.insert(kdb.Box(*rect))
             region.merge()
             for _ in range(3):
@@ -407,9 +498,9 @@ def fill_notches(result):
                     for other, other_shapes in result.shapes.items():
                         if other == net:
                             continue
-                        for l, rect in other_shapes:
-                            if l == layer and not apart(fill, rect, space):
-                                raise RouteError(f"notch on {net} ({layer}) cannot be filled", net)
+                        for other_layer, rect in other_shapes:
+                            if other_layer == layer and not apart(fill, rect, space):
+                                raise RouteError(f"notch on {net} ({layer}) cannot be filled", net, fill)
                     shapes.append((layer, fill))
                     region.insert(box)
                 region.merge()
@@ -418,8 +509,7 @@ def fill_notches(result):
 
 
 def check_mcons(result):
-    every = [(net, rect) for net, shapes in result.shapes.items() for l, rect in shapes if l == "mcon"]
-    every = sorted(set(every))
+    every = sorted({(net, rect) for net, shapes in result.shapes.items() for layer, rect in shapes if layer == "mcon"})
     for i, (net, a) in enumerate(every):
         for other, b in every[i + 1:]:
             if a != b and not apart(a, b, SPACE["mcon"]):

@@ -76,6 +76,7 @@ ROW_PAD         = PCON_Y
 ROW_2           = 1190
 ROW_P           = 1610
 ROW_P_SECOND    = 1950
+ROW_P2          = 2030
 
 # ----------------------------------------------------------------------------
 # Compaction distances between gate centres
