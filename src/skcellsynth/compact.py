@@ -24,6 +24,7 @@ class Contact:
     net: str
     x_min: int = 0        # diffusion extent on both sides of the licon
     x_max: int = 0
+    key: tuple = ()       # (row, left column, right column), stable across compactions
 
 
 @dataclass
@@ -53,7 +54,8 @@ class Frame:
     diffusion: list = field(default_factory=list)
     poly: list = field(default_factory=list)  # (x0, y0, x1, y1)
     ports: list = field(default_factory=list)
-    strap_nets: set = field(default_factory=set)
+    straps: set = field(default_factory=set)
+    tight_width: int = 0
 
 
 class CompactionError(Exception):
@@ -125,9 +127,11 @@ def pad_groups(placement):
 # Compaction
 # ----------------------------------------------------------------------------
 
-def compact(name, placement, ports, extra_space=None, min_sites=0):
+def compact(name, placement, ports, extra_space=None, min_sites=0, straps=None):
     """extra_space maps a column boundary index to nm added between the
-    two gates; the router asks for it when a channel is too crowded."""
+    two gates; the router asks for it when a channel is too crowded.
+    straps names the contacts, as (row, left column, right column), whose
+    li1 crosses the channel; by default every contact off the rails."""
     extra_space = extra_space or {}
     units = lambda length: -(-length // UNIT)
     model = cp_model.CpModel()
@@ -176,7 +180,8 @@ def compact(name, placement, ports, extra_space=None, min_sites=0):
 
     # poly contact pads
     groups = pad_groups(placement)
-    strap_contacts = [item for item in contact_vars if item[2] not in SUPPLY_RAILS.values()]
+    strap_contacts = [item for item in contact_vars if item[2] not in SUPPLY_RAILS.values()
+                      and (straps is None or (item[1], item[3], item[4]) in straps)]
     pad_vars = []
     for number, group in enumerate(groups):
         gate_net = placement.columns[group[0]].gate
@@ -219,12 +224,12 @@ def compact(name, placement, ports, extra_space=None, min_sites=0):
     shift = ((width - tight) // 2) // UNIT * UNIT
 
     frame = Frame(name=name, width=width, gates=[value(g) + shift for g in gates],
-                  placement=placement, ports=list(ports))
+                  placement=placement, ports=list(ports), tight_width=tight)
     for x, row, net, left, right in contact_vars:
-        frame.contacts.append(Contact(x=value(x) + shift, row=row, net=net))
+        frame.contacts.append(Contact(x=value(x) + shift, row=row, net=net, key=(row, left, right)))
     for pad, gate_net, group in pad_vars:
         frame.pads.append(Pad(x=value(pad) + shift, net=gate_net, columns=group))
-    frame.strap_nets = {item[2] for item in strap_contacts}
+    frame.straps = {(item[1], item[3], item[4]) for item in strap_contacts}
     _diffusion(frame)
     _poly(frame)
     return frame

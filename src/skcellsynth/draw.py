@@ -195,19 +195,35 @@ def _wire(component, layer, rect):
         return False
     x0, y0, x1, y1 = rect
     width = round(section.width * 1000)
-    nm = 0.001
     if y1 - y0 == width and x1 - x0 > width:
-        points = [(x0 * nm, (y0 + y1) / 2 * nm), (x1 * nm, (y0 + y1) / 2 * nm)]
+        key, origin = (layer, "x", x1 - x0), (x0, (y0 + y1) // 2)
     elif x1 - x0 == width and y1 - y0 > width:
-        points = [((x0 + x1) / 2 * nm, y0 * nm), ((x0 + x1) / 2 * nm, y1 * nm)]
+        key, origin = (layer, "y", y1 - y0), ((x0 + x1) // 2, y0)
     else:
         return False
-    wire = gf.path.extrude(gf.Path(points), cross_section=section)
-    for layer_index, polygons in wire.get_polygons().items():
-        for polygon in polygons:
-            component.add_polygon(polygon, layer=layer_index)
-    wire.delete()
+    for layer_index, points in _straight(section, key):
+        component.add_polygon([((px + origin[0]) / 1000, (py + origin[1]) / 1000) for px, py in points],
+                              layer=layer_index)
     return True
+
+
+_STRAIGHTS = {}
+
+
+def _straight(section, key):
+    """Polygons of one straight wire from the origin, extruded once per
+    length and direction and then reused."""
+    if key not in _STRAIGHTS:
+        _, direction, length = key
+        end = (length / 1000, 0) if direction == "x" else (0, length / 1000)
+        wire = gf.path.extrude(gf.Path([(0, 0), end]), cross_section=section)
+        polygons = []
+        for layer_index, shapes in wire.get_polygons().items():
+            for polygon in shapes:
+                polygons.append((layer_index, [(point.x, point.y) for point in polygon.each_point_hull()]))
+        wire.delete()
+        _STRAIGHTS[key] = polygons
+    return _STRAIGHTS[key]
 
 
 def write_gds(drawing, path):

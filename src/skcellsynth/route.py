@@ -14,6 +14,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
+import numpy
 
 from . import template as tp
 from .rules import value as rv
@@ -44,10 +45,11 @@ HISTORY_STEP = 800.0
 
 
 class RouteError(Exception):
-    def __init__(self, message, net=None, box=None):
+    def __init__(self, message, net=None, box=None, nets=()):
         super().__init__(message)
         self.net = net
         self.box = box
+        self.nets = set(nets) or ({net} if net else set())
 
 
 @dataclass
@@ -185,23 +187,20 @@ class Grid:
 
     def _conflicts(self):
         """Pairs of elements on one layer closer than its spacing."""
-        bins = {}
-        size = 600
-        for index, (layer, rect) in enumerate(self.elements):
-            for key in range((rect[0] - 200) // size, (rect[2] + 200) // size + 1):
-                bins.setdefault((layer, key), []).append(index)
         self.conflicts = [set() for _ in self.elements]
-        for members in bins.values():
-            for i, a in enumerate(members):
-                layer, rect_a = self.elements[a]
-                for b in members[i + 1:]:
-                    if b in self.conflicts[a]:
-                        continue
-                    if not apart(rect_a, self.elements[b][1], SPACE[layer]):
-                        self.conflicts[a].add(b)
-                        self.conflicts[b].add(a)
-        for index in range(len(self.elements)):
-            self.conflicts[index].add(index)
+        for layer, space in SPACE.items():
+            members = [i for i, (element_layer, _) in enumerate(self.elements) if element_layer == layer]
+            if not members:
+                continue
+            boxes = numpy.array([self.elements[i][1] for i in members])
+            for row, index in enumerate(members):
+                x0, y0, x1, y1 = boxes[row]
+                dx = numpy.maximum(boxes[:, 0] - x1, x0 - boxes[:, 2])
+                dy = numpy.maximum(boxes[:, 1] - y1, y0 - boxes[:, 3])
+                close = numpy.nonzero(numpy.maximum(dx, dy) < space)[0]
+                self.conflicts[index].update(members[k] for k in close)
+            for index in members:
+                self.conflicts[index].add(index)
 
 
 # ----------------------------------------------------------------------------
@@ -326,7 +325,7 @@ def route(frame):
         present *= PRESENT_GROWTH
     worst = Counter(net for net in order for e in paths[net] if e in set(contested))
     raise RouteError(f"{frame.name}: {len(contested)} contested elements after {PASSES} passes",
-                     worst.most_common(1)[0][0] if worst else None)
+                     worst.most_common(1)[0][0] if worst else None, nets=set(worst))
 
 
 def pin_node(pin):
