@@ -70,8 +70,10 @@ MACRO skcell7t_inv_x1
       LAYER li1 ;
         RECT 0.000 2.295 1.380 2.465 ;
         RECT 0.375 1.525 0.545 1.695 ;
-        RECT 0.375 1.525 0.545 2.465 ;
+        RECT 0.375 1.525 0.545 2.115 ;
         RECT 0.375 1.525 0.560 1.695 ;
+        RECT 0.375 1.945 0.545 2.115 ;
+        RECT 0.375 1.945 0.545 2.465 ;
         RECT 0.375 2.295 0.545 2.465 ;
         RECT 0.390 1.445 0.560 2.115 ;
     END
@@ -89,8 +91,8 @@ MACRO skcell7t_inv_x1
         RECT 0.820 0.935 0.990 1.105 ;
         RECT 0.820 0.935 0.990 1.275 ;
         RECT 0.820 1.105 0.990 1.275 ;
-        RECT 0.820 1.105 0.990 2.115 ;
-        RECT 0.820 1.445 0.990 2.115 ;
+        RECT 0.820 1.105 0.990 1.775 ;
+        RECT 0.820 1.445 0.990 1.775 ;
         RECT 0.835 0.345 1.005 0.515 ;
         RECT 0.835 0.345 1.005 0.935 ;
         RECT 0.835 0.765 1.005 0.935 ;

@@ -16,7 +16,7 @@ from .model import NetlistError
 from .place import place
 from .route import RouteError, route
 
-ATTEMPTS = 12
+ATTEMPTS = 6
 WIDENING = 115
 
 
@@ -45,26 +45,18 @@ def synthesise(cdl_path):
 
 
 def _compact_and_route(netlist, placement):
-    """Compaction starts by keeping pads clear only of the output's contacts.
-    A net that the router cannot finish gets its contacts kept clear of the
-    pads too, and once all of them are, the gaps around it are widened. The
-    number of attempts is fixed."""
+    """Pads are kept clear of every contact off the rails, so that each
+    can cross the channel in li1. A net that the router still cannot
+    finish widens the gaps around it, a fixed number of times."""
     ports = netlist.signal_ports()
-    outputs = {port for port in ports if netlist.directions.get(port) == "output"}
-    frame = compact(netlist.name, placement, ports, straps=set())
-    straps = {contact.key for contact in frame.contacts if contact.net in outputs}
     extra = {}
     last_error = None
     for _ in range(ATTEMPTS):
-        frame = compact(netlist.name, placement, ports, extra_space=extra, straps=straps)
+        frame = compact(netlist.name, placement, ports, extra_space=extra)
         try:
             return frame, route(frame)
         except RouteError as error:
             last_error = error
-            keys = {c.key for c in frame.contacts if c.net in error.nets and c.net not in ("VGND", "VPWR")}
-            if not keys <= straps:
-                straps |= keys
-                continue
             touched = set().union(*(_columns_of(frame, net) for net in error.nets)) if error.nets else set()
             for index in range(len(placement.columns) - 1):
                 if index in touched or index + 1 in touched or not touched:
