@@ -12,6 +12,7 @@ from ortools.sat.python import cp_model
 
 from . import template as tp
 from .model import Placement
+from .rules import value as rv
 
 SUPPLY_RAILS = {"n": "VGND", "p": "VPWR"}
 UNIT = tp.GRID
@@ -199,8 +200,8 @@ def compact(name, placement, ports, extra_space=None, min_sites=0, straps=None):
         for x, row, net, left, right in strap_contacts:
             if net == gate_net:
                 continue
-            # a contact right of the group's first gate lies right of the pad
-            if left is not None and left >= group[-1]:
+            # a strap inside a group of columns is passed on its right
+            if left is not None and left >= group[0]:
                 model.Add(x - pad >= units(tp.PAD_TO_STRAP))
             elif right is not None and right <= group[0]:
                 model.Add(pad - x >= units(tp.PAD_TO_STRAP))
@@ -276,13 +277,14 @@ def _junction_edge(frame, row, left, right, w, side):
     placement = frame.placement
     left_w = placement.columns[left].finger(row).w
     right_w = placement.columns[right].finger(row).w
+    clear = tp.GATE_HALF + rv("poly_diff_space")
     if side == "right":
         if w <= right_w:
             return frame.gates[right] - tp.GATE_HALF
-        return frame.gates[right] - tp.GATE_HALF - 2 * tp.GATE_HALF
+        return frame.gates[right] - clear
     if w <= left_w:
         return frame.gates[left] + tp.GATE_HALF
-    return frame.gates[left] + tp.GATE_HALF + 2 * tp.GATE_HALF
+    return frame.gates[left] + clear
 
 
 def _poly(frame):

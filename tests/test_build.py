@@ -1,0 +1,179 @@
+# ----------------------------------------------------------------------------
+# test_build.py  Command line builds, refusals and written views
+# ----------------------------------------------------------------------------
+
+import filecmp
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from skcellsynth import template as tp
+from skcellsynth.__main__ import main
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BAD = sorted((CASES / "bad").glob("*.cdl"))
+CELLS = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap", "skcell7t_fill_x1", "skcell7t_fill_x2"]
+TWICE = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap"]
+REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "row_breaks", "met1_nets", "cpu_s"}
+CLASSES = {"skcell7t_tap": "CORE WELLTAP", "skcell7t_fill_x1": "CORE SPACER", "skcell7t_fill_x2": "CORE SPACER",
+           "skcell7t_xor2_tg": "CORE", "skcell7t_inv_x1": "CORE"}
+
+
+def command_line(*arguments):
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "src"), environment.get("PYTHONPATH")]))
+    return subprocess.run([sys.executable, "-m", "skcellsynth", *map(str, arguments)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def subckt_ports(path):
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper() == ".SUBCKT":
+            return fields[2:]
+    raise AssertionError(f"{path.name} has no .SUBCKT line")
+
+
+def untouched(folder):
+    return not folder.exists() or not any(folder.iterdir())
+
+
+def check_refusal(path, code, stderr):
+    assert code != 0
+    match = re.search(re.escape(str(path)) + r":(\d+):", stderr)
+    assert match, stderr
+    return int(match.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Builds through the command line
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every command line run of this module, started together because each
+    process spends most of its time importing gdsfactory."""
+    base = tmp_path_factory.mktemp("build")
+    jobs = {}
+    for cell in CELLS:
+        for copy in range(2 if cell in TWICE else 1):
+            out = base / f"{cell}_{copy}"
+            jobs[(cell, copy)] = (["build", CASES / f"{cell}.cdl", "--out", out], out)
+    jobs[("bad", 0)] = (["build", BAD[0], "--out", base / "bad"], base / "bad")
+    missing = base / "absent" / "skcell7t_none.cdl"
+    jobs[("missing", 0)] = (["build", missing, "--out", base / "missing"], base / "missing")
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
+        futures = {key: pool.submit(command_line, *arguments) for key, (arguments, _) in jobs.items()}
+        return {key: (futures[key].result(), jobs[key][1], jobs[key][0][1]) for key in jobs}
+
+
+def built(runs, cell, copy=0):
+    result, out, _ = runs[(cell, copy)]
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout), out
+
+
+def lef_text(out, cell):
+    return (out / "lef" / f"{cell}.lef").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------------
+
+def test_bad_cases_present():
+    assert len(BAD) >= 20
+
+
+@pytest.mark.parametrize("path", BAD, ids=[path.stem for path in BAD])
+def test_bad_netlist_refused(path, tmp_path, capsys):
+    # the same entry point as the command line, run in this process
+    out = tmp_path / "out"
+    code = main(["build", str(path), "--out", str(out)])
+    captured = capsys.readouterr()
+    line = check_refusal(path, code, captured.err)
+    assert 1 <= line <= len(path.read_text().splitlines())
+    assert captured.out == ""
+    assert untouched(out)
+
+
+def test_bad_netlist_refused_by_command_line(runs):
+    result, out, path = runs[("bad", 0)]
+    check_refusal(path, result.returncode, result.stderr)
+    assert result.stdout == ""
+    assert untouched(out)
+
+
+def test_missing_file_refused(runs, tmp_path, capsys):
+    result, out, path = runs[("missing", 0)]
+    check_refusal(path, result.returncode, result.stderr)
+    assert untouched(out)
+
+    missing = tmp_path / "skcell7t_none.cdl"
+    code = main(["build", str(missing), "--out", str(tmp_path / "out")])
+    check_refusal(missing, code, capsys.readouterr().err)
+    assert untouched(tmp_path / "out")
+
+
+# ----------------------------------------------------------------------------
+# Repeatability
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", TWICE)
+def test_rebuild_is_identical(runs, cell):
+    _, first = built(runs, cell, 0)
+    _, second = built(runs, cell, 1)
+    for view in (f"gds/{cell}.gds", f"lef/{cell}.lef"):
+        assert (first / view).stat().st_size > 0
+        assert filecmp.cmp(first / view, second / view, shallow=False), view
+
+
+# ----------------------------------------------------------------------------
+# LEF and report
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_macro(runs, cell):
+    report, out = built(runs, cell)
+    text = lef_text(out, cell)
+
+    size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", text, re.M)
+    assert size
+    assert float(size.group(1)) == pytest.approx(report["width_um"], abs=1e-9)
+    assert float(size.group(2)) == pytest.approx(2.38, abs=1e-9)
+    assert round(report["width_um"] * 1000) == report["sites"] * tp.SITE_WIDTH
+    assert re.search(r"^\s*SITE skcell7t_site ;", text, re.M)
+    assert re.findall(r"^\s*CLASS (.+?) ;", text, re.M) == [CLASSES[cell]]
+
+    pins = re.findall(r"^  PIN (\S+)", text, re.M)
+    assert pins == subckt_ports(CASES / f"{cell}.cdl")
+
+
+def test_tap_is_two_sites(runs):
+    report, out = built(runs, "skcell7t_tap")
+    assert report["sites"] == 2
+    assert "SIZE 0.920 BY 2.380 ;" in lef_text(out, "skcell7t_tap")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_report_fields(runs, cell):
+    report, _ = built(runs, cell)
+    assert REPORT_FIELDS <= set(report)
+    assert report["cell"] == cell
+    assert isinstance(report["met1_nets"], dict)
+    assert report["cpu_s"] >= 0
+
+
+def test_inverter_report(runs):
+    report, _ = built(runs, "skcell7t_inv_x1")
+    assert report["sites"] == 3
+    assert report["met1_nets"] == {}
+    assert report["breaks"] == 0
