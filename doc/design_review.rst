@@ -227,7 +227,49 @@ concern are not built.
        vector.
      - not built yet: on the pending list
 
-4. Found sound
+4. Changes found by the decks in the first part
+===============================================
+
+The first cells were taken through sign-off's Magic and KLayout decks, which
+moved the template in the places listed below. Each change was made in the
+template and the rule named, and no check was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - item
+     - what the decks showed
+     - change
+   * - implant edges
+     - A tap beside a logic cell put nsdm of one cell and nsdm of the other
+       corner to corner at y = 1.215 um, and likewise psdm (KLayout nsdm.1,
+       nsdm.2, psdm.1, psdm.2).
+     - nsdm stops at 0.87 um (0.125 um above the n strip) and psdm starts at
+       1.215 um. Both run 0.19 um past the row edges in every cell, the tap
+       included, and like implants of tap and logic cells keep 0.38 um
+       across the corner.
+   * - tap width
+     - Between those bands the p tap is 0.395 um tall, short of licon.7's
+       0.12 um at both ends of a licon in y, and a one-site tap is only
+       0.19 um wide (Magic licon.7).
+     - skcell7t_tap is two sites wide and takes licon.7 in x, with one licon
+       per tap. The kit's tapvpwrvgnd_1 is one site.
+   * - routing rows
+     - The channel holds one li1 row beside the pads, so transmission-gate
+       nets could not all cross it.
+     - n contacts sit at 0.43 um and p contacts at 1.61 um. A p contact off
+       VPWR keeps one licon, which frees an li1 row at 2.03 um. met1 runs on
+       rows at 0.51, 0.85, 1.19, 1.61 and 1.93 um, with mcon on the pin rows,
+       stacked on p contacts and at 0.51 um on n contacts.
+   * - transmission-gate XOR
+     - Every input must drive gates only, so B cannot feed a transmission
+       gate directly.
+     - skcell7t_xor2_tg buffers B (12 devices). It is 12 sites wide against
+       the kit's 7, because every column but the output has channel straps
+       on both sides and its pad must keep 0.34 um from each.
+
+5. Found sound
 ==============
 
 The nwell spacings, the 0.43 um contacted pitch, the li1 rail with an mcon

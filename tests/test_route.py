@@ -12,6 +12,7 @@ from skcellsynth.build import _compact_and_route
 from skcellsynth.cdl import read_cdl
 from skcellsynth.fold import fold_netlist
 from skcellsynth.place import place
+from skcellsynth import route
 from skcellsynth.route import SPACE, Routed, RouteError, apart, check_mcons, fill_notches
 from skcellsynth.rules import value as rv
 
@@ -196,3 +197,19 @@ def test_pins_on_grid_and_kept_clear(xor2):
         via_pad = (x - half_x, y - half_y, x + half_x, y + half_y)
         for net, rect in every_met1:
             assert clearance(via_pad, rect) >= SPACE["met1"], (port, net, rect)
+
+
+def test_met1_area_is_merged_area_by_hand():
+    # two overlapping met1 bars of one net: 1000 x 140 and 140 x 1000 nm,
+    # crossing in a 140 x 140 square, so 2 x 140000 - 19600 = 260400 nm2
+    routed = route.Routed(width=2000)
+    routed.add("X", "met1", (0, 0, 1000, 140))
+    routed.add("X", "met1", (0, 0, 140, 1000))
+    routed.add("VGND", "met1", (0, -240, 2000, 240))
+    assert route.met1_areas(routed) == {"X": 260400}
+
+
+def test_met1_area_empty_for_li1_only_net():
+    routed = route.Routed(width=2000)
+    routed.add("X", "li1", (0, 0, 1000, 170))
+    assert route.met1_areas(routed) == {}

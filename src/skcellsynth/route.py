@@ -469,11 +469,21 @@ def _result(grid, fixed, paths, pins, passes):
         result.add(net, layer, rect)
     fill_notches(result)
     check_mcons(result)
-    for net, shapes in result.shapes.items():
-        area = sum((r[2] - r[0]) * (r[3] - r[1]) for layer, r in shapes if layer == "met1")
-        if area and net not in RAILS:
-            result.met1_nets[net] = area
+    result.met1_nets = met1_areas(result)
     return result
+
+
+def met1_areas(result):
+    """Merged met1 area of each signal net, in nm2."""
+    areas = {}
+    for net, shapes in sorted(result.shapes.items()):
+        region = kdb.Region()
+        for layer, rect in shapes:
+            if layer == "met1":
+                region.insert(kdb.Box(*rect))
+        if net not in RAILS and not region.is_empty():
+            areas[net] = region.merged().area()
+    return areas
 
 
 def fill_notches(result):

@@ -1,0 +1,166 @@
+==================
+skcell7t datasheet
+==================
+
+1. Template
+===========
+
+Every skcell7t cell sits on one row template of seven 0.34 um tracks, drawn
+in the SKY130 process (sky130A) with sky130_fd_pr__nfet_01v8 and
+sky130_fd_pr__pfet_01v8 at L = 0.15 um. The template does not abut
+sky130_fd_sc_hd, so it has its own site (lef/skcell7t_site.lef) and track
+file (flow/tracks.info). All numbers in this section are design values from
+src/skcellsynth/template.py, derived there from the rule table in
+src/skcellsynth/rules.py and held by tests/test_template.py.
+
+1.1 Row
+-------
+
+The fixed dimensions of the row are listed below.
+
+================================  =============================================
+item                              value
+================================  =============================================
+cell height                       2.38 um (7 x 0.34 um)
+site                              skcell7t_site, 0.46 x 2.38 um, CORE, SYMMETRY Y
+met1 rails                        0.48 um wide, centred on the bottom (VGND) and top (VPWR) edges
+li1 rails                         0.17 um wide, centred on each edge, mcon at every site
+pin grid                          li1, x = 0.23 + 0.46 i, y = 0.85 or 1.19
+nwell                             1.12 to 2.57 um, 0.19 um past both sides
+nsdm, psdm                        -0.19 to 0.87 um and 1.215 to 2.57 um
+cell marker                       areaid.standardc (81/4) over the whole cell
+================================  =============================================
+
+1.2 Heights
+-----------
+
+The heights inside the cell follow from the rules below, with y measured from
+the bottom edge.
+
+=========================  ===============  ===============================================
+item                       y (um)           governing rules
+=========================  ===============  ===============================================
+n diffusion strip          0.235 to 0.745   poly.8 and poly.2 across the row edge
+n contact licon            0.345 to 0.515   licon.5a, li.5 below the 0.85 pin row
+poly contact licon         0.935 to 1.105   licon.14 (0.19 to n diffusion)
+psdm edge                  1.215            licon.9 (0.11 from the poly licon)
+nwell edge                 1.12             difftap.9 (0.34 from n diffusion), difftap.8
+p diffusion strip          1.34 to 2.145    Magic licon.9 + psdm.5a (0.235 from the poly licon)
+p contact licon            1.525 to 1.695   li.5 above the 1.19 pin row
+=========================  ===============  ===============================================
+
+The largest single finger is 0.51 um for an nfet and 0.805 um for a pfet.
+The smallest finger of a folded device is 0.42 um, the smallest bin of the
+kit's models at L = 0.15 um. Totals with no legal folding are refused with
+their allowed ranges, as listed below.
+
+=======  ===================  =======================================================
+device   finger range (um)    totals with no legal folding (um)
+=======  ===================  =======================================================
+nfet     0.42 to 0.51         0.51 to 0.84, 1.02 to 1.26, 1.53 to 1.68, 2.04 to 2.10
+pfet     0.42 to 0.805        0.805 to 0.84
+=======  ===================  =======================================================
+
+1.3 Compaction distances
+------------------------
+
+Gate positions are placed on the 0.005 um grid at the distances below, and the
+cell width is rounded up to whole sites. A row of k contacted gates with no
+break is therefore 0.95 + 0.43 (k - 1) um.
+
+==================================================  =========  ==================================
+between                                             um         from
+==================================================  =========  ==================================
+gate centres with a diffusion contact between       0.43       poly.1a, licon.11, licon.1
+gate centres on shared diffusion without contact    0.36       poly.1a, poly.2
+gate centres across a diffusion break               0.95       contacted ends, difftap.3
+outermost gate centre and the cell side             0.475      contacted end, half of difftap.3
+two poly contact pads                               0.48       licon.8, poly.2
+a pad and an li1 strap crossing the channel         0.34       li.1, li.3
+==================================================  =========  ==================================
+
+1.4 Taps
+--------
+
+skcell7t_tap ties VPB to VPWR with an n tap under the top rail and VNB to
+VGND with a p tap above the bottom rail. The latch-up rule allows 15 um from
+any diffusion to a tap of its own well, and the template gives OpenROAD's
+``tapcell -distance`` the value 14 um. Under the pattern that the installed
+OpenROAD places at that distance, the worst distance is about 14.25 um for
+blocks 20 to 100 um wide (tests/test_taps.py, against
+tests/cases/tap_pattern_openroad.txt). A core narrower than 14.26 um gets no
+tap from tapcell at all, and that case is kept as an expected failure.
+
+2. Cells
+========
+
+2.1 Widths
+----------
+
+The cells built so far are listed below with their width beside the nearest
+sky130_fd_sc_hd cell. The skcell7t row is 2.38 um high and the kit's is
+2.72 um, so the area ratio is lower than the site ratio. Widths and areas
+come from ``make`` and ``signoff run signoff/skcell7t.toml`` at commit
+bc6d046 (figures area_um2, sites_* and area_ratio_*).
+
+==================  =====  ==========  ===============  =========  ===========
+cell                sites  area (um2)  kit cell         kit sites  area ratio
+==================  =====  ==========  ===============  =========  ===========
+skcell7t_inv_x1     3      3.2844      inv_1            3          0.875
+skcell7t_xor2_tg    12     13.138      xor2_1           7          1.50
+skcell7t_tap        2      2.1896      tapvpwrvgnd_1    1          (not compared)
+skcell7t_fill_x1    1      1.0948      fill_1           1          (not compared)
+skcell7t_fill_x2    2      2.1896      fill_2           2          (not compared)
+==================  =====  ==========  ===============  =========  ===========
+
+skcell7t_xor2_tg is wider than the kit's cell for two reasons. Every input
+drives gates only, so B is buffered before the transmission gates and the
+cell has 12 devices in 6 columns with 2 diffusion breaks. Every column but
+the output inverter also has li1 straps across the channel on both sides, and
+each poly contact pad keeps 0.34 um from them.
+
+2.2 Synthesis
+-------------
+
+Each cell is synthesised from its CDL in tests/cases on one core. The table
+below gives the placement result and the best CPU time of three runs of
+``skcellsynth.build.synthesise()``, from ``make bench`` at commit bc6d046
+(imports excluded; importing gdsfactory takes a further 3.7 s).
+
+==================  =======  ========  ===========  ==================  ==========
+cell                devices  columns   row breaks   nets with met1      CPU (s)
+==================  =======  ========  ===========  ==================  ==========
+skcell7t_xor2_tg    12       6         2            A, AN, BB, BN, Z    1.90
+skcell7t_inv_x1     2        1         0            none                0.06
+skcell7t_tap        0        0         0            none                0.00
+skcell7t_fill_x1    0        0         0            none                0.00
+skcell7t_fill_x2    0        0         0            none                0.00
+==================  =======  ========  ===========  ==================  ==========
+
+The in-cell met1 of each net is written to the LEF as OBS, and every input
+keeps its pin crossing clear of in-cell met1.
+
+2.3 Ports
+---------
+
+The signal ports of the cells are listed below. Every cell also has VPWR,
+VGND, VPB and VNB, except the tap, which has only the two rails.
+
+==================  ======  =========  ===========
+cell                port    direction  function
+==================  ======  =========  ===========
+skcell7t_inv_x1     A       input
+skcell7t_inv_x1     Y       output     Y = !A
+skcell7t_xor2_tg    A, B    input
+skcell7t_xor2_tg    Y       output     Y = A ^ B
+==================  ======  =========  ===========
+
+3. Sign-off status
+==================
+
+``signoff run signoff/skcell7t.toml`` at commit bc6d046 ended SIGNOFF OPEN.
+The items drc (Magic and KLayout), abutment, lvs, pex, lef, original,
+rebuilt and lock passed for all five cells. The items routed, logic,
+liberty, arcs, spec and goals are open, each with its reason in
+signoff/pending, because the characteriser, the benches and the block are not
+built yet. No delay, energy or Liberty figure exists for these cells yet.
