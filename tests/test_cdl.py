@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from skcellsynth import cdl
 from skcellsynth.cdl import read_cdl
 from skcellsynth.model import NetlistError
 
@@ -276,3 +277,13 @@ MPH HI LO VPWR VPB {PFET} W=0.80 L=0.15
 .ENDS
 """
     assert read_cdl(write(tmp_path, text)).directions["HI"] == "output"
+
+
+def test_device_graph_of_inverter():
+    netlist = cdl.read_cdl(CASES / "skcell7t_inv_x1.cdl")
+    graph = cdl.device_graph(netlist)
+    assert set(graph.nodes) >= {"A", "Y", "VGND", "VPWR"}
+    edges = {key: data for _, _, key, data in graph.edges(keys=True, data=True)}
+    assert edges["MN0"]["kind"] == "n" and edges["MN0"]["gate"] == "A" and edges["MN0"]["w"] == 510
+    assert edges["MP0"]["kind"] == "p" and edges["MP0"]["w"] == 800
+    assert graph.number_of_edges("Y", "VGND") == 1 and graph.number_of_edges("Y", "VPWR") == 1

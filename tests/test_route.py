@@ -199,7 +199,7 @@ def test_pins_on_grid_and_kept_clear(xor2):
             assert clearance(via_pad, rect) >= SPACE["met1"], (port, net, rect)
 
 
-def test_met1_area_is_merged_area_by_hand():
+def test_met1_area_matches_hand_calculation():
     # two overlapping met1 bars of one net: 1000 x 140 and 140 x 1000 nm,
     # crossing in a 140 x 140 square, so 2 x 140000 - 19600 = 260400 nm2
     routed = route.Routed(width=2000)

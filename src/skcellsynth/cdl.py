@@ -9,6 +9,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import networkx
+
 from . import fold, template
 from .model import NFET, PFET, SUPPLIES, Device, Netlist, NetlistError
 from .rules import value as rv
@@ -40,6 +42,17 @@ class Block:
     line: int
     devices: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+
+
+def device_graph(netlist):
+    """The netlist as a multigraph: nets are nodes, and every device is an
+    edge from source to drain carrying its kind, gate net, W and L."""
+    graph = networkx.MultiGraph(name=netlist.name)
+    graph.add_nodes_from(netlist.ports)
+    for device in netlist.devices:
+        graph.add_edge(device.source, device.drain, key=device.name, kind=device.kind,
+                       gate=device.gate, w=device.w, l=device.l)
+    return graph
 
 
 def _um(length):
