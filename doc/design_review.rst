@@ -2,15 +2,16 @@
 skcell7t design review
 ======================
 
-1. Design reviewed
-==================
+1. Scope
+========
 
-The plan for skcellsynth (the architecture) was reviewed against the
-specification before any design work started. The reviewers worked concrete
-cases through the template, the synthesiser, the cells, the block and the
-budgets at the worst corner, with real loads and parasitics, and reported
-only faults they could show with a failing case. The plan was then fixed, and
-each finding is kept below with the test or run that covers it.
+The plan for skcellsynth (the architecture) went through a design review
+against the specification before any design work started. Its reviewers
+worked concrete cases through the template, the synthesiser, the cells, the
+block and the budgets at the worst corner, with real loads and parasitics,
+and reported only faults they could show with a failing case. The plan was
+then fixed, and each finding is kept below with the test or run that covers
+it.
 
 2. Findings
 ===========
