@@ -7,7 +7,7 @@ n = ceil(W / W_max) fingers, each between FINGER_MIN and the strip maximum."""
 from . import template
 from .model import Finger
 
-STRIP_MAX = {"n": template.N_FINGER_MAX, "p": template.P_FINGER_MAX}
+STRIP_MAX = {kind: high for kind, (_, high) in template.FOLD_RANGE.items()}
 KIND_NAME = {"n": "nfet", "p": "pfet"}
 
 

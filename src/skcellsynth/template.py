@@ -47,6 +47,9 @@ FINGER_MIN      = rv("model_w_min")                                   # 420
 NFET_W_MIN      = rv("stdcell_nfet_w_min")                            # 360
 W_TOLERANCE     = 0.005
 
+# finger range per strip; fold.gaps() lists the totals that no folding meets
+FOLD_RANGE      = {"n": (FINGER_MIN, N_FINGER_MAX), "p": (FINGER_MIN, P_FINGER_MAX)}
+
 # Implants stop short of the channel. nsdm and psdm run 0.19 um past the
 # row edges so that every cell, tap included, continues the same band there.
 NSDM_TOP        = N_TOP + rv("implant_diff_enc")                      # 870
