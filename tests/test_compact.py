@@ -281,12 +281,12 @@ def test_group_pad_keeps_clear_of_inner_straps():
 # ----------------------------------------------------------------------------
 
 def test_empty_placement_raises():
-    with pytest.raises((CompactionError, IndexError)):
+    with pytest.raises(CompactionError):
         compact("empty", Placement([], []), [])
 
 
 def test_short_flip_list_raises(xor2):
     _, placement = xor2
     garbled = Placement(list(placement.columns), list(placement.flips[:-1]))
-    with pytest.raises((CompactionError, IndexError)):
+    with pytest.raises(CompactionError):
         compact("garbled", garbled, ["A", "B", "Y"])

@@ -134,6 +134,8 @@ def compact(name, placement, ports, extra_space=None, min_sites=0, straps=None):
     straps names the contacts, as (row, left column, right column), whose
     li1 crosses the channel; by default every contact off the rails."""
     extra_space = extra_space or {}
+    if not placement.columns or len(placement.flips) != len(placement.columns):
+        raise CompactionError(f"{name}: the placement has no columns or a flip missing")
     units = lambda length: -(-length // UNIT)
     model = cp_model.CpModel()
     count = len(placement.columns)
