@@ -20,7 +20,7 @@ def finger(device, kind, gate, left, right, index=0):
 
 
 def cost(placement):
-    return placement.row_breaks, placement.breaks
+    return placement.breaks, placement.pads, placement.row_breaks
 
 
 # ----------------------------------------------------------------------------
@@ -123,9 +123,10 @@ def test_empty_column_cuts_its_row():
         finger("MN3", "n", "B", "c", "d"),
         finger("MP3", "p", "B", "v", "w"),
     ]
-    assert brute_force(fingers) == (1, 1)
-    assert cost(place_exact(fingers)) == (1, 1)
-    assert cost(place(fingers)) == (1, 1)
+    # one boundary cut, three pads on three gate nets, one row cut
+    assert brute_force(fingers) == (1, 3, 1)
+    assert cost(place_exact(fingers)) == (1, 3, 1)
+    assert cost(place(fingers)) == (1, 3, 1)
 
 
 # ----------------------------------------------------------------------------
@@ -153,7 +154,7 @@ def test_place_matches_exact_on_netlists(name):
 def test_inverter_needs_no_break():
     result = place(netlist_fingers("skcell7t_inv_x1"))
     assert len(result.columns) == 1
-    assert cost(result) == (0, 0)
+    assert cost(result) == (0, 1, 0)
 
 
 def test_place_repeats_on_xor2():
@@ -200,7 +201,7 @@ def test_pairings_drop_repeats_of_one_device():
     options = pairings(fingers)
     assert len(options) == 1
     assert len(options[0]) == 4
-    assert cost(place(fingers)) == cost(place_exact(fingers)) == (0, 0)
+    assert cost(place(fingers)) == cost(place_exact(fingers)) == (0, 1, 0)
 
 
 def test_pairings_keep_distinct_devices():
@@ -219,34 +220,47 @@ def test_best_pairing_in_either_order(swap):
     options = pairings(fingers)
     costs = [cost(exact_columns(columns)) for columns in options]
     best_index = 1 if swap else 0
-    assert costs[best_index] == (0, 0)
+    assert costs[best_index] == (0, 2, 0)
     assert costs[1 - best_index] > costs[best_index]
 
-    assert cost(place(fingers)) == (0, 0)
-    assert cost(place_exact(fingers)) == (0, 0)
+    assert cost(place(fingers)) == (0, 2, 0)
+    assert cost(place_exact(fingers)) == (0, 2, 0)
     assert set(place(fingers).columns) == set(options[best_index])
 
 
-def placement(row_breaks, breaks, gate):
-    return model.Placement([model.Column(gate)], [(False, False)], breaks, row_breaks)
+def placement(breaks, pads, row_breaks, gate):
+    return model.Placement([model.Column(gate)], [(False, False)], breaks, row_breaks, pads)
 
 
-@pytest.mark.parametrize("values", [[(1, 1), (2, 2)], [(2, 2), (1, 1)],
-                                    [(1, 2), (1, 1)], [(1, 1), (1, 2)]])
+@pytest.mark.parametrize("values", [[(1, 1, 1), (2, 2, 2)], [(2, 2, 2), (1, 1, 1)],
+                                    [(1, 2, 1), (1, 1, 1)], [(1, 1, 1), (1, 1, 2)]])
 def test_cheapest_in_either_order(values):
-    candidates = [placement(rows, breaks, str(i)) for i, (rows, breaks) in enumerate(values)]
+    candidates = [placement(*value, str(i)) for i, value in enumerate(values)]
     assert cost(cheapest(candidates)) == min(values)
 
 
 def test_cheapest_keeps_first_on_tie():
-    candidates = [placement(1, 1, "first"), placement(1, 1, "second")]
+    candidates = [placement(1, 1, 1, "first"), placement(1, 1, 1, "second")]
     assert cheapest(candidates).columns[0].gate == "first"
 
 
-def test_row_breaks_rank_before_boundaries():
-    candidates = [placement(2, 1, "two_rows"), placement(1, 2, "one_row")]
-    assert cheapest(candidates).columns[0].gate == "one_row"
-    assert cheapest(candidates[::-1]).columns[0].gate == "one_row"
+def test_boundaries_rank_before_pads_and_row_breaks():
+    candidates = [placement(2, 1, 1, "two_boundaries"), placement(1, 3, 2, "one_boundary")]
+    assert cheapest(candidates).columns[0].gate == "one_boundary"
+    assert cheapest(candidates[::-1]).columns[0].gate == "one_boundary"
+
+
+def test_pads_rank_before_row_breaks():
+    candidates = [placement(2, 6, 2, "six_pads"), placement(2, 5, 3, "five_pads")]
+    assert cheapest(candidates).columns[0].gate == "five_pads"
+    assert cheapest(candidates[::-1]).columns[0].gate == "five_pads"
+
+
+def test_neighbours_on_one_gate_share_a_pad():
+    columns = [model.Column("A"), model.Column("A"), model.Column("B"), model.Column("A")]
+    assert model.pad_count(columns) == 3
+    assert model.pad_count(columns[::-1]) == 3
+    assert model.pad_count(columns[:2]) == 1
 
 
 # ----------------------------------------------------------------------------

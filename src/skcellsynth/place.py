@@ -218,11 +218,17 @@ def build_model(columns):
             cp.Add(low <= position[index])
             cp.Add(high >= position[index])
         spans.append(high - low)
-    span_weight = 1
-    boundary_weight = count * max(1, len(spans)) + 1
-    cut_weight = boundary_weight * (count + 1)
-    cp.Minimize(cut_weight * sum(cut for cuts in row_cuts for cut in cuts.values())
-                + boundary_weight * sum(boundaries) + span_weight * sum(spans))
+    # pads: one per column, less one for every pair of neighbours on one gate
+    shared = [arcs[i + 1, j + 1] for i in range(count) for j in range(count)
+              if i != j and columns[i].gate == columns[j].gate]
+
+    # lexicographic weights: boundaries, pads, row cuts, then span
+    cut_weight = count * max(1, len(spans)) + 1
+    pad_weight = cut_weight * (2 * count + 1)
+    boundary_weight = pad_weight * (count + 1)
+    cp.Minimize(boundary_weight * sum(boundaries) - pad_weight * sum(shared)
+                + cut_weight * sum(cut for cuts in row_cuts for cut in cuts.values())
+                + sum(spans))
     return cp, arcs, flip
 
 
@@ -262,8 +268,8 @@ def add_hint(cp, columns, arcs, flip):
 # ----------------------------------------------------------------------------
 
 def make_placement(columns, flips):
-    row_breaks, breaks = model.placement_cost(columns, flips)
-    return model.Placement(list(columns), list(flips), breaks=breaks, row_breaks=row_breaks)
+    breaks, pads, row_breaks = model.placement_cost(columns, flips)
+    return model.Placement(list(columns), list(flips), breaks=breaks, row_breaks=row_breaks, pads=pads)
 
 
 def place_columns(columns, seed=SEED, work_limit=WORK_LIMIT):
@@ -290,7 +296,7 @@ def place_columns(columns, seed=SEED, work_limit=WORK_LIMIT):
 
 
 def cost(placement):
-    return placement.row_breaks, placement.breaks, channel_span(placement)
+    return placement.breaks, placement.pads, placement.row_breaks, channel_span(placement)
 
 
 def cheapest(placements):

@@ -43,18 +43,18 @@ def boundary_cuts(columns, left, left_flips, right, right_flips, remaining, mask
 # ----------------------------------------------------------------------------
 
 def exact_columns(columns):
-    """Least (row breaks, boundaries) order and flips for one pairing. The
-    state is the placed set, the last column and its flips."""
+    """Least (boundaries, pads, row breaks) order and flips for one pairing.
+    The state is the placed set, the last column and its flips, and costs
+    are tuples added element by element."""
     count = len(columns)
     full = (1 << count) - 1
-    weight = count + 1
     masks = row_masks(columns)
     flips = [column_flips(column) for column in columns]
 
     best = {}
     for index in range(count):
         for flip in flips[index]:
-            best[1 << index, index, flip] = (0, None)
+            best[1 << index, index, flip] = ((0, 1, 0), None)
 
     for placed in range(1, full + 1):
         remaining = full & ~placed
@@ -71,10 +71,11 @@ def exact_columns(columns):
                         continue
                     for flip in flips[index]:
                         cuts = boundary_cuts(columns, last, last_flip, index, flip, remaining, masks)
-                        step = weight * cuts + (1 if cuts else 0)
+                        pad = 0 if columns[last].gate == columns[index].gate else 1
+                        step = (total[0] + (1 if cuts else 0), total[1] + pad, total[2] + cuts)
                         target = (placed | 1 << index, index, flip)
-                        if target not in best or total + step < best[target][0]:
-                            best[target] = (total + step, state)
+                        if target not in best or step < best[target][0]:
+                            best[target] = (step, state)
 
     finals = [(best[state][0], state) for state in best if state[0] == full]
     state = min(finals, key=lambda final: final[0])[1]
