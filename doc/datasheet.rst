@@ -101,13 +101,13 @@ The cells built so far are listed below with their width beside the nearest
 sky130_fd_sc_hd cell. The skcell7t row is 2.38 um high and the kit's is
 2.72 um, so the area ratio is lower than the site ratio. Widths and areas
 come from ``make`` and ``signoff run signoff/skcell7t.toml`` at commit
-bc6d046 (figures area_um2, sites_* and area_ratio_*).
+6b125fc (figures area_um2, sites_* and area_ratio_*).
 
 ==================  =====  ==========  ===============  =========  ===========
 cell                sites  area (um2)  kit cell         kit sites  area ratio
 ==================  =====  ==========  ===============  =========  ===========
 skcell7t_inv_x1     3      3.2844      inv_1            3          0.875
-skcell7t_xor2_tg    12     13.138      xor2_1           7          1.50
+skcell7t_xor2_tg    11     12.043      xor2_1           7          1.375
 skcell7t_tap        2      2.1896      tapvpwrvgnd_1    1          (not compared)
 skcell7t_fill_x1    1      1.0948      fill_1           1          (not compared)
 skcell7t_fill_x2    2      2.1896      fill_2           2          (not compared)
@@ -115,23 +115,25 @@ skcell7t_fill_x2    2      2.1896      fill_2           2          (not compared
 
 skcell7t_xor2_tg is wider than the kit's cell for two reasons. Every input
 drives gates only, so B is buffered before the transmission gates and the
-cell has 12 devices in 6 columns with 2 diffusion breaks. Every column but
-the output inverter also has li1 straps across the channel on both sides, and
-each poly contact pad keeps 0.34 um from them.
+cell has 12 devices in 6 columns with 2 cut boundaries. Most columns also
+have li1 straps across the channel on both sides, and each poly contact pad
+keeps 0.34 um from them. The two columns on gate A sit side by side and share
+one pad, which is why the placer ranks pads before row breaks.
 
 2.2 Synthesis
 -------------
 
 Each cell is synthesised from its CDL in tests/cases on one core. The table
 below gives the placement result and the best CPU time of three runs of
-``skcellsynth.build.synthesise()``, from ``make bench`` at commit bc6d046
-(imports excluded; importing gdsfactory takes a further 3.7 s).
+``skcellsynth.build.synthesise()``, from ``make bench`` at commit 6b125fc
+(imports excluded; importing skcellsynth and gdsfactory takes a further
+3.8 s).
 
 ==================  =======  ========  ===========  ==================  ==========
 cell                devices  columns   row breaks   nets with met1      CPU (s)
 ==================  =======  ========  ===========  ==================  ==========
-skcell7t_xor2_tg    12       6         2            A, AN, BB, BN, Z    1.90
-skcell7t_inv_x1     2        1         0            none                0.06
+skcell7t_xor2_tg    12       6         3            AN, BB, BN, Z       1.18
+skcell7t_inv_x1     2        1         0            none                0.11
 skcell7t_tap        0        0         0            none                0.00
 skcell7t_fill_x1    0        0         0            none                0.00
 skcell7t_fill_x2    0        0         0            none                0.00
@@ -158,7 +160,7 @@ skcell7t_xor2_tg    Y       output     Y = A ^ B
 3. Sign-off status
 ==================
 
-``signoff run signoff/skcell7t.toml`` at commit bc6d046 ended SIGNOFF OPEN.
+``signoff run signoff/skcell7t.toml`` at commit 6b125fc ended SIGNOFF OPEN.
 The items drc (Magic and KLayout), abutment, lvs, pex, lef, original,
 rebuilt and lock passed for all five cells. The items routed, logic,
 liberty, arcs, spec and goals are open, each with its reason in

@@ -266,9 +266,11 @@ template and the rule named, and no check was eased.
    * - transmission-gate XOR
      - Every input must drive gates only, so B cannot feed a transmission
        gate directly.
-     - skcell7t_xor2_tg buffers B (12 devices). It is 12 sites wide against
-       the kit's 7, because every column but the output has channel straps
-       on both sides and its pad must keep 0.34 um from each.
+     - skcell7t_xor2_tg buffers B (12 devices). It is 11 sites wide against
+       the kit's 7, because most columns have channel straps on both sides
+       and each pad must keep 0.34 um from them. The placer ranks cut
+       boundaries first, then pads (neighbours on one gate share one), then
+       row breaks, which saved one site on this cell.
 
 5. Found sound
 ==============
