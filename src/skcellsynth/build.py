@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import template as tp
 from .cdl import read_cdl
-from .compact import compact, pad_groups
+from .compact import compact
 from .draw import fill_cell, logic_cell, tap_cell, write_gds
 from .fold import fold_netlist
 from .lef import write_lef

@@ -4,7 +4,6 @@
 
 import itertools
 
-from . import model
 from .place import ROWS, cheapest, make_placement, pairings
 
 
