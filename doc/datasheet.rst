@@ -86,9 +86,11 @@ skcell7t_tap ties VPB to VPWR with an n tap under the top rail and VNB to
 VGND with a p tap above the bottom rail. The latch-up rule allows 15 um from
 any diffusion to a tap of its own well, and the template gives OpenROAD's
 ``tapcell -distance`` the value 14 um. Under the pattern that the installed
-OpenROAD places at that distance, the worst distance is about 14.25 um for
-blocks 20 to 100 um wide (tests/test_taps.py, against
-tests/cases/tap_pattern_openroad.txt). A core narrower than 14.26 um gets no
+OpenROAD places at that distance, the worst distance with the two-site
+skcell7t_tap is 14.26 um for blocks 14.72 to 100 um wide
+(``worst_tap_distance`` of src/skcellsynth/taps.py at commit 473af96, called
+for four-row cores 14.72, 20 and 60 um wide; tests/test_taps.py holds it to
+the 15 um limit and the pattern to tests/cases/tap_pattern_openroad.txt). A core narrower than 14.72 um gets no
 tap from tapcell at all, and that case is kept as an expected failure.
 
 2. Cells

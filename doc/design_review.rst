@@ -177,8 +177,9 @@ The bottom and top rows get a tap every distance, and inner rows one every
 two distances, starting one distance in on even rows and two on odd rows.
 With every point of a row counted as diffusion and each tap taken as the
 centre line of its cell, the worst distance under the 14 um setting is
-about 14.25 um. Note that tapcell places no tap at all in a core narrower
-than 14.26 um, and tests/test_taps.py keeps that case as an expected failure.
+14.26 um with the two-site skcell7t_tap (``worst_tap_distance`` at commit
+473af96, four-row cores 14.72 to 60 um wide). Note that tapcell places no tap at all in a core narrower than
+14.72 um, and tests/test_taps.py keeps that case as an expected failure.
 
 3. Cases from a second review
 =============================

@@ -12,7 +12,10 @@ from skcellsynth.taps import (row_distances, row_width, tap_positions,
                               worst_distance, worst_tap_distance)
 
 FIXTURE = Path(__file__).parent / "cases" / "tap_pattern_openroad.txt"
-TAP_WIDTH = template.SITE_WIDTH
+# the pattern tests follow the fixture's one-site tap; the latch-up tests use
+# skcell7t_tap as drawn
+PATTERN_TAP = template.SITE_WIDTH
+TAP_WIDTH = template.TAP_SITES * template.SITE_WIDTH
 LIMIT = template.TAP_DISTANCE_LIMIT
 DISTANCE = template.TAPCELL_DISTANCE
 
@@ -62,13 +65,13 @@ def test_model_matches_openroad(case):
 
 
 def test_inner_odd_rows_of_a_narrow_core_have_no_tap():
-    pattern = tap_positions(25000, 5, DISTANCE, TAP_WIDTH)
+    pattern = tap_positions(25000, 5, DISTANCE, PATTERN_TAP)
     assert pattern == [[13800], [], [13800], [], [13800]]
 
 
 def test_tap_that_just_fits_is_kept():
-    assert tap_positions(28060, 3, DISTANCE, TAP_WIDTH)[1] == [27600]
-    assert tap_positions(28059, 3, DISTANCE, TAP_WIDTH)[1] == []
+    assert tap_positions(28060, 3, DISTANCE, PATTERN_TAP)[1] == [27600]
+    assert tap_positions(28059, 3, DISTANCE, PATTERN_TAP)[1] == []
 
 
 # ----------------------------------------------------------------------------
@@ -76,8 +79,9 @@ def test_tap_that_just_fits_is_kept():
 # ----------------------------------------------------------------------------
 
 NO_TAP = pytest.mark.xfail(strict=True, reason=(
-    "tapcell places no tap in a core narrower than one distance plus a tap "
-    "width (14.26 um), so every well is left without a tap"))
+    "tapcell places no tap in a core narrower than one distance, snapped to "
+    "the site, plus the tap's width (14.72 um for skcell7t_tap), so every well "
+    "is left without a tap"))
 
 
 def core_cases():
