@@ -23,8 +23,6 @@ class Contact:
     x: int
     row: str              # "n" or "p"
     net: str
-    x_min: int = 0        # diffusion extent on both sides of the licon
-    x_max: int = 0
     key: tuple = ()       # (row, left column, right column), stable across compactions
 
 
@@ -250,7 +248,6 @@ def _row_y(row, w):
 
 def _diffusion(frame):
     placement = frame.placement
-    half = tp.CONTACT_HALF + 40
     for row in ("n", "p"):
         for run in row_runs(placement, row):
             for position, (index, _, _) in enumerate(run):
@@ -268,9 +265,6 @@ def _diffusion(frame):
                     neighbour = run[position + 1][0]
                     x1 = _junction_edge(frame, row, index, neighbour, finger.w, side="right")
                 frame.diffusion.append(DiffRect(row, x0, x1, y0, y1))
-    for contact in frame.contacts:
-        contact.x_min = contact.x - half
-        contact.x_max = contact.x + half
 
 
 def _junction_edge(frame, row, left, right, w, side):

@@ -323,7 +323,8 @@ def route(frame):
         for element in set(contested):
             history[element] += HISTORY_STEP
         present *= PRESENT_GROWTH
-    worst = Counter(net for net in order for e in paths[net] if e in set(contested))
+    contested = set(contested)
+    worst = Counter(net for net in order for e in paths[net] if e in contested)
     raise RouteError(f"{frame.name}: {len(contested)} contested elements after {number} passes",
                      worst.most_common(1)[0][0] if worst else None, nets=set(worst))
 
