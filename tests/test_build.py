@@ -21,7 +21,8 @@ CASES = ROOT / "tests" / "cases"
 BAD = sorted((CASES / "bad").glob("*.cdl"))
 CELLS = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap", "skcell7t_fill_x1", "skcell7t_fill_x2"]
 TWICE = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap"]
-REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "row_breaks", "met1_nets", "cpu_s"}
+REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "row_breaks", "met1_nets", "cpu_s", "stages"}
+LOGIC_STAGES = ["read", "fold", "place", "compact and route", "draw", "write"]
 CLASSES = {"skcell7t_tap": "CORE WELLTAP", "skcell7t_fill_x1": "CORE SPACER", "skcell7t_fill_x2": "CORE SPACER",
            "skcell7t_xor2_tg": "CORE", "skcell7t_inv_x1": "CORE"}
 
@@ -177,3 +178,15 @@ def test_inverter_report(runs):
     assert report["sites"] == 3
     assert report["met1_nets"] == {}
     assert report["breaks"] == 0
+
+
+@pytest.mark.parametrize("cell, stages", [("skcell7t_inv_x1", LOGIC_STAGES), ("skcell7t_tap", ["read", "draw", "write"])])
+def test_stage_times(runs, cell, stages):
+    report, _ = built(runs, cell)
+    assert [times["stage"] for times in report["stages"]] == stages
+    for times in report["stages"]:
+        assert set(times) == {"stage", "elapsed_s", "cpu_s"}
+        assert times["elapsed_s"] >= 0 and times["cpu_s"] >= 0
+    result, _, _ = runs[(cell, 0)]
+    printed = re.findall(rf"^skcellsynth: {cell}: (.+?)\s+elapsed", result.stderr, re.M)
+    assert printed == stages

@@ -7,11 +7,13 @@ from pathlib import Path
 import pytest
 
 from skcellsynth import cdl
+from skcellsynth.build import synthesise
 from skcellsynth.cdl import read_cdl
 from skcellsynth.model import NetlistError
 
 CASES = Path(__file__).parent / "cases"
 BAD = CASES / "bad"
+REGRESS = CASES / "regress"
 
 # Bad netlists in tests/cases/bad, one refusal each, with the line the
 # refusal names and a keyword of its reason.
@@ -32,8 +34,9 @@ REFUSALS = {
     "wrong_l.cdl":               (7,  "library's L"),
     "l_0p16.cdl":                (6,  "library's L"),
     "w_below_min.cdl":           (6,  "below the least width"),
-    "w_0p355.cdl":               (6,  "below the least width"),
-    "w_0p355_pfet.cdl":          (7,  "below the least width"),
+    "w_0p355.cdl":               (6,  "below the least width of 0.36 um for an nfet"),
+    "w_0p355_pfet.cdl":          (7,  "below the least width of 0.42 um for a pfet"),
+    "pfet_w_0p415.cdl":          (7,  "below the least width of 0.42 um for a pfet"),
     "w_off_grid.cdl":            (6,  "off the 0.005 um grid"),
     "w_in_gap.cdl":              (6,  "folding gap"),
 
@@ -184,7 +187,7 @@ def test_supply_only_cells(name, ports):
 @pytest.mark.parametrize("n,p", [
     ("0.51", "0.80"), ("0.84", "0.80"), ("1.02", "0.80"), ("1.26", "0.80"),
     ("1.53", "0.80"), ("1.68", "0.80"), ("2.04", "0.80"), ("2.10", "0.80"),
-    ("0.51", "0.805"), ("0.51", "0.84"), ("0.36", "0.36"),
+    ("0.51", "0.805"), ("0.51", "0.84"), ("0.36", "0.42"),
 ])
 def test_width_just_inside_accepted(tmp_path, n, p):
     netlist = read_cdl(write(tmp_path, INVERTER.format(n=n, p=p)))
@@ -287,3 +290,39 @@ def test_device_graph_of_inverter():
     assert edges["MN0"]["kind"] == "n" and edges["MN0"]["gate"] == "A" and edges["MN0"]["w"] == 510
     assert edges["MP0"]["kind"] == "p" and edges["MP0"]["w"] == 800
     assert graph.number_of_edges("Y", "VGND") == 1 and graph.number_of_edges("Y", "VPWR") == 1
+
+
+# ----------------------------------------------------------------------------
+# pfet floor
+# ----------------------------------------------------------------------------
+
+PFET_REASON = ("below the least width of 0.42 um for a pfet, because the kit's models "
+               "have no pfet_01v8 bin below 0.42 um at L = 0.15 um and the diffusion "
+               "contact enclosure (licon.5a, licon.5c) does not fit")
+
+
+def test_pfet_at_floor_is_built():
+    path = REGRESS / "inv_p0p42.cdl"
+    nfet, pfet = read_cdl(path).devices
+    assert (nfet.kind, nfet.w, pfet.kind, pfet.w) == ("n", 420, "p", 420)
+
+    drawing, report = synthesise(path)
+    assert (report["cell"], report["sites"], report["fingers"]) == ("inv_p0p42", 3, 2)
+    strips = sorted(rect[1::2] for layer, rect, _ in drawing.shapes if layer == "diff")
+    assert strips == [(235, 655), (1340, 1760)]
+
+
+def test_pfet_below_floor_gives_reason():
+    path = BAD / "pfet_w_0p415.cdl"
+    with pytest.raises(NetlistError) as info:
+        read_cdl(path)
+    assert str(info.value) == f"{path}:7: MP0: W = 0.415 um is {PFET_REASON}"
+
+
+@pytest.mark.parametrize("p", ["0.36", "0.4", "0.415"])
+def test_narrow_pfet_refused(tmp_path, p):
+    path = write(tmp_path, INVERTER.format(n="0.36", p=p))
+    with pytest.raises(NetlistError) as info:
+        read_cdl(path)
+    assert info.value.line == 3
+    assert info.value.reason == f"MP0: W = {p} um is {PFET_REASON}"

@@ -8,7 +8,7 @@ import pytest
 
 from skcellsynth import template as tp
 from skcellsynth.cdl import read_cdl
-from skcellsynth.compact import CompactionError, compact
+from skcellsynth.compact import CompactionError, compact, junctions
 from skcellsynth.fold import fold_netlist
 from skcellsynth.model import Column, Finger, Placement
 from skcellsynth.place import place
@@ -247,6 +247,78 @@ def test_unequal_fingers_share_diffusion(left_width, right_width):
 
     # one piece of diffusion under the shared junction
     assert left.x1 > right.x0
+
+
+# ----------------------------------------------------------------------------
+# Contacts on shared diffusion
+# ----------------------------------------------------------------------------
+
+SIGNALS = ["A", "B", "Y"]
+
+
+def series_stack():
+    """Gates A and B in series in both rows, joined by N1 and P1."""
+    return Placement([column("A", ("VGND", "N1"), ("VPWR", "P1")),
+                      column("B", ("N1", "Y"), ("P1", "Y"))],
+                     [(False, False), (False, False)])
+
+
+def shared_supply():
+    """Gates A and B with the rail between them in both rows."""
+    return Placement([column("A", ("Y", "VGND"), ("Y", "VPWR")),
+                      column("B", ("VGND", "Y"), ("VPWR", "Y"))],
+                     [(False, False), (False, False)])
+
+
+def middle_junctions(placement, ports):
+    """(net, contacted) of the junction between columns 0 and 1, per row."""
+    found = {(row, left, right): (net, contacted)
+             for row, left, right, net, contacted in junctions(placement, ports)}
+    return found[("n", 0, 1)], found[("p", 0, 1)]
+
+
+def test_net_of_two_fingers_only_is_not_contacted():
+    assert middle_junctions(series_stack(), SIGNALS) == (("N1", False), ("P1", False))
+
+
+def test_port_net_is_contacted():
+    n_junction, p_junction = middle_junctions(series_stack(), SIGNALS + ["N1"])
+    assert n_junction == ("N1", True)
+    assert p_junction == ("P1", False)
+
+
+def test_net_on_a_gate_is_contacted():
+    # N1 also drives the gate of a third column, P1 stays internal
+    placement = Placement(series_stack().columns + [column("N1", ("Y", "VGND"), ("Y", "VPWR"))],
+                          [(False, False)] * 3)
+    assert middle_junctions(placement, SIGNALS) == (("N1", True), ("P1", False))
+
+
+def test_supply_between_two_fingers_is_contacted():
+    # The build passes signal ports only. A rail between two fingers must
+    # still get its contact, or that junction never reaches the rail and LVS fails.
+    assert middle_junctions(shared_supply(), SIGNALS) == (("VGND", True), ("VPWR", True))
+
+
+def test_uncontacted_pitch():
+    frame = compact("stack", series_stack(), SIGNALS, straps=set())
+    assert frame.gates[1] - frame.gates[0] == 360
+    assert frame.tight_width == 1310
+    assert not [contact for contact in frame.contacts if contact.key[1:] == (0, 1)]
+    check_frame(frame)
+
+
+@pytest.mark.parametrize("placement, ports", [
+    (series_stack(), SIGNALS + ["N1"]),
+    (series_stack(), SIGNALS + ["P1"]),
+    (shared_supply(), SIGNALS),
+], ids=["n_port", "p_port", "supply"])
+def test_contacted_pitch(placement, ports):
+    frame = compact("stack", placement, ports, straps=set())
+    assert frame.gates[1] - frame.gates[0] == 430
+    assert frame.tight_width == 1380
+    assert [contact for contact in frame.contacts if contact.key[1:] == (0, 1)]
+    check_frame(frame)
 
 
 # ----------------------------------------------------------------------------

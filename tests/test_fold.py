@@ -8,7 +8,12 @@ from skcellsynth import template
 from skcellsynth.fold import FoldError, finger_count, finger_widths, fold, fold_netlist, gaps
 from skcellsynth.model import Device, Netlist
 
-STRIP_MAX = {"n": template.N_FINGER_MAX, "p": template.P_FINGER_MAX}
+# strip heights and the smallest model bin, nm
+STRIP_MAX   = {"n": 510, "p": 805}
+FINGER_MIN  = 420
+DEVICE_MIN  = {"n": 360, "p": 420}
+GRID        = 5
+TOLERANCE   = 0.005
 
 # open intervals of totals with no legal folding, nm
 GAPS = {
@@ -16,19 +21,54 @@ GAPS = {
     "p": [(805, 840)],
 }
 
-EDGES = [(kind, lo, hi) for kind, intervals in GAPS.items() for lo, hi in intervals]
+# (kind, lower edge, upper edge, fingers at the lower edge, fingers at the upper edge)
+EDGES = [
+    ("n", 510,  840,  [510],           [420] * 2),
+    ("n", 1020, 1260, [510] * 2,       [420] * 3),
+    ("n", 1530, 1680, [510] * 3,       [420] * 4),
+    ("n", 2040, 2100, [510] * 4,       [420] * 5),
+    ("p", 805,  840,  [805],           [420] * 2),
+]
+
+# typed folds, including both tie-breaks of the remainder
+FOLDS = [
+    ("n", 360,  [360]),
+    ("n", 415,  [415]),
+    ("n", 420,  [420]),
+    ("n", 1680, [420] * 4),
+    ("n", 1690, [420, 420, 420, 430]),           # 4 x 425 would leave 415
+    ("n", 2545, [510] * 5),                      # 0.2 % above
+    ("n", 2555, [425] * 6),
+    ("n", 3980, [500] * 7 + [480]),              # 7 x 495 would leave 515
+    ("n", 6000, [500] * 12),
+    ("p", 420,  [420]),
+    ("p", 805,  [805]),
+    ("p", 1610, [805] * 2),
+    ("p", 1615, [540] * 3),
+    ("p", 2415, [805] * 3),
+    ("p", 3220, [805] * 4),
+    ("p", 6000, [750] * 8),
+]
+
+
+def least_count(kind, w):
+    """Fewest strips that hold w."""
+    count = 1
+    while count * STRIP_MAX[kind] < w:
+        count += 1
+    return count
 
 
 def check_fingers(kind, w, fingers):
-    assert len(fingers) == finger_count(kind, w)
-    assert abs(sum(fingers) - w) <= template.W_TOLERANCE * w
+    assert len(fingers) == least_count(kind, w)
+    assert abs(sum(fingers) - w) <= TOLERANCE * w
     for width in fingers:
-        assert width % template.GRID == 0
+        assert width % GRID == 0
     if len(fingers) == 1:
         assert fingers == [w]
     else:
         for width in fingers:
-            assert template.FINGER_MIN <= width <= STRIP_MAX[kind]
+            assert FINGER_MIN <= width <= STRIP_MAX[kind]
 
 
 # ----------------------------------------------------------------------------
@@ -37,42 +77,35 @@ def check_fingers(kind, w, fingers):
 
 def test_template_numbers():
     assert (template.N_FINGER_MAX, template.P_FINGER_MAX, template.FINGER_MIN) == (510, 805, 420)
+    assert template.NFET_W_MIN == 360
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])
-def test_gaps_from_template(kind):
+def test_gaps(kind):
     assert gaps(kind) == GAPS[kind]
 
 
-@pytest.mark.parametrize("kind,lo,hi", EDGES)
-def test_edges_just_inside(kind, lo, hi):
-    below = finger_widths(kind, lo)
-    above = finger_widths(kind, hi)
-    check_fingers(kind, lo, below)
-    check_fingers(kind, hi, above)
-
-    # the lower edge fills whole strips, the upper edge uses least fingers
-    count = lo // STRIP_MAX[kind]
-    assert finger_count(kind, lo) == count
-    assert below == [STRIP_MAX[kind]] * count
-    assert finger_count(kind, hi) == count + 1
-    assert above == [template.FINGER_MIN] * (count + 1)
+@pytest.mark.parametrize("kind,lo,hi,below,above", EDGES)
+def test_edges_just_inside(kind, lo, hi, below, above):
+    assert finger_widths(kind, lo) == below
+    assert finger_widths(kind, hi) == above
+    assert (finger_count(kind, lo), finger_count(kind, hi)) == (len(below), len(above))
 
 
-@pytest.mark.parametrize("kind,lo,hi", EDGES)
+@pytest.mark.parametrize("kind,lo,hi", [edge[:3] for edge in EDGES])
 def test_edges_just_outside(kind, lo, hi):
-    for width in (lo + template.GRID, hi - template.GRID):
+    strip = {"n": "0.42 to 0.51 um", "p": "0.42 to 0.805 um"}[kind]
+    for width in (lo + GRID, hi - GRID):
         with pytest.raises(FoldError) as info:
             finger_widths(kind, width)
         assert "folding gap" in info.value.reason
-        assert f"{template.um(template.FINGER_MIN):g} to {template.um(STRIP_MAX[kind]):g} um" \
-            in info.value.reason
+        assert strip in info.value.reason
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])
 def test_every_total_on_the_grid(kind):
     inside_gap = 0
-    for w in range(template.NFET_W_MIN, 6000 + 1, template.GRID):
+    for w in range(DEVICE_MIN[kind], 6000 + 1, GRID):
         if any(lo < w < hi for lo, hi in GAPS[kind]):
             inside_gap += 1
             with pytest.raises(FoldError):
@@ -86,29 +119,20 @@ def test_every_total_on_the_grid(kind):
 # Finger widths
 # ----------------------------------------------------------------------------
 
-def test_inv_x4_nfet():
-    assert finger_count("n", 4 * 420) == 4
-    assert finger_widths("n", 4 * 420) == [420] * 4
+@pytest.mark.parametrize("kind,w,expected", FOLDS)
+def test_typed_folds(kind, w, expected):
+    assert finger_widths(kind, w) == expected
+    assert finger_count(kind, w) == len(expected)
 
 
-@pytest.mark.parametrize("kind,w", [("n", 360), ("n", 415), ("p", 360), ("p", 415)])
-def test_narrow_device_is_one_finger(kind, w):
-    assert finger_widths(kind, w) == [w]
-
-
-def test_equal_fingers_within_tolerance():
-    # 5 x 0.51 um is 0.2 % above 2.545 um
-    assert finger_widths("n", 2545) == [510] * 5
-
-
-def test_remainder_on_lower_grid_value():
-    # 4 x 0.425 um would leave 0.415 um, below the least finger
-    assert finger_widths("n", 1690) == [420, 420, 420, 430]
-
-
-def test_remainder_on_upper_grid_value():
-    # 7 x 0.495 um would leave 0.515 um, above the strip
-    assert finger_widths("n", 3980) == [500] * 7 + [480]
+@pytest.mark.parametrize("kind,w,floor", [("n", 355, "0.36 um for an nfet"),
+                                          ("p", 360, "0.42 um for a pfet"),
+                                          ("p", 415, "0.42 um for a pfet")])
+def test_below_device_floor_fails(kind, w, floor):
+    # a caller that skips the reader meets the same floor
+    with pytest.raises(FoldError) as info:
+        finger_widths(kind, w)
+    assert f"below the least width of {floor}" in info.value.reason
 
 
 @pytest.mark.parametrize("kind,w", [("x", 840), ("n", 0), ("n", -510), ("n", 512),
@@ -159,7 +183,8 @@ def test_fold_netlist_keeps_device_order():
     assert labels == ["MP0.0", "MP0.1", "MN0.0"]
 
 
-def test_fold_netlist_refuses_gap():
-    netlist = Netlist(name="inv", ports=["A", "Y"], devices=[device("MN0", "n", 600)])
+@pytest.mark.parametrize("kind,w", [("n", 600), ("p", 415)])
+def test_fold_netlist_refuses(kind, w):
+    netlist = Netlist(name="inv", ports=["A", "Y"], devices=[device("M0", kind, w)])
     with pytest.raises(FoldError):
         fold_netlist(netlist)

@@ -213,3 +213,54 @@ def test_met1_area_empty_for_li1_only_net():
     routed = route.Routed(width=2000)
     routed.add("X", "li1", (0, 0, 1000, 170))
     assert route.met1_areas(routed) == {}
+
+
+# ----------------------------------------------------------------------------
+# Notch fill next to a corner
+# ----------------------------------------------------------------------------
+
+# The Euclidean check cuts the far edge of these notches at 0.748 and
+# 0.677 um, past the contact's and the via pad's corner.
+CORNER_NOTCHES = {
+    "li1_contact": ("li1", [(820, 265, 990, 595), (820, 345, 1235, 515), (1065, 345, 1235, 935)],
+                    (990, 515, 1065, 595)),
+    "met1_via_pad": ("met1", [(1810, 395, 2100, 625), (1885, 440, 2370, 580), (2230, 440, 2370, 1260)],
+                     (2100, 580, 2230, 625)),
+}
+
+
+def filled(layer, rects):
+    routed = Routed(width=3000)
+    for rect in rects:
+        routed.add("Y", layer, rect)
+    fill_notches(routed)
+    return routed, [rect for _, rect in routed.shapes["Y"][len(rects):]]
+
+
+def on_grid(rect):
+    return all(value % tp.GRID == 0 for value in rect)
+
+
+@pytest.mark.parametrize("case", sorted(CORNER_NOTCHES))
+def test_fill_notches_next_to_a_corner_on_grid(case):
+    layer, rects, expected = CORNER_NOTCHES[case]
+    space = SPACE[layer]
+    assert not region(rects).space_check(space).is_empty()
+
+    routed, fills = filled(layer, rects)
+    assert fills == [expected]
+    assert all(on_grid(rect) for rect in fills)
+    merged = region([rect for _, rect in routed.shapes["Y"]])
+    assert merged.count() == 1
+    assert merged.space_check(space).is_empty()
+
+
+def test_fill_notches_bridges_facing_corners_on_grid():
+    # corners 50 nm apart in x and y, so only the Euclidean check sees them
+    rects = [(0, 0, 100, 1000), (150, 1050, 250, 2000)]
+    routed, fills = filled("li1", rects)
+    assert fills
+    assert all(on_grid(rect) for rect in fills)
+    merged = region([rect for _, rect in routed.shapes["Y"]])
+    assert merged.count() == 1
+    assert merged.space_check(SPACE["li1"]).is_empty()

@@ -10,6 +10,10 @@ from skcellsynth.model import Column, Finger, Placement
 from skcellsynth.rules import RULES
 from skcellsynth.rules import value as rv
 
+# Magic's sky130A poly licon to p diffusion, and licon.9 npc licon to psdm, nm
+PCON_PDIFF_SPACE = 235
+PCON_PSDM_SPACE  = 110
+
 
 def inverter_row(k, n_width=tp.N_FINGER_MAX, p_width=tp.P_FINGER_MAX):
     """One inverter folded into k fingers per row. Every odd finger is
@@ -67,9 +71,21 @@ def test_channel_rule_sums():
 
 
 def test_channel_one_step_narrower_fails():
-    # p strip or implant edge one grid step lower
-    assert tp.P_BOTTOM - tp.GRID - tp.PCON_TOP < rv("pcon_pdiff_space")
-    assert tp.IMPLANT_EDGE - tp.GRID - tp.PCON_TOP < rv("pcon_psdm_space")
+    assert (rv("pcon_pdiff_space"), rv("pcon_psdm_space")) == (PCON_PDIFF_SPACE, PCON_PSDM_SPACE)
+
+    # p strip and implant edge sit exactly at the rule
+    assert tp.P_BOTTOM - tp.PCON_TOP == PCON_PDIFF_SPACE
+    assert tp.IMPLANT_EDGE - tp.PCON_TOP == PCON_PSDM_SPACE
+
+    # one grid step lower breaks it
+    assert tp.P_BOTTOM - 5 - tp.PCON_TOP < PCON_PDIFF_SPACE
+    assert tp.IMPLANT_EDGE - 5 - tp.PCON_TOP < PCON_PSDM_SPACE
+
+    # drawn p diffusion of an inverter keeps the space
+    frame = compact("inv", inverter_row(1), ["A", "Y"])
+    for rect in frame.diffusion:
+        if rect.row == "p":
+            assert rect.y0 - tp.PCON_TOP >= PCON_PDIFF_SPACE
 
 
 # ----------------------------------------------------------------------------

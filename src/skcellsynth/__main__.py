@@ -8,6 +8,7 @@ import sys
 
 from .build import build
 from .compact import CompactionError
+from .draw import GridError
 from .fold import FoldError
 from .model import NetlistError
 from .route import RouteError
@@ -23,9 +24,14 @@ def main(argv=None):
 
     try:
         report = build(arguments.cdl, arguments.out)
-    except (NetlistError, FoldError, CompactionError, RouteError) as error:
+    except (NetlistError, FoldError, CompactionError, RouteError, GridError) as error:
         print(f"skcellsynth: error: {error}", file=sys.stderr)
         return 1
+
+    # stage times on stderr, as the flow scripts print them
+    for times in report["stages"]:
+        print(f"skcellsynth: {report['cell']}: {times['stage']:<18} elapsed {times['elapsed_s']:7.3f} s"
+              f"  cpu {times['cpu_s']:7.3f} s", file=sys.stderr)
     print(json.dumps(report, sort_keys=True))
     return 0
 

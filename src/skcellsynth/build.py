@@ -9,31 +9,52 @@ from pathlib import Path
 from . import template as tp
 from .cdl import read_cdl
 from .compact import compact
-from .draw import fill_cell, logic_cell, tap_cell, write_gds
+from .draw import check_grid, fill_cell, logic_cell, tap_cell, write_gds
 from .fold import fold_netlist
 from .lef import write_lef
 from .model import NetlistError
 from .place import place
-from .route import RouteError, route
+from .route import RouteError, UnjoinedError, route
 
 ATTEMPTS = 6
 WIDENING = 115
+
+
+class Stages:
+    """Elapsed and CPU seconds of each stage, in the order they ran."""
+
+    def __init__(self):
+        self.times = []
+        self._mark = (time.perf_counter(), time.process_time())
+
+    def done(self, name):
+        wall, cpu = time.perf_counter(), time.process_time()
+        self.times.append({"stage": name, "elapsed_s": round(wall - self._mark[0], 3),
+                           "cpu_s": round(cpu - self._mark[1], 3)})
+        self._mark = (wall, cpu)
 
 
 def synthesise(cdl_path):
     """Returns the drawing and a report. Raises NetlistError or RouteError
     and writes nothing."""
     start = time.process_time()
+    stages = Stages()
     netlist = read_cdl(cdl_path)
+    stages.done("read")
     if not netlist.devices:
         drawing = _special_cell(netlist)
+        stages.done("draw")
         report = {"cell": netlist.name, "sites": drawing.width // tp.SITE_WIDTH, "width_um": tp.um(drawing.width),
                   "devices": 0, "fingers": 0, "breaks": 0, "row_breaks": 0, "met1_nets": {}}
     else:
         fingers = fold_netlist(netlist)
+        stages.done("fold")
         placement = place(fingers)
+        stages.done("place")
         frame, routed = _compact_and_route(netlist, placement)
+        stages.done("compact and route")
         drawing = logic_cell(frame, routed, netlist.directions)
+        stages.done("draw")
         report = {"cell": netlist.name, "sites": frame.width // tp.SITE_WIDTH, "width_um": tp.um(frame.width),
                   "devices": len(netlist.devices), "fingers": len(fingers),
                   "breaks": placement.breaks, "row_breaks": placement.row_breaks,
@@ -41,6 +62,7 @@ def synthesise(cdl_path):
                   "met1_nets": drawing.report["met1_nets"]}
     drawing.ports = list(netlist.ports)
     report["cpu_s"] = round(time.process_time() - start, 3)
+    report["stages"] = stages.times
     return drawing, report
 
 
@@ -55,6 +77,8 @@ def _compact_and_route(netlist, placement):
         frame = compact(netlist.name, placement, ports, extra_space=extra)
         try:
             return frame, route(frame)
+        except UnjoinedError:
+            raise
         except RouteError as error:
             last_error = error
             touched = set().union(*(_columns_of(frame, net) for net in error.nets)) if error.nets else set()
@@ -93,6 +117,8 @@ def _special_cell(netlist):
 
 def build(cdl_path, out):
     drawing, report = synthesise(cdl_path)
+    stages = Stages()
+    check_grid(drawing)
     out = Path(out)
     gds = out / "gds" / f"{drawing.name}.gds"
     lef = out / "lef" / f"{drawing.name}.lef"
@@ -100,4 +126,6 @@ def build(cdl_path, out):
         folder.mkdir(parents=True, exist_ok=True)
     write_gds(drawing, gds)
     lef.write_text(write_lef(drawing))
+    stages.done("write")
+    report["stages"] += stages.times
     return report

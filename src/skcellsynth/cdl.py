@@ -22,7 +22,7 @@ RAILS       = ("VPWR", "VGND")
 KEYS        = ("W", "L", "M")
 
 LIBRARY_L   = rv("poly_width")               # 150
-W_MIN       = template.NFET_W_MIN            # 360
+W_MIN       = fold.DEVICE_W_MIN              # n 360, p 420
 GRID        = template.GRID                  # 5
 ROUNDING    = 1e-9                           # um
 
@@ -232,9 +232,8 @@ def _devices(path, line, tokens):
     if abs(l_um - LIBRARY_L / 1000) > ROUNDING:
         raise NetlistError(path, line, f"{name}: L = {l_um:g} um, the library's L is "
                                        f"{_um(LIBRARY_L)} um")
-    if w_um < W_MIN / 1000 - ROUNDING:
-        raise NetlistError(path, line, f"{name}: W = {w_um:g} um is below the least "
-                                       f"width of {_um(W_MIN)} um")
+    if w_um < W_MIN[kind] / 1000 - ROUNDING:
+        raise NetlistError(path, line, f"{name}: W = {w_um:g} um is {fold.narrow_reason(kind)}")
     step = GRID / 1000
     if abs(w_um - round(w_um / step) * step) > ROUNDING:
         raise NetlistError(path, line, f"{name}: W = {w_um:g} um is off the {step:g} um grid")

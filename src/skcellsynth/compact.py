@@ -15,6 +15,7 @@ from .model import Placement
 from .rules import value as rv
 
 SUPPLY_RAILS = {"n": "VGND", "p": "VPWR"}
+RAIL_NETS = ("VGND", "VPWR")
 UNIT = tp.GRID
 
 
@@ -104,8 +105,9 @@ def junctions(placement, ports):
             first, last = run[0], run[-1]
             found.append((row, None, first[0], first[1], True))
             for (left, _, net), (right, _, _) in zip(run, run[1:]):
-                # a net that only joins these two fingers needs no contact
-                contacted = net in ports or use[net] > 2
+                # Only a net that joins these two fingers and nothing else
+                # goes without a contact. A rail always leaves the cell.
+                contacted = net in RAIL_NETS or net in ports or use[net] > 2
                 found.append((row, left, right, net, contacted))
             found.append((row, last[0], None, last[2], True))
     return found

@@ -7,16 +7,19 @@ from dataclasses import dataclass, field
 import gdsfactory as gf
 import klayout.db as kdb
 
-# gdsfactory would otherwise look for a PDK module named by $PDK
-gf.gpdk.PDK.activate()
-
 from . import template as tp
-from .layers import LAYERS
+from .pdk import PDK
 from .route import MCON_HALF, second_licon
 
-# li1 and met1 wires are drawn through cross-sections of the project's own
-LI1_WIRE = gf.cross_section.cross_section(width=0.17, layer=LAYERS["li1"], port_names=("in", "out"))
-MET1_WIRE = gf.cross_section.cross_section(width=0.14, layer=LAYERS["met1"], port_names=("in", "out"))
+# gdsfactory would otherwise look for a PDK module named by $PDK
+PDK.activate()
+
+LI1_WIRE = PDK.get_cross_section("li1")
+MET1_WIRE = PDK.get_cross_section("met1")
+
+
+class GridError(Exception):
+    pass
 
 
 @dataclass
@@ -169,6 +172,21 @@ def fill_cell(name, sites):
 
 
 # ----------------------------------------------------------------------------
+# Manufacturing grid
+# ----------------------------------------------------------------------------
+
+def check_grid(drawing):
+    """Refuses a drawing with any vertex off the grid, pin shapes included."""
+    rects = [(layer, rect) for layer, rect, _ in drawing.shapes]
+    rects += [(pin_layer, rect) for _, pin_layer, _, rect in drawing.labels]
+    for layer, (x0, y0, x1, y1) in rects:
+        for x, y in ((x0, y0), (x1, y0), (x1, y1), (x0, y1)):
+            if x % tp.GRID or y % tp.GRID:
+                raise GridError(f"{drawing.name}: {layer} vertex at ({tp.um(x)}, {tp.um(y)}) um "
+                                f"is off the {tp.GRID} nm grid")
+
+
+# ----------------------------------------------------------------------------
 # GDS
 # ----------------------------------------------------------------------------
 
@@ -179,12 +197,12 @@ def to_component(drawing):
         if not _wire(component, layer, rect):
             x0, y0, x1, y1 = rect
             component.add_polygon([(x0 * nm, y0 * nm), (x1 * nm, y0 * nm), (x1 * nm, y1 * nm), (x0 * nm, y1 * nm)],
-                                  layer=LAYERS[layer])
+                                  layer=layer)
     for label_layer, pin_layer, text, rect in drawing.labels:
         x0, y0, x1, y1 = rect
         component.add_polygon([(x0 * nm, y0 * nm), (x1 * nm, y0 * nm), (x1 * nm, y1 * nm), (x0 * nm, y1 * nm)],
-                              layer=LAYERS[pin_layer])
-        component.add_label(text, position=((x0 + x1) / 2 * nm, (y0 + y1) / 2 * nm), layer=LAYERS[label_layer])
+                              layer=pin_layer)
+        component.add_label(text, position=((x0 + x1) / 2 * nm, (y0 + y1) / 2 * nm), layer=label_layer)
     return component
 
 

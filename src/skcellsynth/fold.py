@@ -6,9 +6,15 @@ n = ceil(W / W_max) fingers, each between FINGER_MIN and the strip maximum."""
 
 from . import template
 from .model import Finger
+from .rules import name as rule_name
+from .rules import value as rv
 
 STRIP_MAX = {kind: high for kind, (_, high) in template.FOLD_RANGE.items()}
 KIND_NAME = {"n": "nfet", "p": "pfet"}
+
+# Only an nfet may be drawn below the smallest model bin, and only under
+# areaid.standardc. A pfet keeps the bin as its floor.
+DEVICE_W_MIN = {"n": rv("stdcell_nfet_w_min"), "p": rv("model_w_min")}
 
 
 class FoldError(Exception):
@@ -27,6 +33,17 @@ def _strip_max(kind):
     if kind not in STRIP_MAX:
         raise FoldError(f"device kind {kind!r} is neither 'n' nor 'p'")
     return STRIP_MAX[kind]
+
+
+def narrow_reason(kind):
+    """Why a width below the floor of its kind cannot be built."""
+    least = _um(DEVICE_W_MIN[kind])
+    if kind == "n":
+        return f"below the least width of {least} um for an nfet under areaid.standardc"
+    return (f"below the least width of {least} um for a pfet, because the kit's models "
+            f"have no pfet_01v8 bin below {least} um at L = {_um(rv('poly_width'))} um "
+            f"and the diffusion contact enclosure ({rule_name('diff_licon_enc')}, "
+            f"{rule_name('diff_licon_enc_dir')}) does not fit")
 
 
 # ----------------------------------------------------------------------------
@@ -76,6 +93,8 @@ def finger_widths(kind, w):
         raise FoldError(f"{name} W = {w!r} nm is not a positive whole number of nanometres")
     if w % grid:
         raise FoldError(f"{name} W = {w} nm is off the {grid} nm grid")
+    if w < DEVICE_W_MIN[kind]:
+        raise FoldError(f"{name} W = {_um(w)} um is {narrow_reason(kind)}")
 
     # single finger
     if w <= largest:

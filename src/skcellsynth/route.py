@@ -313,13 +313,16 @@ def route(frame):
         contested = [e for net in order for e in paths[net] if usage.others(e, net)]
         if not contested:
             try:
-                return _result(grid, fixed, paths, pins, number)
+                result = _result(grid, fixed, paths, pins, number)
             except RouteError as error:
                 if error.box is None:
                     raise
                 # a notch that cannot be filled: price the net's shapes by it
                 contested = [e for net in order for e in paths[net]
                              if grid.elements[e][0] != "mcon" and not apart(grid.elements[e][1], error.box, SPACE["li1"])]
+            else:
+                check_joined(frame, result)
+                return result
         for element in set(contested):
             history[element] += HISTORY_STEP
         present *= PRESENT_GROWTH
@@ -489,7 +492,26 @@ def met1_areas(result):
 
 def fill_notches(result):
     """Close gaps below the spacing inside one net's merged shapes; such a
-    gap is a notch to the DRC decks. A fill must stay clear of other nets."""
+    gap is a notch to the DRC decks. A fill must stay clear of other nets.
+
+    The Euclidean check, as in the decks, carries a pair on past a corner
+    and cuts the other edge where a circle round the corner meets it, off
+    the grid. The fill therefore spans only the stretch where the two edges
+    face each other. Corners that face only each other are bridged by the
+    pair's box, widened out to the grid."""
+
+    def notch_fill(pair):
+        box = pair.bbox()
+        upright = pair.first.dx() == 0
+        spans = [sorted((edge.y1, edge.y2) if upright else (edge.x1, edge.x2)) for edge in (pair.first, pair.second)]
+        low, high = max(spans[0][0], spans[1][0]), min(spans[0][1], spans[1][1])
+        if low >= high:
+            low, high = (box.bottom, box.top) if upright else (box.left, box.right)
+            low, high = low // tp.GRID * tp.GRID, tp.snap_up(high)
+        if upright:
+            return (box.left, low, box.right, high)
+        return (low, box.bottom, high, box.top)
+
     for layer in ("li1", "met1"):
         space = SPACE[layer]
         for net, shapes in result.shapes.items():
@@ -503,8 +525,7 @@ def fill_notches(result):
                 if pairs.is_empty():
                     break
                 for pair in pairs.each():
-                    box = pair.bbox()
-                    fill = (box.left, box.bottom, box.right, box.top)
+                    fill = notch_fill(pair)
                     for other, other_shapes in result.shapes.items():
                         if other == net:
                             continue
@@ -512,7 +533,7 @@ def fill_notches(result):
                             if other_layer == layer and not apart(fill, rect, space):
                                 raise RouteError(f"notch on {net} ({layer}) cannot be filled", net, fill)
                     shapes.append((layer, fill))
-                    region.insert(box)
+                    region.insert(kdb.Box(*fill))
                 region.merge()
             else:
                 raise RouteError(f"notch on {net} ({layer}) remains after filling", net)
@@ -524,3 +545,107 @@ def check_mcons(result):
         for other, b in every[i + 1:]:
             if a != b and not apart(a, b, SPACE["mcon"]):
                 raise RouteError(f"mcon of {net} and {other} closer than ct.2", net)
+
+
+# ----------------------------------------------------------------------------
+# Connection check
+# ----------------------------------------------------------------------------
+
+class UnjoinedError(RouteError):
+    """Routed shapes that leave a net in pieces or touch another net."""
+
+
+def net_terminals_drawn(frame, routed):
+    """Each net's terminals as (layer, box, name) from the drawn cell, not
+    from the routing grid: the licon of every diffusion contact and poly
+    pad, the met1 rail and every pin crossing. A rail comes first, so that
+    the walk of a supply starts there."""
+    half = tp.CONTACT_HALF
+    terminals = {}
+    for net in RAILS:
+        y = 0 if net == "VGND" else tp.HEIGHT
+        rail_half = tp.MET1_RAIL_WIDTH // 2
+        terminals[net] = [("met1", (0, y - rail_half, frame.width, y + rail_half), f"{net} rail")]
+    for contact in frame.contacts:
+        y = tp.ROW_N if contact.row == "n" else tp.ROW_P
+        box = (contact.x - half, y - half, contact.x + half, y + half)
+        terminals.setdefault(contact.net, []).append(("li1", box, f"{contact.row} contact at x = {tp.um(contact.x)}"))
+    for pad in frame.pads:
+        box = (pad.x - half, tp.PCON_BOTTOM, pad.x + half, tp.PCON_TOP)
+        terminals.setdefault(pad.net, []).append(("li1", box, f"poly contact at x = {tp.um(pad.x)}"))
+    for port, (x, y) in sorted(routed.pins.items()):
+        box = (x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI)
+        terminals.setdefault(port, []).append(("li1", box, f"pin at ({tp.um(x)}, {tp.um(y)})"))
+    return terminals
+
+
+def _region(boxes):
+    region = kdb.Region()
+    for box in boxes:
+        region.insert(kdb.Box(*box))
+    return region
+
+
+def unreached(shapes, terminals):
+    """Terminals of one net that its wires do not join to the first one.
+    Pieces are the net's merged li1 and met1 polygons, with kissing corners
+    kept apart. Two pieces are joined by an mcon that overlaps both, and a
+    terminal by a piece on its layer that overlaps its box."""
+    pieces = []
+    for layer in ("li1", "met1"):
+        merged = _region(box for shape_layer, box in shapes if shape_layer == layer).merged(True, 0)
+        pieces += [(layer, kdb.Region(polygon)) for polygon in merged.each()]
+
+    def touching(layer, box):
+        probe = _region([box])
+        return {index for index, (piece_layer, piece) in enumerate(pieces)
+                if piece_layer == layer and not (piece & probe).is_empty()}
+
+    links = {index: set() for index in range(len(pieces))}
+    for shape_layer, box in shapes:
+        if shape_layer != "mcon":
+            continue
+        joined = touching("li1", box) | touching("met1", box)
+        for index in joined:
+            links[index] |= joined
+
+    reach = [touching(layer, box) for layer, box, _ in terminals]
+    seen, frontier = set(reach[0]), list(reach[0])
+    while frontier:
+        for other in links[frontier.pop()]:
+            if other not in seen:
+                seen.add(other)
+                frontier.append(other)
+    return [name for (_, _, name), found in zip(terminals, reach) if not found or not found & seen]
+
+
+def shorted(routed):
+    """Pairs of nets whose li1, met1 or mcon shapes touch or overlap."""
+    pairs = set()
+    for layer in ("li1", "met1", "mcon"):
+        regions = {net: _region(box for shape_layer, box in shapes if shape_layer == layer)
+                   for net, shapes in routed.shapes.items()}
+        nets = sorted(net for net, region in regions.items() if not region.is_empty())
+        for index, net in enumerate(nets):
+            for other in nets[index + 1:]:
+                if not regions[net].interacting(regions[other]).is_empty():
+                    pairs.add((net, other))
+    return sorted(pairs)
+
+
+def check_joined(frame, routed):
+    """Walk every net's wires, contacts and vias from its first terminal.
+    Raises UnjoinedError naming each net left in pieces and each pair of
+    nets that touch."""
+    problems, nets = [], set()
+    for net, terminals in sorted(net_terminals_drawn(frame, routed).items()):
+        missing = unreached(routed.shapes.get(net, []), terminals)
+        if missing:
+            problems.append(f"net {net} does not reach its {', '.join(missing)} from its {terminals[0][2]}")
+            nets.add(net)
+    for net, other in shorted(routed):
+        problems.append(f"nets {net} and {other} touch")
+        nets.update((net, other))
+    if problems:
+        raise UnjoinedError(f"{frame.name}: routing left {len(problems)} fault(s): " + "; ".join(problems),
+                            nets=nets)
