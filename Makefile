@@ -12,7 +12,10 @@ GDS    := $(CELLS:%=$(BUILD)/gds/%.gds)
 VIEWS  := $(CELLS:%=lef/%.lef)
 SOURCES := $(wildcard src/skcellsynth/*.py)
 
-.PHONY: all env cells views test pytest signoff bench clean
+REGRESS_CDL := $(sort $(wildcard tests/cases/regress/*.cdl))
+REGRESS_GDS := $(REGRESS_CDL:tests/cases/regress/%.cdl=$(BUILD)/regress/gds/%.gds)
+
+.PHONY: all env cells views regress regress-cells test pytest signoff bench clean
 
 all: views
 
@@ -44,16 +47,38 @@ lef/%.lef: $(BUILD)/gds/%.gds
 	cp $(BUILD)/lef/$*.lef $@
 
 # ----------------------------------------------------------------------------
+# Regression cells
+# ----------------------------------------------------------------------------
+
+# Every cell is tried even when one fails, and the target fails at the end.
+regress:
+	@$(MAKE) --no-print-directory -k regress-cells
+
+regress-cells: $(REGRESS_GDS)
+
+# The old views go first, so that a failed build leaves no stale cell for
+# sign-off to judge.
+$(BUILD)/regress/gds/%.gds: tests/cases/regress/%.cdl $(SOURCES) $(VENV)/ready
+	@mkdir -p $(BUILD)/regress/reports
+	@rm -f $@ $(BUILD)/regress/lef/$*.lef $(BUILD)/regress/reports/$*.json
+	$(BIN)/skcellsynth build $< --out $(BUILD)/regress > $(BUILD)/regress/reports/$*.json || { rm -f $(BUILD)/regress/reports/$*.json; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 # The committed views are not refreshed here, so that sign-off compares
-# them with the cells just built.
+# them with the cells just built. A regression cell that does not build
+# has no layout, so its own sign-off fails it and decides the status.
 test: cells
 	@start=$$(date +%s); $(BIN)/python -m pytest -q; status=$$?; \
 	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/skcell7t.toml; status=$$?; \
 	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory regress; \
+	  echo "stage regress: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run signoff/regress.toml --only drc,lvs,lef; status=$$?; \
+	  echo "stage signoff regress: $$(( $$(date +%s) - start )) s"; exit $$status
 
 pytest: env
 	$(BIN)/python -m pytest -q
@@ -62,7 +87,7 @@ signoff: cells
 	signoff run signoff/skcell7t.toml
 
 bench: env
-	$(BIN)/python scripts/bench_synth.py $(CELLS:%=tests/cases/%.cdl)
+	$(BIN)/python scripts/bench_synth.py $(CELLS:%=tests/cases/%.cdl) $(REGRESS_CDL)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* nand2.cdl  Two-input NAND
+* ----------------------------------------------------------------------------
+.SUBCKT nand2 A B VGND VNB VPB VPWR Y
+MN0 Y A N0 VNB sky130_fd_pr__nfet_01v8 W=0.51 L=0.15
+MN1 N0 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.51 L=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.80 L=0.15
+MP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8 W=0.80 L=0.15
+.ENDS
