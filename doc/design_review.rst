@@ -103,8 +103,11 @@ sign-off.
        holds request arrival minus last carry settling above 0 at every
        corner, and the pulse is sized from it.
      - tests/test_cdl.py (a port that reaches only pass devices is refused).
-       The completion bench and its row are not built yet and stand in the
-       pending list.
+       The stage increments above are hand calculations of the plan's
+       review, and no run of this project has produced them. The completion
+       bench of the block part will measure them, in ``signoff run
+       signoff/skcell7t.toml`` item spec (completion_margin) at tt and ss.
+       It is not built yet and stands in the pending list.
    * - DR-7
      - The handshake has no reset. In Icarus each C-element output starts at
        x and stays there, because each waits on the other through the
@@ -139,8 +142,11 @@ sign-off.
      - The datasheet hysteresis sits in the middle of the window at the
        worst corner, with the window stated, and schmitt_dc also runs at sf
        and fs.
-     - schmitt_dc bench and the Schmitt fault in the sequential-cells part,
-       pending
+     - The hysteresis values above are hand calculations of the plan's
+       review, and no run of this project has produced them. The schmitt_dc
+       bench and the Schmitt fault of the sequential-cells part will measure
+       them, at tt and ss in ``signoff run signoff/skcell7t.toml`` and at sf
+       and fs in the project's bench script. Pending.
    * - DR-10
      - The C-element fights its feedback inverter. Against a 0.42/0.15 um
        keeper, two series 0.88 um pfets left the state node at 0.15 to
@@ -150,7 +156,10 @@ sign-off.
      - The feedback inverter is weakened by stacking minimum devices,
        because L is fixed. A c2_margin bench runs at tt, ss, sf and fs with a
        limit below the detector pulse.
-     - c2_margin bench in the sequential-cells part, pending
+     - The state node voltages and widths above are hand calculations of
+       the plan's review, and no run of this project has produced them. The
+       c2_margin bench of the sequential-cells part will measure the flip
+       time at tt, ss, sf and fs. Pending.
    * - DR-11
      - At 0.5 V the p to n current ratio spans 0.10 (sf) to 49 (fs). Two
        0.57 um nfets against a 0.42 um keeper leave the state node at 98 % of
@@ -160,7 +169,10 @@ sign-off.
      - The 0.5 V library uses a C-element whose feedback is switched off by
        its inputs, with its own L in the template and its own sign-off
        configuration.
-     - pending row until the 0.5 V library exists
+     - The current ratios and state node levels above are hand
+       calculations of the plan's review, and no run of this project has
+       produced them. The 0.5 V library's own sign-off configuration will
+       measure them in the next release. Until then a pending row stands.
    * - DR-12
      - CI was estimated at 57 of its 60 minutes on 2 cores, with 4 to 6
        minutes of characterisation per corner and one core for each planted
@@ -181,7 +193,100 @@ centre line of its cell, the worst distance under the 14 um setting is
 473af96, four-row cores 14.72 to 60 um wide). Note that tapcell places no tap at all in a core narrower than
 14.72 um, and tests/test_taps.py keeps that case as an expected failure.
 
-3. Cases from a second review
+3. Review of the changes after the first cells
+=============================================
+
+The first five cells had been tried only on the project's own netlists.
+Fifteen ordinary netlists from outside the project were then built and
+signed off for drc, lvs and lef, the plan was changed where they failed, and
+concrete cases were worked through the changed plan. The findings are listed
+below. A row whose covering part is not built yet names that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-13
+     - An inverter with two parallel nfets on VGND, a NAND2, a NOR2, an
+       OAI21, an AOI22, a device with m = 2 and any nfet folded into two
+       fingers were built with exit 0 and failed LVS ("port VGND lacks 1
+       nfet_01v8 source/drain"). A junction was contacted only when its net
+       was a signal port or joined more than two fingers, so a supply shared
+       by exactly two fingers had no contact. With the router changed to join
+       nothing, every test still passed.
+     - blocks the latch, C-elements, adder and INV X4
+     - Every junction on a net that leaves the two fingers it joins is
+       contacted, supplies included. When routing ends, the router walks its
+       own wires, contacts and vias from each net's first terminal and raises
+       an error that names every net not joined, and nothing is written.
+     - tests/test_compact.py (junction contacts), tests/test_joined.py (the
+       walk, and a copy of the router with the deliberate test bug
+       tests/faults/route_drops_wire.patch, whose build must stop with net Y
+       named), and the regression set in tests/cases/regress/, which CI
+       signs off with ``signoff run signoff/regress.toml --only
+       drc,lvs,lef``
+   * - DR-14
+     - xor2_tg has 3 strip breaks where 2 is the least over every order,
+       pairing and flip. The placer and the exact reference rank the same
+       cost (boundaries, pads, row breaks), so the use case 1 test agrees by
+       construction.
+     - use case 1 unmet, test cannot fail
+     - The break count is the n strip breaks plus the p strip breaks and is
+       ranked first. The exact reference computes it alone and shares no
+       code with the placer's cost.
+     - the placement part: the use case 1 test on every core and regression
+       netlist. Not built yet.
+   * - DR-15
+     - The rule that refuses an output with a channel path to one rail would
+       refuse TIEHI (HI reaches only VPWR through its pfet) and TIELO, which
+       the specification requires.
+     - two required cells refused
+     - The rule applies only to cells with at least one input.
+     - the folding and tie cells part: a bad case for a one-rail output with
+       an input, and TIEHI and TIELO built. Not built yet.
+   * - DR-16
+     - A 30-device full adder gives 15 columns and 72 distinct pairings. One
+       CP-SAT solve per pairing took 418 CPU s, and a subset dynamic program
+       per pairing 49 CPU s each, about 55 minutes in pytest. Six latches on
+       one clock pair give 518,400 pairings.
+     - CI budget broken at the adder
+     - The pairing is chosen inside the search, never in an outer loop. The
+       exact reference is a model of its own that must end with a proof, and
+       its time on the adder is held to the pytest budget.
+     - the placement part (``make bench`` on a 30-device adder of the
+       regression set) and the full adder part (the use case 1 test on
+       skcell7t_fa_tg). Not built yet.
+   * - DR-17
+     - With the break count first, eight xor2_tg placements tie on every term
+       of the cost. Routed with li1 only, four give 12 sites, two give 13 and
+       two do not route, so the width depends on an arbitrary tie-break.
+     - width claims wrong, builds may fail
+     - The placer compacts and routes the tied placements in a fixed order,
+       up to 16, and keeps the narrowest that routes. The lower bound is the
+       least strap-free compaction over the same set.
+     - the placement part: the synthesis report and the datasheet give each
+       width beside its lower bound. Not built yet.
+   * - DR-18
+     - Requiring the cell name to equal the file's name refuses a file
+       nand2.cdl that holds ``.SUBCKT my_nand2``, and any file with several
+       subcircuits.
+     - ordinary netlists refused
+     - The top subcircuit is the one named by --cell, or else the only one
+       that no other instantiates, and its name must be a plain identifier.
+     - the folding and tie cells part: bad cases for a path as a name and
+       for two top subcircuits without --cell. Not built yet.
+
+The times of DR-16 and the tied widths of DR-17 are the review's figures
+and have not been measured again here. The placement part measures them. The
+3 strip breaks of DR-14 are still in the synthesis report of
+skcell7t_xor2_tg (row_breaks).
+
+4. Cases from a second review
 =============================
 
 A second reading of the plan against the specification found the three cases
@@ -229,7 +334,7 @@ concern are not built.
        vector.
      - not built yet: on the pending list
 
-4. Changes found by the decks in the first part
+5. Changes found by the decks in the first part
 ===============================================
 
 The first cells were taken through sign-off's Magic and KLayout decks, which
@@ -273,7 +378,7 @@ template and the rule named, and no check was eased.
        boundaries first, then pads (neighbours on one gate share one), then
        row breaks, which saved one site on this cell.
 
-5. Found sound
+6. Found sound
 ==============
 
 The nwell spacings, the 0.43 um contacted pitch, the li1 rail with an mcon

@@ -2,7 +2,18 @@
 
 skcellsynth is a Python layout synthesiser that turns a CDL transistor netlist into a DRC- and LVS-clean SKY130 row cell on a 7-track template (2.38 um high, 0.46 um site). skcell7t is the library built with it, for a self-timed ripple-carry pipeline.
 
-A netlist is read into a device graph, wide devices are folded into fingers, and CP-SAT orders the fingers in one n row and one p row with the fewest diffusion breaks. The gate columns are then compacted to their rule distances, the nets are routed in li1 with met1 only where li1 cannot finish, and the cell is drawn with gdsfactory and written as GDS and LEF. Every cell is rebuilt from its CDL on every run, so the netlist and the synthesiser are the source of the layout and no drawn layout is kept. The template, the stages and their rules are described in the architecture (sections 2 and 3).
+Every cell is rebuilt from its CDL on every run, so the netlist and the synthesiser are the source of the layout and no drawn layout is kept. A cell passes through the stages below, each a module of src/skcellsynth/.
+
+| stage | module | what it does |
+|---|---|---|
+| read | cdl.py | reads one .SUBCKT into devices and a networkx device graph, and refuses a netlist it cannot build with the file, the line and the reason |
+| fold | fold.py | splits a device wider than its strip (0.51 um n, 0.805 um p) into equal fingers of at least 0.42 um |
+| place | place.py | pairs n and p fingers into columns by gate net, and orders and flips the columns with CP-SAT for the fewest diffusion breaks |
+| compact | compact.py | places gates, diffusion contacts and poly contact pads on the 5 nm grid at their rule distances and rounds the width up to whole sites |
+| route | route.py | routes every net in li1 with met1 as a costlier second layer, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
+| draw | draw.py, lef.py | draws the cell with gdsfactory and writes GDS and LEF |
+
+Every diffusion junction whose net leaves the two fingers that share it gets a contact, the supplies included, so a source shared by two fingers is tied to its rail. The template's heights and distances come from the rule table in src/skcellsynth/rules.py, each value with the name of its rule, and are given in doc/datasheet.rst (section 1).
 
 ## 1. Cells
 
@@ -25,7 +36,7 @@ On a fresh machine the library is built and checked with two commands, run from 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment in .venv and builds every listed cell into build/, then copies the LEF views into lef/ |
-| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built |
+| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built, then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
 
 Note that `make test` does not refresh lef/, so sign-off compares the committed views with the rebuilt ones. After a change that alters a view, `make` must be run and the new view committed.
 
@@ -33,10 +44,11 @@ Two further commands are used while working.
 
 | command | what it does |
 |---|---|
-| `make bench` | prints the synthesis time of every listed cell (scripts/bench_synth.py) |
+| `make bench` | prints the synthesis time of every library cell and regression netlist (scripts/bench_synth.py) |
+| `make regress` | builds every regression netlist into build/regress/ |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/` | builds one cell into build/gds/ and build/lef/ and prints its report |
 
-A netlist that cannot be built stops the synthesiser with the file, the line and the reason, and nothing is written.
+A netlist that cannot be built stops the synthesiser with the file, the line and the reason, and nothing is written. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
 
 ## 3. Required tools
 
@@ -48,6 +60,7 @@ The tools below must be on the machine. All named packages are served by their r
 | gdsfactory, ortools, networkx | PyPI, pinned in pyproject.toml | drawing, placement and compaction, netlist graphs |
 | pytest | PyPI, pinned in the test extra of pyproject.toml | the project's own tests |
 | GNU make | system | the build |
+| GNU patch | system | applies the deliberate test bug patches of tests/faults/ to copies in the tests |
 | `signoff` | installed on the machine | sign-off, which runs Magic, Netgen, KLayout and ngspice with the sky130A PDK under $PDK_ROOT |
 
 ## 4. Sign-off
@@ -63,6 +76,8 @@ The tools below must be on the machine. All named packages are served by their r
 
 signoff/pending also names every cell, bench, fault and study of the specification that is not built yet, and CI prints it. No release is made while it holds a row.
 
+A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two and three inputs, AOI and OAI gates, parallel devices, m = 2, folded devices and folded series stacks, the narrowest pfet, a transmission-gate latch, a mirror majority gate and a clocked inverter. Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
+
 ## 5. Repository layout
 
 The project's folders are listed below.
@@ -73,8 +88,10 @@ The project's folders are listed below.
 | tests/ | pytest tests of the project's own code |
 | tests/cases/ | the library's CDL netlists, which are also the LVS schematics |
 | tests/cases/bad/ | netlists that the synthesiser must refuse |
+| tests/cases/regress/ | regression netlists, signed off for drc, lvs and lef by signoff/regress.toml |
+| tests/cases/grid/ | netlists whose routing once drew off-grid vertices |
 | tests/fixtures/ | files taken from elsewhere |
-| tests/faults/ | deliberate test bug patches, applied by sign-off to a copy |
+| tests/faults/ | deliberate test bug patches, applied to a copy by sign-off or by a test |
 | signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
 | lef/ | committed LEF views, regenerated by the build, and the site |
 | flow/ | track file and OpenROAD scripts |
