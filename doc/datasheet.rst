@@ -51,7 +51,10 @@ p contact licon            1.525 to 1.695   li.5 above the 1.19 pin row
 
 The largest single finger is 0.51 um for an nfet and 0.805 um for a pfet.
 The smallest finger of a folded device is 0.42 um, the smallest bin of the
-kit's models at L = 0.15 um. Totals with no legal folding are refused with
+kit's models at L = 0.15 um. A single nfet may be as narrow as 0.36 um, which
+is legal under areaid.standardc, but a pfet below 0.42 um is refused because
+the models have no bin there and its diffusion contact enclosure (licon.5a,
+licon.5c) does not fit. Totals with no legal folding are refused with
 their allowed ranges, as listed below.
 
 =======  ===================  =======================================================
@@ -127,22 +130,26 @@ one pad, which is why the placer ranks pads before row breaks.
 
 Each cell is synthesised from its CDL in tests/cases on one core. The table
 below gives the placement result and the best CPU time of three runs of
-``skcellsynth.build.synthesise()``, from ``make bench`` at commit 6b125fc
+``skcellsynth.build.synthesise()``, from ``make bench`` at commit fdf2d8f
 (imports excluded; importing skcellsynth and gdsfactory takes a further
-3.8 s).
+3.7 s). The nets with met1 come from the cells' reports of ``make`` at
+commit 4b41467.
 
 ==================  =======  ========  ===========  ==================  ==========
 cell                devices  columns   row breaks   nets with met1      CPU (s)
 ==================  =======  ========  ===========  ==================  ==========
-skcell7t_xor2_tg    12       6         3            AN, BB, BN, Z       1.18
-skcell7t_inv_x1     2        1         0            none                0.11
+skcell7t_xor2_tg    12       6         3            AN, BB, BN, Z       1.32
+skcell7t_inv_x1     2        1         0            none                0.12
 skcell7t_tap        0        0         0            none                0.00
 skcell7t_fill_x1    0        0         0            none                0.00
 skcell7t_fill_x2    0        0         0            none                0.00
 ==================  =======  ========  ===========  ==================  ==========
 
 The in-cell met1 of each net is written to the LEF as OBS, and every input
-keeps its pin crossing clear of in-cell met1.
+keeps its pin crossing clear of in-cell met1. When routing ends, the router
+walks every net from its first terminal through its li1, mcon and met1 and
+stops the build if a terminal is not reached or two nets touch. This is the
+synthesiser's own check and does not replace LVS.
 
 2.3 Ports
 ---------
@@ -159,12 +166,65 @@ skcell7t_xor2_tg    A, B    input
 skcell7t_xor2_tg    Y       output     Y = A ^ B
 ==================  ======  =========  ===========
 
-3. Sign-off status
+3. Regression netlists
+======================
+
+The synthesiser is also run on netlists that are not library cells but carry
+the shapes of an ordinary library. They are kept in tests/cases/regress/ and
+signed off for drc, lvs and lef only, by ``signoff run
+signoff/regress.toml --only drc,lvs,lef``. The table below gives each
+netlist's width and CPU time from ``make bench`` at commit fdf2d8f, and its
+sign-off result from ``make regress`` and that sign-off run at commit
+4b41467, which ended SIGNOFF PARTIAL with drc, lvs and lef passed for every
+netlist.
+
+===========  ==============================================  =====  ==========  ==============
+netlist      shape                                           sites  CPU (s)     drc, lvs, lef
+===========  ==============================================  =====  ==========  ==============
+nand2        two series nfets                                4      0.37        pass
+nand3        three series nfets                              5      0.23        pass
+nor2         two series pfets                                4      0.14        pass
+nor3         three series pfets                              6      0.43        pass
+aoi21        series-parallel stacks                          6      0.45        pass
+oai21        series-parallel stacks                          6      2.82        pass
+aoi22        two series pairs in parallel                    8      5.32        pass
+inv_par_n    two parallel nfets on VGND                      3      0.05        pass
+inv_m2       devices with m = 2                              3      0.09        pass
+inv_fold_n   nfet folded into two fingers                    3      0.04        pass
+inv_p0p42    pfet of 0.42 um, the narrowest accepted         3      0.06        pass
+nand2_fold   series nfets, each folded into two fingers      6      0.24        pass
+buf_fold     two stages, the second folded                   5      0.24        pass
+latch_tg     transmission-gate latch with clock inverter     11     1.02        pass
+maj_mirror   mirror majority gate with output inverter       9      5.72        pass
+inv_clocked  clocked inverter with its own clock inverter    7      0.34        pass
+===========  ==============================================  =====  ==========  ==============
+
+Every netlist is synthesised within the target of 10 s of CPU on one core.
+The function of each netlist was checked once in ngspice (tt, DC truth
+tables and, for the latch and the clocked inverter, a transient run) outside
+the project's tests, and those runs are not kept.
+
+4. Sign-off status
 ==================
 
-``signoff run signoff/skcell7t.toml`` at commit 6b125fc ended SIGNOFF OPEN.
-The items drc (Magic and KLayout), abutment, lvs, pex, lef, original,
-rebuilt and lock passed for all five cells. The items routed, logic,
-liberty, arcs, spec and goals are open, each with its reason in
-signoff/pending, because the characteriser, the benches and the block are not
-built yet. No delay, energy or Liberty figure exists for these cells yet.
+``signoff run signoff/skcell7t.toml`` at commit 4b41467 ended SIGNOFF OPEN.
+The items that were run and passed are listed below, with what each leaves
+out as sign-off itself notes.
+
+============  ===================================================  ==============================================
+item          cells judged                                         not checked
+============  ===================================================  ==============================================
+drc           all five, with Magic's full rules and KLayout         antenna rules, density rules
+abutment      every pair and flip of the five (55 junctions)       above and below only a sample of pairs
+lvs           all five                                              the tap's ties to the wells, in its own cell
+pex           all five                                              wire resistance (capacitance only)
+lef           all five                                              none noted
+original      skcell7t_inv_x1 and skcell7t_xor2_tg                 the tap and the fillers, which have no device
+rebuilt       the five committed LEF views                         none noted
+lock          the copy of the specification's limits               none noted
+============  ===================================================  ==============================================
+
+The items routed, logic, liberty, arcs, spec and goals are open, each with
+its reason in signoff/pending, because the characteriser, the benches and the
+block are not built yet. No delay, energy or Liberty figure exists for these
+cells yet.
