@@ -11,6 +11,7 @@ CELLS  := skcell7t_xor2_tg skcell7t_inv_x1 skcell7t_tap skcell7t_fill_x1 skcell7
 GDS    := $(CELLS:%=$(BUILD)/gds/%.gds)
 VIEWS  := $(CELLS:%=lef/%.lef)
 SOURCES := $(wildcard src/skcellsynth/*.py)
+JOBS    ?= $(shell nproc 2> /dev/null || echo 1)
 
 REGRESS_CDL := $(sort $(wildcard tests/cases/regress/*.cdl))
 REGRESS_GDS := $(REGRESS_CDL:tests/cases/regress/%.cdl=$(BUILD)/regress/gds/%.gds)
@@ -52,7 +53,7 @@ lef/%.lef: $(BUILD)/gds/%.gds
 
 # Every cell is tried even when one fails, and the target fails at the end.
 regress:
-	@$(MAKE) --no-print-directory -k regress-cells
+	@$(MAKE) --no-print-directory -k -j$(JOBS) regress-cells
 
 regress-cells: $(REGRESS_GDS)
 
