@@ -190,3 +190,34 @@ def test_stage_times(runs, cell, stages):
     result, _, _ = runs[(cell, 0)]
     printed = re.findall(rf"^skcellsynth: {cell}: (.+?)\s+elapsed", result.stderr, re.M)
     assert printed == stages
+
+
+# ----------------------------------------------------------------------------
+# Widening after a failed route
+# ----------------------------------------------------------------------------
+
+def test_failed_frame_is_not_routed_again(monkeypatch):
+    from skcellsynth import build as build_module
+    from skcellsynth.cdl import read_cdl
+    from skcellsynth.fold import fold_netlist
+    from skcellsynth.place import place
+    from skcellsynth.route import RouteError
+
+    netlist = read_cdl(CASES / "skcell7t_xor2_tg.cdl")
+    placement = place(fold_netlist(netlist))
+    frames = []
+
+    def always_failing(frame):
+        frames.append(frame)
+        raise RouteError(f"planted failure {len(frames)}", net="Z")
+
+    monkeypatch.setattr(build_module, "route", always_failing)
+    with pytest.raises(RouteError, match=r"planted failure \d+$") as error:
+        build_module._compact_and_route(netlist, placement)
+    assert str(error.value) == f"planted failure {len(frames)}"
+
+    # every frame routed differs from the one before, and each is wider
+    assert 2 <= len(frames) <= build_module.ATTEMPTS
+    for before, after in zip(frames, frames[1:]):
+        assert after.gates != before.gates
+        assert after.gates[-1] - after.gates[0] > before.gates[-1] - before.gates[0]

@@ -248,6 +248,25 @@ def test_unequal_fingers_share_diffusion(left_width, right_width):
     # one piece of diffusion under the shared junction
     assert left.x1 > right.x0
 
+    # the step of the wider finger lies poly.7 (0.25 um) past its own gate
+    assert gate_right - gate_left == 475
+    if narrow is right:
+        assert left.x1 - (gate_left + tp.GATE_HALF) == 250
+    else:
+        assert (gate_right - tp.GATE_HALF) - right.x0 == 250
+
+
+@pytest.mark.parametrize("left_width, right_width, pitch", [(510, 510, 360), (510, 505, 475), (505, 510, 475),
+                                                            (420, 420, 360)])
+def test_width_step_pitch(left_width, right_width, pitch):
+    # X and P join only the two fingers, so equal widths keep the 0.36 um pitch
+    placement = Placement([column("A", ("VGND", "X"), ("VPWR", "P"), n_width=left_width),
+                           column("B", ("X", "Y"), ("P", "Y"), n_width=right_width)],
+                          [(False, False), (False, False)])
+    frame = compact("step", placement, ["A", "B", "Y"], straps=set())
+    check_frame(frame)
+    assert frame.gates[1] - frame.gates[0] == pitch
+
 
 # ----------------------------------------------------------------------------
 # Contacts on shared diffusion

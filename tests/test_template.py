@@ -153,6 +153,7 @@ def test_compaction_distances():
         "SIDE_TO_GATE":    (contacted_end + rv("diff_space") // 2,                 475),
         "PAD_PITCH":       (pad_width + rv("poly_space"),                          480),
         "PAD_TO_STRAP":    (rv("li_width") + rv("li_space"),                       340),
+        "PITCH_STEP":      (gate + rv("diff_past_gate") + rv("poly_diff_space"),   475),
     }
     for constant, (rule_sum, expected) in table.items():
         assert getattr(tp, constant) == rule_sum, constant

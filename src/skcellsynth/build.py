@@ -69,22 +69,25 @@ def synthesise(cdl_path):
 def _compact_and_route(netlist, placement):
     """Pads are kept clear of every contact off the rails, so that each
     can cross the channel in li1. A net that the router still cannot
-    finish widens the gaps around it, a fixed number of times."""
+    finish raises the least pitch of the gaps around it, a fixed number of
+    times. The router is deterministic, so a frame equal to the one that
+    just failed is not routed again."""
     ports = netlist.signal_ports()
     extra = {}
-    last_error = None
+    last_error, last_gates = None, None
     for _ in range(ATTEMPTS):
         frame = compact(netlist.name, placement, ports, extra_space=extra)
-        try:
-            return frame, route(frame)
-        except UnjoinedError:
-            raise
-        except RouteError as error:
-            last_error = error
-            touched = set().union(*(_columns_of(frame, net) for net in error.nets)) if error.nets else set()
-            for index in range(len(placement.columns) - 1):
-                if index in touched or index + 1 in touched or not touched:
-                    extra[index] = extra.get(index, 0) + WIDENING
+        if frame.gates != last_gates:
+            try:
+                return frame, route(frame)
+            except UnjoinedError:
+                raise
+            except RouteError as error:
+                last_error, last_gates = error, frame.gates
+        touched = set().union(*(_columns_of(frame, net) for net in last_error.nets)) if last_error.nets else set()
+        for index in range(len(placement.columns) - 1):
+            if index in touched or index + 1 in touched or not touched:
+                extra[index] = extra.get(index, 0) + WIDENING
     raise last_error
 
 

@@ -171,6 +171,13 @@ def compact(name, placement, ports, extra_space=None, min_sites=0, straps=None):
             model.Add(right_edge - x >= units(tp.SIDE_TO_GATE - tp.PITCH_CONTACTED // 2))
             contact_vars.append((x, row, net, left, None))
 
+    # width steps on shared diffusion
+    for row in ("n", "p"):
+        for run in row_runs(placement, row):
+            for (left, _, _), (right, _, _) in zip(run, run[1:]):
+                if placement.columns[left].finger(row).w != placement.columns[right].finger(row).w:
+                    model.Add(gates[right] - gates[left] >= units(tp.PITCH_STEP))
+
     # diffusion breaks within a row
     for row in ("n", "p"):
         runs = row_runs(placement, row)

@@ -37,10 +37,12 @@ def check_fingers(fingers):
 # ----------------------------------------------------------------------------
 
 def finger_key(finger):
-    """Fingers with equal keys can swap columns without changing any cost."""
+    """Fingers with equal keys can swap columns without changing any cost.
+    The device name is left out, so that the copies of an m > 1 device and
+    equal parallel devices count once."""
     if finger is None:
         return ("",)
-    return (finger.kind, finger.device, *sorted((finger.left, finger.right)))
+    return (finger.kind, finger.w, *sorted((finger.left, finger.right)))
 
 
 def gate_pairings(gate, n_fingers, p_fingers):

@@ -328,7 +328,8 @@ def route(frame):
         present *= PRESENT_GROWTH
     contested = set(contested)
     worst = Counter(net for net in order for e in paths[net] if e in contested)
-    raise RouteError(f"{frame.name}: {len(contested)} contested elements after {number} passes",
+    raise RouteError(f"{frame.name}: {len(contested)} contested elements after {number} passes "
+                     f"(nets {', '.join(sorted(worst)) or 'none'})",
                      worst.most_common(1)[0][0] if worst else None, nets=set(worst))
 
 

@@ -91,6 +91,9 @@ CONTACTED_END   = GATE_HALF + rv("licon_gate_space") + rv("licon_size") + rv("di
 PITCH_CONTACTED = 2 * (GATE_HALF + rv("licon_gate_space")) + rv("licon_size")                    # 430
 PITCH_SHARED    = rv("poly_width") + rv("poly_space")                                            # 360
 PITCH_BREAK     = 2 * CONTACTED_END + rv("diff_space")                                           # 950
+# The wider of two fingers on shared diffusion stops poly.4 short of the
+# narrower one's gate, and that step must still lie poly.7 past its own gate.
+PITCH_STEP      = 2 * GATE_HALF + rv("diff_past_gate") + rv("poly_diff_space")                  # 475
 SIDE_TO_GATE    = CONTACTED_END + rv("diff_space") // 2                                          # 475
 PAD_PITCH       = 2 * PAD_HALF_X + rv("poly_space")                                              # 480
 PAD_TO_STRAP    = rv("li_width") + rv("li_space")                                                # 340

@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* nand3_fold_n.cdl  Three-input NAND, nfets in two fingers and pfets in one
+* ----------------------------------------------------------------------------
+.SUBCKT nand3_fold_n A B C VGND VNB VPB VPWR Y
+MN0 Y A N0 VNB sky130_fd_pr__nfet_01v8 W=1.00 L=0.15
+MN1 N0 B N1 VNB sky130_fd_pr__nfet_01v8 W=1.00 L=0.15
+MN2 N1 C VGND VNB sky130_fd_pr__nfet_01v8 W=1.00 L=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.80 L=0.15
+MP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8 W=0.80 L=0.15
+MP2 Y C VPWR VPB sky130_fd_pr__pfet_01v8 W=0.80 L=0.15
+.ENDS
