@@ -293,3 +293,13 @@ def test_cheapest_of_nothing_raises():
 def test_solver_without_work_raises():
     with pytest.raises(PlaceError, match="status"):
         place_columns(pairings(TG_PAIR)[0], work_limit=0.0)
+
+
+@pytest.mark.parametrize("second_width, count", [(510, 1), (505, 2)])
+def test_pairings_merge_equal_parallel_devices(second_width, count):
+    # MN0 and its m copy MN0_m2 are interchangeable; a device 5 nm narrower is not
+    fingers = [Finger("MN0", 0, "n", "A", "VGND", "Y", 510),
+               Finger("MN0_m2", 0, "n", "A", "VGND", "Y", second_width),
+               Finger("MP0", 0, "p", "A", "VPWR", "Y", 800)]
+    assert len(pairings(fingers)) == count
+    assert len(pairings(fingers[::-1])) == count
