@@ -80,7 +80,12 @@ gate centres across a diffusion break               0.95       contacted ends, d
 outermost gate centre and the cell side             0.475      contacted end, half of difftap.3
 two poly contact pads                               0.48       licon.8, poly.2
 a pad and an li1 strap crossing the channel         0.34       li.1, li.3
+gate centres across a width step                    0.475      poly.7, poly.4, poly.1a
 ==================================================  =========  ==================================
+
+A width step is a junction where fingers of unequal width share diffusion.
+The wider finger stops 0.075 um short of the narrower one's gate (poly.4),
+and its step must still lie 0.25 um past its own gate (poly.7).
 
 1.4 Taps
 --------
@@ -173,41 +178,68 @@ The synthesiser is also run on netlists that are not library cells but carry
 the shapes of an ordinary library. They are kept in tests/cases/regress/ and
 signed off for drc, lvs and lef only, by ``signoff run
 signoff/regress.toml --only drc,lvs,lef``. The table below gives each
-netlist's width and CPU time from ``make bench`` at commit fdf2d8f, and its
-sign-off result from ``make regress`` and that sign-off run at commit
-4b41467, which ended SIGNOFF PARTIAL with drc, lvs and lef passed for every
-netlist.
+netlist's width and CPU time from ``make bench`` at commit b8ddee4, and its
+sign-off result from ``make regress`` and that sign-off run on the same
+sources, which ended SIGNOFF PARTIAL with drc, lvs and lef open only for
+dff_tg.
 
-===========  ==============================================  =====  ==========  ==============
-netlist      shape                                           sites  CPU (s)     drc, lvs, lef
-===========  ==============================================  =====  ==========  ==============
-nand2        two series nfets                                4      0.37        pass
-nand3        three series nfets                              5      0.23        pass
-nor2         two series pfets                                4      0.14        pass
-nor3         three series pfets                              6      0.43        pass
-aoi21        series-parallel stacks                          6      0.45        pass
-oai21        series-parallel stacks                          6      2.82        pass
-aoi22        two series pairs in parallel                    8      5.32        pass
-inv_par_n    two parallel nfets on VGND                      3      0.05        pass
-inv_m2       devices with m = 2                              3      0.09        pass
-inv_fold_n   nfet folded into two fingers                    3      0.04        pass
-inv_p0p42    pfet of 0.42 um, the narrowest accepted         3      0.06        pass
-nand2_fold   series nfets, each folded into two fingers      6      0.24        pass
-buf_fold     two stages, the second folded                   5      0.24        pass
-latch_tg     transmission-gate latch with clock inverter     11     1.02        pass
-maj_mirror   mirror majority gate with output inverter       9      5.72        pass
-inv_clocked  clocked inverter with its own clock inverter    7      0.34        pass
-===========  ==============================================  =====  ==========  ==============
+=============  =======================================  =====  =======  =============
+netlist        shape                                    sites  CPU (s)  drc, lvs, lef
+=============  =======================================  =====  =======  =============
+nand2          two series nfets                         4      0.17     pass
+nand3          three series nfets                       5      0.20     pass
+nand4          four series nfets                        7      0.67     pass
+nor2           two series pfets                         4      0.22     pass
+nor3           three series pfets                       6      0.36     pass
+nor4           four series pfets, each folded           15     20.00    pass
+aoi21          series-parallel stacks                   6      0.38     pass
+oai21          series-parallel stacks                   6      2.58     pass
+aoi22          two series pairs in parallel             8      4.54     pass
+a31oi          three-high stack beside one device       7      0.46     pass
+o2bb2ai        inverted inputs into an OAI              10     7.06     pass
+aoi222         three series pairs, pfets folded         25     40.92    pass
+xor2_cmos      static XOR with input inverters          11     9.60     pass
+xnor2_cmos     static XNOR with input inverters         10     5.37     pass
+inv_par_n      two parallel nfets on VGND               3      0.06     pass
+inv_par_mixed  parallel nfets of unequal width          4      0.09     pass
+inv_m2         devices with m = 2                       3      0.04     pass
+nor2_m3        devices with m = 3                       8      0.26     pass
+nor2_m4        devices with m = 4                       10     0.83     pass
+inv_fold_n     nfet folded into two fingers             3      0.07     pass
+inv_p3         pfet folded into three fingers           5      0.13     pass
+inv_p0p42      pfet of 0.42 um, the narrowest accepted  3      0.06     pass
+nand2_fold     series nfets, each folded in two         6      0.19     pass
+nand3_fold_n   more n fingers than p fingers per gate   9      5.79     pass
+nand3_taper    stacks of tapered widths                 5      0.41     pass
+buf_fold       two stages, the second folded            5      0.39     pass
+buf_x4         output stage of four fingers             7      0.53     pass
+latch_tg       transmission-gate latch                  11     1.07     pass
+sr_nand        cross-coupled NAND2 pair                 7      0.50     pass
+dff_tg         transmission-gate flip-flop              none   failed   not routed
+maj_mirror     mirror majority gate                     9      6.21     pass
+inv_clocked    clocked inverter                         7      0.59     pass
+mux2i          two clocked inverters on one output      11     6.44     pass
+=============  =======================================  =====  =======  =============
 
-Every netlist is synthesised within the target of 10 s of CPU on one core.
-The function of each netlist was checked once in ngspice (tt, DC truth
-tables and, for the latch and the clocked inverter, a transient run) outside
-the project's tests, and those runs are not kept.
+Every netlist that routes passes drc, lvs and lef. The flip-flop dff_tg does
+not route, and aoi222 (40.9 s) and nor4 (20.0 s) miss the target of 10 s of
+CPU on one core, both in repeated routing attempts on widened frames.
+aoi222 comes out at 25 sites, against 16 for its first compaction and 13 for
+its compaction without straps. Each of these stands in signoff/pending, and
+so does
+a 28-device mirror full adder (tests/cases/probe/fa_mirror.cdl) that the
+placer cannot yet place in reasonable time. The netlists nand2, nand3,
+nor2, nor3, aoi21, oai21, aoi22, inv_par_n, inv_m2, inv_fold_n, nand2_fold,
+buf_fold, latch_tg, maj_mirror and inv_clocked were checked once in ngspice
+at tt (DC truth tables, and a transient run for the latch and the clocked
+inverter) outside the project's tests, and those runs are not kept. The
+function of the others was not simulated.
 
 4. Sign-off status
 ==================
 
-``signoff run signoff/skcell7t.toml`` at commit 4b41467 ended SIGNOFF OPEN.
+``signoff run signoff/skcell7t.toml`` on the sources of commit b8ddee4 ended
+SIGNOFF OPEN.
 The items that were run and passed are listed below, with what each leaves
 out as sign-off itself notes.
 

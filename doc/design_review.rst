@@ -377,6 +377,21 @@ template and the rule named, and no check was eased.
        and each pad must keep 0.34 um from them. The placer ranks cut
        boundaries first, then pads (neighbours on one gate share one), then
        row breaks, which saved one site on this cell.
+   * - width steps
+     - Two fingers of unequal width on shared diffusion at the 0.36 or
+       0.43 um pitch left the wider finger's step 0.135 or 0.205 um past its
+       own gate (Magic and KLayout poly.7, 0.25 um). Found on nand3_taper
+       and inv_par_mixed, two netlists written to probe the synthesiser.
+     - Gates across a width step keep 0.475 um between centres (poly.7 plus
+       poly.4 and the gate). Both netlists are in the regression set, and
+       tests/test_compact.py holds the pitch.
+   * - off-grid fills
+     - A notch fill taken from the bounding box of a Euclidean spacing pair
+       ended where a circle round a corner cut the far edge, off the 5 nm
+       grid (KLayout x.1b on a clocked inverter and a one-nfet cell).
+     - A fill spans only the stretch where the two edges face each other,
+       and the build refuses any drawn vertex off the grid
+       (tests/test_grid.py, tests/test_route.py).
 
 6. Found sound
 ==============

@@ -76,7 +76,7 @@ The tools below must be on the machine. All named packages are served by their r
 
 signoff/pending also names every cell, bench, fault and study of the specification that is not built yet, and CI prints it. No release is made while it holds a row.
 
-A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two and three inputs, AOI and OAI gates, parallel devices, m = 2, folded devices and folded series stacks, the narrowest pfet, a transmission-gate latch, a mirror majority gate and a clocked inverter. Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
+A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two to four inputs, AOI and OAI gates, static XOR and XNOR, parallel devices of equal and unequal width, m = 2 to 4, folded devices and folded series stacks, tapered stacks, the narrowest pfet, a transmission-gate latch and flip-flop, a cross-coupled SR latch, a mirror majority gate, a clocked inverter and a two-input multiplexer of clocked inverters. Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
 
 ## 5. Repository layout
 
@@ -90,6 +90,7 @@ The project's folders are listed below.
 | tests/cases/bad/ | netlists that the synthesiser must refuse |
 | tests/cases/regress/ | regression netlists, signed off for drc, lvs and lef by signoff/regress.toml |
 | tests/cases/grid/ | netlists whose routing once drew off-grid vertices |
+| tests/cases/probe/ | probe netlists that cannot yet join the regression set, each named in signoff/pending |
 | tests/fixtures/ | files taken from elsewhere |
 | tests/faults/ | deliberate test bug patches, applied to a copy by sign-off or by a test |
 | signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
