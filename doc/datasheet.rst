@@ -135,16 +135,16 @@ one pad, which is why the placer ranks pads before row breaks.
 
 Each cell is synthesised from its CDL in tests/cases on one core. The table
 below gives the placement result and the best CPU time of three runs of
-``skcellsynth.build.synthesise()``, from ``make bench`` at commit fdf2d8f
+``skcellsynth.build.synthesise()``, from ``make bench`` at commit b8ddee4
 (imports excluded; importing skcellsynth and gdsfactory takes a further
-3.7 s). The nets with met1 come from the cells' reports of ``make`` at
-commit 4b41467.
+3.9 s). The nets with met1 come from the cells' reports of ``make`` on the
+same sources.
 
 ==================  =======  ========  ===========  ==================  ==========
 cell                devices  columns   row breaks   nets with met1      CPU (s)
 ==================  =======  ========  ===========  ==================  ==========
-skcell7t_xor2_tg    12       6         3            AN, BB, BN, Z       1.32
-skcell7t_inv_x1     2        1         0            none                0.12
+skcell7t_xor2_tg    12       6         3            AN, BB, BN, Z       1.17
+skcell7t_inv_x1     2        1         0            none                0.09
 skcell7t_tap        0        0         0            none                0.00
 skcell7t_fill_x1    0        0         0            none                0.00
 skcell7t_fill_x2    0        0         0            none                0.00
