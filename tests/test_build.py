@@ -216,8 +216,10 @@ def test_failed_frame_is_not_routed_again(monkeypatch):
         build_module._compact_and_route(netlist, placement)
     assert str(error.value) == f"planted failure {len(frames)}"
 
-    # every frame routed differs from the one before, and each is wider
+    # every frame routed differs from the one before, and none is narrower
     assert 2 <= len(frames) <= build_module.ATTEMPTS
+    shapes = [(f.width, f.gates, [c.x for c in f.contacts], [p.x for p in f.pads]) for f in frames]
+    for before, after in zip(shapes, shapes[1:]):
+        assert after != before
     for before, after in zip(frames, frames[1:]):
-        assert after.gates != before.gates
-        assert after.gates[-1] - after.gates[0] > before.gates[-1] - before.gates[0]
+        assert after.gates[-1] - after.gates[0] >= before.gates[-1] - before.gates[0]

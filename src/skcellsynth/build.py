@@ -74,16 +74,17 @@ def _compact_and_route(netlist, placement):
     just failed is not routed again."""
     ports = netlist.signal_ports()
     extra = {}
-    last_error, last_gates = None, None
+    last_error, last_shape = None, None
     for _ in range(ATTEMPTS):
         frame = compact(netlist.name, placement, ports, extra_space=extra)
-        if frame.gates != last_gates:
+        shape = (frame.width, frame.gates, [c.x for c in frame.contacts], [p.x for p in frame.pads])
+        if shape != last_shape:
             try:
                 return frame, route(frame)
             except UnjoinedError:
                 raise
             except RouteError as error:
-                last_error, last_gates = error, frame.gates
+                last_error, last_shape = error, shape
         touched = set().union(*(_columns_of(frame, net) for net in last_error.nets)) if last_error.nets else set()
         for index in range(len(placement.columns) - 1):
             if index in touched or index + 1 in touched or not touched:
