@@ -223,3 +223,20 @@ def test_failed_frame_is_not_routed_again(monkeypatch):
         assert after != before
     for before, after in zip(frames, frames[1:]):
         assert after.gates[-1] - after.gates[0] >= before.gates[-1] - before.gates[0]
+
+
+# ----------------------------------------------------------------------------
+# Regression set
+# ----------------------------------------------------------------------------
+
+def test_every_regression_netlist_is_signed_off():
+    # make regress builds every file, so a file missing from the sign-off
+    # list would be built and never judged
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "regress.toml").read_text())
+    listed = set(config["library"]["cells"])
+    files = {path.stem for path in (CASES / "regress").glob("*.cdl")}
+    assert len(files) >= 15
+    assert listed == files
+    assert config["library"]["tap"] == "skcell7t_tap"
+    assert [cell["name"] for cell in config["cell"]] == ["skcell7t_tap"]
