@@ -40,7 +40,7 @@ cells: $(GDS)
 
 $(BUILD)/gds/%.gds: tests/cases/%.cdl $(SOURCES) $(VENV)/ready
 	@mkdir -p $(BUILD)/reports
-	$(BIN)/skcellsynth build $< --out $(BUILD) > $(BUILD)/reports/$*.json || { rm -f $(BUILD)/reports/$*.json; exit 1; }
+	$(BIN)/skcellsynth build $< --core --out $(BUILD) > $(BUILD)/reports/$*.json || { rm -f $(BUILD)/reports/$*.json; exit 1; }
 
 views: $(VIEWS)
 

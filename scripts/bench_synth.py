@@ -20,8 +20,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "src"
-REPEATS = 3
 TARGET_CPU_S = 10.0
+PLACE_CPU_S = 60.0
 
 
 # ----------------------------------------------------------------------------
@@ -48,21 +48,29 @@ def fresh_import_time():
 # ----------------------------------------------------------------------------
 
 def measure(synthesise, path):
-    best_cpu = best_wall = None
-    sites = None
-    for _ in range(REPEATS):
-        gc.collect()
-        cpu_start = time.process_time()
-        wall_start = time.perf_counter()
-        drawing, report = synthesise(path)
-        cpu = time.process_time() - cpu_start
-        wall = time.perf_counter() - wall_start
-        del drawing
+    """One synthesis, timed in CPU and elapsed seconds, and its report."""
+    gc.collect()
+    cpu_start, wall_start = time.process_time(), time.perf_counter()
+    drawing, report = synthesise(path)
+    cpu, wall = time.process_time() - cpu_start, time.perf_counter() - wall_start
+    del drawing
+    return report, cpu, wall
 
-        sites = report["sites"]
-        best_cpu = cpu if best_cpu is None else min(best_cpu, cpu)
-        best_wall = wall if best_wall is None else min(best_wall, wall)
-    return sites, best_cpu, best_wall
+
+def exact_breaks(path):
+    """The exact reference's least break count and its CPU time, or None
+    for a cell without devices, which is not placed."""
+    from skcellsynth.cdl import read_cdl
+    from skcellsynth.fold import fold_netlist
+    from skcellsynth.place_exact import fewest_breaks
+    netlist = read_cdl(path)
+    if not netlist.devices:
+        return None, None
+    fingers = fold_netlist(netlist)
+    gc.collect()
+    start = time.process_time()
+    least = fewest_breaks(fingers)
+    return least, time.process_time() - start
 
 
 def main(argv=None):
@@ -82,7 +90,7 @@ def main(argv=None):
     print("skcellsynth synthesis benchmark")
     print(f"python {platform.python_version()}, one process, OMP_NUM_THREADS={os.environ['OMP_NUM_THREADS']}, "
           "one CP-SAT worker")
-    print(f"best of {REPEATS} runs per cell, timing skcellsynth.build.synthesise() only, imports excluded")
+    print("one run per cell, timing skcellsynth.build.synthesise() and the exact reference, imports excluded")
     print(f"import skcellsynth.build in this process       {import_s:7.3f} s")
     try:
         print(f"interpreter start and import, fresh process   {fresh_import_time():7.3f} s")
@@ -94,19 +102,35 @@ def main(argv=None):
 
     # table
     failures = []
-    print(f"{'cell':<24} {'sites':>5} {'cpu s':>8} {'wall s':>8}  under {TARGET_CPU_S:g} s cpu")
+    print(f"{'cell':<18} {'sites':>5} {'bound':>5} {'breaks':>6} {'least':>5} {'status':<8} {'ties':>4} "
+          f"{'tried':>5} {'place s':>8} {'exact s':>8} {'cpu s':>8} {'wall s':>8}")
     for path in arguments.cdl:
+        name = Path(path).stem
         try:
-            sites, cpu, wall = measure(skcellsynth.build.synthesise, path)
+            least, exact_cpu = exact_breaks(path)
         except Exception as error:
-            print(f"{Path(path).stem:<24} {'-':>5} {'-':>8} {'-':>8}  failed")
+            least, exact_cpu = None, None
+            failures.append(f"{path}: exact reference: {type(error).__name__}: {error}")
+        try:
+            report, cpu, wall = measure(skcellsynth.build.synthesise, path)
+        except Exception as error:
+            print(f"{name:<18} {'-':>5} {'-':>5} {'-':>6} {least if least is not None else '-':>5} failed")
             failures.append(f"{path}: {type(error).__name__}: {error}")
             continue
 
-        under = cpu < TARGET_CPU_S
-        if not under:
-            failures.append(f"{path}: {cpu:.3f} s cpu is over the {TARGET_CPU_S:g} s target")
-        print(f"{Path(path).stem:<24} {sites:>5} {cpu:>8.3f} {wall:>8.3f}  {'yes' if under else 'no'}")
+        placed = report.get("placement", {})
+        place_cpu = sum(stage["cpu_s"] for stage in report["stages"] if stage["stage"] == "place")
+        if cpu >= TARGET_CPU_S:
+            failures.append(f"{path}: {cpu:.3f} s cpu is over the {TARGET_CPU_S:g} s synthesis target")
+        for what, seconds in (("placement", place_cpu), ("exact reference", exact_cpu)):
+            if seconds is not None and seconds >= PLACE_CPU_S:
+                failures.append(f"{path}: {what} took {seconds:.3f} s cpu, over {PLACE_CPU_S:g} s")
+        if least is not None and placed and report["breaks"] != least:
+            failures.append(f"{path}: {report['breaks']} breaks against the least {least}")
+        print(f"{name:<18} {report['sites']:>5} {placed.get('lower_bound_sites', '-'):>5} {report['breaks']:>6} "
+              f"{least if least is not None else '-':>5} {placed.get('status', '-'):<8} "
+              f"{placed.get('ties', '-'):>4} {placed.get('routes_tried', '-'):>5} {place_cpu:>8.3f} "
+              f"{exact_cpu if exact_cpu is not None else float('nan'):>8.3f} {cpu:>8.3f} {wall:>8.3f}")
 
     if failures:
         print()

@@ -21,7 +21,9 @@ CASES = ROOT / "tests" / "cases"
 BAD = sorted((CASES / "bad").glob("*.cdl"))
 CELLS = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap", "skcell7t_fill_x1", "skcell7t_fill_x2"]
 TWICE = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap"]
-REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "row_breaks", "met1_nets", "cpu_s", "stages"}
+REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "boundaries", "pads", "met1_nets", "cpu_s", "stages"}
+PLACEMENT_FIELDS = {"status", "statuses", "ties", "all_ties_found", "chosen", "compacted", "routes_tried", "routed",
+                    "lower_bound_sites", "lower_bound_width_um"}
 LOGIC_STAGES = ["read", "fold", "place", "compact and route", "draw", "write"]
 CLASSES = {"skcell7t_tap": "CORE WELLTAP", "skcell7t_fill_x1": "CORE SPACER", "skcell7t_fill_x2": "CORE SPACER",
            "skcell7t_xor2_tg": "CORE", "skcell7t_inv_x1": "CORE"}
@@ -66,7 +68,7 @@ def runs(tmp_path_factory):
     for cell in CELLS:
         for copy in range(2 if cell in TWICE else 1):
             out = base / f"{cell}_{copy}"
-            jobs[(cell, copy)] = (["build", CASES / f"{cell}.cdl", "--out", out], out)
+            jobs[(cell, copy)] = (["build", CASES / f"{cell}.cdl", "--core", "--out", out], out)
     jobs[("bad", 0)] = (["build", BAD[0], "--out", base / "bad"], base / "bad")
     missing = base / "absent" / "skcell7t_none.cdl"
     jobs[("missing", 0)] = (["build", missing, "--out", base / "missing"], base / "missing")
@@ -178,6 +180,17 @@ def test_inverter_report(runs):
     assert report["sites"] == 3
     assert report["met1_nets"] == {}
     assert report["breaks"] == 0
+    assert set(report["placement"]) == PLACEMENT_FIELDS
+    assert report["placement"]["status"] == "OPTIMAL"
+    assert report["placement"]["lower_bound_sites"] <= report["sites"]
+
+
+def test_xor2_report(runs):
+    report, _ = built(runs, "skcell7t_xor2_tg")
+    placement = report["placement"]
+    assert report["breaks"] == 2
+    assert placement["routed"] <= placement["routes_tried"] <= placement["compacted"] <= placement["ties"] <= 16
+    assert placement["lower_bound_sites"] <= report["sites"]
 
 
 @pytest.mark.parametrize("cell, stages", [("skcell7t_inv_x1", LOGIC_STAGES), ("skcell7t_tap", ["read", "draw", "write"])])
@@ -240,3 +253,114 @@ def test_every_regression_netlist_is_signed_off():
     assert listed == files
     assert config["library"]["tap"] == "skcell7t_tap"
     assert [cell["name"] for cell in config["cell"]] == ["skcell7t_tap"]
+
+
+# ----------------------------------------------------------------------------
+# Choice among tied placements
+# ----------------------------------------------------------------------------
+
+class Stub:
+    """A placement that compacts to a given width and routes to another,
+    or fails to route when routed_width is None."""
+
+    def __init__(self, name, first_width, routed_width, loose_width=None):
+        self.name = name
+        self.first_width = first_width
+        self.routed_width = routed_width
+        self.loose_width = loose_width or first_width
+
+
+def narrowest(monkeypatch, stubs):
+    from types import SimpleNamespace
+
+    from skcellsynth import build as build_module
+    from skcellsynth.place import Placed
+    from skcellsynth.route import RouteError
+
+    routed = []
+
+    def fake_compact(name, placement, ports, straps=None, **_):
+        return SimpleNamespace(width=placement.loose_width if straps == set() else placement.first_width)
+
+    def fake_route(netlist, placement):
+        routed.append(placement.name)
+        if placement.routed_width is None:
+            raise RouteError(f"{placement.name} does not route", net="Y")
+        return SimpleNamespace(width=placement.routed_width), []
+
+    monkeypatch.setattr(build_module, "compact", fake_compact)
+    monkeypatch.setattr(build_module, "_compact_and_route", fake_route)
+    netlist = SimpleNamespace(name="stub", signal_ports=lambda: ["A", "Y"])
+    placed = Placed(list(stubs), "OPTIMAL", (0, 0, 1), True, ["OPTIMAL"] * 3)
+    return build_module._narrowest(netlist, placed), routed
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["narrow_second", "narrow_first"])
+def test_narrowest_routed_tie_is_kept(monkeypatch, reverse):
+    # a compacts narrower but routes wider than b
+    stubs = [Stub("a", 2300, 3220), Stub("b", 2760, 2760)]
+    (frame, _, placement, choice), _ = narrowest(monkeypatch, stubs[::-1] if reverse else stubs)
+    assert placement.name == "b"
+    assert frame.width == 2760
+    assert choice["routes_tried"] == choice["routed"] == 2
+
+
+def test_equal_width_keeps_the_first(monkeypatch):
+    (_, _, placement, choice), routed = narrowest(monkeypatch, [Stub("a", 2760, 2760), Stub("b", 2760, 2760)])
+    assert placement.name == "a"
+    assert routed == ["a"]
+
+
+def test_no_narrower_tie_is_not_routed(monkeypatch):
+    # b compacts no narrower than c routes, so it is never routed
+    stubs = [Stub("a", 2300, 2760), Stub("b", 2760, 2760), Stub("c", 2300, 2300), Stub("d", 2300, None)]
+    (_, _, placement, choice), routed = narrowest(monkeypatch, stubs)
+    assert placement.name == "c"
+    assert routed == ["a", "c"]
+    assert choice["routes_tried"] == choice["routed"] == 2
+
+
+def test_lower_bound_is_the_least_loose_width(monkeypatch):
+    stubs = [Stub("a", 2760, 2760, loose_width=1840), Stub("b", 2760, 2760, loose_width=2300)]
+    (_, _, _, choice), _ = narrowest(monkeypatch, stubs)
+    assert choice["lower_bound_sites"] == 4
+    (_, _, _, choice), _ = narrowest(monkeypatch, stubs[::-1])
+    assert choice["lower_bound_sites"] == 4
+
+
+def test_no_tie_routes_raises(monkeypatch):
+    from skcellsynth.route import RouteError
+    with pytest.raises(RouteError, match="b does not route"):
+        narrowest(monkeypatch, [Stub("a", 2300, None), Stub("b", 2760, None)])
+
+
+# ----------------------------------------------------------------------------
+# Proof of the placement
+# ----------------------------------------------------------------------------
+
+def unproved(monkeypatch):
+    from skcellsynth import build as build_module
+    real = build_module.place_all
+
+    def place_all(fingers):
+        placed = real(fingers)
+        placed.statuses[1] = "FEASIBLE"
+        placed.status = "FEASIBLE"
+        return placed
+
+    monkeypatch.setattr(build_module, "place_all", place_all)
+    return build_module
+
+
+def test_unproved_core_cell_is_refused(monkeypatch):
+    from skcellsynth.place import PlaceError
+    build_module = unproved(monkeypatch)
+    with pytest.raises(PlaceError, match="cut boundaries of this core cell was not proved"):
+        build_module.synthesise(CASES / "skcell7t_inv_x1.cdl", core=True)
+
+
+def test_unproved_placement_is_marked(monkeypatch):
+    build_module = unproved(monkeypatch)
+    _, report = build_module.synthesise(CASES / "skcell7t_inv_x1.cdl")
+    assert report["placement"]["status"] == "FEASIBLE"
+    assert report["placement"]["statuses"]["cut boundaries"] == "FEASIBLE"

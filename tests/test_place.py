@@ -1,26 +1,33 @@
 # ----------------------------------------------------------------------------
-# test_place.py  CP-SAT placer against the exhaustive reference
+# test_place.py  CP-SAT placer against plain enumeration
 # ----------------------------------------------------------------------------
 
 import itertools
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from skcellsynth import model
 from skcellsynth.model import Finger
-from skcellsynth.place import PlaceError, cheapest, pairings, place, place_columns
-from skcellsynth.place_exact import exact_columns, place_exact
+from skcellsynth.place import PlaceError, cost, make_placement, mirror, place, place_all
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FAULT = ROOT / "tests" / "faults" / "place_old_cost_order.patch"
 
 
 def finger(device, kind, gate, left, right, index=0):
     return Finger(device, index, kind, gate, left, right, 510 if kind == "n" else 800)
 
 
-def cost(placement):
-    return placement.breaks, placement.pads, placement.row_breaks
+def netlist_fingers(path):
+    from skcellsynth.cdl import read_cdl
+    from skcellsynth.fold import fold_netlist
+    return fold_netlist(read_cdl(path))
 
 
 # ----------------------------------------------------------------------------
@@ -48,7 +55,7 @@ TG_PAIR = [
     finger("MPO", "p", "Y", "VPWR", "Z"),
 ]
 
-# Only MP1 under MN1 and MP2 under MN2 lets both rows run without a break
+# only MP1 under MN1 and MP2 under MN2 lets both rows run without a break
 PAIRING_CHOICE = [
     finger("MN1", "n", "G", "a", "b"),
     finger("MN2", "n", "G", "b", "c"),
@@ -58,19 +65,23 @@ PAIRING_CHOICE = [
     finger("MPH", "p", "H", "w", "s"),
 ]
 
+# five columns, with C and D on the nets of the one-sided set
+FIVE_COLUMNS = ONE_SIDED + [
+    finger("MN4", "n", "C", "M", "VGND"),
+    finger("MP4", "p", "C", "Y", "Q"),
+    finger("MP5", "p", "D", "Q", "VPWR"),
+]
 
-def netlist_fingers(name):
-    from skcellsynth.cdl import read_cdl
-    from skcellsynth.fold import fold_netlist
-    return fold_netlist(read_cdl(CASES / f"{name}.cdl"))
+SETS = {"one_sided": ONE_SIDED, "tg_pair": TG_PAIR, "pairing_choice": PAIRING_CHOICE,
+        "five_columns": FIVE_COLUMNS}
 
 
 # ----------------------------------------------------------------------------
-# Brute force reference
+# Plain enumeration
 # ----------------------------------------------------------------------------
 
 def every_pairing(fingers):
-    """All matchings of n to p fingers per gate, without removing repeats."""
+    """Every matching of n to p fingers on each gate, repeats kept."""
     gates = list(dict.fromkeys(f.gate for f in fingers))
     per_gate = []
     for gate in gates:
@@ -84,38 +95,77 @@ def every_pairing(fingers):
     return [sum(choice, []) for choice in itertools.product(*per_gate)]
 
 
-def brute_force(fingers):
+def strip_breaks(sequence):
+    """Breaks of one strip: a finger that does not start on the net where
+    the finger in the column before it ended starts a new piece. sequence
+    holds (left, right) or None per column."""
+    pieces, before = 0, None
+    for nets in sequence:
+        if nets is not None and (before is None or nets[0] != before):
+            pieces += 1
+        before = nets[1] if nets is not None else None
+    return max(pieces - 1, 0)
+
+
+def least_breaks_by_enumeration(fingers):
+    """Least n plus p breaks over every pairing, order and flip. The two
+    strips are flipped apart, since a flip in one never changes the other."""
     best = None
     for columns in every_pairing(fingers):
         for order in itertools.permutations(columns):
-            for flips in itertools.product(itertools.product((False, True), repeat=2),
-                                           repeat=len(order)):
-                value = model.placement_cost(list(order), list(flips))
+            total = 0
+            for row in ("n", "p"):
+                row_fingers = [column.finger(row) for column in order]
+                choices = [[None] if f is None else [(f.left, f.right), (f.right, f.left)] for f in row_fingers]
+                total += min(strip_breaks(sequence) for sequence in itertools.product(*choices))
+            best = total if best is None else min(best, total)
+    return best
+
+
+def least_cost_by_enumeration(fingers):
+    """Least (breaks, boundaries, pads) over every pairing, order and flip."""
+    best = None
+    for columns in every_pairing(fingers):
+        for order in itertools.permutations(columns):
+            for flips in itertools.product(itertools.product((False, True), repeat=2), repeat=len(order)):
+                value = cost(make_placement(list(order), list(flips)))
                 best = value if best is None else min(best, value)
     return best
 
 
-# five columns, with C and D on the nets of the one-sided set
-FIVE_COLUMNS = ONE_SIDED + [
-    finger("MN4", "n", "C", "M", "VGND"),
-    finger("MP4", "p", "C", "Y", "Q"),
-    finger("MP5", "p", "D", "Q", "VPWR"),
-]
+def test_strip_breaks_by_hand():
+    assert strip_breaks([("a", "b"), ("b", "c")]) == 0
+    assert strip_breaks([("a", "b"), ("c", "d")]) == 1
+    assert strip_breaks([("a", "b"), None, ("b", "c")]) == 1
+    assert strip_breaks([None, ("a", "b"), None]) == 0
+    assert strip_breaks([]) == 0
 
 
-@pytest.mark.parametrize("fingers", [ONE_SIDED, TG_PAIR, PAIRING_CHOICE, FIVE_COLUMNS],
-                         ids=["one_sided", "tg_pair", "pairing_choice", "five_columns"])
-def test_exact_matches_brute_force(fingers):
-    columns = pairings(fingers)[0]
-    assert 3 <= len(columns) <= 5
-    result = place_exact(fingers)
-    assert cost(result) == brute_force(fingers)
-    assert cost(result) == model.placement_cost(result.columns, result.flips)
+# ----------------------------------------------------------------------------
+# Placer against plain enumeration
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", SETS)
+def test_place_matches_enumeration(name):
+    fingers = SETS[name]
+    result = place(fingers)
+    assert cost(result) == least_cost_by_enumeration(fingers)
+    assert result.breaks == least_breaks_by_enumeration(fingers)
+
+
+def test_pairing_inside_the_search():
+    # the pairing MP1 under MN1 is the only one without a break
+    result = place(PAIRING_CHOICE)
+    assert cost(result) == (0, 0, 2)
+    pairs = {(column.n.device, column.p.device) for column in result.columns}
+    assert pairs == {("MN1", "MP1"), ("MN2", "MP2"), ("MNH", "MPH")}
+    swapped = PAIRING_CHOICE[:2] + PAIRING_CHOICE[2:4][::-1] + PAIRING_CHOICE[4:]
+    assert cost(place(swapped)) == (0, 0, 2)
 
 
 def test_empty_column_cuts_its_row():
     # The n row runs a-b-c-d only with C between A and B. The p fingers of A
-    # and B share v, but the empty p row under C must still cut them.
+    # and B share v, but the empty p slot under C must still cut them.
     fingers = [
         finger("MN1", "n", "A", "a", "b"),
         finger("MP1", "p", "A", "u", "v"),
@@ -123,183 +173,144 @@ def test_empty_column_cuts_its_row():
         finger("MN3", "n", "B", "c", "d"),
         finger("MP3", "p", "B", "v", "w"),
     ]
-    # one boundary cut, three pads on three gate nets, one row cut
-    assert brute_force(fingers) == (1, 3, 1)
-    assert cost(place_exact(fingers)) == (1, 3, 1)
-    assert cost(place(fingers)) == (1, 3, 1)
+    assert least_cost_by_enumeration(fingers) == (1, 1, 3)
+    assert cost(place(fingers)) == (1, 1, 3)
 
 
-# ----------------------------------------------------------------------------
-# Placer against the reference
-# ----------------------------------------------------------------------------
+# Both A columns side by side share a pad but cut both strips at one
+# boundary, (2, 1, 2). B between them cuts only the n strip, (1, 1, 3).
+RANK = [
+    finger("MN0", "n", "A", "b", "VGND"),
+    finger("MP0", "p", "A", "VPWR", "w"),
+    finger("MN1", "n", "A", "a", "c"),
+    finger("MP1", "p", "A", "u", "v"),
+    finger("MN2", "n", "B", "c", "VGND"),
+    finger("MP2", "p", "B", "v", "u"),
+]
 
-@pytest.mark.parametrize("fingers", [ONE_SIDED, TG_PAIR, PAIRING_CHOICE],
-                         ids=["one_sided", "tg_pair", "pairing_choice"])
-def test_place_matches_exact_on_small_sets(fingers):
-    result = place(fingers)
-    assert cost(result) == cost(place_exact(fingers))
-    assert cost(result) == model.placement_cost(result.columns, result.flips)
 
-
-@pytest.mark.parametrize("name", ["skcell7t_inv_x1", "skcell7t_xor2_tg"])
-def test_place_matches_exact_on_netlists(name):
-    fingers = netlist_fingers(name)
-    result, reference = place(fingers), place_exact(fingers)
-    assert result.breaks == reference.breaks
-    assert result.row_breaks == reference.row_breaks
-    assert sorted(f.label for c in result.columns for f in (c.n, c.p) if f) == \
-        sorted(f.label for f in fingers)
+def test_breaks_rank_before_pads():
+    assert least_cost_by_enumeration(RANK) == (1, 1, 3)
+    assert cost(place(RANK)) == (1, 1, 3)
 
 
 def test_inverter_needs_no_break():
-    result = place(netlist_fingers("skcell7t_inv_x1"))
+    result = place(netlist_fingers(CASES / "skcell7t_inv_x1.cdl"))
     assert len(result.columns) == 1
-    assert cost(result) == (0, 1, 0)
+    assert cost(result) == (0, 0, 1)
 
 
 def test_place_repeats_on_xor2():
-    fingers = netlist_fingers("skcell7t_xor2_tg")
-    first, second = place(fingers), place(fingers)
-    assert first.columns == second.columns
-    assert first.flips == second.flips
-    assert cost(first) == cost(second)
+    fingers = netlist_fingers(CASES / "skcell7t_xor2_tg.cdl")
+    first, second = place_all(fingers), place_all(fingers)
+    assert [(p.columns, p.flips) for p in first.placements] == [(p.columns, p.flips) for p in second.placements]
+
+
+def test_equal_parallel_devices_are_one_class():
+    # four fingers per row of one device each give one placement and its
+    # mirror image, however the copies are numbered
+    fingers = [finger("MN", "n", "A", *nets, index=k) for k, nets in enumerate([("VGND", "Y"), ("Y", "VGND")] * 2)]
+    fingers += [finger("MP", "p", "A", *nets, index=k) for k, nets in enumerate([("VPWR", "Y"), ("Y", "VPWR")] * 2)]
+    result = place_all(fingers)
+    assert result.cost == (0, 0, 1)
+    assert result.complete
 
 
 # ----------------------------------------------------------------------------
-# Pairing
+# Ties
 # ----------------------------------------------------------------------------
 
-def test_tg_pair_gives_two_full_columns():
-    fingers = [
-        finger("MN1", "n", "A", "X", "Y"),
-        finger("MP1", "p", "A_N", "X", "Y"),
-        finger("MN2", "n", "A_N", "X", "Y"),
-        finger("MP2", "p", "A", "X", "Y"),
-    ]
-    assert len(pairings(fingers)) == 1
-    result = place(fingers)
-    assert sorted(column.gate for column in result.columns) == ["A", "A_N"]
-    for column in result.columns:
-        assert column.n is not None and column.p is not None
-        assert column.n.gate == column.p.gate == column.gate
+def placement_key(placement):
+    return tuple((column.gate,) + tuple(
+        (column.finger(row).kind, column.finger(row).w, column.finger(row).nets(flip[side]))
+        if column.finger(row) else None for side, row in enumerate(("n", "p")))
+        for column, flip in zip(placement.columns, placement.flips))
 
 
-def test_pairings_of_one_sided_gate():
-    options = pairings(ONE_SIDED)
-    assert len(options) == 2
-    for columns in options:
-        assert [c.gate for c in columns] == ["A", "A", "B"]
-        assert sum(1 for c in columns if c.p is None) == 1
+def test_ties_are_distinct_and_equal_in_cost():
+    result = place_all(netlist_fingers(CASES / "skcell7t_xor2_tg.cdl"))
+    assert result.status == "OPTIMAL"
+    assert result.complete
+    assert 1 < len(result.placements) <= 16
+    keys = [placement_key(placement) for placement in result.placements]
+    assert len(set(keys)) == len(keys)
+    for placement in result.placements:
+        assert cost(placement) == result.cost
+        assert placement_key(mirror(placement)) not in keys[:keys.index(placement_key(placement))]
 
 
-def test_pairings_drop_repeats_of_one_device():
-    # four fingers per row, one device per row, give exactly one pairing
-    fingers = [finger("MN", "n", "A", *nets, index=k)
-               for k, nets in enumerate([("VGND", "Y"), ("Y", "VGND")] * 2)]
-    fingers += [finger("MP", "p", "A", *nets, index=k)
-                for k, nets in enumerate([("VPWR", "Y"), ("Y", "VPWR")] * 2)]
-    options = pairings(fingers)
-    assert len(options) == 1
-    assert len(options[0]) == 4
-    assert cost(place(fingers)) == cost(place_exact(fingers)) == (0, 1, 0)
+def test_tie_limit_holds():
+    result = place_all(netlist_fingers(CASES / "skcell7t_xor2_tg.cdl"), tie_limit=2)
+    assert len(result.placements) == 2
+    assert not result.complete
 
 
-def test_pairings_keep_distinct_devices():
-    assert len(pairings(PAIRING_CHOICE)) == 2
-
-
-# ----------------------------------------------------------------------------
-# Choice of the best pairing
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("swap", [False, True], ids=["best_first", "best_second"])
-def test_best_pairing_in_either_order(swap):
-    fingers = list(PAIRING_CHOICE)
-    if swap:
-        fingers[2], fingers[3] = fingers[3], fingers[2]
-    options = pairings(fingers)
-    costs = [cost(exact_columns(columns)) for columns in options]
-    best_index = 1 if swap else 0
-    assert costs[best_index] == (0, 2, 0)
-    assert costs[1 - best_index] > costs[best_index]
-
-    assert cost(place(fingers)) == (0, 2, 0)
-    assert cost(place_exact(fingers)) == (0, 2, 0)
-    assert set(place(fingers).columns) == set(options[best_index])
-
-
-def placement(breaks, pads, row_breaks, gate):
-    return model.Placement([model.Column(gate)], [(False, False)], breaks, row_breaks, pads)
-
-
-@pytest.mark.parametrize("values", [[(1, 1, 1), (2, 2, 2)], [(2, 2, 2), (1, 1, 1)],
-                                    [(1, 2, 1), (1, 1, 1)], [(1, 1, 1), (1, 1, 2)]])
-def test_cheapest_in_either_order(values):
-    candidates = [placement(*value, str(i)) for i, value in enumerate(values)]
-    assert cost(cheapest(candidates)) == min(values)
-
-
-def test_cheapest_keeps_first_on_tie():
-    candidates = [placement(1, 1, 1, "first"), placement(1, 1, 1, "second")]
-    assert cheapest(candidates).columns[0].gate == "first"
-
-
-def test_boundaries_rank_before_pads_and_row_breaks():
-    candidates = [placement(2, 1, 1, "two_boundaries"), placement(1, 3, 2, "one_boundary")]
-    assert cheapest(candidates).columns[0].gate == "one_boundary"
-    assert cheapest(candidates[::-1]).columns[0].gate == "one_boundary"
-
-
-def test_pads_rank_before_row_breaks():
-    candidates = [placement(2, 6, 2, "six_pads"), placement(2, 5, 3, "five_pads")]
-    assert cheapest(candidates).columns[0].gate == "five_pads"
-    assert cheapest(candidates[::-1]).columns[0].gate == "five_pads"
-
-
-def test_neighbours_on_one_gate_share_a_pad():
-    columns = [model.Column("A"), model.Column("A"), model.Column("B"), model.Column("A")]
-    assert model.pad_count(columns) == 3
-    assert model.pad_count(columns[::-1]) == 3
-    assert model.pad_count(columns[:2]) == 1
+def test_inverter_has_two_ties():
+    # the four flips of one column are two placements and their mirrors
+    result = place_all(netlist_fingers(CASES / "skcell7t_inv_x1.cdl"))
+    assert len(result.placements) == 2
+    assert result.complete
 
 
 # ----------------------------------------------------------------------------
 # Refused inputs
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("placer", [place, place_exact, pairings])
-def test_empty_input_raises(placer):
+def test_empty_input_raises():
     with pytest.raises(PlaceError):
-        placer([])
+        place([])
 
 
-@pytest.mark.parametrize("placer", [place, place_exact, pairings])
-def test_unknown_kind_raises(placer):
+def test_unknown_kind_raises():
     with pytest.raises(PlaceError, match="kind"):
-        placer([finger("MN", "n", "A", "VGND", "Y"), finger("MX", "x", "A", "VPWR", "Y")])
+        place([finger("MN", "n", "A", "VGND", "Y"), finger("MX", "x", "A", "VPWR", "Y")])
 
 
-@pytest.mark.parametrize("placer", [place, place_exact])
-def test_non_finger_raises(placer):
+def test_non_finger_raises():
     with pytest.raises(PlaceError):
-        placer([("MN", "n", "A", "VGND", "Y")])
-
-
-def test_cheapest_of_nothing_raises():
-    with pytest.raises(PlaceError):
-        cheapest([])
+        place([("MN", "n", "A", "VGND", "Y")])
 
 
 def test_solver_without_work_raises():
     with pytest.raises(PlaceError, match="status"):
-        place_columns(pairings(TG_PAIR)[0], work_limit=0.0)
+        place_all(TG_PAIR, work_limit=(0.0, 0.0, 0.0))
 
 
-@pytest.mark.parametrize("second_width, count", [(510, 1), (505, 2)])
-def test_pairings_merge_equal_parallel_devices(second_width, count):
-    # MN0 and its m copy MN0_m2 are interchangeable; a device 5 nm narrower is not
-    fingers = [Finger("MN0", 0, "n", "A", "VGND", "Y", 510),
-               Finger("MN0_m2", 0, "n", "A", "VGND", "Y", second_width),
-               Finger("MP0", 0, "p", "A", "VPWR", "Y", 800)]
-    assert len(pairings(fingers)) == count
-    assert len(pairings(fingers[::-1])) == count
+# ----------------------------------------------------------------------------
+# Planted fault: the old cost order
+# ----------------------------------------------------------------------------
+
+def test_fault_patch_says_it_is_deliberate():
+    assert "deliberate test bug" in FAULT.read_text().splitlines()[0].lower()
+
+
+def breaks_with_copy(tmp_path, patch):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    if patch:
+        applied = subprocess.run(["patch", "-p1", "--batch", "-i", str(FAULT)], cwd=copy,
+                                 capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    script = ("import sys\n"
+              "from skcellsynth.cdl import read_cdl\n"
+              "from skcellsynth.fold import fold_netlist\n"
+              "from skcellsynth.place import place\n"
+              "from skcellsynth.place_exact import fewest_breaks\n"
+              "fingers = fold_netlist(read_cdl(sys.argv[1]))\n"
+              "print(place(fingers).breaks, fewest_breaks(fingers))\n")
+    environment = dict(os.environ, PYTHONPATH=str(copy / "src"))
+    result = subprocess.run([sys.executable, "-c", script, str(CASES / "skcell7t_xor2_tg.cdl")],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return tuple(int(field) for field in result.stdout.split())
+
+
+def test_old_cost_order_fails_use_case_1(tmp_path):
+    placed, least = breaks_with_copy(tmp_path, patch=True)
+    assert least == 2
+    assert placed > least
+
+
+def test_unpatched_copy_meets_use_case_1(tmp_path):
+    placed, least = breaks_with_copy(tmp_path, patch=False)
+    assert placed == least == 2

@@ -11,6 +11,7 @@ from .compact import CompactionError
 from .draw import GridError
 from .fold import FoldError
 from .model import NetlistError
+from .place import PlaceError
 from .route import RouteError
 
 
@@ -20,11 +21,13 @@ def main(argv=None):
     build_command = commands.add_parser("build", help="synthesise one cell from its CDL")
     build_command.add_argument("cdl")
     build_command.add_argument("--out", default="build")
+    build_command.add_argument("--core", action="store_true",
+                               help="fail unless the placement's least cost is proved")
     arguments = parser.parse_args(argv)
 
     try:
-        report = build(arguments.cdl, arguments.out)
-    except (NetlistError, FoldError, CompactionError, RouteError, GridError) as error:
+        report = build(arguments.cdl, arguments.out, arguments.core)
+    except (NetlistError, FoldError, PlaceError, CompactionError, RouteError, GridError) as error:
         print(f"skcellsynth: error: {error}", file=sys.stderr)
         return 1
 

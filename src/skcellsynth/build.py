@@ -8,12 +8,12 @@ from pathlib import Path
 
 from . import template as tp
 from .cdl import read_cdl
-from .compact import compact
+from .compact import CompactionError, compact
 from .draw import check_grid, fill_cell, logic_cell, tap_cell, write_gds
 from .fold import fold_netlist
 from .lef import write_lef
 from .model import NetlistError
-from .place import place
+from .place import NAMES, PlaceError, place_all
 from .route import RouteError, UnjoinedError, route
 
 ATTEMPTS = 6
@@ -34,9 +34,10 @@ class Stages:
         self._mark = (wall, cpu)
 
 
-def synthesise(cdl_path):
-    """Returns the drawing and a report. Raises NetlistError or RouteError
-    and writes nothing."""
+def synthesise(cdl_path, core=False):
+    """Returns the drawing and a report. Raises NetlistError, PlaceError or
+    RouteError and writes nothing. A core cell must have a placement whose
+    cost was proved least."""
     start = time.process_time()
     stages = Stages()
     netlist = read_cdl(cdl_path)
@@ -45,25 +46,72 @@ def synthesise(cdl_path):
         drawing = _special_cell(netlist)
         stages.done("draw")
         report = {"cell": netlist.name, "sites": drawing.width // tp.SITE_WIDTH, "width_um": tp.um(drawing.width),
-                  "devices": 0, "fingers": 0, "breaks": 0, "row_breaks": 0, "met1_nets": {}}
+                  "devices": 0, "fingers": 0, "breaks": 0, "boundaries": 0, "pads": 0, "met1_nets": {}}
     else:
         fingers = fold_netlist(netlist)
         stages.done("fold")
-        placement = place(fingers)
+        placed = place_all(fingers)
+        if core and placed.status != "OPTIMAL":
+            unproved = ", ".join(name for name, status in zip(NAMES, placed.statuses) if status != "OPTIMAL")
+            raise PlaceError(f"{netlist.name}: the least {unproved} of this core cell was not proved "
+                             f"within the work limit")
         stages.done("place")
-        frame, routed = _compact_and_route(netlist, placement)
+        frame, routed, placement, choice = _narrowest(netlist, placed)
         stages.done("compact and route")
         drawing = logic_cell(frame, routed, netlist.directions)
         stages.done("draw")
         report = {"cell": netlist.name, "sites": frame.width // tp.SITE_WIDTH, "width_um": tp.um(frame.width),
                   "devices": len(netlist.devices), "fingers": len(fingers),
-                  "breaks": placement.breaks, "row_breaks": placement.row_breaks,
+                  "breaks": placement.breaks, "boundaries": placement.boundaries, "pads": placement.pads,
                   "columns": [column.gate for column in placement.columns],
+                  "placement": {"status": placed.status, "statuses": dict(zip(NAMES, placed.statuses)),
+                                "ties": len(placed.placements), "all_ties_found": placed.complete,
+                                **choice},
                   "met1_nets": drawing.report["met1_nets"]}
     drawing.ports = list(netlist.ports)
     report["cpu_s"] = round(time.process_time() - start, 3)
     report["stages"] = stages.times
     return drawing, report
+
+
+def _narrowest(netlist, placed):
+    """The narrowest routed cell over the tied placements. They are routed
+    in order of their first compaction, the earlier one first on equal
+    width, and the search stops at a placement whose first compaction is no
+    narrower than the best routed cell, because routing only widens. A
+    placement whose pads find no room between its straps is passed over.
+    The lower bound is the least compaction with no strap in the channel."""
+    ports = netlist.signal_ports()
+    widths, lower, last_error = [], None, None
+    for number, placement in enumerate(placed.placements):
+        loose = compact(netlist.name, placement, ports, straps=set()).width
+        lower = loose if lower is None else min(lower, loose)
+        try:
+            widths.append((compact(netlist.name, placement, ports).width, number))
+        except CompactionError as error:
+            last_error = error
+
+    best, tried, routed = None, 0, 0
+    for width, number in sorted(widths):
+        if best is not None and width >= best[0].width:
+            break
+        tried += 1
+        try:
+            frame, wires = _compact_and_route(netlist, placed.placements[number])
+        except UnjoinedError:
+            raise
+        except RouteError as error:
+            last_error = error
+            continue
+        routed += 1
+        if best is None or frame.width < best[0].width:
+            best = (frame, wires, placed.placements[number], number)
+    if best is None:
+        raise last_error
+    frame, wires, placement, number = best
+    choice = {"chosen": number, "compacted": len(widths), "routes_tried": tried, "routed": routed,
+              "lower_bound_sites": lower // tp.SITE_WIDTH, "lower_bound_width_um": tp.um(lower)}
+    return frame, wires, placement, choice
 
 
 def _compact_and_route(netlist, placement):
@@ -119,8 +167,8 @@ def _special_cell(netlist):
                                          "or a filler named ..._xN with the four supply ports")
 
 
-def build(cdl_path, out):
-    drawing, report = synthesise(cdl_path)
+def build(cdl_path, out, core=False):
+    drawing, report = synthesise(cdl_path, core)
     stages = Stages()
     check_grid(drawing)
     out = Path(out)

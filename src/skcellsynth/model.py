@@ -84,8 +84,8 @@ class Placement:
     """Column order with the flip of every finger, and its cost."""
     columns: list                  # Column, left to right
     flips: list                    # (n_flipped, p_flipped) per column
-    breaks: int = 0                # column boundaries cut in either row
-    row_breaks: int = 0            # cuts summed over both rows
+    breaks: int = 0                # diffusion breaks, n strip and p strip together
+    boundaries: int = 0            # column boundaries cut in either strip
     pads: int = 0                  # poly contact pads; neighbours on one gate share one
 
     def row_nets(self, index, row):
@@ -121,13 +121,3 @@ def row_cuts(columns, flips, row):
 def pad_count(columns):
     """Poly contact pads: neighbouring columns on one gate net share one."""
     return len(columns) - sum(1 for left, right in zip(columns, columns[1:]) if left.gate == right.gate)
-
-
-def placement_cost(columns, flips):
-    """(column boundaries cut in either row, poly contact pads, diffusion
-    breaks summed over both rows). A cut boundary costs a 0.95 um gate pitch
-    whether one row or both are cut there, and every pad costs channel room,
-    so both placers minimise this triple in this order."""
-    n_cuts = row_cuts(columns, flips, "n")
-    p_cuts = row_cuts(columns, flips, "p")
-    return len(set(n_cuts) | set(p_cuts)), pad_count(columns), len(n_cuts) + len(p_cuts)

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# place.py  Column pairing and CP-SAT placement of fingers
+# place.py  Pairing, order and flips of fingers in one CP-SAT model
 # ----------------------------------------------------------------------------
 
 import itertools
+from dataclasses import dataclass
 
 import networkx as nx
 from ortools.sat.python import cp_model
@@ -11,11 +12,26 @@ from . import model
 
 ROWS       = ("n", "p")
 SEED       = 1
-WORK_LIMIT = 20.0     # CP-SAT deterministic time per pairing
+WORK_LIMIT = (30.0, 5.0, 5.0)   # CP-SAT deterministic time for each term
+TIE_LIMIT  = 16                 # tied placements handed on to compaction
+TIE_WORK   = 1.0                # CP-SAT deterministic time for each further tie
+NAMES      = ("diffusion breaks", "cut boundaries", "poly contact pads")
 
 
 class PlaceError(Exception):
     """Fingers that cannot be placed, or a solver run that found no placement."""
+
+
+@dataclass
+class Placed:
+    """The tied placements in the order the solver found them. status is
+    OPTIMAL when the least cost was proved, FEASIBLE when the work limit
+    ended the search first. complete is true when no further tie exists."""
+    placements: list
+    status: str
+    cost: tuple                    # (breaks, boundaries, pads)
+    complete: bool
+    statuses: list                 # of each term in turn
 
 
 # ----------------------------------------------------------------------------
@@ -33,44 +49,51 @@ def check_fingers(fingers):
 
 
 # ----------------------------------------------------------------------------
-# Pairing into columns
+# Fingers, gates and columns
 # ----------------------------------------------------------------------------
 
 def finger_key(finger):
-    """Fingers with equal keys can swap columns without changing any cost.
+    """Fingers with equal keys can swap places without changing the cell.
     The device name is left out, so that the copies of an m > 1 device and
     equal parallel devices count once."""
     if finger is None:
         return ("",)
-    return (finger.kind, finger.w, *sorted((finger.left, finger.right)))
+    return (finger.kind, finger.gate, finger.w, *sorted((finger.left, finger.right)))
 
 
-def gate_pairings(gate, n_fingers, p_fingers):
-    size = max(len(n_fingers), len(p_fingers))
-    n_slots = n_fingers + [None] * (size - len(n_fingers))
-    p_slots = p_fingers + [None] * (size - len(p_fingers))
-
-    seen, options = set(), []
-    for order in itertools.permutations(p_slots):
-        pairs = list(zip(n_slots, order))
-        signature = tuple(sorted((finger_key(n), finger_key(p)) for n, p in pairs))
-        if signature in seen:
-            continue
-        seen.add(signature)
-        options.append([model.Column(gate, n, p) for n, p in pairs])
-    return options
-
-
-def pairings(fingers):
-    """Every distinct pairing of n and p fingers by gate net, as column lists.
-    Gates keep their order of first appearance in the finger list."""
-    check_fingers(fingers)
-    groups = {}
+def gate_columns(fingers):
+    """Columns of each gate net, in order of first appearance: one for
+    every finger of its larger row."""
+    counts = {}
     for finger in fingers:
-        groups.setdefault(finger.gate, {"n": [], "p": []})[finger.kind].append(finger)
+        counts.setdefault(finger.gate, {"n": 0, "p": 0})[finger.kind] += 1
+    return {gate: max(sides.values()) for gate, sides in counts.items()}
 
-    per_gate = [gate_pairings(gate, sides["n"], sides["p"]) for gate, sides in groups.items()]
-    return [list(itertools.chain.from_iterable(choice)) for choice in itertools.product(*per_gate)]
+
+def flip_choices(finger):
+    """A finger with one net on both sides is never flipped."""
+    return (False,) if finger.left == finger.right else (False, True)
+
+
+def classes(fingers):
+    """Fingers grouped by key, each group in input order."""
+    groups = {}
+    for index, finger in enumerate(fingers):
+        groups.setdefault(finger_key(finger), []).append(index)
+    return list(groups.values())
+
+
+def first_pairing(fingers):
+    """Columns that pair the fingers of each gate in input order."""
+    columns = []
+    for gate in gate_columns(fingers):
+        n_side = [finger for finger in fingers if finger.gate == gate and finger.kind == "n"]
+        p_side = [finger for finger in fingers if finger.gate == gate and finger.kind == "p"]
+        size = max(len(n_side), len(p_side))
+        n_side += [None] * (size - len(n_side))
+        p_side += [None] * (size - len(p_side))
+        columns += [model.Column(gate, n, p) for n, p in zip(n_side, p_side)]
+    return columns
 
 
 # ----------------------------------------------------------------------------
@@ -104,6 +127,17 @@ def row_trail(columns, row):
     return trail
 
 
+def trail_count(fingers, row):
+    """Fewest diffusion strips that can hold one row's fingers: one per
+    component of its diffusion graph, or half its odd nets where more."""
+    graph = nx.MultiGraph()
+    for finger in fingers:
+        if finger.kind == row:
+            graph.add_edge(finger.left, finger.right)
+    return sum(max(1, sum(1 for net in component if graph.degree(net) % 2) // 2)
+               for component in nx.connected_components(graph))
+
+
 def greedy_flip(previous, finger):
     if finger is None or previous is None:
         return False
@@ -129,184 +163,280 @@ def trail_order(columns, row):
     return order, flips
 
 
-def hint_order(columns):
-    candidates = [trail_order(columns, row) for row in ROWS]
-    return min(candidates, key=lambda candidate: model.placement_cost(
-        [columns[index] for index in candidate[0]], candidate[1]))
+def seed_placement(fingers):
+    columns = first_pairing(fingers)
+    candidates = []
+    for row in ROWS:
+        order, flips = trail_order(columns, row)
+        candidates.append(make_placement([columns[index] for index in order], flips))
+    return min(candidates, key=cost)
+
+
+# ----------------------------------------------------------------------------
+# Cost of a drawn placement
+# ----------------------------------------------------------------------------
+
+def make_placement(columns, flips):
+    placement = model.Placement(list(columns), [tuple(flip) for flip in flips])
+    cuts = {row: model.row_cuts(placement.columns, placement.flips, row) for row in ROWS}
+    placement.breaks = len(cuts["n"]) + len(cuts["p"])
+    placement.boundaries = len(set(cuts["n"]) | set(cuts["p"]))
+    placement.pads = model.pad_count(placement.columns)
+    return placement
+
+
+def cost(placement):
+    """Diffusion breaks over both strips first, then the column boundaries
+    cut in either strip, then the poly contact pads."""
+    return placement.breaks, placement.boundaries, placement.pads
+
+
+def mirror(placement):
+    flips = [tuple(flipped != (column.finger(row) is not None
+                               and column.finger(row).left != column.finger(row).right)
+                   for flipped, row in zip(flip, ROWS))
+             for column, flip in zip(placement.columns, placement.flips)]
+    return make_placement(placement.columns[::-1], flips[::-1])
 
 
 # ----------------------------------------------------------------------------
 # CP-SAT model
 # ----------------------------------------------------------------------------
 
-def differs(literal, value):
-    """Literal that is true when the flip variable differs from value."""
-    return literal.Not() if value else literal
+class Model:
+    """Every finger gets a column and a flip. Fingers of one row take
+    distinct columns, and an n and a p finger share one only on the same
+    gate net. There are as many columns as the gates need, so the pairing
+    follows from the columns. A join literal puts one finger of a row right
+    of another with the net between them equal, and a cut is a finger that
+    is neither joined on its right nor last in its row. Fingers of one class
+    take columns from left to right in input order, so every placement has
+    exactly one assignment."""
 
+    def __init__(self, fingers):
+        self.fingers = list(fingers)
+        self.columns = gate_columns(self.fingers)
+        self.count = sum(self.columns.values())
+        self.classes = classes(self.fingers)
+        self.rows = {row: [index for index, finger in enumerate(self.fingers) if finger.kind == row]
+                     for row in ROWS}
+        self.cp = cp_model.CpModel()
+        self._columns()
+        self._joins()
+        self._cost()
 
-def add_row(cp, columns, row, arcs, position, flip):
-    """Cut literals of one row by column. A run that ends before the row's
-    last occupied column cuts the row at its last column."""
-    side = ROWS.index(row)
-    occupied = [index for index, column in enumerate(columns) if column.finger(row)]
-    if not occupied:
-        return {}
+    def _columns(self):
+        cp, count, fingers = self.cp, self.count, self.fingers
+        self.column = [cp.NewIntVar(0, count - 1, f"column_{index}") for index in range(len(fingers))]
+        self.flip = [cp.NewBoolVar(f"flip_{index}") if len(flip_choices(finger)) == 2 else cp.NewConstant(0)
+                     for index, finger in enumerate(fingers)]
+        for members in self.rows.values():
+            if len(members) > 1:
+                cp.AddAllDifferent([self.column[index] for index in members])
 
-    last = {index: cp.NewBoolVar(f"last_{row}_{index}") for index in occupied}
-    cp.AddExactlyOne(last.values())
-    for index in occupied:
-        for other in occupied:
-            if other != index:
-                cp.Add(position[index] >= position[other]).OnlyEnforceIf(last[index])
+        # n and p fingers in one column are on one gate net
+        self.paired = {}
+        for n_index in self.rows["n"]:
+            for p_index in self.rows["p"]:
+                if fingers[n_index].gate != fingers[p_index].gate:
+                    cp.Add(self.column[n_index] != self.column[p_index])
+                    continue
+                together = cp.NewBoolVar(f"pair_{n_index}_{p_index}")
+                cp.Add(self.column[n_index] == self.column[p_index]).OnlyEnforceIf(together)
+                cp.Add(self.column[n_index] != self.column[p_index]).OnlyEnforceIf(together.Not())
+                self.paired[n_index, p_index] = together
+        for gate in self.columns:
+            pairs = [literal for (n_index, _), literal in self.paired.items() if fingers[n_index].gate == gate]
+            sides = [sum(1 for index in self.rows[row] if fingers[index].gate == gate) for row in ROWS]
+            if pairs:
+                cp.Add(sum(pairs) == min(sides))
 
-    cuts = {}
-    for index in occupied:
-        finger = columns[index].finger(row)
-        end = cp.NewBoolVar(f"end_{row}_{index}")
-        cuts[index] = cp.NewBoolVar(f"cut_{row}_{index}")
-        cp.AddImplication(arcs[index + 1, 0], end)
-        for other, column in enumerate(columns):
-            if other == index:
-                continue
-            arc = arcs[index + 1, other + 1]
-            neighbour = column.finger(row)
-            if neighbour is None:
-                cp.AddImplication(arc, end)
-                continue
-            for own, next_flip in itertools.product((False, True), repeat=2):
-                if finger.nets(own)[1] != neighbour.nets(next_flip)[0]:
-                    cp.AddBoolOr([arc.Not(), differs(flip[index][side], own),
-                                  differs(flip[other][side], next_flip), end])
-        cp.AddBoolOr([end.Not(), last[index], cuts[index]])
-    return cuts
+        # interchangeable fingers in input order
+        for members in self.classes:
+            for first, second in zip(members, members[1:]):
+                cp.Add(self.column[first] + 1 <= self.column[second])
 
+    def _joins(self):
+        cp, fingers = self.cp, self.fingers
+        self.joins = {}
+        self.cut = {}
+        for row, members in self.rows.items():
+            outgoing = {index: [] for index in members}
+            incoming = {index: [] for index in members}
+            for first, second in itertools.permutations(members, 2):
+                for own, next_flip in itertools.product(flip_choices(fingers[first]),
+                                                        flip_choices(fingers[second])):
+                    if fingers[first].nets(own)[1] != fingers[second].nets(next_flip)[0]:
+                        continue
+                    join = cp.NewBoolVar(f"join_{first}_{second}_{int(own)}{int(next_flip)}")
+                    cp.Add(self.column[second] == self.column[first] + 1).OnlyEnforceIf(join)
+                    cp.Add(self.flip[first] == int(own)).OnlyEnforceIf(join)
+                    cp.Add(self.flip[second] == int(next_flip)).OnlyEnforceIf(join)
+                    outgoing[first].append(join)
+                    incoming[second].append(join)
+                    self.joins[first, second, own, next_flip] = join
+            for literals in list(outgoing.values()) + list(incoming.values()):
+                cp.AddAtMostOne(literals)
 
-def build_model(columns):
-    cp = cp_model.CpModel()
-    count = len(columns)
+            # the last finger of the row is never cut
+            last = {index: cp.NewBoolVar(f"last_{index}") for index in members}
+            if members:
+                cp.AddExactlyOne(last.values())
+            for index in members:
+                for other in members:
+                    if other != index:
+                        cp.Add(self.column[index] > self.column[other]).OnlyEnforceIf(last[index])
+                cut = cp.NewBoolVar(f"cut_{index}")
+                cp.AddBoolOr(outgoing[index] + [last[index], cut])
+                cp.AddBoolOr([cut.Not(), last[index].Not()])
+                for join in outgoing[index]:
+                    cp.AddImplication(join, cut.Not())
+                self.cut[index] = cut
 
-    # order as a circuit through a start node 0
-    arcs = {(i, j): cp.NewBoolVar(f"arc_{i}_{j}")
-            for i in range(count + 1) for j in range(count + 1) if i != j}
-    cp.AddCircuit([(i, j, literal) for (i, j), literal in arcs.items()])
-    position = [cp.NewIntVar(0, count - 1, f"position_{index}") for index in range(count)]
-    for j in range(count):
-        cp.Add(position[j] == 0).OnlyEnforceIf(arcs[0, j + 1])
-        for i in range(count):
-            if i != j:
-                cp.Add(position[j] == position[i] + 1).OnlyEnforceIf(arcs[i + 1, j + 1])
+    def _cost(self):
+        cp, fingers = self.cp, self.fingers
+        self.breaks = sum(len(members) - 1 for members in self.rows.values() if members) - sum(self.joins.values())
+        for row, members in self.rows.items():
+            if members:
+                joined = [join for (first, _, _, _), join in self.joins.items() if fingers[first].kind == row]
+                cp.Add(len(members) - sum(joined) >= trail_count(fingers, row))
 
-    # flips, with a constant where the row is empty
-    flip = [[cp.NewBoolVar(f"flip_{row}_{index}") if column.finger(row) else cp.NewConstant(0)
-             for row in ROWS] for index, column in enumerate(columns)]
+        # a boundary cut in both rows counts once
+        both = []
+        for (n_index, p_index), together in self.paired.items():
+            literal = cp.NewBoolVar(f"both_{n_index}_{p_index}")
+            parts = [together, self.cut[n_index], self.cut[p_index]]
+            cp.AddBoolAnd(parts).OnlyEnforceIf(literal)
+            cp.AddBoolOr([part.Not() for part in parts] + [literal])
+            both.append(literal)
+        self.boundaries = sum(self.cut.values()) - sum(both)
 
-    # cost
-    row_cuts = [add_row(cp, columns, row, arcs, position, flip) for row in ROWS]
-    boundaries = []
-    for index in range(count):
-        boundary = cp.NewBoolVar(f"boundary_{index}")
-        for cuts in row_cuts:
-            if index in cuts:
-                cp.AddImplication(cuts[index], boundary)
-        boundaries.append(boundary)
-    # channel demand: the column span of every signal net, least weight
-    spans = []
-    for net, members in sorted(net_columns(columns).items()):
-        if len(members) < 2:
-            continue
-        low = cp.NewIntVar(0, count - 1, f"low_{net}")
-        high = cp.NewIntVar(0, count - 1, f"high_{net}")
-        for index in members:
-            cp.Add(low <= position[index])
-            cp.Add(high >= position[index])
-        spans.append(high - low)
-    # pads: one per column, less one for every pair of neighbours on one gate
-    shared = [arcs[i + 1, j + 1] for i in range(count) for j in range(count)
-              if i != j and columns[i].gate == columns[j].gate]
+        # neighbouring columns on one gate share a pad. Each column of a gate
+        # holds one finger of its larger row, so those fingers stand for it.
+        shared = []
+        for gate in self.columns:
+            sides = [[index for index in self.rows[row] if fingers[index].gate == gate] for row in ROWS]
+            anchors = max(sides, key=len)
+            for first, second in itertools.permutations(anchors, 2):
+                literal = cp.NewBoolVar(f"pad_{first}_{second}")
+                cp.Add(self.column[second] == self.column[first] + 1).OnlyEnforceIf(literal)
+                shared.append(literal)
+        self.pads = self.count - sum(shared)
+        self.terms = (self.breaks, self.boundaries, self.pads)
 
-    # lexicographic weights: boundaries, pads, row cuts, then span
-    cut_weight = count * max(1, len(spans)) + 1
-    pad_weight = cut_weight * (2 * count + 1)
-    boundary_weight = pad_weight * (count + 1)
-    cp.Minimize(boundary_weight * sum(boundaries) - pad_weight * sum(shared)
-                + cut_weight * sum(cut for cuts in row_cuts for cut in cuts.values())
-                + sum(spans))
-    return cp, arcs, flip
+    # ------------------------------------------------------------------------
 
+    def assignment(self, placement):
+        """Column and flip of every finger, class members taken left to right."""
+        taken = {}
+        values = {}
+        for column, (entry, flip) in enumerate(zip(placement.columns, placement.flips)):
+            for side, row in enumerate(ROWS):
+                finger = entry.finger(row)
+                if finger is None:
+                    continue
+                members = next(members for members in self.classes
+                               if finger_key(self.fingers[members[0]]) == finger_key(finger))
+                index = members[taken.get(members[0], 0)]
+                taken[members[0]] = taken.get(members[0], 0) + 1
+                values[index] = (column, finger.nets(flip[side]) != self.fingers[index].nets(False))
+        return values
 
-def net_columns(columns):
-    """Columns that each signal net touches, by gate or diffusion."""
-    touched = {}
-    for index, column in enumerate(columns):
-        nets = {column.gate}
-        for row in ROWS:
-            finger = column.finger(row)
-            if finger:
-                nets.update((finger.left, finger.right))
-        for net in nets - {"VGND", "VPWR"}:
-            touched.setdefault(net, set()).add(index)
-    return touched
+    def hint(self, placement):
+        for index, (column, flipped) in self.assignment(placement).items():
+            self.cp.AddHint(self.column[index], column)
+            if len(flip_choices(self.fingers[index])) == 2:
+                self.cp.AddHint(self.flip[index], flipped)
 
+    def exclude(self, placement):
+        differs = []
+        for index, (column, flipped) in self.assignment(placement).items():
+            same = self.cp.NewBoolVar(f"same_{index}")
+            self.cp.Add(self.column[index] == column).OnlyEnforceIf(same)
+            self.cp.Add(self.column[index] != column).OnlyEnforceIf(same.Not())
+            differs.append(same.Not())
+            if len(flip_choices(self.fingers[index])) == 2:
+                differs.append(self.flip[index] if not flipped else self.flip[index].Not())
+        self.cp.AddBoolOr(differs)
 
-def channel_span(placement):
-    positions = net_columns(placement.columns)
-    return sum(max(members) - min(members) for members in positions.values())
-
-
-def add_hint(cp, columns, arcs, flip):
-    order, flips = hint_order(columns)
-    chain = [0] + [index + 1 for index in order] + [0]
-    used = set(zip(chain, chain[1:]))
-    for key, literal in arcs.items():
-        cp.AddHint(literal, key in used)
-    for index, flipped in zip(order, flips):
-        for side, row in enumerate(ROWS):
-            if columns[index].finger(row):
-                cp.AddHint(flip[index][side], flipped[side])
+    def read(self, solver):
+        found = {}
+        for index, finger in enumerate(self.fingers):
+            found.setdefault(solver.Value(self.column[index]), {})[finger.kind] = \
+                (finger, bool(solver.Value(self.flip[index])))
+        columns, flips = [], []
+        for column in range(self.count):
+            entry = found[column]
+            n_side, p_side = entry.get("n", (None, False)), entry.get("p", (None, False))
+            gate = (n_side[0] or p_side[0]).gate
+            columns.append(model.Column(gate, n_side[0], p_side[0]))
+            flips.append((n_side[1], p_side[1]))
+        return make_placement(columns, flips)
 
 
 # ----------------------------------------------------------------------------
 # Solving
 # ----------------------------------------------------------------------------
 
-def make_placement(columns, flips):
-    breaks, pads, row_breaks = model.placement_cost(columns, flips)
-    return model.Placement(list(columns), list(flips), breaks=breaks, row_breaks=row_breaks, pads=pads)
-
-
-def place_columns(columns, seed=SEED, work_limit=WORK_LIMIT):
-    """Best order and flips found by CP-SAT for one pairing."""
-    cp, arcs, flip = build_model(columns)
-    add_hint(cp, columns, arcs, flip)
-
+def solver_for(seed, work_limit, core=False):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
     solver.parameters.max_deterministic_time = work_limit
-    status = solver.Solve(cp)
-    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise PlaceError(f"CP-SAT ended with status {solver.StatusName(status)}")
-
-    successor = {i: j for (i, j), literal in arcs.items() if solver.BooleanValue(literal)}
-    order, node = [], successor[0]
-    while node != 0:
-        order.append(node - 1)
-        node = successor[node]
-    flips = [tuple(bool(solver.BooleanValue(literal)) for literal in flip[index])
-             for index in order]
-    return make_placement([columns[index] for index in order], flips)
+    solver.parameters.optimize_with_core = core
+    return solver
 
 
-def cost(placement):
-    return placement.breaks, placement.pads, placement.row_breaks, channel_span(placement)
+def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, tie_work=TIE_WORK):
+    """The placements of least cost, up to tie_limit. The terms are
+    minimised in turn, each held at its value for the next. The break count
+    is searched from its lower bound up (core-based search), because the
+    default search finds the least count early but takes long to prove it.
+    Each further tie is found with the earlier ones and their mirror images
+    excluded."""
+    check_fingers(fingers)
+    layout = Model(fingers)
+    statuses = []
+    current = seed_placement(layout.fingers)
+    for number, term in enumerate(layout.terms):
+        layout.cp.ClearHints()
+        layout.hint(current)
+        layout.cp.Minimize(term)
+        solver = solver_for(seed, work_limit[number], core=number == 0)
+        status = solver.Solve(layout.cp)
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            raise PlaceError(f"CP-SAT ended with status {solver.StatusName(status)} on the "
+                             f"{NAMES[number]}")
+        statuses.append(solver.StatusName(status))
+        current = layout.read(solver)
+        if cost(current)[number] != round(solver.ObjectiveValue()):
+            raise PlaceError(f"the solver's {NAMES[number]} {solver.ObjectiveValue()} differ from the "
+                             f"placement's {cost(current)}")
+        layout.cp.ClearObjective()
+        layout.cp.Add(term == cost(current)[number])
 
+    status = "OPTIMAL" if all(status == "OPTIMAL" for status in statuses) else "FEASIBLE"
+    found = Placed([current], status, cost(current), complete=False, statuses=statuses)
 
-def cheapest(placements):
-    """Least cost, the earliest placement on a tie."""
-    if not placements:
-        raise PlaceError("no placement to choose from")
-    return min(placements, key=cost)
+    # further ties
+    layout.cp.ClearHints()
+    while len(found.placements) < tie_limit:
+        layout.exclude(found.placements[-1])
+        layout.exclude(mirror(found.placements[-1]))
+        solver = solver_for(seed, tie_work)
+        status = solver.Solve(layout.cp)
+        if status == cp_model.INFEASIBLE:
+            found.complete = True
+            break
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            break
+        tie = layout.read(solver)
+        if cost(tie) != found.cost:
+            raise PlaceError(f"a tie of cost {cost(tie)} differs from the least cost {found.cost}")
+        found.placements.append(tie)
+    return found
 
 
 def place(fingers, seed=SEED, work_limit=WORK_LIMIT):
-    return cheapest([place_columns(columns, seed, work_limit) for columns in pairings(fingers)])
+    """The first placement of least cost."""
+    return place_all(fingers, seed, work_limit, tie_limit=1).placements[0]

@@ -1,90 +1,164 @@
 # ----------------------------------------------------------------------------
-# place_exact.py  Exhaustive placement by dynamic programming over subsets
+# place_exact.py  Least diffusion break count by best-first search
 # ----------------------------------------------------------------------------
 
-import itertools
+import heapq
 
-from .place import ROWS, cheapest, make_placement, pairings
+from .model import Finger
+
+EXPANSIONS = 2_000_000     # search states expanded before giving up
+
+
+class ExactError(Exception):
+    """Fingers that cannot be read, or a search that ended without a proof."""
 
 
 # ----------------------------------------------------------------------------
-# Column states
+# Lower bound
 # ----------------------------------------------------------------------------
 
-def column_flips(column):
-    """Flip choices of one column. An empty row is never flipped."""
-    choices = [(False, True) if column.finger(row) else (False,) for row in ROWS]
-    return list(itertools.product(*choices))
+def strips_needed(edges, end):
+    """Fewest strips that hold these diffusion edges when one strip may go
+    on from net end for free. Every component of the graph needs one strip,
+    or one for each pair of its odd nets where that is more. A pendant edge
+    at end stands for the strip already open."""
+    if not edges:
+        return 0
+    parent = {}
 
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
 
-def row_masks(columns):
-    return {row: sum(1 << index for index, column in enumerate(columns) if column.finger(row))
-            for row in ROWS}
-
-
-def boundary_cuts(columns, left, left_flips, right, right_flips, remaining, masks):
-    """Rows cut between two neighbouring columns. A row whose left column has
-    a finger is cut when the next occupied column of that row, still to be
-    placed, does not abut it. Cuts fall on the left column as in row_cuts."""
-    cuts = 0
-    for side, row in enumerate(ROWS):
-        finger = columns[left].finger(row)
-        if finger is None or not remaining & masks[row]:
-            continue
-        neighbour = columns[right].finger(row)
-        if neighbour is None or finger.nets(left_flips[side])[1] != neighbour.nets(right_flips[side])[0]:
-            cuts += 1
-    return cuts
+    degree = {}
+    if end is not None:
+        edges = edges + [(end, ("open",))]
+    for left, right in edges:
+        degree[left] = degree.get(left, 0) + 1
+        degree[right] = degree.get(right, 0) + 1
+        parent[root(left)] = root(right)
+    odd = {}
+    for net, count in degree.items():
+        odd[root(net)] = odd.get(root(net), 0) + count % 2
+    return sum(max(1, count // 2) for count in odd.values()) - (1 if end is not None else 0)
 
 
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
 
-def exact_columns(columns):
-    """Least (boundaries, pads, row breaks) order and flips for one pairing.
-    The state is the placed set, the last column and its flips, and costs
-    are tuples added element by element."""
-    count = len(columns)
-    full = (1 << count) - 1
-    masks = row_masks(columns)
-    flips = [column_flips(column) for column in columns]
+def fewest_breaks(fingers, expansions=EXPANSIONS):
+    """The least number of diffusion breaks, n strip and p strip together,
+    over every pairing of fingers into columns of their gate net, every
+    column order and every flip.
 
-    best = {}
-    for index in range(count):
-        for flip in flips[index]:
-            best[1 << index, index, flip] = ((0, 1, 0), None)
+    Columns are laid from left to right. A state is the set of fingers still
+    to place and the net at the open end of each strip. A column takes one
+    finger of each row on one gate net, or one finger alone where its gate
+    has more fingers left in that row than in the other. A finger that does
+    not start on the open net starts a new strip. The first state with
+    nothing left to place, taken in order of strips so far plus the lower
+    bound, has the least strips. A search that expands more states than
+    allowed raises ExactError."""
+    fingers = list(fingers)
+    if not fingers:
+        raise ExactError("no fingers")
+    for finger in fingers:
+        if not isinstance(finger, Finger) or finger.kind not in ("n", "p"):
+            raise ExactError(f"not an n or p finger: {finger!r}")
 
-    for placed in range(1, full + 1):
-        remaining = full & ~placed
-        for last in range(count):
-            if not placed >> last & 1:
+    # fingers that differ only in name are taken in input order
+    kinds, kind_of = [], []
+    for finger in fingers:
+        key = (finger.kind, finger.gate, finger.w, tuple(sorted((finger.left, finger.right))))
+        if key not in kinds:
+            kinds.append(key)
+        kind_of.append(kinds.index(key))
+
+    everything = (1 << len(fingers)) - 1
+    row_mask = {row: sum(1 << index for index, finger in enumerate(fingers) if finger.kind == row)
+                for row in "np"}
+    gate_mask = {}
+    for index, finger in enumerate(fingers):
+        gate_mask.setdefault((finger.gate, finger.kind), 0)
+        gate_mask[finger.gate, finger.kind] |= 1 << index
+    gates = sorted({finger.gate for finger in fingers})
+
+    def members(mask):
+        return [index for index in range(len(fingers)) if mask >> index & 1]
+
+    def orientations(index):
+        finger = fingers[index]
+        if finger.left == finger.right:
+            return [(finger.left, finger.right)]
+        return [(finger.left, finger.right), (finger.right, finger.left)]
+
+    known = {}
+
+    def row_bound(mask, end):
+        if (mask, end) not in known:
+            edges = [(fingers[index].left, fingers[index].right) for index in members(mask)]
+            known[mask, end] = strips_needed(edges, end)
+        return known[mask, end]
+
+    def bound(left, end_n, end_p):
+        return row_bound(left & row_mask["n"], end_n) + row_bound(left & row_mask["p"], end_p)
+
+    def firsts(mask):
+        seen, found = set(), []
+        for index in members(mask):
+            if kind_of[index] not in seen:
+                seen.add(kind_of[index])
+                found.append(index)
+        return found
+
+    def columns(left):
+        for gate in gates:
+            n_left = left & gate_mask.get((gate, "n"), 0)
+            p_left = left & gate_mask.get((gate, "p"), 0)
+            if not n_left and not p_left:
                 continue
-            for last_flip in flips[last]:
-                state = (placed, last, last_flip)
-                if state not in best:
-                    continue
-                total = best[state][0]
-                for index in range(count):
-                    if not remaining >> index & 1:
-                        continue
-                    for flip in flips[index]:
-                        cuts = boundary_cuts(columns, last, last_flip, index, flip, remaining, masks)
-                        pad = 0 if columns[last].gate == columns[index].gate else 1
-                        step = (total[0] + (1 if cuts else 0), total[1] + pad, total[2] + cuts)
-                        target = (placed | 1 << index, index, flip)
-                        if target not in best or step < best[target][0]:
-                            best[target] = (step, state)
+            n_side, p_side = firsts(n_left), firsts(p_left)
+            for n_index in n_side:
+                for p_index in p_side:
+                    yield n_index, p_index
+            n_count, p_count = bin(n_left).count("1"), bin(p_left).count("1")
+            if n_count > p_count:
+                for n_index in n_side:
+                    yield n_index, None
+            if p_count > n_count:
+                for p_index in p_side:
+                    yield None, p_index
 
-    finals = [(best[state][0], state) for state in best if state[0] == full]
-    state = min(finals, key=lambda final: final[0])[1]
-    order, order_flips = [], []
-    while state is not None:
-        order.append(columns[state[1]])
-        order_flips.append(state[2])
-        state = best[state][1]
-    return make_placement(order[::-1], order_flips[::-1])
-
-
-def place_exact(fingers):
-    return cheapest([exact_columns(columns) for columns in pairings(fingers)])
+    start = (everything, None, None)
+    queue = [(bound(*start), 0, 0, start)]
+    best = {start: 0}
+    order = 0
+    expanded = 0
+    while queue:
+        _, negative, _, state = heapq.heappop(queue)
+        strips = -negative
+        if best.get(state) != strips:
+            continue
+        left, end_n, end_p = state
+        if not left:
+            return strips - sum(1 for row in "np" if row_mask[row])
+        expanded += 1
+        if expanded > expansions:
+            raise ExactError(f"no proof of the least break count within {expansions} states")
+        for n_index, p_index in columns(left):
+            for n_nets in orientations(n_index) if n_index is not None else [None]:
+                for p_nets in orientations(p_index) if p_index is not None else [None]:
+                    opened = ((n_nets is not None and n_nets[0] != end_n)
+                              + (p_nets is not None and p_nets[0] != end_p))
+                    taken = (1 << n_index if n_index is not None else 0) | (1 << p_index if p_index is not None else 0)
+                    after = (left & ~taken, n_nets[1] if n_nets else None, p_nets[1] if p_nets else None)
+                    total = strips + opened
+                    if total < best.get(after, total + 1):
+                        best[after] = total
+                        order += 1
+                        heapq.heappush(queue, (total + bound(*after), -total, order, after))
+    raise ExactError("the search ended without placing every finger")

@@ -1,9 +1,8 @@
 * ----------------------------------------------------------------------------
 * fa_mirror.cdl  Mirror full adder with restored SUM and COUT
 * ----------------------------------------------------------------------------
-* CON is !COUT and SN is !SUM. This netlist is kept out of the regression
-* set while the placer solves each of its 6912 pairings on its own, which
-* takes hours; signoff/pending names it.
+* CON is !COUT and SN is !SUM. It has 6912 pairings of its fingers into
+* columns, so the placer must choose the pairing inside its search.
 .SUBCKT fa_mirror A B CIN COUT SUM VGND VNB VPB VPWR
 
 * carry pull-down

@@ -8,9 +8,11 @@ Every cell is rebuilt from its CDL on every run, so the netlist and the synthesi
 |---|---|---|
 | read | cdl.py | reads one .SUBCKT into devices and a networkx device graph, and refuses a netlist it cannot build with the file, the line and the reason |
 | fold | fold.py | splits a device wider than its strip (0.51 um n, 0.805 um p) into equal fingers of at least 0.42 um |
-| place | place.py | pairs n and p fingers into columns by gate net, and orders and flips the columns with CP-SAT for the fewest diffusion breaks |
+| place | place.py | chooses the pairing of n and p fingers into columns of their gate net, the column order and every flip in one CP-SAT model, for the fewest diffusion breaks, then the fewest cut column boundaries, then the fewest poly contact pads, and lists up to 16 placements that tie on all three |
 | compact | compact.py | places gates, diffusion contacts and poly contact pads on the 5 nm grid at their rule distances and rounds the width up to whole sites |
 | route | route.py | routes every net in li1 with met1 as a costlier second layer, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
+
+The tied placements are compacted, routed in order of their first compaction, and the narrowest cell that routes is kept. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties. A library cell is built with `--core`, which fails the build unless CP-SAT proved all three terms least. src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist.
 | draw | draw.py, lef.py | draws the cell with gdsfactory and writes GDS and LEF |
 
 Every diffusion junction whose net leaves the two fingers that share it gets a contact, the supplies included, so a source shared by two fingers is tied to its rail. The template's heights and distances come from the rule table in src/skcellsynth/rules.py, each value with the name of its rule, and are given in doc/datasheet.rst (section 1).
@@ -44,7 +46,7 @@ Two further commands are used while working.
 
 | command | what it does |
 |---|---|
-| `make bench` | prints the synthesis time of every library cell and regression netlist (scripts/bench_synth.py) |
+| `make bench` | prints, for every library cell and regression netlist, its width and lower bound in sites, its break count beside the exact reference's least, the placer's status and ties, and the CPU time of placement, of the exact reference and of the whole synthesis on one core (scripts/bench_synth.py); it fails when a synthesis takes 10 s or more, when placement or the exact reference takes 60 s or more, or when a break count is not the least |
 | `make regress` | builds every regression netlist into build/regress/ |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/` | builds one cell into build/gds/ and build/lef/ and prints its report |
 
@@ -90,7 +92,6 @@ The project's folders are listed below.
 | tests/cases/bad/ | netlists that the synthesiser must refuse |
 | tests/cases/regress/ | regression netlists, signed off for drc, lvs and lef by signoff/regress.toml |
 | tests/cases/grid/ | netlists whose routing once drew off-grid vertices |
-| tests/cases/probe/ | probe netlists that cannot yet join the regression set, each named in signoff/pending |
 | tests/fixtures/ | files taken from elsewhere |
 | tests/faults/ | deliberate test bug patches, applied to a copy by sign-off or by a test |
 | signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
