@@ -23,7 +23,7 @@ CELLS = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap", "skcell7t_fill_x
 TWICE = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap"]
 REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "boundaries", "pads", "met1_nets", "cpu_s", "stages"}
 PLACEMENT_FIELDS = {"status", "statuses", "ties", "all_ties_found", "chosen", "compacted", "routes_tried", "routed",
-                    "lower_bound_sites", "lower_bound_width_um"}
+                    "router_runs", "lower_bound_sites", "lower_bound_width_um"}
 LOGIC_STAGES = ["read", "fold", "place", "compact and route", "draw", "write"]
 CLASSES = {"skcell7t_tap": "CORE WELLTAP", "skcell7t_fill_x1": "CORE SPACER", "skcell7t_fill_x2": "CORE SPACER",
            "skcell7t_xor2_tg": "CORE", "skcell7t_inv_x1": "CORE"}
@@ -270,7 +270,7 @@ class Stub:
         self.loose_width = loose_width or first_width
 
 
-def narrowest(monkeypatch, stubs):
+def narrowest(monkeypatch, stubs, runs=None):
     from types import SimpleNamespace
 
     from skcellsynth import build as build_module
@@ -282,14 +282,18 @@ def narrowest(monkeypatch, stubs):
     def fake_compact(name, placement, ports, straps=None, **_):
         return SimpleNamespace(width=placement.loose_width if straps == set() else placement.first_width)
 
-    def fake_route(netlist, placement):
-        routed.append(placement.name)
-        if placement.routed_width is None:
+    def fake_route(netlist, placement, attempts, budget, failed=None):
+        # an unwidened frame routes at the first compaction or not at all
+        assert budget.take()
+        routed.append((placement.name, attempts))
+        if placement.routed_width is None or (attempts == 1 and placement.routed_width > placement.first_width):
             raise RouteError(f"{placement.name} does not route", net="Y")
         return SimpleNamespace(width=placement.routed_width), []
 
     monkeypatch.setattr(build_module, "compact", fake_compact)
     monkeypatch.setattr(build_module, "_compact_and_route", fake_route)
+    if runs is not None:
+        monkeypatch.setattr(build_module, "ROUTE_RUNS", runs)
     netlist = SimpleNamespace(name="stub", signal_ports=lambda: ["A", "Y"])
     placed = Placed(list(stubs), "OPTIMAL", (0, 0, 1), True, ["OPTIMAL"] * 3)
     return build_module._narrowest(netlist, placed), routed
@@ -299,25 +303,51 @@ def narrowest(monkeypatch, stubs):
 def test_narrowest_routed_tie_is_kept(monkeypatch, reverse):
     # a compacts narrower but routes wider than b
     stubs = [Stub("a", 2300, 3220), Stub("b", 2760, 2760)]
-    (frame, _, placement, choice), _ = narrowest(monkeypatch, stubs[::-1] if reverse else stubs)
+    (frame, _, placement, choice), routed = narrowest(monkeypatch, stubs[::-1] if reverse else stubs)
     assert placement.name == "b"
     assert frame.width == 2760
+    assert routed == [("a", 1), ("b", 1), ("a", build_module_attempts())]
     assert choice["routes_tried"] == choice["routed"] == 2
+    assert choice["router_runs"] == 3
+
+
+def build_module_attempts():
+    from skcellsynth import build as build_module
+    return build_module.ATTEMPTS
+
+
+def test_widened_tie_narrower_than_the_first_routed(monkeypatch):
+    # a fails unwidened and routes widened at 2530, under b's 2760
+    (frame, _, placement, _), _ = narrowest(monkeypatch, [Stub("a", 2300, 2530), Stub("b", 2760, 2760)])
+    assert placement.name == "a"
+    assert frame.width == 2530
+
+
+def test_router_runs_are_limited(monkeypatch):
+    from skcellsynth.route import RouteError
+    stubs = [Stub(name, 2300, None) for name in "abcd"]
+    with pytest.raises(RouteError):
+        narrowest(monkeypatch, stubs, runs=3)
+    (_, _, placement, choice), routed = narrowest(monkeypatch, stubs[:2] + [Stub("e", 2760, 2760)], runs=3)
+    assert placement.name == "e"
+    assert choice["router_runs"] == 3
+    assert [name for name, _ in routed] == ["a", "b", "e"]
 
 
 def test_equal_width_keeps_the_first(monkeypatch):
     (_, _, placement, choice), routed = narrowest(monkeypatch, [Stub("a", 2760, 2760), Stub("b", 2760, 2760)])
     assert placement.name == "a"
-    assert routed == ["a"]
+    assert routed == [("a", 1)]
 
 
 def test_no_narrower_tie_is_not_routed(monkeypatch):
-    # b compacts no narrower than c routes, so it is never routed
+    # b and d compact no narrower than c routes, so they are never routed;
+    # a routes widened at 2760, which is no better than c
     stubs = [Stub("a", 2300, 2760), Stub("b", 2760, 2760), Stub("c", 2300, 2300), Stub("d", 2300, None)]
     (_, _, placement, choice), routed = narrowest(monkeypatch, stubs)
     assert placement.name == "c"
-    assert routed == ["a", "c"]
-    assert choice["routes_tried"] == choice["routed"] == 2
+    assert routed == [("a", 1), ("c", 1)]
+    assert choice["routes_tried"] == 2 and choice["routed"] == 1
 
 
 def test_lower_bound_is_the_least_loose_width(monkeypatch):

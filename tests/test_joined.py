@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +14,8 @@ from skcellsynth.cdl import read_cdl
 from skcellsynth.fold import fold_netlist
 from skcellsynth.place import place
 from skcellsynth.route import Routed, UnjoinedError, check_joined, shorted, unreached
+
+from patched import source_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -136,13 +137,7 @@ def test_touching_nets_are_named(inverter):
 
 def build_copy(tmp_path, patch):
     """Build skcell7t_inv_x1 with a copy of the sources, patched or not."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    if patch:
-        applied = subprocess.run(["patch", "-p1", "--batch", "-i", str(FAULT)], cwd=copy,
-                                 capture_output=True, text=True)
-        assert applied.returncode == 0, applied.stdout + applied.stderr
-    environment = dict(os.environ, PYTHONPATH=str(copy / "src"))
+    environment = dict(os.environ, PYTHONPATH=str(source_copy(tmp_path, FAULT if patch else None)))
     out = tmp_path / "out"
     result = subprocess.run([sys.executable, "-m", "skcellsynth", "build", str(CASES / "skcell7t_inv_x1.cdl"),
                              "--out", str(out)], cwd=tmp_path, env=environment, capture_output=True, text=True)

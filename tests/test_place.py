@@ -4,7 +4,6 @@
 
 import itertools
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,8 @@ import pytest
 from skcellsynth import model
 from skcellsynth.model import Finger
 from skcellsynth.place import PlaceError, cost, make_placement, mirror, place, place_all
+
+from patched import source_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -285,12 +286,7 @@ def test_fault_patch_says_it_is_deliberate():
 
 
 def breaks_with_copy(tmp_path, patch):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    if patch:
-        applied = subprocess.run(["patch", "-p1", "--batch", "-i", str(FAULT)], cwd=copy,
-                                 capture_output=True, text=True)
-        assert applied.returncode == 0, applied.stdout + applied.stderr
+    source = source_copy(tmp_path, FAULT if patch else None)
     script = ("import sys\n"
               "from skcellsynth.cdl import read_cdl\n"
               "from skcellsynth.fold import fold_netlist\n"
@@ -298,7 +294,7 @@ def breaks_with_copy(tmp_path, patch):
               "from skcellsynth.place_exact import fewest_breaks\n"
               "fingers = fold_netlist(read_cdl(sys.argv[1]))\n"
               "print(place(fingers).breaks, fewest_breaks(fingers))\n")
-    environment = dict(os.environ, PYTHONPATH=str(copy / "src"))
+    environment = dict(os.environ, PYTHONPATH=str(source))
     result = subprocess.run([sys.executable, "-c", script, str(CASES / "skcell7t_xor2_tg.cdl")],
                             cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

@@ -9,6 +9,7 @@ import pytest
 from skcellsynth.model import Finger
 from skcellsynth.place import WORK_LIMIT, gate_columns, place_all
 from skcellsynth.place_exact import ExactError, fewest_breaks, strips_needed
+
 from test_place import SETS, least_breaks_by_enumeration, netlist_fingers
 
 ROOT = Path(__file__).resolve().parent.parent

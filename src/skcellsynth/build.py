@@ -16,8 +16,9 @@ from .model import NetlistError
 from .place import NAMES, PlaceError, place_all
 from .route import RouteError, UnjoinedError, route
 
-ATTEMPTS = 6
-WIDENING = 115
+ATTEMPTS   = 6       # frames routed for one placement
+WIDENING   = 115     # nm added to a gap around an unfinished net
+ROUTE_RUNS = 12      # router runs for one cell over all its tied placements
 
 
 class Stages:
@@ -74,13 +75,30 @@ def synthesise(cdl_path, core=False):
     return drawing, report
 
 
+class Budget:
+    """Router runs left for one cell."""
+
+    def __init__(self, runs):
+        self.left = runs
+        self.used = 0
+
+    def take(self):
+        if self.left == 0:
+            return False
+        self.left -= 1
+        self.used += 1
+        return True
+
+
 def _narrowest(netlist, placed):
     """The narrowest routed cell over the tied placements. They are routed
     in order of their first compaction, the earlier one first on equal
-    width, and the search stops at a placement whose first compaction is no
-    narrower than the best routed cell, because routing only widens. A
-    placement whose pads find no room between its straps is passed over.
-    The lower bound is the least compaction with no strap in the channel."""
+    width, each first in its unwidened frame, and the first that routes
+    there is the narrowest of those. Only the ties that failed before it
+    are then routed again in widened frames, while the router runs last,
+    because routing only widens. A placement whose pads find no room
+    between its straps is passed over. The lower bound is the least
+    compaction with no strap in the channel."""
     ports = netlist.signal_ports()
     widths, lower, last_error = [], None, None
     for number, placement in enumerate(placed.placements):
@@ -91,42 +109,57 @@ def _narrowest(netlist, placed):
         except CompactionError as error:
             last_error = error
 
-    best, tried, routed = None, 0, 0
-    for width, number in sorted(widths):
-        if best is not None and width >= best[0].width:
-            break
-        tried += 1
-        try:
-            frame, wires = _compact_and_route(netlist, placed.placements[number])
-        except UnjoinedError:
-            raise
-        except RouteError as error:
-            last_error = error
-            continue
-        routed += 1
-        if best is None or frame.width < best[0].width:
-            best = (frame, wires, placed.placements[number], number)
+    budget = Budget(ROUTE_RUNS)
+    best, tried, routed, failed = None, set(), 0, []
+    for attempts in (1, ATTEMPTS):
+        queue = [(width, number, None) for width, number in sorted(widths)] if attempts == 1 else failed
+        for width, number, before in queue:
+            if best is not None and width >= best[0].width:
+                break
+            if budget.left == 0:
+                break
+            tried.add(number)
+            try:
+                frame, wires = _compact_and_route(netlist, placed.placements[number], attempts, budget, before)
+            except UnjoinedError:
+                raise
+            except RouteError as error:
+                last_error = error
+                if attempts == 1:
+                    failed.append((width, number, error))
+                continue
+            routed += 1
+            if best is None or frame.width < best[0].width:
+                best = (frame, wires, placed.placements[number], number)
+            if attempts == 1:
+                break
     if best is None:
         raise last_error
     frame, wires, placement, number = best
-    choice = {"chosen": number, "compacted": len(widths), "routes_tried": tried, "routed": routed,
-              "lower_bound_sites": lower // tp.SITE_WIDTH, "lower_bound_width_um": tp.um(lower)}
+    choice = {"chosen": number, "compacted": len(widths), "routes_tried": len(tried), "routed": routed,
+              "router_runs": budget.used, "lower_bound_sites": lower // tp.SITE_WIDTH,
+              "lower_bound_width_um": tp.um(lower)}
     return frame, wires, placement, choice
 
 
-def _compact_and_route(netlist, placement):
+def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, failed=None):
     """Pads are kept clear of every contact off the rails, so that each
     can cross the channel in li1. A net that the router still cannot
-    finish raises the least pitch of the gaps around it, a fixed number of
-    times. The router is deterministic, so a frame equal to the one that
-    just failed is not routed again."""
+    finish raises the least pitch of the gaps around it, up to a fixed
+    number of frames or until the cell's router runs are spent. The router
+    is deterministic, so a frame equal to the one that just failed is not
+    routed again, nor the unwidened frame when failed holds its error."""
     ports = netlist.signal_ports()
     extra = {}
-    last_error, last_shape = None, None
-    for _ in range(ATTEMPTS):
+    last_error, last_shape = failed, None
+    for attempt in range(attempts):
         frame = compact(netlist.name, placement, ports, extra_space=extra)
         shape = (frame.width, frame.gates, [c.x for c in frame.contacts], [p.x for p in frame.pads])
+        if attempt == 0 and failed is not None:
+            last_shape = shape
         if shape != last_shape:
+            if budget is not None and not budget.take():
+                break
             try:
                 return frame, route(frame)
             except UnjoinedError:
@@ -137,6 +170,8 @@ def _compact_and_route(netlist, placement):
         for index in range(len(placement.columns) - 1):
             if index in touched or index + 1 in touched or not touched:
                 extra[index] = extra.get(index, 0) + WIDENING
+    if last_error is None:
+        raise RouteError(f"{netlist.name}: no router run left for this cell")
     raise last_error
 
 
