@@ -18,7 +18,7 @@ from .route import RouteError, UnjoinedError, route
 
 ATTEMPTS   = 6       # frames routed for one placement
 WIDENING   = 115     # nm added to a gap around an unfinished net
-ROUTE_RUNS = 12      # router runs for one cell over all its tied placements
+ROUTE_RUNS = 36      # router runs for one cell over all its tied placements
 
 
 class Stages:
