@@ -57,20 +57,26 @@ def measure(synthesise, path):
     return report, cpu, wall
 
 
-def exact_breaks(path):
-    """The exact reference's least break count and its CPU time, or None
-    for a cell without devices, which is not placed."""
+def placement(path):
+    """The placer's result and CPU time, then the exact reference's least
+    break count and CPU time, each timed alone; Nones for a cell without
+    devices, which is not placed."""
     from skcellsynth.cdl import read_cdl
     from skcellsynth.fold import fold_netlist
+    from skcellsynth.place import place_all
     from skcellsynth.place_exact import fewest_breaks
     netlist = read_cdl(path)
     if not netlist.devices:
-        return None, None
+        return None, None, None, None
     fingers = fold_netlist(netlist)
     gc.collect()
     start = time.process_time()
+    placed = place_all(fingers)
+    place_cpu = time.process_time() - start
+    gc.collect()
+    start = time.process_time()
     least = fewest_breaks(fingers)
-    return least, time.process_time() - start
+    return placed, place_cpu, least, time.process_time() - start
 
 
 def main(argv=None):
@@ -90,7 +96,8 @@ def main(argv=None):
     print("skcellsynth synthesis benchmark")
     print(f"python {platform.python_version()}, one process, OMP_NUM_THREADS={os.environ['OMP_NUM_THREADS']}, "
           "one CP-SAT worker")
-    print("one run per cell, timing skcellsynth.build.synthesise() and the exact reference, imports excluded")
+    print("one run per cell, timing the placer, the exact reference and skcellsynth.build.synthesise() apart, "
+          "imports excluded")
     print(f"import skcellsynth.build in this process       {import_s:7.3f} s")
     try:
         print(f"interpreter start and import, fresh process   {fresh_import_time():7.3f} s")
@@ -103,34 +110,35 @@ def main(argv=None):
     # table
     failures = []
     print(f"{'cell':<18} {'sites':>5} {'bound':>5} {'breaks':>6} {'least':>5} {'status':<8} {'ties':>4} "
-          f"{'tried':>5} {'place s':>8} {'exact s':>8} {'cpu s':>8} {'wall s':>8}")
+          f"{'routed':>5} {'place s':>8} {'exact s':>8} {'cpu s':>8} {'wall s':>8}")
     for path in arguments.cdl:
         name = Path(path).stem
         try:
-            least, exact_cpu = exact_breaks(path)
+            placed, place_cpu, least, exact_cpu = placement(path)
         except Exception as error:
-            least, exact_cpu = None, None
-            failures.append(f"{path}: exact reference: {type(error).__name__}: {error}")
-        try:
-            report, cpu, wall = measure(skcellsynth.build.synthesise, path)
-        except Exception as error:
-            print(f"{name:<18} {'-':>5} {'-':>5} {'-':>6} {least if least is not None else '-':>5} failed")
-            failures.append(f"{path}: {type(error).__name__}: {error}")
-            continue
-
-        placed = report.get("placement", {})
-        place_cpu = sum(stage["cpu_s"] for stage in report["stages"] if stage["stage"] == "place")
-        if cpu >= TARGET_CPU_S:
-            failures.append(f"{path}: {cpu:.3f} s cpu is over the {TARGET_CPU_S:g} s synthesis target")
+            placed = place_cpu = least = exact_cpu = None
+            failures.append(f"{path}: placement or exact reference: {type(error).__name__}: {error}")
         for what, seconds in (("placement", place_cpu), ("exact reference", exact_cpu)):
             if seconds is not None and seconds >= PLACE_CPU_S:
                 failures.append(f"{path}: {what} took {seconds:.3f} s cpu, over {PLACE_CPU_S:g} s")
-        if least is not None and placed and report["breaks"] != least:
-            failures.append(f"{path}: {report['breaks']} breaks against the least {least}")
-        print(f"{name:<18} {report['sites']:>5} {placed.get('lower_bound_sites', '-'):>5} {report['breaks']:>6} "
-              f"{least if least is not None else '-':>5} {placed.get('status', '-'):<8} "
-              f"{placed.get('ties', '-'):>4} {placed.get('routes_tried', '-'):>5} {place_cpu:>8.3f} "
-              f"{exact_cpu if exact_cpu is not None else float('nan'):>8.3f} {cpu:>8.3f} {wall:>8.3f}")
+        if placed is not None and placed.placements[0].breaks != least:
+            failures.append(f"{path}: {placed.placements[0].breaks} breaks against the least {least}")
+        shown = lambda value, form: "-" if value is None else format(value, form)
+        columns = (f"{shown(placed and placed.placements[0].breaks, 'd'):>6} {shown(least, 'd'):>5} "
+                   f"{placed.status if placed else '-':<8} {shown(placed and len(placed.placements), 'd'):>4}")
+        times = f"{shown(place_cpu, '.3f'):>8} {shown(exact_cpu, '.3f'):>8}"
+
+        try:
+            report, cpu, wall = measure(skcellsynth.build.synthesise, path)
+        except Exception as error:
+            print(f"{name:<18} {'-':>5} {'-':>5} {columns} {'-':>5} {times} failed")
+            failures.append(f"{path}: {type(error).__name__}: {error}")
+            continue
+        if cpu >= TARGET_CPU_S:
+            failures.append(f"{path}: {cpu:.3f} s cpu is over the {TARGET_CPU_S:g} s synthesis target")
+        chosen = report.get("placement", {})
+        print(f"{name:<18} {report['sites']:>5} {shown(chosen.get('lower_bound_sites'), 'd'):>5} {columns} "
+              f"{shown(chosen.get('routed'), 'd'):>5} {times} {cpu:>8.3f} {wall:>8.3f}")
 
     if failures:
         print()
