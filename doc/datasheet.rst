@@ -110,45 +110,86 @@ tap from tapcell at all, and that case is kept as an expected failure.
 The cells built so far are listed below with their width beside the nearest
 sky130_fd_sc_hd cell. The skcell7t row is 2.38 um high and the kit's is
 2.72 um, so the area ratio is lower than the site ratio. Widths and areas
-come from ``make`` and ``signoff run signoff/skcell7t.toml`` at commit
-6b125fc (figures area_um2, sites_* and area_ratio_*).
+come from ``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of
+.ci/run at commit 52f5676 (figures area_um2, sites_* and area_ratio_*).
 
 ==================  =====  ==========  ===============  =========  ===========
 cell                sites  area (um2)  kit cell         kit sites  area ratio
 ==================  =====  ==========  ===============  =========  ===========
 skcell7t_inv_x1     3      3.2844      inv_1            3          0.875
-skcell7t_xor2_tg    11     12.043      xor2_1           7          1.375
+skcell7t_xor2_tg    12     13.138      xor2_1           7          1.5
 skcell7t_tap        2      2.1896      tapvpwrvgnd_1    1          (not compared)
 skcell7t_fill_x1    1      1.0948      fill_1           1          (not compared)
 skcell7t_fill_x2    2      2.1896      fill_2           2          (not compared)
 ==================  =====  ==========  ===============  =========  ===========
 
-skcell7t_xor2_tg is wider than the kit's cell for two reasons. Every input
+skcell7t_xor2_tg is wider than the kit's cell for three reasons. Every input
 drives gates only, so B is buffered before the transmission gates and the
-cell has 12 devices in 6 columns with 2 cut boundaries. Most columns also
-have li1 straps across the channel on both sides, and each poly contact pad
-keeps 0.34 um from them. The two columns on gate A sit side by side and share
-one pad, which is why the placer ranks pads before row breaks.
+cell has 12 devices in 6 columns. Most columns have li1 straps across the
+channel on both sides, and each poly contact pad keeps 0.34 um from them.
+The placer also ranks the diffusion breaks first, as use case 1 requires,
+and the least count of 2 breaks needs 6 pads. With the cut boundaries
+ranked first the cell had 3 breaks and 5 pads and was 11 sites wide. Its
+lower bound, the least compaction without straps over its tied placements,
+is 9 sites.
 
-2.2 Synthesis
--------------
+2.2 Placement and synthesis
+---------------------------
 
-Each cell is synthesised from its CDL in tests/cases on one core. The table
-below gives the placement result and the best CPU time of three runs of
-``skcellsynth.build.synthesise()``, from ``make bench`` at commit b8ddee4
-(imports excluded; importing skcellsynth and gdsfactory takes a further
-3.9 s). The nets with met1 come from the cells' reports of ``make`` on the
-same sources.
+Each cell is synthesised from its CDL in tests/cases on one core. The
+placer chooses the pairing of n and p fingers into columns of their gate
+net, the column order and every flip in one CP-SAT model, with one worker,
+a fixed seed and a deterministic work limit. It minimises the diffusion
+breaks (n strip and p strip together) first, then the column boundaries
+cut in either strip, then the poly contact pads, each held at its least
+value while the next is minimised. It then lists up to 16 placements that
+tie on all three, mirror images left out. The build compacts each tie,
+routes them in order of their first compaction and keeps the narrowest
+that routes, within 36 router runs for the cell. The lower bound is the
+least compaction without li1 straps in the channel over the same ties. A
+library cell is built with ``--core``, which fails unless all three terms
+were proved least.
 
-==================  =======  ========  ===========  ==================  ==========
-cell                devices  columns   row breaks   nets with met1      CPU (s)
-==================  =======  ========  ===========  ==================  ==========
-skcell7t_xor2_tg    12       6         3            AN, BB, BN, Z       1.17
-skcell7t_inv_x1     2        1         0            none                0.09
-skcell7t_tap        0        0         0            none                0.00
-skcell7t_fill_x1    0        0         0            none                0.00
-skcell7t_fill_x2    0        0         0            none                0.00
-==================  =======  ========  ===========  ==================  ==========
+The exact reference (src/skcellsynth/place_exact.py) finds the least break
+count over every pairing, order and flip by a best-first search over
+columns, and fails when it has not proved the count within 2,000,000
+expanded states. It is held to plain enumeration on netlists of up to 6
+columns by tests/test_place_exact.py, which also holds the placer's break
+count to it on every library and regression netlist (use case 1).
+
+The table below gives the placement of each library cell with logic, from
+``make bench`` at commit 04004ef. Least is the exact reference's count.
+Ties is the number of tied placements listed, and tried is how many of
+them the build sent to the router.
+
+==================  =======  =======  ======  =====  ==========  ====  ====  ======
+cell                devices  columns  breaks  least  boundaries  pads  ties  tried
+==================  =======  =======  ======  =====  ==========  ====  ====  ======
+skcell7t_xor2_tg    12       6        2       2      2           6     4     2
+skcell7t_inv_x1     2        1        0       0      0           1     2     1
+==================  =======  =======  ======  =====  ==========  ====  ====  ======
+
+Every term of both cells was proved least (status OPTIMAL), and all ties
+were listed. The widths and CPU times of the same run are given below. The
+times are of ``skcellsynth.build.synthesise()``, one run, imports excluded
+(importing skcellsynth and gdsfactory took a further 5.5 s). The nets with
+met1 come from the cells' reports of ``make`` at commit 52f5676.
+
+==================  =====  ===========  ====================  =========  =========  =======
+cell                sites  lower bound  nets with met1        place (s)  exact (s)  CPU (s)
+==================  =====  ===========  ====================  =========  =========  =======
+skcell7t_xor2_tg    12     9            A, AN, BB, BN, Z      1.55       0.01       12.90
+skcell7t_inv_x1     3      3            none                  0.01       0.00       0.15
+skcell7t_tap        2      -            none                  -          -          0.00
+skcell7t_fill_x1    1      -            none                  -          -          0.00
+skcell7t_fill_x2    2      -            none                  -          -          0.00
+==================  =====  ===========  ====================  =========  =========  =======
+
+Of the eight placements of skcell7t_xor2_tg with 2 breaks (the four ties
+and their mirror images), each routed alone with up to six widened frames,
+four route at 12 sites, two at 13 and two do not route (a script run at
+commit 42a2fa0, not kept). skcell7t_xor2_tg misses the synthesis target of
+10 s of CPU, nearly all of it in routing, and signoff/pending lists it.
 
 The in-cell met1 of each net is written to the LEF as OBS, and every input
 keeps its pin crossing clear of in-cell met1. When routing ends, the router
@@ -178,57 +219,72 @@ The synthesiser is also run on netlists that are not library cells but carry
 the shapes of an ordinary library. They are kept in tests/cases/regress/ and
 signed off for drc, lvs and lef only, by ``signoff run
 signoff/regress.toml --only drc,lvs,lef``. The table below gives each
-netlist's width and CPU time from ``make bench`` at commit b8ddee4, and its
-sign-off result from ``make regress`` and that sign-off run on the same
-sources, which ended SIGNOFF PARTIAL with drc, lvs and lef open only for
-dff_tg.
+netlist's width, lower bound, break count, ties, the ties routed (tried)
+and CPU time from ``make bench`` at commit 04004ef. Every break count equals
+the exact reference's least in the same run, and the four netlists without
+a layout show the least. The sign-off result is from the ``make test`` stage
+of .ci/run at commit 52f5676, in which that sign-off run ended SIGNOFF FAIL
+only because the four netlists without a layout were not yet listed in
+signoff/pending. They have been listed since.
 
-=============  =======================================  =====  =======  =============
-netlist        shape                                    sites  CPU (s)  drc, lvs, lef
-=============  =======================================  =====  =======  =============
-nand2          two series nfets                         4      0.17     pass
-nand3          three series nfets                       5      0.20     pass
-nand4          four series nfets                        7      0.67     pass
-nor2           two series pfets                         4      0.22     pass
-nor3           three series pfets                       6      0.36     pass
-nor4           four series pfets, each folded           15     20.00    pass
-aoi21          series-parallel stacks                   6      0.38     pass
-oai21          series-parallel stacks                   6      2.58     pass
-aoi22          two series pairs in parallel             8      4.54     pass
-a31oi          three-high stack beside one device       7      0.46     pass
-o2bb2ai        inverted inputs into an OAI              10     7.06     pass
-aoi222         three series pairs, pfets folded         25     40.92    pass
-xor2_cmos      static XOR with input inverters          11     9.60     pass
-xnor2_cmos     static XNOR with input inverters         10     5.37     pass
-inv_par_n      two parallel nfets on VGND               3      0.06     pass
-inv_par_mixed  parallel nfets of unequal width          4      0.09     pass
-inv_m2         devices with m = 2                       3      0.04     pass
-nor2_m3        devices with m = 3                       8      0.26     pass
-nor2_m4        devices with m = 4                       10     0.83     pass
-inv_fold_n     nfet folded into two fingers             3      0.07     pass
-inv_p3         pfet folded into three fingers           5      0.13     pass
-inv_p0p42      pfet of 0.42 um, the narrowest accepted  3      0.06     pass
-nand2_fold     series nfets, each folded in two         6      0.19     pass
-nand3_fold_n   more n fingers than p fingers per gate   9      5.79     pass
-nand3_taper    stacks of tapered widths                 5      0.41     pass
-buf_fold       two stages, the second folded            5      0.39     pass
-buf_x4         output stage of four fingers             7      0.53     pass
-latch_tg       transmission-gate latch                  11     1.07     pass
-sr_nand        cross-coupled NAND2 pair                 7      0.50     pass
-dff_tg         transmission-gate flip-flop              none   failed   not routed
-maj_mirror     mirror majority gate                     9      6.21     pass
-inv_clocked    clocked inverter                         7      0.59     pass
-mux2i          two clocked inverters on one output      11     6.44     pass
-=============  =======================================  =====  =======  =============
+=============  =========================================  =====  =====  ======  ====  =====  =======  =============
+netlist        shape                                      sites  bound  breaks  ties  tried  CPU (s)  drc, lvs, lef
+=============  =========================================  =====  =====  ======  ====  =====  =======  =============
+nand2          two series nfets                           4      3      0       2     1      0.61     pass
+nand3          three series nfets                         5      4      0       2     1      1.03     pass
+nand4          four series nfets                          7      5      0       2     1      1.29     pass
+nor2           two series pfets                           4      3      0       2     1      0.45     pass
+nor3           three series pfets                         5      4      0       2     1      0.89     pass
+nor4           four series pfets, each folded             15     9      0       6     6      132.05   pass
+aoi21          series-parallel stacks                     6      4      0       2     1      2.15     pass
+oai21          series-parallel stacks                     6      4      0       2     1      1.30     pass
+aoi22          two series pairs in parallel               7      5      0       4     3      6.18     pass
+a31oi          three-high stack beside one device         7      5      0       2     1      2.98     pass
+o2bb2ai        inverted inputs into an OAI                9      7      1       10    1      8.52     pass
+aoi222         three series pairs, pfets folded           16     13     1       16    3      41.53    pass
+xor2_cmos      static XOR with input inverters            12     9      1       7     5      93.81    pass
+xnor2_cmos     static XNOR with input inverters           none   -      1       -     -      failed   no layout
+inv_par_n      two parallel nfets on VGND                 3      3      0       4     1      0.05     pass
+inv_par_mixed  parallel nfets of unequal width            4      4      0       8     1      0.22     pass
+inv_m2         devices with m = 2                         3      3      0       4     1      0.08     pass
+nor2_m3        devices with m = 3                         8      7      0       2     1      0.43     pass
+nor2_m4        devices with m = 4                         10     9      0       2     1      0.84     pass
+inv_fold_n     nfet folded into two fingers               3      3      0       4     1      0.06     pass
+inv_p3         pfet folded into three fingers             4      4      0       2     1      0.08     pass
+inv_p0p42      pfet of 0.42 um, the narrowest accepted    3      3      0       2     1      0.14     pass
+nand2_fold     series nfets, each folded in two           6      5      0       2     1      0.31     pass
+nand3_fold_n   more n fingers than p fingers per gate     9      7      0       4     1      6.30     pass
+nand3_taper    stacks of tapered widths                   5      5      0       2     1      1.11     pass
+buf_fold       two stages, the second folded              5      5      0       1     1      0.30     pass
+buf_x4         output stage of four fingers               7      6      0       1     1      0.39     pass
+latch_tg       transmission-gate latch                    12     10     2       4     1      4.10     pass
+sr_nand        cross-coupled NAND2 pair                   7      5      0       1     1      1.30     pass
+dff_tg         transmission-gate flip-flop                none   -      6       -     -      failed   no layout
+maj_mirror     mirror majority gate                       9      7      0       2     2      16.18    pass
+inv_clocked    clocked inverter                           7      6      1       4     1      1.33     pass
+mux2i          two clocked inverters on one output        10     9      2       14    1      8.76     pass
+fa_tg          transmission-gate full adder, 30 devices   none   -      6       -     -      failed   no layout
+fa_mirror      mirror full adder, 28 devices              none   -      2       -     -      failed   no layout
+=============  =========================================  =====  =====  ======  ====  =====  =======  =============
 
-Every netlist that routes passes drc, lvs and lef. The flip-flop dff_tg does
-not route, and aoi222 (40.9 s) and nor4 (20.0 s) miss the target of 10 s of
-CPU on one core, both in repeated routing attempts on widened frames.
-aoi222 comes out at 25 sites, against 16 for its first compaction and 13 for
-its compaction without straps. Each of these stands in signoff/pending, and
-so does
-a 28-device mirror full adder (tests/cases/probe/fa_mirror.cdl) that the
-placer cannot yet place in reasonable time. The netlists nand2, nand3,
+Every netlist that routes passes drc, lvs and lef, and every placement was
+proved least in all three terms. Four netlists have no layout, and each
+stands in signoff/pending with its reason. The flip-flop dff_tg and the
+30-device adder fa_tg reach the placer's work limit on the cut boundaries
+and pads (status FEASIBLE). The one placement of dff_tg that was listed
+cannot be compacted, because a poly contact pad finds no room between the
+straps around it. fa_tg, fa_mirror and xnor2_cmos do not route within the
+cell's 36 router runs. nor4, xor2_cmos, aoi222 and maj_mirror miss the
+synthesis target of 10 s of CPU, nearly all of it in routing.
+
+Ranking the breaks first changed the widths of nine netlists against
+``make bench`` at commit b8ddee4, where the cut boundaries were ranked first.
+aoi22, o2bb2ai, mux2i, nor3 and inv_p3 are one site narrower and aoi222 is
+9 sites narrower. xor2_cmos and latch_tg are one site wider, and xnor2_cmos, which
+was 10 sites wide, no longer routes. The mirror adder fa_mirror joined the
+set once the placer chose the pairing inside its search.
+
+The netlists nand2, nand3,
 nor2, nor3, aoi21, oai21, aoi22, inv_par_n, inv_m2, inv_fold_n, nand2_fold,
 buf_fold, latch_tg, maj_mirror and inv_clocked were checked once in ngspice
 at tt (DC truth tables, and a transient run for the latch and the clocked
@@ -238,8 +294,8 @@ function of the others was not simulated.
 4. Sign-off status
 ==================
 
-``signoff run signoff/skcell7t.toml`` on the sources of commit b8ddee4 ended
-SIGNOFF OPEN.
+``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of .ci/run
+at commit 52f5676 ended SIGNOFF OPEN.
 The items that were run and passed are listed below, with what each leaves
 out as sign-off itself notes.
 

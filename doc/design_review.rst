@@ -194,7 +194,7 @@ centre line of its cell, the worst distance under the 14 um setting is
 14.72 um, and tests/test_taps.py keeps that case as an expected failure.
 
 3. Review of the changes after the first cells
-=============================================
+==============================================
 
 The first five cells had been tried only on the project's own netlists.
 Fifteen ordinary netlists from outside the project were then built and
@@ -231,16 +231,22 @@ below. A row whose covering part is not built yet names that part.
        signs off with ``signoff run signoff/regress.toml --only
        drc,lvs,lef``
    * - DR-14
-     - xor2_tg has 3 strip breaks where 2 is the least over every order,
-       pairing and flip. The placer and the exact reference rank the same
-       cost (boundaries, pads, row breaks), so the use case 1 test agrees by
+     - xor2_tg had 3 strip breaks where 2 is the least over every order,
+       pairing and flip. The placer and the exact reference ranked the same
+       cost (boundaries, pads, row breaks), so the use case 1 test agreed by
        construction.
      - use case 1 unmet, test cannot fail
      - The break count is the n strip breaks plus the p strip breaks and is
-       ranked first. The exact reference computes it alone and shares no
-       code with the placer's cost.
-     - the placement part: the use case 1 test on every core and regression
-       netlist. Not built yet.
+       ranked first, then the cut boundaries, then the pads. The exact
+       reference (place_exact.py) is a best-first search over columns that
+       counts breaks alone and shares no code with the placer's cost.
+     - tests/test_place_exact.py (use case 1 on skcell7t_inv_x1,
+       skcell7t_xor2_tg and every regression netlist, and the reference
+       against plain enumeration of every pairing, order and flip on
+       netlists of up to 6 columns), and tests/test_place.py, where the
+       deliberate test bug tests/faults/place_old_cost_order.patch puts the
+       old cost order back and the placer's xor2_tg break count exceeds the
+       least of 2
    * - DR-15
      - The rule that refuses an output with a channel path to one rail would
        refuse TIEHI (HI reaches only VPWR through its pfet) and TIELO, which
@@ -255,22 +261,25 @@ below. A row whose covering part is not built yet names that part.
        per pairing 49 CPU s each, about 55 minutes in pytest. Six latches on
        one clock pair give 518,400 pairings.
      - CI budget broken at the adder
-     - The pairing is chosen inside the search, never in an outer loop. The
-       exact reference is a model of its own that must end with a proof, and
-       its time on the adder is held to the pytest budget.
-     - the placement part (``make bench`` on a 30-device adder of the
-       regression set) and the full adder part (the use case 1 test on
-       skcell7t_fa_tg). Not built yet.
+     - The pairing is chosen inside one CP-SAT model, never in an outer loop.
+       The exact reference must end with a proof, and a search that expands
+       more than its limit of states fails.
+     - ``make bench`` on fa_tg and fa_mirror of the regression set, and the
+       use case 1 test on both inside the pytest stage; the use case 1 test
+       on skcell7t_fa_tg comes with the full adder part
    * - DR-17
      - With the break count first, eight xor2_tg placements tie on every term
        of the cost. Routed with li1 only, four give 12 sites, two give 13 and
-       two do not route, so the width depends on an arbitrary tie-break.
+       two do not route, so the width depended on an arbitrary tie-break.
      - width claims wrong, builds may fail
-     - The placer compacts and routes the tied placements in a fixed order,
-       up to 16, and keeps the narrowest that routes. The lower bound is the
-       least strap-free compaction over the same set.
-     - the placement part: the synthesis report and the datasheet give each
-       width beside its lower bound. Not built yet.
+     - The placer lists the tied placements, up to 16 with mirror images
+       left out, and the build routes them in order of their first
+       compaction and keeps the narrowest that routes. The lower bound is the
+       least compaction without straps over the same ties.
+     - tests/test_build.py (choice among ties in either order, the stop at a
+       tie no narrower than the best, the lower bound) and the synthesis
+       report, whose width and lower bound the datasheet gives for every
+       cell
    * - DR-18
      - Requiring the cell name to equal the file's name refuses a file
        nand2.cdl that holds ``.SUBCKT my_nand2``, and any file with several
@@ -281,10 +290,24 @@ below. A row whose covering part is not built yet names that part.
      - the folding and tie cells part: bad cases for a path as a name and
        for two top subcircuits without --cell. Not built yet.
 
-The times of DR-16 and the tied widths of DR-17 are the review's figures
-and have not been measured again here. The placement part measures them. The
-3 strip breaks of DR-14 are still in the synthesis report of
-skcell7t_xor2_tg (row_breaks).
+The figures of these three rows were measured again on the fixed design.
+With the old cost order put back by tests/faults/place_old_cost_order.patch,
+the placer gives skcell7t_xor2_tg 3 breaks against the exact least of 2,
+and tests/test_place.py checks that it does. The use case 1 test, run once
+on a copy with that patch at commit e9f57a5, failed on skcell7t_xor2_tg (3
+against 2), dff_tg (9 against 6), latch_tg and mux2i (3 against 2),
+xor2_cmos and xnor2_cmos (2 against 1), and on both adders, whose placement
+ended without a solution.
+
+On the 30-device adder fa_tg of the regression set (15 columns, 48
+pairings), ``python scripts/bench_synth.py tests/cases/regress/fa_tg.cdl``
+(the script of ``make bench``) at commit e9f57a5 took 41.2 s of CPU in the
+placer, which proved the least 6 breaks and reached its work limit on the
+cut boundaries and pads, and 9.1 s in the exact reference. The mirror adder
+fa_mirror (6912 pairings), run the same way, took 54.3 s in the placer,
+which proved all three terms and listed 16 ties, and 0.5 s in the exact
+reference. The eight tied xor2_tg placements of DR-17 route as the review
+found, four at 12 sites, two at 13 and two not at all.
 
 4. Cases from a second review
 =============================
@@ -372,11 +395,12 @@ template and the rule named, and no check was eased.
    * - transmission-gate XOR
      - Every input must drive gates only, so B cannot feed a transmission
        gate directly.
-     - skcell7t_xor2_tg buffers B (12 devices). It is 11 sites wide against
+     - skcell7t_xor2_tg buffers B (12 devices). It is 12 sites wide against
        the kit's 7, because most columns have channel straps on both sides
-       and each pad must keep 0.34 um from them. The placer ranks cut
-       boundaries first, then pads (neighbours on one gate share one), then
-       row breaks, which saved one site on this cell.
+       and each pad must keep 0.34 um from them. With the cut boundaries
+       ranked before the breaks it was 11 sites with 3 breaks. Use case 1
+       ranks the breaks first (DR-14), which costs one pad and one site on
+       this cell.
    * - width steps
      - Two fingers of unequal width on shared diffusion at the 0.36 or
        0.43 um pitch left the wider finger's step 0.135 or 0.205 um past its

@@ -12,7 +12,7 @@ Every cell is rebuilt from its CDL on every run, so the netlist and the synthesi
 | compact | compact.py | places gates, diffusion contacts and poly contact pads on the 5 nm grid at their rule distances and rounds the width up to whole sites |
 | route | route.py | routes every net in li1 with met1 as a costlier second layer, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
 
-The tied placements are compacted, routed in order of their first compaction, and the narrowest cell that routes is kept. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties. A library cell is built with `--core`, which fails the build unless CP-SAT proved all three terms least. src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist.
+The tied placements are compacted and routed in order of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties. A library cell is built with `--core`, which fails the build unless CP-SAT proved all three terms least. src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist.
 | draw | draw.py, lef.py | draws the cell with gdsfactory and writes GDS and LEF |
 
 Every diffusion junction whose net leaves the two fingers that share it gets a contact, the supplies included, so a source shared by two fingers is tied to its rail. The template's heights and distances come from the rule table in src/skcellsynth/rules.py, each value with the name of its rule, and are given in doc/datasheet.rst (section 1).
