@@ -224,8 +224,8 @@ and CPU time from ``make bench`` at commit 04004ef. Every break count equals
 the exact reference's least in the same run, and the four netlists without
 a layout show the least. The sign-off result is from the ``make test`` stage
 of .ci/run at commit 52f5676, in which that sign-off run ended SIGNOFF FAIL
-only because the four netlists without a layout were not yet listed in
-signoff/pending. They have been listed since.
+only because fa_mirror, which has no layout, was not yet listed in
+signoff/pending. It has been listed since.
 
 =============  =========================================  =====  =====  ======  ====  =====  =======  =============
 netlist        shape                                      sites  bound  breaks  ties  tried  CPU (s)  drc, lvs, lef
