@@ -7,16 +7,21 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 BUILD  := build
 
-CELLS  := skcell7t_xor2_tg skcell7t_inv_x1 skcell7t_tap skcell7t_fill_x1 skcell7t_fill_x2
+CELLS  := skcell7t_xor2_tg skcell7t_inv_x1 skcell7t_latn skcell7t_c2 skcell7t_c2r \
+          skcell7t_schmitt_inv skcell7t_tap skcell7t_fill_x1 skcell7t_fill_x2
 GDS    := $(CELLS:%=$(BUILD)/gds/%.gds)
 VIEWS  := $(CELLS:%=lef/%.lef)
 SOURCES := $(wildcard src/skcellsynth/*.py)
 JOBS    ?= $(shell nproc 2> /dev/null || echo 1)
 
+# The sources of this tree, not the editable install's, so that a copy
+# with a deliberate test bug builds with its own patched code.
+SYNTH   := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m skcellsynth
+
 REGRESS_CDL := $(sort $(wildcard tests/cases/regress/*.cdl))
 REGRESS_GDS := $(REGRESS_CDL:tests/cases/regress/%.cdl=$(BUILD)/regress/gds/%.gds)
 
-.PHONY: all env cells views regress regress-cells test pytest signoff bench clean
+.PHONY: all env cells views extracted corners window regress regress-cells test pytest signoff bench clean
 
 all: views
 
@@ -40,12 +45,45 @@ cells: $(GDS)
 
 $(BUILD)/gds/%.gds: tests/cases/%.cdl $(SOURCES) $(VENV)/ready
 	@mkdir -p $(BUILD)/reports
-	$(BIN)/skcellsynth build $< --core --out $(BUILD) > $(BUILD)/reports/$*.json || { rm -f $(BUILD)/reports/$*.json; exit 1; }
+	$(SYNTH) build $< --core --out $(BUILD) > $(BUILD)/reports/$*.json || { rm -f $(BUILD)/reports/$*.json; exit 1; }
 
 views: $(VIEWS)
 
 lef/%.lef: $(BUILD)/gds/%.gds
 	cp $(BUILD)/lef/$*.lef $@
+
+# ----------------------------------------------------------------------------
+# Benches at every corner
+# ----------------------------------------------------------------------------
+
+EXTRACTED   := $(BUILD)/extracted
+BENCH_CELLS := skcell7t_schmitt_inv skcell7t_c2 skcell7t_c2r
+WINDOW      := $(BUILD)/window
+
+extracted: cells
+	signoff extract signoff/skcell7t.toml $(BENCH_CELLS) --to $(EXTRACTED) --out $(BUILD)/signoff/extract
+
+# SIGNOFF_VALUES names sign-off's spec/values.csv, which the figures at
+# the shared corners must equal within 1%.
+corners: extracted
+	$(SYNTH) corners signoff/skcell7t.toml --corners benches/corners.toml --extracted $(EXTRACTED) \
+	  --out $(BUILD)/corners -j$(JOBS) $(if $(SIGNOFF_VALUES),--signoff-values $(SIGNOFF_VALUES))
+
+# The Schmitt inverter again with its feedback nfet at half width, built
+# in a copy of the tree, for the window that holds the hysteresis row.
+window: corners
+	rm -rf $(WINDOW) && mkdir -p $(WINDOW)/tree
+	rsync -a --exclude /build --exclude /.venv --exclude /.git ./ $(WINDOW)/tree/
+	patch -d $(WINDOW)/tree -p1 --batch --quiet -i $(CURDIR)/tests/faults/schmitt_feedback_half_w.patch
+	mkdir -p $(WINDOW)/tree/build
+	cd $(WINDOW)/tree && PYTHONPATH=src $(CURDIR)/$(BIN)/python -m skcellsynth build \
+	  tests/cases/skcell7t_schmitt_inv.cdl --core --out build > build/report.json
+	cd $(WINDOW)/tree && signoff extract signoff/skcell7t.toml skcell7t_schmitt_inv --to build/extracted \
+	  --out build/signoff/extract
+	$(SYNTH) corners signoff/skcell7t.toml --corners benches/corners.toml --extracted $(WINDOW)/tree/build/extracted \
+	  --out $(WINDOW)/fault --bench schmitt_dc --no-rows -j$(JOBS)
+	$(SYNTH) window signoff/skcell7t.toml --row schmitt_hysteresis --design $(BUILD)/corners/values.csv \
+	  --fault $(WINDOW)/fault/values.csv
 
 # ----------------------------------------------------------------------------
 # Regression cells
@@ -62,7 +100,7 @@ regress-cells: $(REGRESS_GDS)
 $(BUILD)/regress/gds/%.gds: tests/cases/regress/%.cdl $(SOURCES) $(VENV)/ready
 	@mkdir -p $(BUILD)/regress/reports
 	@rm -f $@ $(BUILD)/regress/lef/$*.lef $(BUILD)/regress/reports/$*.json
-	$(BIN)/skcellsynth build $< --out $(BUILD)/regress > $(BUILD)/regress/reports/$*.json || { rm -f $(BUILD)/regress/reports/$*.json; exit 1; }
+	$(SYNTH) build $< --out $(BUILD)/regress > $(BUILD)/regress/reports/$*.json || { rm -f $(BUILD)/regress/reports/$*.json; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -76,6 +114,8 @@ test: cells
 	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/skcell7t.toml; status=$$?; \
 	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory window SIGNOFF_VALUES=$(BUILD)/signoff/skcell7t/spec/values.csv; \
+	  status=$$?; echo "stage corners: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory regress; \
 	  echo "stage regress: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/regress.toml --only drc,lvs,lef; status=$$?; \

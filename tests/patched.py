@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# patched.py  Source copies with a deliberate test bug applied
+# patched.py  Project copies with a deliberate test bug applied
 # ----------------------------------------------------------------------------
 
 import shutil
@@ -9,13 +9,23 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def source_copy(tmp_path, patch=None):
-    """A copy of src/ under tmp_path, with the patch applied by GNU patch
-    when one is given. Returns the copy's src folder for PYTHONPATH."""
+def project_copy(tmp_path, patch=None, paths=("src",)):
+    """A copy of the given paths of the project under tmp_path, with the
+    patch applied by GNU patch when one is given. Returns the copy's root."""
     copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    for path in paths:
+        if (ROOT / path).is_dir():
+            shutil.copytree(ROOT / path, copy / path, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+        else:
+            (copy / path).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(ROOT / path, copy / path)
     if patch is not None:
         applied = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=copy,
                                  capture_output=True, text=True)
         assert applied.returncode == 0, applied.stdout + applied.stderr
-    return copy / "src"
+    return copy
+
+
+def source_copy(tmp_path, patch=None):
+    """The copy's src folder, for PYTHONPATH."""
+    return project_copy(tmp_path, patch) / "src"

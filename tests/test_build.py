@@ -238,6 +238,64 @@ def test_failed_frame_is_not_routed_again(monkeypatch):
         assert after.gates[-1] - after.gates[0] >= before.gates[-1] - before.gates[0]
 
 
+def widening_stubs(monkeypatch, hold):
+    """route always fails; compact ignores the widening on the calls that
+    hold() picks, which gives the frame of the call before."""
+    from skcellsynth import build as build_module
+    from skcellsynth.route import RouteError
+
+    real_compact = build_module.compact
+    calls, routed, last = [], [], {}
+
+    def compact(name, placement, ports, extra_space=None, **keywords):
+        calls.append(dict(extra_space or {}))
+        if hold(len(calls)) and "frame" in last:
+            return last["frame"]
+        last["frame"] = real_compact(name, placement, ports, extra_space=extra_space, **keywords)
+        return last["frame"]
+
+    def route(frame):
+        routed.append(frame)
+        raise RouteError(f"planted failure {len(routed)}", net="Z")
+
+    monkeypatch.setattr(build_module, "compact", compact)
+    monkeypatch.setattr(build_module, "route", route)
+    return calls, routed
+
+
+def xor2_placement():
+    from skcellsynth.cdl import read_cdl
+    from skcellsynth.fold import fold_netlist
+    from skcellsynth.place import place
+
+    netlist = read_cdl(CASES / "skcell7t_xor2_tg.cdl")
+    return netlist, place(fold_netlist(netlist))
+
+
+def test_unchanged_frame_is_not_an_attempt(monkeypatch):
+    from skcellsynth import build as build_module
+    from skcellsynth.route import RouteError
+
+    netlist, placement = xor2_placement()
+    calls, routed = widening_stubs(monkeypatch, hold=lambda call: call % 2 == 0)
+    with pytest.raises(RouteError):
+        build_module._compact_and_route(netlist, placement)
+    assert len(routed) == build_module.ATTEMPTS
+    assert len(calls) >= 2 * build_module.ATTEMPTS - 1
+
+
+def test_widening_that_never_moves_ends(monkeypatch):
+    from skcellsynth import build as build_module
+    from skcellsynth.route import RouteError
+
+    netlist, placement = xor2_placement()
+    calls, routed = widening_stubs(monkeypatch, hold=lambda call: True)
+    with pytest.raises(RouteError):
+        build_module._compact_and_route(netlist, placement)
+    assert len(routed) == 1
+    assert len(calls) == build_module.ATTEMPTS * build_module.WIDENINGS
+
+
 # ----------------------------------------------------------------------------
 # Regression set
 # ----------------------------------------------------------------------------

@@ -14,7 +14,7 @@ from test_place import SETS, least_breaks_by_enumeration, netlist_fingers
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-LIBRARY = [CASES / "skcell7t_inv_x1.cdl", CASES / "skcell7t_xor2_tg.cdl"]
+LIBRARY = [CASES / f"skcell7t_{name}.cdl" for name in ("inv_x1", "xor2_tg", "latn", "c2", "c2r", "schmitt_inv")]
 REGRESS = sorted((CASES / "regress").glob("*.cdl"))
 SMALL = ["skcell7t_xor2_tg", "latch_tg", "mux2i", "o2bb2ai", "inv_clocked", "nand3", "aoi21"]
 

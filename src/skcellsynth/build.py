@@ -18,6 +18,7 @@ from .route import RouteError, UnjoinedError, route
 
 ATTEMPTS   = 6       # frames routed for one placement
 WIDENING   = 115     # nm added to a gap around an unfinished net
+WIDENINGS  = 4       # compactions for each frame routed, at most
 ROUTE_RUNS = 36      # router runs for one cell over all its tied placements
 
 
@@ -148,18 +149,23 @@ def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, faile
     finish raises the least pitch of the gaps around it, up to a fixed
     number of frames or until the cell's router runs are spent. The router
     is deterministic, so a frame equal to the one that just failed is not
-    routed again, nor the unwidened frame when failed holds its error."""
+    routed again, nor the unwidened frame when failed holds its error.
+    Such a frame does not count as one of the attempts."""
     ports = netlist.signal_ports()
     extra = {}
     last_error, last_shape = failed, None
-    for attempt in range(attempts):
+    routed = 0 if failed is None else 1
+    for step in range(attempts * WIDENINGS):
+        if routed == attempts:
+            break
         frame = compact(netlist.name, placement, ports, extra_space=extra)
         shape = (frame.width, frame.gates, [c.x for c in frame.contacts], [p.x for p in frame.pads])
-        if attempt == 0 and failed is not None:
+        if step == 0 and failed is not None:
             last_shape = shape
         if shape != last_shape:
             if budget is not None and not budget.take():
                 break
+            routed += 1
             try:
                 return frame, route(frame)
             except UnjoinedError:

@@ -11,9 +11,9 @@ Every cell is rebuilt from its CDL on every run, so the netlist and the synthesi
 | place | place.py | chooses the pairing of n and p fingers into columns of their gate net, the column order and every flip in one CP-SAT model, for the fewest diffusion breaks, then the fewest cut column boundaries, then the fewest poly contact pads, and lists up to 16 placements that tie on all three |
 | compact | compact.py | places gates, diffusion contacts and poly contact pads on the 5 nm grid at their rule distances and rounds the width up to whole sites |
 | route | route.py | routes every net in li1 with met1 as a costlier second layer, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
-
-The tied placements are compacted and routed in order of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties. A library cell is built with `--core`, which fails the build unless CP-SAT proved all three terms least. src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist.
 | draw | draw.py, lef.py | draws the cell with gdsfactory and writes GDS and LEF |
+
+The tied placements are compacted and routed in order of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell. A placement that does not route gets up to six frames, each widened around the nets that failed, and a widening that leaves the frame unchanged is not counted as one of them. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties. A library cell is built with `--core`, which fails the build unless CP-SAT proved all three terms least. src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist.
 
 Every diffusion junction whose net leaves the two fingers that share it gets a contact, the supplies included, so a source shared by two fingers is tied to its rail. The template's heights and distances come from the rule table in src/skcellsynth/rules.py, each value with the name of its rule, and are given in doc/datasheet.rst (section 1).
 
@@ -25,6 +25,10 @@ The library so far contains the cells below. Each has the supply ports VPWR, VGN
 |---|---|
 | skcell7t_xor2_tg | Y = A ^ B, transmission gates with a restored output |
 | skcell7t_inv_x1 | Y = !A |
+| skcell7t_latn | latch, Q_N = !D while GATE_N is low, held while GATE_N is high |
+| skcell7t_c2 | Muller C-element with a weak feedback inverter |
+| skcell7t_c2r | skcell7t_c2 with an active-high RESET that forces Y to 0 |
+| skcell7t_schmitt_inv | Y = !A with hysteresis |
 | skcell7t_tap | well and substrate taps (VPB to VPWR, VNB to VGND) |
 | skcell7t_fill_x1 | filler with wells, implants and rails only |
 | skcell7t_fill_x2 | the same filler at twice the width |
@@ -38,7 +42,7 @@ On a fresh machine the library is built and checked with two commands, run from 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment in .venv and builds every listed cell into build/, then copies the LEF views into lef/ |
-| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built, then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
+| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built, then the benches at the project's own corners and the Schmitt window (`make window`), then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
 
 Note that `make test` does not refresh lef/, so sign-off compares the committed views with the rebuilt ones. After a change that alters a view, `make` must be run and the new view committed.
 
@@ -48,6 +52,8 @@ Two further commands are used while working.
 |---|---|
 | `make bench` | prints, for every library cell and regression netlist, its width and lower bound in sites, its break count beside the exact reference's least, the placer's status and ties, and the CPU time of placement, of the exact reference and of the whole synthesis on one core (scripts/bench_synth.py); it fails when a synthesis takes 10 s or more, when placement or the exact reference takes 60 s or more, or when a break count is not the least |
 | `make regress` | builds every regression netlist into build/regress/ |
+| `make corners` | extracts the cells that the benches use with `signoff extract`, runs every bench of signoff/skcell7t.toml at the sign-off corners and at those of benches/corners.toml, and holds the figures to the specification rows at all of them (`skcellsynth corners`); with `SIGNOFF_VALUES=build/signoff/skcell7t/spec/values.csv` it also fails when a figure differs from sign-off's own by more than 1 % at a shared corner |
+| `make window` | builds skcell7t_schmitt_inv again in a copy of the tree with its feedback nfet at half width, runs schmitt_dc on it at every corner and fails unless the hysteresis row lies between the faulty and the design hysteresis at the corner of least hysteresis (`skcellsynth window`) |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/` | builds one cell into build/gds/ and build/lef/ and prints its report |
 
 A netlist that cannot be built stops the synthesiser with the file, the line and the reason, and nothing is written. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
@@ -62,7 +68,9 @@ The tools below must be on the machine. All named packages are served by their r
 | gdsfactory, ortools, networkx | PyPI, pinned in pyproject.toml | drawing, placement and compaction, netlist graphs |
 | pytest | PyPI, pinned in the test extra of pyproject.toml | the project's own tests |
 | GNU make | system | the build |
-| GNU patch | system | applies the deliberate test bug patches of tests/faults/ to copies in the tests |
+| GNU patch | system | applies the deliberate test bug patches of tests/faults/ to copies in the tests and in `make window` |
+| rsync | system | copies the tree for `make window` |
+| ngspice | installed on the machine | the project's own bench runs at sf and fs (`make corners`) |
 | `signoff` | installed on the machine | sign-off, which runs Magic, Netgen, KLayout and ngspice with the sky130A PDK under $PDK_ROOT |
 
 ## 4. Sign-off
@@ -78,7 +86,7 @@ The tools below must be on the machine. All named packages are served by their r
 
 signoff/pending also names every cell, bench, fault and study of the specification that is not built yet, and CI prints it. No release is made while it holds a row.
 
-A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two to four inputs, AOI and OAI gates, static XOR and XNOR, parallel devices of equal and unequal width, m = 2 to 4, folded devices and folded series stacks, tapered stacks, the narrowest pfet, a transmission-gate latch and flip-flop, a cross-coupled SR latch, a mirror majority gate, a clocked inverter and a two-input multiplexer of clocked inverters. Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
+A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two to four inputs, AOI and OAI gates, static XOR and XNOR, parallel devices of equal and unequal width, m = 2 to 4, folded devices and folded series stacks, tapered stacks, the narrowest pfet, a transmission-gate latch and flip-flop, a cross-coupled SR latch, a mirror majority gate, a clocked inverter, a two-input multiplexer of clocked inverters, stacks of same-gate minimum devices (a weak inverter), C-elements of two and three inputs with stacked keepers, a Schmitt buffer whose feedback devices reach the opposite rail, and a latch whose feedback gate is driven from its output. Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
 
 ## 5. Repository layout
 
@@ -94,6 +102,7 @@ The project's folders are listed below.
 | tests/cases/grid/ | netlists whose routing once drew off-grid vertices |
 | tests/fixtures/ | files taken from elsewhere |
 | tests/faults/ | deliberate test bug patches, applied to a copy by sign-off or by a test |
+| benches/ | ngspice benches of the library, and the project's further corners (corners.toml) |
 | signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
 | lef/ | committed LEF views, regenerated by the build, and the site |
 | flow/ | track file and OpenROAD scripts |
