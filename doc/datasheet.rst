@@ -111,17 +111,21 @@ The cells built so far are listed below with their width beside the nearest
 sky130_fd_sc_hd cell. The skcell7t row is 2.38 um high and the kit's is
 2.72 um, so the area ratio is lower than the site ratio. Widths and areas
 come from ``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of
-.ci/run at commit 52f5676 (figures area_um2, sites_* and area_ratio_*).
+.ci/run at commit c8ae0b5 (figures area_um2, sites_* and area_ratio_*).
 
-==================  =====  ==========  ===============  =========  ===========
-cell                sites  area (um2)  kit cell         kit sites  area ratio
-==================  =====  ==========  ===============  =========  ===========
-skcell7t_inv_x1     3      3.2844      inv_1            3          0.875
-skcell7t_xor2_tg    12     13.138      xor2_1           7          1.5
-skcell7t_tap        2      2.1896      tapvpwrvgnd_1    1          (not compared)
-skcell7t_fill_x1    1      1.0948      fill_1           1          (not compared)
-skcell7t_fill_x2    2      2.1896      fill_2           2          (not compared)
-==================  =====  ==========  ===============  =========  ===========
+====================  =====  ==========  ===============  =========  ===========
+cell                  sites  area (um2)  kit cell         kit sites  area ratio
+====================  =====  ==========  ===============  =========  ===========
+skcell7t_inv_x1       3      3.2844      inv_1            3          0.875
+skcell7t_xor2_tg      12     13.138      xor2_1           7          1.5
+skcell7t_latn         12     13.138      dlxtn_1          12         0.875
+skcell7t_c2           12     13.138      none             -          -
+skcell7t_c2r          15     16.422      none             -          -
+skcell7t_schmitt_inv  8      8.7584      none             -          -
+skcell7t_tap          2      2.1896      tapvpwrvgnd_1    1          (not compared)
+skcell7t_fill_x1      1      1.0948      fill_1           1          (not compared)
+skcell7t_fill_x2      2      2.1896      fill_2           2          (not compared)
+====================  =====  ==========  ===============  =========  ===========
 
 skcell7t_xor2_tg is wider than the kit's cell for three reasons. Every input
 drives gates only, so B is buffered before the transmission gates and the
@@ -157,39 +161,56 @@ expanded states. It is held to plain enumeration on netlists of up to 6
 columns by tests/test_place_exact.py, which also holds the placer's break
 count to it on every library and regression netlist (use case 1).
 
-The table below gives the placement of each library cell with logic, from
-``make bench`` at commit 04004ef. Least is the exact reference's count.
-Ties is the number of tied placements listed, and tried is how many of
-them the build sent to the router.
+The table below gives the placement of each library cell with logic. The
+rows of skcell7t_xor2_tg and skcell7t_inv_x1 are from ``make bench`` at
+commit 04004ef, and those of the four sequential and ratioed cells from
+``.venv/bin/python scripts/bench_synth.py`` on their four netlists at commit
+c8ae0b5, with the cut boundaries and pads from the reports of ``make`` at
+that commit. Least is the exact reference's count. Ties is the number of
+tied placements listed, and tried is how many of them the build sent to
+the router.
 
-==================  =======  =======  ======  =====  ==========  ====  ====  ======
-cell                devices  columns  breaks  least  boundaries  pads  ties  tried
-==================  =======  =======  ======  =====  ==========  ====  ====  ======
-skcell7t_xor2_tg    12       6        2       2      2           6     4     2
-skcell7t_inv_x1     2        1        0       0      0           1     2     1
-==================  =======  =======  ======  =====  ==========  ====  ====  ======
+====================  =======  =======  ======  =====  ==========  ====  ====  ======
+cell                  devices  columns  breaks  least  boundaries  pads  ties  tried
+====================  =======  =======  ======  =====  ==========  ====  ====  ======
+skcell7t_xor2_tg      12       6        2       2      2           6     4     2
+skcell7t_inv_x1       2        1        0       0      0           1     2     1
+skcell7t_latn         12       6        2       2      2           6     4     1
+skcell7t_c2           12       11       1       1      1           4     1     1
+skcell7t_c2r          14       12       1       1      1           6     1     1
+skcell7t_schmitt_inv  6        4        1       1      1           3     8     3
+====================  =======  =======  ======  =====  ==========  ====  ====  ======
 
-Every term of both cells was proved least (status OPTIMAL), and all ties
-were listed. The widths and CPU times of the same run are given below. The
+Every term of every cell was proved least (status OPTIMAL), and all ties
+were listed. The widths and CPU times of the same runs are given below. The
 times are of ``skcellsynth.build.synthesise()``, one run, imports excluded
 (importing skcellsynth and gdsfactory took a further 5.5 s). The nets with
-met1 come from the cells' reports of ``make`` at commit 52f5676.
+met1 come from the cells' reports of ``make`` at commit 52f5676 for the
+first two cells and at commit c8ae0b5 for the others.
 
-==================  =====  ===========  ====================  =========  =========  =======
-cell                sites  lower bound  nets with met1        place (s)  exact (s)  CPU (s)
-==================  =====  ===========  ====================  =========  =========  =======
-skcell7t_xor2_tg    12     9            A, AN, BB, BN, Z      1.55       0.01       12.90
-skcell7t_inv_x1     3      3            none                  0.01       0.00       0.15
-skcell7t_tap        2      -            none                  -          -          0.00
-skcell7t_fill_x1    1      -            none                  -          -          0.00
-skcell7t_fill_x2    2      -            none                  -          -          0.00
-==================  =====  ===========  ====================  =========  =========  =======
+====================  =====  ===========  ==============================  =========  =========  =======
+cell                  sites  lower bound  nets with met1                  place (s)  exact (s)  CPU (s)
+====================  =====  ===========  ==============================  =========  =========  =======
+skcell7t_xor2_tg      12     9            A, AN, BB, BN, Z                1.55       0.01       12.90
+skcell7t_inv_x1       3      3            none                            0.01       0.00       0.15
+skcell7t_latn         12     10           DN, G, GATE_N, Q_N, S, X        1.09       0.01       6.85
+skcell7t_c2           12     12           P1, Y, Z                        1.89       0.02       3.49
+skcell7t_c2r          15     13           B, P1                           6.90       0.05       9.33
+skcell7t_schmitt_inv  8      6            A, W, Y                         0.40       0.00       41.57
+skcell7t_tap          2      -            none                            -          -          0.00
+skcell7t_fill_x1      1      -            none                            -          -          0.00
+skcell7t_fill_x2      2      -            none                            -          -          0.00
+====================  =====  ===========  ==============================  =========  =========  =======
 
 Of the eight placements of skcell7t_xor2_tg with 2 breaks (the four ties
 and their mirror images), each routed alone with up to six widened frames,
 four route at 12 sites, two at 13 and two do not route (a script run at
-commit 42a2fa0, not kept). skcell7t_xor2_tg misses the synthesis target of
-10 s of CPU, nearly all of it in routing, and signoff/pending lists it.
+commit 42a2fa0, not kept). skcell7t_xor2_tg and skcell7t_schmitt_inv miss
+the synthesis target of 10 s of CPU, nearly all of it in routing, and
+signoff/pending lists them. Five of the Schmitt inverter's eight ties
+cannot be compacted (the compaction model is infeasible). The other three do not route in their unwidened frames, and all
+three route in widened frames, which take 17 router runs in all. The
+narrowest, 8 sites, is kept.
 
 The in-cell met1 of each net is written to the LEF as OBS, and every input
 keeps its pin crossing clear of in-cell met1. When routing ends, the router
@@ -203,14 +224,126 @@ synthesiser's own check and does not replace LVS.
 The signal ports of the cells are listed below. Every cell also has VPWR,
 VGND, VPB and VNB, except the tap, which has only the two rails.
 
-==================  ======  =========  ===========
-cell                port    direction  function
-==================  ======  =========  ===========
-skcell7t_inv_x1     A       input
-skcell7t_inv_x1     Y       output     Y = !A
-skcell7t_xor2_tg    A, B    input
-skcell7t_xor2_tg    Y       output     Y = A ^ B
-==================  ======  =========  ===========
+====================  =========  =========  =====================================
+cell                  port       direction  function
+====================  =========  =========  =====================================
+skcell7t_inv_x1       A          input
+skcell7t_inv_x1       Y          output     Y = !A
+skcell7t_xor2_tg      A, B       input
+skcell7t_xor2_tg      Y          output     Y = A ^ B
+skcell7t_latn         D, GATE_N  input
+skcell7t_latn         Q_N        output     Q_N = !D while GATE_N is low, held
+skcell7t_c2           A, B       input
+skcell7t_c2           Y          output     Y = A when A = B, held otherwise
+skcell7t_c2r          A, B       input
+skcell7t_c2r          RESET      input      active high
+skcell7t_c2r          Y          output     0 while RESET is high, else as c2
+skcell7t_schmitt_inv  A          input
+skcell7t_schmitt_inv  Y          output     Y = !A with hysteresis
+====================  =========  =========  =====================================
+
+2.4 Sequential and ratioed cells
+--------------------------------
+
+skcell7t_latn is the latch that blocks the request signal while a detector
+pulse is high, so its gate is active low. D is inverted first so that every
+input drives gates only. The inverted data passes an input transmission
+gate to node S while GATE_N is low, and S drives Q_N through two inverters.
+While GATE_N is high a feedback transmission gate joins Q_N back to S, which
+closes the loop. All devices are 0.51 um nfets and 0.80 um pfets except the
+feedback gate (0.42 um each). In a transient run on its extracted netlist
+at tt with 5 fF on Q_N (plain ngspice, outside the project's tests, not
+kept), Q_N followed !D while GATE_N was low, held through two D edges while
+GATE_N was high, and D rising to Q_N falling took 175 ps.
+
+skcell7t_c2 is a static Muller C-element. The state node Z is pulled down by
+two series 0.51 um nfets and up by two series 2.40 um pfets (three fingers
+each), and an output inverter restores Y. The feedback inverter holds Z and
+must be weak because L stays at 0.15 um. It is a stack of four 0.42 um nfets
+and two 0.42 um pfets, all on Y. The pull-ups are three fingers wide because
+Z must rise against the nfet stack at sf. In schematic runs in plain
+ngspice (not kept), one finger per pfet left Z at 0.55 V at sf, 1.80 V and
+25 C, and two fingers flipped Y only after 608 ps at sf, 1.60 V and -40 C.
+skcell7t_c2r replaces the output inverter with a NOR2 of Z and RESET. While
+RESET is high Y is 0 and the feedback inverter pulls Z high unless A and B
+are both high, so every node is known when RESET falls. Its stacks are
+balanced (A is the outer device of the n stack, B of the p stack). The same
+arrangement in skcell7t_c2 does not compact, and the unbalanced one in
+skcell7t_c2r does not route, so both are kept as regression netlists
+(c2_balanced, c2r_outer) with their rows in signoff/pending.
+
+skcell7t_schmitt_inv is the six-device Schmitt inverter. Two series 0.51 um
+nfets and two series 0.80 um pfets form the inverter. The feedback nfet
+(0.84 um, two fingers) joins the middle of the n stack to VPWR and the
+feedback pfet (0.80 um) the middle of the p stack to VGND, both gated by Y.
+The feedback nfet lies between 0.84 and 1.02 um, so the same device at half
+width is still one legal finger.
+
+2.5 Benches
+-----------
+
+The benches in benches/ are run on the netlists that ``signoff extract``
+writes. Sign-off runs them at its two corners, and ``make corners`` runs the
+same decks at the project's two further corners (benches/corners.toml), with
+the same models, seed and header. The skew corners are placed at the low
+supply and cold, where the feedback device's share of a ratioed fight is
+largest. At tt and ss the project's own figures must equal sign-off's within
+1 %, and ``make test`` fails otherwise. The corners are listed below.
+
+================  =======  =======  ===========  ====================
+corner            process  supply   temperature  run by
+================  =======  =======  ===========  ====================
+tt_025C_1v80      tt       1.80 V   25 C         sign-off, make corners
+ss_100C_1v60      ss       1.60 V   100 C        sign-off, make corners
+sf_n40C_1v60      sf       1.60 V   -40 C        make corners
+fs_n40C_1v60      fs       1.60 V   -40 C        make corners
+================  =======  =======  ===========  ====================
+
+The schmitt_dc bench ramps A from 0 to VDD in 2 us and back in 2 us, and
+takes the upper and lower thresholds where Y crosses VDD/2. A .dc sweep is
+not used, because in sign-off's simulator set-up every sweep point was
+solved again from gmin stepping and landed on the other branch of the loop.
+The table below gives the thresholds and hysteresis, and the hysteresis with
+the feedback nfet at half width (one 0.42 um finger), from ``make window``
+in the ``make test`` stage of .ci/run at commit c8ae0b5.
+
+================  ===============  ===============  ==============  =====================
+corner            upper (V)        lower (V)        hysteresis (V)  at half width (V)
+================  ===============  ===============  ==============  =====================
+tt_025C_1v80      1.247            0.629            0.618           0.536
+ss_100C_1v60      1.110            0.604            0.506           0.448
+sf_n40C_1v60      1.113            0.425            0.688           0.601
+fs_n40C_1v60      1.172            0.542            0.629           0.573
+================  ===============  ===============  ==============  =====================
+
+The hysteresis is least at ss_100C_1v60, and there the window between the
+half-width device and the design runs from 0.448 to 0.506 V. The datasheet
+hysteresis is its middle, **0.477 V**, which the row schmitt_hysteresis of
+signoff/skcell7t.toml holds at every corner. The half-width device falls
+below it only at ss_100C_1v60, so the planted fault is caught there. ``make
+window`` builds the faulty cell again and fails when the row's value leaves
+the window.
+
+The c2_margin bench holds A high and B low while both C-elements hold Y
+high, pulls skcell7t_c2r low with RESET, and then flips both elements with
+A leading B by 0.5 ns, so that B completes each agreement. Each flip is
+timed from B at VDD/2 to Y at VDD/2 with 5 fF on Y and 60 ps input edges.
+The detector pulse must be longer than the limit, 450 ps at every corner.
+The table below gives the flip times from the same run.
+
+================  ==========  ==========  ===========  ===========  =============
+corner            c2 rise     c2 fall     c2r rise     c2r fall     c2r RESET
+================  ==========  ==========  ===========  ===========  =============
+tt_025C_1v80      188 ps      139 ps      260 ps       160 ps       65 ps
+ss_100C_1v60      293 ps      194 ps      387 ps       222 ps       97 ps
+sf_n40C_1v60      226 ps      264 ps      389 ps       304 ps       59 ps
+fs_n40C_1v60      239 ps      169 ps      329 ps       193 ps       82 ps
+limit             450 ps      450 ps      450 ps       450 ps       150 ps
+================  ==========  ==========  ===========  ===========  =============
+
+The slowest flip is skcell7t_c2r rising at sf, 61 ps inside the limit. Its Y
+rises through the two series pfets of the NOR2, which is why it is slower
+than skcell7t_c2.
 
 3. Regression netlists
 ======================
@@ -220,12 +353,12 @@ the shapes of an ordinary library. They are kept in tests/cases/regress/ and
 signed off for drc, lvs and lef only, by ``signoff run
 signoff/regress.toml --only drc,lvs,lef``. The table below gives each
 netlist's width, lower bound, break count, ties, the ties routed (tried)
-and CPU time from ``make bench`` at commit 04004ef. Every break count equals
-the exact reference's least in the same run, and the four netlists without
-a layout show the least. The sign-off result is from the ``make test`` stage
-of .ci/run at commit 52f5676, in which that sign-off run ended SIGNOFF FAIL
-only because fa_mirror, which has no layout, was not yet listed in
-signoff/pending. It has been listed since.
+and CPU time from ``make bench`` at commit 04004ef, except the last six
+rows. Every break count equals the exact reference's least in the same
+run, and the netlists without a layout show the least. The sign-off result
+is from the ``make test`` stage of .ci/run at commit c8ae0b5, which ended
+SIGNOFF PARTIAL (only drc, lvs and lef are run) with every failing item
+listed in signoff/pending.
 
 =============  =========================================  =====  =====  ======  ====  =====  =======  =============
 netlist        shape                                      sites  bound  breaks  ties  tried  CPU (s)  drc, lvs, lef
@@ -265,11 +398,27 @@ inv_clocked    clocked inverter                           7      6      1       
 mux2i          two clocked inverters on one output        10     9      2       14    1      8.76     pass
 fa_tg          transmission-gate full adder, 30 devices   none   -      6       -     -      failed   no layout
 fa_mirror      mirror full adder, 28 devices              none   -      2       -     -      failed   no layout
+inv_weak       three same-gate devices in series per row  4      4      0       2     1      0.20     pass
+c3             three-input C-element, stacked keeper      21     11     1       8     6      260.48   pass
+schmitt_buf    Schmitt stage and output inverter          10     7      1       8     4      98.89    pass
+latch_loop     latch whose feedback gate is fed by Q_N    12     11     3       2     2      8.02     pass
+c2_balanced    C-element with balanced stacks             none   -      1       -     -      failed   no layout
+c2r_outer      reset C-element, A outer in both stacks    none   -      1       -     -      failed   no layout
 =============  =========================================  =====  =====  ======  ====  =====  =======  =============
 
+The last six rows carry the shapes of the sequential and ratioed cells.
+They come from the reports of ``make regress`` at commit c8ae0b5 (CPU time
+of each build, several builds at a time on separate cores), and their
+break counts equal the exact reference's in tests/test_place_exact.py.
+The same run gave every older netlist the width listed above. c3 is sized
+for tt only, and at sf, 1.60 V and -40 C its keeper holds Z at 0.26 V in a
+schematic run. A variant with four keeper nfets, which flips there, did not
+route (a run outside the project's tests, not kept).
+
 Every netlist that routes passes drc, lvs and lef, and every placement was
-proved least in all three terms. Four netlists have no layout, and each
-stands in signoff/pending with its reason. The flip-flop dff_tg and the
+proved least in all three terms. Six netlists have no layout, and each
+stands in signoff/pending with its reason. c2_balanced cannot be compacted,
+and c2r_outer does not route within its 36 router runs. The flip-flop dff_tg and the
 30-device adder fa_tg reach the placer's work limit on the cut boundaries
 and pads (status FEASIBLE). The one placement of dff_tg that was listed
 cannot be compacted, because a poly contact pad finds no room between the
@@ -295,24 +444,29 @@ function of the others was not simulated.
 ==================
 
 ``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of .ci/run
-at commit 52f5676 ended SIGNOFF OPEN.
+at commit c8ae0b5 ended SIGNOFF OPEN.
 The items that were run and passed are listed below, with what each leaves
 out as sign-off itself notes.
 
 ============  ===================================================  ==============================================
-item          cells judged                                         not checked
+item          judged                                               not checked
 ============  ===================================================  ==============================================
-drc           all five, with Magic's full rules and KLayout         antenna rules, density rules
-abutment      every pair and flip of the five (55 junctions)       above and below only a sample of pairs
-lvs           all five                                              the tap's ties to the wells, in its own cell
-pex           all five                                              wire resistance (capacitance only)
-lef           all five                                              none noted
-original      skcell7t_inv_x1 and skcell7t_xor2_tg                 the tap and the fillers, which have no device
-rebuilt       the five committed LEF views                         none noted
+drc           all nine cells, with Magic's full rules and KLayout  antenna rules, density rules
+abutment      every side-by-side pair and flip of the nine         above and below only a sample of pairs
+lvs           all nine                                             the tap's ties to the wells, in its own cell
+pex           all nine                                             wire resistance (capacitance only)
+lef           all nine                                             none noted
+original      the six cells with devices                           the tap and the fillers, which have no device
+spec          six rows at tt and ss (section 2.5)                  sf and fs, which ``make corners`` runs
+faults        D and GATE_N swapped on skcell7t_latn (caught by     none noted
+              lvs), the Schmitt feedback nfet at half width
+              (caught by the row schmitt_hysteresis at ss)
+rebuilt       the nine committed LEF views                         none noted
 lock          the copy of the specification's limits               none noted
 ============  ===================================================  ==============================================
 
-The items routed, logic, liberty, arcs, spec and goals are open, each with
-its reason in signoff/pending, because the characteriser, the benches and the
-block are not built yet. No delay, energy or Liberty figure exists for these
-cells yet.
+The items routed, logic, liberty and arcs are open, each with its reason in
+signoff/pending, because the characteriser and the block are not built yet,
+and so are the rows detector_pulse_mismatch and completion_margin and the
+goals of skcell7t_fa_tg. No Liberty figure exists for these cells yet, and
+no cell has been simulated against a Verilog model.

@@ -64,8 +64,8 @@ sign-off.
        every strap moved to met1 is reported per cell.
      - tests/test_place.py (a transmission-gate pair gives two columns),
        tests/test_compact.py::test_one_contact_per_column, and signoff drc
-       and lvs on skcell7t_xor2_tg now and on skcell7t_latn and
-       skcell7t_fa_tg in the parts that add them
+       and lvs on skcell7t_xor2_tg and skcell7t_latn. skcell7t_fa_tg comes
+       with its own part, pending
    * - DR-4
      - On a fixed 0.46 um gate grid a contacted end needs 0.475 um from the
        gate centre and a diffusion break 0.95 um between gate centres, so a
@@ -118,8 +118,12 @@ sign-off.
      - skcell7t_c2r resets Y to 0, adder4 gets a RESET port and its
        testbench a reset phase, and the datasheet gives the shortest RESET
        pulse. Verilog initial values are not used.
-     - the sequential-cells part (skcell7t_c2r, signoff logic) and the block
-       part (Icarus bench from reset), pending
+     - skcell7t_c2r is built and signed off for drc, lvs and lef. The
+       c2_margin bench pulls a held Y = 1 to 0 with RESET, and the row
+       c2r_reset holds that to 150 ps at tt and ss in sign-off and at sf
+       and fs in ``make corners``. Signoff logic on skcell7t_c2r (with the
+       characterisation part) and the Icarus bench from reset (with the
+       block part) are pending
    * - DR-8
      - Folding has more than one forbidden band. An nfet of W = 1.2 um folds
        into three 0.40 um fingers, below the smallest model. A 1.5 um
@@ -131,8 +135,11 @@ sign-off.
        1.26, 1.53 to 1.68 and 2.04 to 2.10 um). The Schmitt feedback nfet
        lies between 0.84 and 1.02 um, and the predicted finger count comes
        from the fold formula.
-     - tests/test_fold.py (every gap edge, both strips). The fault entry for
-       the Schmitt cell comes with that part.
+     - tests/test_fold.py (every gap edge, both strips), the fault entry
+       schmitt_feedback_half_w in signoff/skcell7t.toml (caught by the row
+       schmitt_hysteresis), and tests/test_faults.py, which builds the
+       faulty copy. That copy routed only once a widening that leaves the
+       frame unchanged stopped counting as one of a placement's six frames
    * - DR-9
      - The Schmitt fault window is narrow. Hysteresis was 0.743, 0.649, 0.745
        and 0.745 V at tt, ss, sf and fs, and 0.545 to 0.662 V with a
@@ -142,11 +149,12 @@ sign-off.
      - The datasheet hysteresis sits in the middle of the window at the
        worst corner, with the window stated, and schmitt_dc also runs at sf
        and fs.
-     - The hysteresis values above are hand calculations of the plan's
-       review, and no run of this project has produced them. The schmitt_dc
-       bench and the Schmitt fault of the sequential-cells part will measure
-       them, at tt and ss in ``signoff run signoff/skcell7t.toml`` and at sf
-       and fs in the project's bench script. Pending.
+     - The row schmitt_hysteresis (0.477 V) at tt and ss in ``signoff run
+       signoff/skcell7t.toml`` and at sf and fs in ``make corners``, the
+       fault entry schmitt_feedback_half_w, and ``make window``, which fails
+       when the row leaves the window. The built cell's window is 0.448 to
+       0.506 V at ss (datasheet section 2.5), narrower than the plan's
+       figures, which were hand calculations of the review
    * - DR-10
      - The C-element fights its feedback inverter. Against a 0.42/0.15 um
        keeper, two series 0.88 um pfets left the state node at 0.15 to
@@ -156,10 +164,12 @@ sign-off.
      - The feedback inverter is weakened by stacking minimum devices,
        because L is fixed. A c2_margin bench runs at tt, ss, sf and fs with a
        limit below the detector pulse.
-     - The state node voltages and widths above are hand calculations of
-       the plan's review, and no run of this project has produced them. The
-       c2_margin bench of the sequential-cells part will measure the flip
-       time at tt, ss, sf and fs. Pending.
+     - The rows c2_flip_rise, c2_flip_fall, c2r_flip_rise and c2r_flip_fall
+       (at most 450 ps) of the c2_margin bench, at tt and ss in sign-off and
+       at sf and fs (1.60 V, -40 C) in ``make corners``. The worst flip is
+       389 ps (datasheet section 2.5). The detector pulse must be longer
+       than 450 ps, and signoff logic on both C-elements comes with the
+       characterisation part, pending
    * - DR-11
      - At 0.5 V the p to n current ratio spans 0.10 (sf) to 49 (fs). Two
        0.57 um nfets against a 0.42 um keeper leave the state node at 98 % of

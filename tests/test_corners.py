@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from skcellsynth.corners import (BenchError, Corner, Row, compare, deck, figures, instances, judge, measures,
-                                 read_config, read_corners, read_values, run, window, write_values)
+from skcellsynth.corners import (BenchError, Corner, Row, compare, deck, figures, inside, instances, judge,
+                                 measures, read_config, read_corners, read_values, run, window, write_values)
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -186,6 +186,12 @@ def test_window_at_the_corner_of_least_design_value():
     assert found["corner"] == "ss"
     assert (found["low"], found["high"]) == (0.448, 0.506)
     assert math.isclose(found["middle"], 0.477)
+
+
+def test_limit_just_inside_and_outside_the_window():
+    found = window({"ss": 0.506}, {"ss": 0.448})
+    assert inside(found, 0.506) and inside(found, 0.4481)
+    assert not inside(found, 0.5061) and not inside(found, 0.448)
 
 
 def test_window_in_either_order():

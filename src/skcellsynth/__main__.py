@@ -109,7 +109,7 @@ def _window(arguments):
         return 1
     for corner in sorted(design):
         print(f"{row.figure:<28} {corner:<14} design {design[corner]:.4g}  fault {fault[corner]:.4g}")
-    inside = found["low"] < row.min <= found["high"]
+    inside = corners.inside(found, row.min)
     print(f"window at {found['corner']}: {found['low']:.4g} to {found['high']:.4g}, middle {found['middle']:.4g}; "
           f"row {row.name} min {row.min:g} is {'inside' if inside else 'OUTSIDE'}")
     return 0 if inside else 1

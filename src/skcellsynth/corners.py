@@ -264,6 +264,11 @@ def window(design, fault):
     return {"corner": worst, "low": low, "high": high, "middle": (low + high) / 2}
 
 
+def inside(found, limit):
+    """A lower limit that the design meets and the fault misses."""
+    return found["low"] < limit <= found["high"]
+
+
 # ----------------------------------------------------------------------------
 # Figure files
 # ----------------------------------------------------------------------------
