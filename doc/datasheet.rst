@@ -251,8 +251,9 @@ input drives gates only. The inverted data passes an input transmission
 gate to node S while GATE_N is low, and S drives Q_N through two inverters.
 While GATE_N is high a feedback transmission gate joins Q_N back to S, which
 closes the loop. All devices are 0.51 um nfets and 0.80 um pfets except the
-feedback gate (0.42 um each). In a transient run on its extracted netlist
-at tt with 5 fF on Q_N (plain ngspice, outside the project's tests, not
+feedback gate (0.42 um each). In one transient run at tt with 5 fF on Q_N
+(``ngspice -b`` on the netlist that ``signoff extract`` wrote from the
+layout of commit c8ae0b5, with a deck outside the project that is not
 kept), Q_N followed !D while GATE_N was low, held through two D edges while
 GATE_N was high, and D rising to Q_N falling took 175 ps.
 
@@ -261,8 +262,8 @@ two series 0.51 um nfets and up by two series 2.40 um pfets (three fingers
 each), and an output inverter restores Y. The feedback inverter holds Z and
 must be weak because L stays at 0.15 um. It is a stack of four 0.42 um nfets
 and two 0.42 um pfets, all on Y. The pull-ups are three fingers wide because
-Z must rise against the nfet stack at sf. In schematic runs in plain
-ngspice (not kept), one finger per pfet left Z at 0.55 V at sf, 1.80 V and
+Z must rise against the nfet stack at sf. In schematic decks run with
+``ngspice -b`` while the cell was sized, before commit c8ae0b5 (not kept), one finger per pfet left Z at 0.55 V at sf, 1.80 V and
 25 C, and two fingers flipped Y only after 608 ps at sf, 1.60 V and -40 C.
 skcell7t_c2r replaces the output inverter with a NOR2 of Z and RESET. While
 RESET is high Y is 0 and the feedback inverter pulls Z high unless A and B
@@ -412,8 +413,10 @@ of each build, several builds at a time on separate cores), and their
 break counts equal the exact reference's in tests/test_place_exact.py.
 The same run gave every older netlist the width listed above. c3 is sized
 for tt only, and at sf, 1.60 V and -40 C its keeper holds Z at 0.26 V in a
-schematic run. A variant with four keeper nfets, which flips there, did not
-route (a run outside the project's tests, not kept).
+schematic deck run with ``ngspice -b``. A variant with four keeper nfets,
+which flips there, did not route in ``skcellsynth build``. Both runs were
+made by a helper on the working sources before commit c8ae0b5,
+and are not kept.
 
 Every netlist that routes passes drc, lvs and lef, and every placement was
 proved least in all three terms. Six netlists have no layout, and each
