@@ -21,7 +21,7 @@ SYNTH   := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m skcellsynth
 REGRESS_CDL := $(sort $(wildcard tests/cases/regress/*.cdl))
 REGRESS_GDS := $(REGRESS_CDL:tests/cases/regress/%.cdl=$(BUILD)/regress/gds/%.gds)
 
-.PHONY: all env cells views extracted corners window regress regress-cells test pytest signoff bench clean
+.PHONY: all env cells views regress regress-cells test pytest signoff skew bench clean
 
 all: views
 
@@ -53,39 +53,6 @@ lef/%.lef: $(BUILD)/gds/%.gds
 	cp $(BUILD)/lef/$*.lef $@
 
 # ----------------------------------------------------------------------------
-# Benches at every corner
-# ----------------------------------------------------------------------------
-
-EXTRACTED   := $(BUILD)/extracted
-BENCH_CELLS := skcell7t_schmitt_inv skcell7t_c2 skcell7t_c2r
-WINDOW      := $(BUILD)/window
-
-extracted: cells
-	signoff extract signoff/skcell7t.toml $(BENCH_CELLS) --to $(EXTRACTED) --out $(BUILD)/signoff/extract
-
-# SIGNOFF_VALUES names sign-off's spec/values.csv, which the figures at
-# the shared corners must equal within 1%.
-corners: extracted
-	$(SYNTH) corners signoff/skcell7t.toml --corners benches/corners.toml --extracted $(EXTRACTED) \
-	  --out $(BUILD)/corners -j$(JOBS) $(if $(SIGNOFF_VALUES),--signoff-values $(SIGNOFF_VALUES))
-
-# The Schmitt inverter again with its feedback nfet at half width, built
-# in a copy of the tree, for the window that holds the hysteresis row.
-window: corners
-	rm -rf $(WINDOW) && mkdir -p $(WINDOW)/tree
-	rsync -a --exclude /build --exclude /.venv --exclude /.git ./ $(WINDOW)/tree/
-	patch -d $(WINDOW)/tree -p1 --batch --quiet -i $(CURDIR)/tests/faults/schmitt_feedback_half_w.patch
-	mkdir -p $(WINDOW)/tree/build
-	cd $(WINDOW)/tree && PYTHONPATH=src $(CURDIR)/$(BIN)/python -m skcellsynth build \
-	  tests/cases/skcell7t_schmitt_inv.cdl --core --out build > build/report.json
-	cd $(WINDOW)/tree && signoff extract signoff/skcell7t.toml skcell7t_schmitt_inv --to build/extracted \
-	  --out build/signoff/extract
-	$(SYNTH) corners signoff/skcell7t.toml --corners benches/corners.toml --extracted $(WINDOW)/tree/build/extracted \
-	  --out $(WINDOW)/fault --bench schmitt_dc --no-rows -j$(JOBS)
-	$(SYNTH) window signoff/skcell7t.toml --row schmitt_hysteresis --design $(BUILD)/corners/values.csv \
-	  --fault $(WINDOW)/fault/values.csv
-
-# ----------------------------------------------------------------------------
 # Regression cells
 # ----------------------------------------------------------------------------
 
@@ -114,8 +81,8 @@ test: cells
 	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/skcell7t.toml; status=$$?; \
 	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); $(MAKE) --no-print-directory window SIGNOFF_VALUES=$(BUILD)/signoff/skcell7t/spec/values.csv; \
-	  status=$$?; echo "stage corners: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); signoff run signoff/skcell7t_skew.toml --only spec; status=$$?; \
+	  echo "stage signoff skew: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory regress; \
 	  echo "stage regress: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/regress.toml --only drc,lvs,lef; status=$$?; \
@@ -126,6 +93,9 @@ pytest: env
 
 signoff: cells
 	signoff run signoff/skcell7t.toml
+
+skew: cells
+	signoff run signoff/skcell7t_skew.toml --only spec
 
 bench: env
 	$(BIN)/python scripts/bench_synth.py $(CELLS:%=tests/cases/%.cdl) $(REGRESS_CDL)

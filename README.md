@@ -42,18 +42,17 @@ On a fresh machine the library is built and checked with two commands, run from 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment in .venv and builds every listed cell into build/, then copies the LEF views into lef/ |
-| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built, then the benches at the project's own corners and the Schmitt window (`make window`), then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
+| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built, then `signoff run signoff/skcell7t_skew.toml --only spec` for the benches at the skew corners, then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
 
 Note that `make test` does not refresh lef/, so sign-off compares the committed views with the rebuilt ones. After a change that alters a view, `make` must be run and the new view committed.
 
-Two further commands are used while working.
+The commands below are used while working.
 
 | command | what it does |
 |---|---|
 | `make bench` | prints, for every library cell and regression netlist, its width and lower bound in sites, its break count beside the exact reference's least, the placer's status and ties, and the CPU time of placement, of the exact reference and of the whole synthesis on one core (scripts/bench_synth.py); it fails when a synthesis takes 10 s or more, when placement or the exact reference takes 60 s or more, or when a break count is not the least |
 | `make regress` | builds every regression netlist into build/regress/ |
-| `make corners` | extracts the cells that the benches use with `signoff extract`, runs every bench of signoff/skcell7t.toml at the sign-off corners and at those of benches/corners.toml, and holds the figures to the specification rows at all of them (`skcellsynth corners`); with `SIGNOFF_VALUES=build/signoff/skcell7t/spec/values.csv` it also fails when a figure differs from sign-off's own by more than 1 % at a shared corner |
-| `make window` | builds skcell7t_schmitt_inv again in a copy of the tree with its feedback nfet at half width, runs schmitt_dc on it at every corner and fails unless the hysteresis row lies between the faulty and the design hysteresis at the corner of least hysteresis (`skcellsynth window`) |
+| `make skew` | runs `signoff run signoff/skcell7t_skew.toml --only spec`, which judges the specification rows at the sign-off corners and at the two skew corners (section 4) |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/` | builds one cell into build/gds/ and build/lef/ and prints its report |
 
 A netlist that cannot be built stops the synthesiser with the file, the line and the reason, and nothing is written. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
@@ -68,10 +67,8 @@ The tools below must be on the machine. All named packages are served by their r
 | gdsfactory, ortools, networkx | PyPI, pinned in pyproject.toml | drawing, placement and compaction, netlist graphs |
 | pytest | PyPI, pinned in the test extra of pyproject.toml | the project's own tests |
 | GNU make | system | the build |
-| GNU patch | system | applies the deliberate test bug patches of tests/faults/ to copies in the tests and in `make window` |
-| rsync | system | copies the tree for `make window` |
-| ngspice | installed on the machine | the project's own bench runs at sf and fs (`make corners`) |
-| `signoff` | installed on the machine | sign-off, which runs Magic, Netgen, KLayout and ngspice with the sky130A PDK under $PDK_ROOT |
+| GNU patch | system | applies the deliberate test bug patches of tests/faults/ to copies in the tests |
+| `signoff` | installed on the machine | sign-off, which runs Magic, Netgen, KLayout and ngspice with the sky130A PDK under $PDK_ROOT, and the benches at every corner |
 
 ## 4. Sign-off
 
@@ -84,7 +81,9 @@ The tools below must be on the machine. All named packages are served by their r
 | SIGNOFF FAIL | an item failed that is not in signoff/pending | fails |
 | SIGNOFF ERROR | the configuration could not be read | fails |
 
-signoff/pending also names every cell, bench, fault and study of the specification that is not built yet, and CI prints it. No release is made while it holds a row.
+signoff/pending also names every cell, bench, fault and study of the specification that is not built yet, and CI prints it. No release is made while it holds a row. A row that must cover both library configurations is named `skcell7t*`.
+
+The benches of the library also run at two skew corners, sf_n40C_1v60 and fs_n40C_1v60 (sf and fs, 1.60 V, -40 C), because the ratioed fights of the Schmitt inverter and the C-elements are hardest cold at the low supply. signoff/skcell7t_skew.toml includes the library's configuration and adds those corners, and `make test` runs it with `--only spec`, so every specification row is judged at tt, ss, sf and fs. The planted faults run only in the library's own run, where the Schmitt fault is caught at ss, the corner of least hysteresis. The project runs no bench and judges no row itself.
 
 A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two to four inputs, AOI and OAI gates, static XOR and XNOR, parallel devices of equal and unequal width, m = 2 to 4, folded devices and folded series stacks, tapered stacks, the narrowest pfet, a transmission-gate latch and flip-flop, a cross-coupled SR latch, a mirror majority gate, a clocked inverter, a two-input multiplexer of clocked inverters, stacks of same-gate minimum devices (a weak inverter), C-elements of two and three inputs with stacked keepers, a Schmitt buffer whose feedback devices reach the opposite rail, and a latch whose feedback gate is driven from its output. Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
 
@@ -102,8 +101,8 @@ The project's folders are listed below.
 | tests/cases/grid/ | netlists whose routing once drew off-grid vertices |
 | tests/fixtures/ | files taken from elsewhere |
 | tests/faults/ | deliberate test bug patches, applied to a copy by sign-off or by a test |
-| benches/ | ngspice benches of the library, and the project's further corners (corners.toml) |
-| signoff/ | sign-off configuration, the copy of the locked limits and the pending list |
+| benches/ | ngspice benches of the library, run by sign-off |
+| signoff/ | sign-off configurations (library, skew corners, regression set), the copy of the locked limits and the pending list |
 | lef/ | committed LEF views, regenerated by the build, and the site |
 | flow/ | track file and OpenROAD scripts |
 | doc/ | datasheet and design review table |
