@@ -81,7 +81,7 @@ test: cells
 	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); signoff run signoff/skcell7t.toml; status=$$?; \
 	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
-	@start=$$(date +%s); signoff run signoff/skcell7t_skew.toml --only spec; status=$$?; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory skew; status=$$?; \
 	  echo "stage signoff skew: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory regress; \
 	  echo "stage regress: $$(( $$(date +%s) - start )) s"
@@ -94,8 +94,10 @@ pytest: env
 signoff: cells
 	signoff run signoff/skcell7t.toml
 
+# Every row's figure at every corner is printed from sign-off's own table.
 skew: cells
-	signoff run signoff/skcell7t_skew.toml --only spec
+	signoff run signoff/skcell7t_skew.toml --only spec -v
+	cat $(BUILD)/signoff/skcell7t_skew/spec/values.csv
 
 bench: env
 	$(BIN)/python scripts/bench_synth.py $(CELLS:%=tests/cases/%.cdl) $(REGRESS_CDL)

@@ -42,7 +42,7 @@ On a fresh machine the library is built and checked with two commands, run from 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment in .venv and builds every listed cell into build/, then copies the LEF views into lef/ |
-| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built, then `signoff run signoff/skcell7t_skew.toml --only spec` for the benches at the skew corners, then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
+| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built, then `make skew` for the benches at the skew corners, then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
 
 Note that `make test` does not refresh lef/, so sign-off compares the committed views with the rebuilt ones. After a change that alters a view, `make` must be run and the new view committed.
 
@@ -52,7 +52,7 @@ The commands below are used while working.
 |---|---|
 | `make bench` | prints, for every library cell and regression netlist, its width and lower bound in sites, its break count beside the exact reference's least, the placer's status and ties, and the CPU time of placement, of the exact reference and of the whole synthesis on one core (scripts/bench_synth.py); it fails when a synthesis takes 10 s or more, when placement or the exact reference takes 60 s or more, or when a break count is not the least |
 | `make regress` | builds every regression netlist into build/regress/ |
-| `make skew` | runs `signoff run signoff/skcell7t_skew.toml --only spec`, which judges the specification rows at the sign-off corners and at the two skew corners (section 4) |
+| `make skew` | runs `signoff run signoff/skcell7t_skew.toml --only spec -v`, which judges the specification rows at the sign-off corners and at the two skew corners (section 4), then prints every row's figure at every corner from sign-off's spec/values.csv |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/` | builds one cell into build/gds/ and build/lef/ and prints its report |
 
 A netlist that cannot be built stops the synthesiser with the file, the line and the reason, and nothing is written. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
