@@ -283,54 +283,63 @@ width is still one legal finger.
 2.5 Benches
 -----------
 
-The benches in benches/ are run on the netlists that ``signoff extract``
-writes. Sign-off runs them at its two corners, and ``make corners`` runs the
-same decks at the project's two further corners (benches/corners.toml), with
-the same models, seed and header. The skew corners are placed at the low
-supply and cold, where the feedback device's share of a ratioed fight is
-largest. At tt and ss the project's own figures must equal sign-off's within
-1 %, and ``make test`` fails otherwise. The corners are listed below.
+The benches in benches/ are run by sign-off on the netlists it extracts from
+each layout. ``signoff run signoff/skcell7t.toml`` runs them at its two
+corners. signoff/skcell7t_skew.toml includes that configuration and adds two
+skew corners, and ``signoff run signoff/skcell7t_skew.toml --only spec``
+(the skew run) runs every bench at all four corners with the same models,
+seed and header and judges every specification row there. The skew corners
+are placed at the low supply and cold, where the feedback device's share of
+a ratioed fight is largest. The corners are listed below.
 
 ================  =======  =======  ===========  ====================
 corner            process  supply   temperature  run by
 ================  =======  =======  ===========  ====================
-tt_025C_1v80      tt       1.80 V   25 C         sign-off, make corners
-ss_100C_1v60      ss       1.60 V   100 C        sign-off, make corners
-sf_n40C_1v60      sf       1.60 V   -40 C        make corners
-fs_n40C_1v60      fs       1.60 V   -40 C        make corners
+tt_025C_1v80      tt       1.80 V   25 C         both runs
+ss_100C_1v60      ss       1.60 V   100 C        both runs
+sf_n40C_1v60      sf       1.60 V   -40 C        skew run
+fs_n40C_1v60      fs       1.60 V   -40 C        skew run
 ================  =======  =======  ===========  ====================
 
 The schmitt_dc bench ramps A from 0 to VDD in 2 us and back in 2 us, and
 takes the upper and lower thresholds where Y crosses VDD/2. A .dc sweep is
 not used, because in sign-off's simulator set-up every sweep point was
 solved again from gmin stepping and landed on the other branch of the loop.
-The table below gives the thresholds and hysteresis, and the hysteresis with
-the feedback nfet at half width (one 0.42 um finger), from ``make window``
-in the ``make test`` stage of .ci/run at commit c8ae0b5.
+The table below gives the thresholds and hysteresis from the skew run in the
+``make test`` stage of .ci/run at commit 3e7d570 (hysteresis from
+spec/values.csv, thresholds from the bench's run.log at each corner). The
+last column is the hysteresis with the feedback nfet at half width (one
+0.42 um finger), from the faults item of ``signoff run
+signoff/skcell7t.toml`` in the same stage, which runs the faulty copy at tt
+and ss only.
 
 ================  ===============  ===============  ==============  =====================
 corner            upper (V)        lower (V)        hysteresis (V)  at half width (V)
 ================  ===============  ===============  ==============  =====================
 tt_025C_1v80      1.247            0.629            0.618           0.536
 ss_100C_1v60      1.110            0.604            0.506           0.448
-sf_n40C_1v60      1.113            0.425            0.688           0.601
-fs_n40C_1v60      1.172            0.542            0.629           0.573
+sf_n40C_1v60      1.113            0.425            0.688           not run
+fs_n40C_1v60      1.172            0.542            0.629           not run
 ================  ===============  ===============  ==============  =====================
 
 The hysteresis is least at ss_100C_1v60, and there the window between the
 half-width device and the design runs from 0.448 to 0.506 V. The datasheet
 hysteresis is its middle, **0.477 V**, which the row schmitt_hysteresis of
-signoff/skcell7t.toml holds at every corner. The half-width device falls
-below it only at ss_100C_1v60, so the planted fault is caught there. ``make
-window`` builds the faulty cell again and fails when the row's value leaves
-the window.
+signoff/skcell7t.toml holds at every corner of the skew run. The window is
+judged from both sides by sign-off. The row fails when the design falls
+below 0.477 V at any corner, and the faults item fails unless the half-width
+copy falls below it, which it does at ss_100C_1v60 only. At sf and fs the
+half-width copy gave 0.601 and 0.573 V (``make window`` in the ``make
+test`` stage of .ci/run at commit c8ae0b5, a target since removed), so it
+would not be caught there.
 
 The c2_margin bench holds A high and B low while both C-elements hold Y
 high, pulls skcell7t_c2r low with RESET, and then flips both elements with
 A leading B by 0.5 ns, so that B completes each agreement. Each flip is
 timed from B at VDD/2 to Y at VDD/2 with 5 fF on Y and 60 ps input edges.
 The detector pulse must be longer than the limit, 450 ps at every corner.
-The table below gives the flip times from the same run.
+The table below gives the flip times from the skew run's spec/values.csv at
+the same commit.
 
 ================  ==========  ==========  ===========  ===========  =============
 corner            c2 rise     c2 fall     c2r rise     c2r fall     c2r RESET
@@ -447,7 +456,7 @@ function of the others was not simulated.
 ==================
 
 ``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of .ci/run
-at commit c8ae0b5 ended SIGNOFF OPEN.
+at commit 3e7d570 ended SIGNOFF OPEN.
 The items that were run and passed are listed below, with what each leaves
 out as sign-off itself notes.
 
@@ -460,13 +469,17 @@ lvs           all nine                                             the tap's tie
 pex           all nine                                             wire resistance (capacitance only)
 lef           all nine                                             none noted
 original      the six cells with devices                           the tap and the fillers, which have no device
-spec          six rows at tt and ss (section 2.5)                  sf and fs, which ``make corners`` runs
+spec          six rows at tt and ss (section 2.5)                  sf and fs, which the skew run judges
 faults        D and GATE_N swapped on skcell7t_latn (caught by     none noted
               lvs), the Schmitt feedback nfet at half width
               (caught by the row schmitt_hysteresis at ss)
 rebuilt       the nine committed LEF views                         none noted
 lock          the copy of the specification's limits               none noted
 ============  ===================================================  ==============================================
+
+The skew run in the same stage ended SIGNOFF PARTIAL, because it runs the
+item spec alone. It judged the same six rows at all four corners, and the
+rows detector_pulse_mismatch and completion_margin were open there too.
 
 The items routed, logic, liberty and arcs are open, each with its reason in
 signoff/pending, because the characteriser and the block are not built yet,

@@ -120,10 +120,11 @@ sign-off.
        pulse. Verilog initial values are not used.
      - skcell7t_c2r is built and signed off for drc, lvs and lef. The
        c2_margin bench pulls a held Y = 1 to 0 with RESET, and the row
-       c2r_reset holds that to 150 ps at tt and ss in sign-off and at sf
-       and fs in ``make corners``. Signoff logic on skcell7t_c2r (with the
-       characterisation part) and the Icarus bench from reset (with the
-       block part) are pending
+       c2r_reset holds that to 150 ps at tt and ss in ``signoff run
+       signoff/skcell7t.toml`` and at tt, ss, sf and fs in ``signoff run
+       signoff/skcell7t_skew.toml --only spec``. Signoff logic on
+       skcell7t_c2r (with the characterisation part) and the Icarus bench
+       from reset (with the block part) are pending
    * - DR-8
      - Folding has more than one forbidden band. An nfet of W = 1.2 um folds
        into three 0.40 um fingers, below the smallest model. A 1.5 um
@@ -149,11 +150,12 @@ sign-off.
      - The datasheet hysteresis sits in the middle of the window at the
        worst corner, with the window stated, and schmitt_dc also runs at sf
        and fs.
-     - The row schmitt_hysteresis (0.477 V) at tt and ss in ``signoff run
-       signoff/skcell7t.toml`` and at sf and fs in ``make corners``, the
-       fault entry schmitt_feedback_half_w, and ``make window``, which fails
-       when the row leaves the window. The built cell's window is 0.448 to
-       0.506 V at ss (datasheet section 2.5), narrower than the plan's
+     - The row schmitt_hysteresis (0.477 V) at tt, ss, sf and fs in
+       ``signoff run signoff/skcell7t_skew.toml --only spec``, which fails
+       when the design falls below the row, and the fault entry
+       schmitt_feedback_half_w in ``signoff run signoff/skcell7t.toml``,
+       which fails when the half-width copy does not. The window at ss is
+       given in the datasheet (section 2.5). It is narrower than the plan's
        figures, which were hand calculations of the review
    * - DR-10
      - The C-element fights its feedback inverter. Against a 0.42/0.15 um
@@ -165,10 +167,12 @@ sign-off.
        because L is fixed. A c2_margin bench runs at tt, ss, sf and fs with a
        limit below the detector pulse.
      - The rows c2_flip_rise, c2_flip_fall, c2r_flip_rise and c2r_flip_fall
-       (at most 450 ps) of the c2_margin bench, at tt and ss in sign-off and
-       at sf and fs (1.60 V, -40 C) in ``make corners``. The worst flip is
-       389 ps (datasheet section 2.5). The detector pulse must be longer
-       than 450 ps, and signoff logic on both C-elements comes with the
+       (at most 450 ps) of the c2_margin bench, at tt and ss in ``signoff
+       run signoff/skcell7t.toml`` and at tt, ss, sf and fs (the skew
+       corners at 1.60 V, -40 C) in ``signoff run
+       signoff/skcell7t_skew.toml --only spec``. The worst flip is given in
+       the datasheet (section 2.5). The detector pulse must be longer than
+       450 ps, and signoff logic on both C-elements comes with the
        characterisation part, pending
    * - DR-11
      - At 0.5 V the p to n current ratio spans 0.10 (sf) to 49 (fs). Two
@@ -367,7 +371,42 @@ concern are not built.
        vector.
      - not built yet: on the pending list
 
-5. Changes found by the decks in the first part
+5. Review of the routing model and the skew corners
+===================================================
+
+The plan's routing model and the runs at the skew corners were changed
+after the full adder and six regression netlists failed to route, and
+concrete cases were worked through the change. The finding on the skew
+corners is listed below. The routing findings (DR-19 to DR-22) are added
+with the routing part, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-23
+     - The skew configuration includes the library's, so ``--only
+       spec,faults`` runs every planted fault again (three of which rebuild
+       cells and are judged by drc and lvs in the library's run) and every
+       later bench at four corners. The 27 s measured for it covered only
+       the two ratioed benches.
+     - CI time not measured
+     - The skew run is ``signoff run signoff/skcell7t_skew.toml --only
+       spec``. The faults stay in the library's run, where the Schmitt fault
+       is caught at ss, and CI prints the skew stage's time. The project's
+       own bench runner and window check were removed, because sign-off
+       runs the benches at all four corners and judges the rows there.
+     - The stage ``signoff skew`` of .ci/run, which took 14 s on 2 cores
+       (budget 3 minutes) on a clean clone of commit 3e7d570, against
+       140 s for the removed own bench runs and window check at commit
+       e1cb43b
+
+6. Changes found by the decks in the first part
 ===============================================
 
 The first cells were taken through sign-off's Magic and KLayout decks, which
@@ -427,7 +466,7 @@ template and the rule named, and no check was eased.
        and the build refuses any drawn vertex off the grid
        (tests/test_grid.py, tests/test_route.py).
 
-6. Found sound
+7. Found sound
 ==============
 
 The nwell spacings, the 0.43 um contacted pitch, the li1 rail with an mcon
