@@ -391,10 +391,9 @@ with the routing part, which is not built yet.
      - covered by
    * - DR-23
      - The skew configuration includes the library's, so ``--only
-       spec,faults`` runs every planted fault again (three of which rebuild
-       cells and are judged by drc and lvs in the library's run) and every
-       later bench at four corners. The 27 s measured for it covered only
-       the two ratioed benches.
+       spec,faults`` runs every planted fault again, each of which rebuilds
+       a cell, and every later bench at four corners. The 27 s that the plan
+       gave for it covered only the two ratioed benches.
      - CI time not measured
      - The skew run is ``signoff run signoff/skcell7t_skew.toml --only
        spec``. The faults stay in the library's run, where the Schmitt fault
