@@ -19,9 +19,8 @@ JOBS    ?= $(shell nproc 2> /dev/null || echo 1)
 SYNTH   := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m skcellsynth
 
 REGRESS_CDL := $(sort $(wildcard tests/cases/regress/*.cdl))
-REGRESS_GDS := $(REGRESS_CDL:tests/cases/regress/%.cdl=$(BUILD)/regress/gds/%.gds)
 
-.PHONY: all env cells views regress regress-cells test pytest signoff skew bench clean
+.PHONY: all env cells views regress test pytest signoff skew bench clean
 
 all: views
 
@@ -56,18 +55,13 @@ lef/%.lef: $(BUILD)/gds/%.gds
 # Regression cells
 # ----------------------------------------------------------------------------
 
-# Every cell is tried even when one fails, and the target fails at the end.
-regress:
-	@$(MAKE) --no-print-directory -k -j$(JOBS) regress-cells
-
-regress-cells: $(REGRESS_GDS)
-
-# The old views go first, so that a failed build leaves no stale cell for
+# Every cell is built even when one fails, in worker processes forked after
+# one import, and the target fails at the end. The old views of a cell go
+# before its build, so that a failed build leaves no stale cell for
 # sign-off to judge.
-$(BUILD)/regress/gds/%.gds: tests/cases/regress/%.cdl $(SOURCES) $(VENV)/ready
-	@mkdir -p $(BUILD)/regress/reports
-	@rm -f $@ $(BUILD)/regress/lef/$*.lef $(BUILD)/regress/reports/$*.json
-	$(SYNTH) build $< --out $(BUILD)/regress > $(BUILD)/regress/reports/$*.json || { rm -f $(BUILD)/regress/reports/$*.json; exit 1; }
+regress: $(VENV)/ready
+	@mkdir -p $(BUILD)/regress
+	$(SYNTH) batch $(REGRESS_CDL) --out $(BUILD)/regress --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -18,16 +18,17 @@ MACRO skcell7t_inv_x1
     PORT
       LAYER li1 ;
         RECT 0.145 0.765 0.315 0.935 ;
-        RECT 0.145 0.765 0.430 0.935 ;
-        RECT 0.260 0.765 0.430 0.935 ;
-        RECT 0.260 0.765 0.545 0.935 ;
-        RECT 0.375 0.765 0.545 0.935 ;
-        RECT 0.375 0.765 0.560 0.935 ;
-        RECT 0.390 0.765 0.560 0.935 ;
-        RECT 0.390 0.765 0.650 0.935 ;
-        RECT 0.480 0.765 0.650 0.935 ;
-        RECT 0.480 0.765 0.650 1.185 ;
-        RECT 0.480 0.855 0.650 1.185 ;
+        RECT 0.145 0.765 0.315 1.105 ;
+        RECT 0.145 0.935 0.315 1.105 ;
+        RECT 0.145 0.935 0.430 1.105 ;
+        RECT 0.260 0.935 0.430 1.105 ;
+        RECT 0.260 0.935 0.545 1.105 ;
+        RECT 0.315 0.855 0.410 0.935 ;
+        RECT 0.375 0.935 0.545 1.105 ;
+        RECT 0.375 0.935 0.560 1.105 ;
+        RECT 0.390 0.935 0.560 1.105 ;
+        RECT 0.390 0.935 0.580 1.105 ;
+        RECT 0.410 0.855 0.580 1.185 ;
     END
   END A
   PIN VGND
@@ -69,13 +70,10 @@ MACRO skcell7t_inv_x1
         RECT 0.000 2.140 1.380 2.620 ;
       LAYER li1 ;
         RECT 0.000 2.295 1.380 2.465 ;
-        RECT 0.375 1.525 0.545 1.695 ;
-        RECT 0.375 1.525 0.545 2.115 ;
-        RECT 0.375 1.525 0.560 1.695 ;
-        RECT 0.375 1.945 0.545 2.115 ;
-        RECT 0.375 1.945 0.545 2.465 ;
-        RECT 0.375 2.295 0.545 2.465 ;
         RECT 0.390 1.445 0.560 2.115 ;
+        RECT 0.390 1.945 0.560 2.115 ;
+        RECT 0.390 1.945 0.560 2.465 ;
+        RECT 0.390 2.295 0.560 2.465 ;
     END
   END VPWR
   PIN Y
@@ -84,7 +82,7 @@ MACRO skcell7t_inv_x1
     PORT
       LAYER li1 ;
         RECT 0.820 0.265 0.990 0.595 ;
-        RECT 0.820 0.345 1.005 0.515 ;
+        RECT 0.820 0.265 0.990 0.935 ;
         RECT 0.820 0.765 0.990 0.935 ;
         RECT 0.820 0.765 0.990 1.105 ;
         RECT 0.820 0.765 1.005 0.935 ;
@@ -93,8 +91,6 @@ MACRO skcell7t_inv_x1
         RECT 0.820 1.105 0.990 1.275 ;
         RECT 0.820 1.105 0.990 1.775 ;
         RECT 0.820 1.445 0.990 1.775 ;
-        RECT 0.835 0.345 1.005 0.515 ;
-        RECT 0.835 0.345 1.005 0.935 ;
         RECT 0.835 0.765 1.005 0.935 ;
         RECT 0.835 0.765 1.120 0.935 ;
         RECT 0.950 0.765 1.120 0.935 ;

@@ -23,7 +23,7 @@ CELLS = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap", "skcell7t_fill_x
 TWICE = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap"]
 REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "boundaries", "pads", "met1_nets", "cpu_s", "stages"}
 PLACEMENT_FIELDS = {"status", "statuses", "ties", "all_ties_found", "chosen", "compacted", "routes_tried", "routed",
-                    "router_runs", "lower_bound_sites", "lower_bound_width_um"}
+                    "router_runs", "demand", "lower_bound_sites", "lower_bound_width_um"}
 LOGIC_STAGES = ["read", "fold", "place", "compact and route", "draw", "write"]
 CLASSES = {"skcell7t_tap": "CORE WELLTAP", "skcell7t_fill_x1": "CORE SPACER", "skcell7t_fill_x2": "CORE SPACER",
            "skcell7t_xor2_tg": "CORE", "skcell7t_inv_x1": "CORE"}
@@ -244,7 +244,7 @@ def widening_stubs(monkeypatch, hold):
     from skcellsynth import build as build_module
     from skcellsynth.route import RouteError
 
-    real_compact = build_module.compact
+    real_compact = build_module.compact_with_straps
     calls, routed, last = [], [], {}
 
     def compact(name, placement, ports, extra_space=None, **keywords):
@@ -258,7 +258,7 @@ def widening_stubs(monkeypatch, hold):
         routed.append(frame)
         raise RouteError(f"planted failure {len(routed)}", net="Z")
 
-    monkeypatch.setattr(build_module, "compact", compact)
+    monkeypatch.setattr(build_module, "compact_with_straps", compact)
     monkeypatch.setattr(build_module, "route", route)
     return calls, routed
 
@@ -321,11 +321,12 @@ class Stub:
     """A placement that compacts to a given width and routes to another,
     or fails to route when routed_width is None."""
 
-    def __init__(self, name, first_width, routed_width, loose_width=None):
+    def __init__(self, name, first_width, routed_width, loose_width=None, demand=0):
         self.name = name
         self.first_width = first_width
         self.routed_width = routed_width
         self.loose_width = loose_width or first_width
+        self.demand = demand
 
 
 def narrowest(monkeypatch, stubs, runs=None):
@@ -349,6 +350,8 @@ def narrowest(monkeypatch, stubs, runs=None):
         return SimpleNamespace(width=placement.routed_width), []
 
     monkeypatch.setattr(build_module, "compact", fake_compact)
+    monkeypatch.setattr(build_module, "compact_with_straps", fake_compact)
+    monkeypatch.setattr(build_module, "demand", lambda placement: placement.demand)
     monkeypatch.setattr(build_module, "_compact_and_route", fake_route)
     if runs is not None:
         monkeypatch.setattr(build_module, "ROUTE_RUNS", runs)
@@ -414,6 +417,16 @@ def test_lower_bound_is_the_least_loose_width(monkeypatch):
     assert choice["lower_bound_sites"] == 4
     (_, _, _, choice), _ = narrowest(monkeypatch, stubs[::-1])
     assert choice["lower_bound_sites"] == 4
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["low_demand_second", "low_demand_first"])
+def test_ties_are_routed_in_order_of_demand(monkeypatch, reverse):
+    # y asks for fewer horizontal tracks and goes first; x is narrower and
+    # is routed after it
+    stubs = [Stub("x", 2300, 2300, demand=3), Stub("y", 2760, 2760, demand=1)]
+    (frame, _, placement, _), routed = narrowest(monkeypatch, stubs[::-1] if reverse else stubs)
+    assert routed == [("y", 1), ("x", 1)]
+    assert placement.name == "x" and frame.width == 2300
 
 
 def test_no_tie_routes_raises(monkeypatch):

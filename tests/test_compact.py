@@ -381,3 +381,96 @@ def test_short_flip_list_raises(xor2):
     garbled = Placement(list(placement.columns), list(placement.flips[:-1]))
     with pytest.raises(CompactionError):
         compact("garbled", garbled, ["A", "B", "Y"])
+
+
+# ----------------------------------------------------------------------------
+# Difference constraints
+# ----------------------------------------------------------------------------
+
+def test_least_solution_by_hand():
+    # b >= a + 3, c >= b + 4, c >= a + 9, a >= 2: least a, b, c = 2, 5, 11
+    from skcellsynth.compact import Differences
+    model = Differences()
+    origin, a, b, c = (model.variable(name) for name in ("origin", "a", "b", "c"))
+    model.at_least(a, origin, 2)
+    model.at_least(b, a, 3, "ab")
+    model.at_least(c, b, 4, "bc")
+    model.at_least(c, a, 9, "ac")
+    assert model.solve() == [0, 2, 5, 11]
+    assert model.tags_behind(c) == ["ac"]
+
+
+@pytest.mark.parametrize("first", ["bc", "ac"])
+def test_critical_chain_is_the_longer_in_either_order(first):
+    from skcellsynth.compact import Differences
+    model = Differences()
+    origin, a, b, c = (model.variable(name) for name in ("origin", "a", "b", "c"))
+    arcs = {"bc": lambda: model.at_least(c, b, 7, "bc"), "ac": lambda: model.at_least(c, a, 9, "ac")}
+    model.at_least(b, a, 3, "ab")
+    arcs[first]()
+    arcs["ac" if first == "bc" else "bc"]()
+    assert model.solve()[c] == 10
+    assert model.tags_behind(c) == ["bc", "ab"]
+
+
+def test_positive_cycle_has_no_solution_and_names_its_arcs():
+    from skcellsynth.compact import Differences
+    model = Differences()
+    origin, a, b = (model.variable(name) for name in ("origin", "a", "b"))
+    model.at_least(a, origin, 1, "start")
+    model.at_least(b, a, 5, "up")
+    model.at_least(a, b, -4, "down")
+    assert model.solve() is None
+    assert sorted(model.tags_behind(model.last_changed)) == ["down", "up"]
+
+
+def test_zero_cycle_is_feasible():
+    from skcellsynth.compact import Differences
+    model = Differences()
+    origin, a, b = (model.variable(name) for name in ("origin", "a", "b"))
+    model.equal(b, a, 5)
+    assert model.solve() == [0, 0, 5]
+
+
+# ----------------------------------------------------------------------------
+# Straps that cost width
+# ----------------------------------------------------------------------------
+
+def regress_placement(name):
+    netlist = read_cdl(CASES / "regress" / f"{name}.cdl")
+    return netlist, place(fold_netlist(netlist))
+
+
+def test_straps_that_cannot_fit_are_dropped():
+    from skcellsynth.compact import compact_with_straps
+    netlist, placement = regress_placement("c2_balanced")
+    ports = netlist.signal_ports()
+    with pytest.raises(CompactionError) as error:
+        compact(netlist.name, placement, ports)
+    assert error.value.straps
+    frame = compact_with_straps(netlist.name, placement, ports)
+    check_frame(frame)
+    loose = compact(netlist.name, placement, ports, straps=set())
+    assert frame.width >= loose.width
+    assert frame.straps
+
+
+def test_strap_choice_is_never_wider(xor2):
+    from skcellsynth.compact import compact_with_straps
+    netlist, placement = xor2
+    ports = netlist.signal_ports()
+    every = compact(netlist.name, placement, ports)
+    chosen = compact_with_straps(netlist.name, placement, ports)
+    loose = compact(netlist.name, placement, ports, straps=set())
+    check_frame(chosen)
+    assert loose.width <= chosen.width <= every.width
+
+
+def test_kept_straps_stay(xor2):
+    from skcellsynth.compact import compact_with_straps, strap_candidates
+    netlist, placement = xor2
+    ports = netlist.signal_ports()
+    every = strap_candidates(placement, ports)
+    frame = compact_with_straps(netlist.name, placement, ports, keep=every)
+    assert frame.straps == every
+    assert frame.width == compact(netlist.name, placement, ports).width

@@ -55,7 +55,8 @@ def test_latn_with_d_and_gate_n_swapped_builds(tmp_path):
     # the committed view is the clean cell, whose pins follow the nets
     pins = lef_pins((ROOT / "lef" / "skcell7t_latn.lef").read_text())
     labels = li1_labels(tmp_path / "out" / "gds" / "skcell7t_latn.gds")
-    assert report["sites"] == 12
+    size = re.search(r"SIZE ([\d.]+) BY", (ROOT / "lef" / "skcell7t_latn.lef").read_text())
+    assert report["sites"] == round(float(size.group(1)) / 0.46)
     assert inside(labels["D"], pins["GATE_N"]) and not inside(labels["D"], pins["D"])
     assert inside(labels["GATE_N"], pins["D"]) and not inside(labels["GATE_N"], pins["GATE_N"])
     assert inside(labels["Q_N"], pins["Q_N"])

@@ -2,9 +2,11 @@
 # test_route.py  Router spacing model and routed xor2_tg shapes
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import klayout.db as kdb
+import numpy
 import pytest
 
 from skcellsynth import template as tp
@@ -17,6 +19,7 @@ from skcellsynth.route import SPACE, Routed, RouteError, apart, check_mcons, fil
 from skcellsynth.rules import value as rv
 
 CASES = Path(__file__).parent / "cases"
+ROOT_FLOW = Path(__file__).resolve().parent.parent / "flow"
 LAYERS = ("li1", "met1", "mcon")
 MCON = rv("mcon_size")
 
@@ -26,8 +29,13 @@ def box(x0, y0, width, height):
 
 
 def clearance(a, b):
-    """Larger of the x and y gaps, negative for overlapping rectangles."""
-    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+    """Distance between two rectangles as the decks measure it, Euclidean
+    across a corner; negative for overlapping rectangles."""
+    dx = max(b[0] - a[2], a[0] - b[2])
+    dy = max(b[1] - a[3], a[1] - b[3])
+    if dx > 0 and dy > 0:
+        return (dx * dx + dy * dy) ** 0.5
+    return max(dx, dy)
 
 
 def region(rects):
@@ -57,22 +65,33 @@ def test_apart_at_the_limit(layer, axis):
 
 
 @pytest.mark.parametrize("layer", LAYERS)
-def test_apart_corner_takes_the_larger_gap(layer):
+@pytest.mark.parametrize("swap", [False, True])
+def test_apart_across_a_corner_is_euclidean(layer, swap):
     space = SPACE[layer]
     a = box(0, 0, 170, 170)
 
-    # 5 nm short on both axes: the Euclidean gap clears the rule, the model does not
+    # 5 nm short on both axes still clears the rule across the corner
     gap = space - 5
     b = box(170 + gap, 170 + gap, 170, 170)
-    assert (2 * gap * gap) ** 0.5 >= space
-    assert not apart(a, b, space)
-    assert not apart(b, a, space)
+    assert apart(*((b, a) if swap else (a, b)), space)
+
+    # the least x gap for a y gap of 110, on either side of the limit
+    for dy, dx in ((110, 85), (110, 90)):
+        b = box(170 + dx, 170 + dy, 170, 170)
+        expected = dx * dx + dy * dy >= space * space
+        assert apart(*((b, a) if swap else (a, b)), space) is expected
 
     # full spacing on one axis is enough, whatever the other axis
     for dx, dy in ((space, 5), (5, space), (space, -100), (-100, space)):
         b = box(170 + dx, 170 + dy, 170, 170)
-        assert apart(a, b, space)
-        assert apart(b, a, space)
+        assert apart(*((b, a) if swap else (a, b)), space)
+
+
+def test_apart_across_a_corner_at_the_met1_limit():
+    # 0.085 um and 0.11 um make 0.139 um, 0.09 um and 0.11 um make 0.142 um
+    a = box(0, 0, 290, 230)
+    assert not apart(a, box(290 + 85, 230 + 110, 290, 230), SPACE["met1"])
+    assert apart(a, box(290 + 90, 230 + 110, 290, 230), SPACE["met1"])
 
 
 @pytest.mark.parametrize("layer", LAYERS)
@@ -188,15 +207,17 @@ def test_pins_on_grid_and_kept_clear(xor2):
     every_met1 = shapes_on(routed, "met1")
     for port, (x, y) in routed.pins.items():
         assert x in pin_xs, port
-        assert y in (tp.ROW_1, tp.ROW_2) and y in (850, 1190), port
+        assert y in (510, 850, 1190, 1530, 1870), port
         li1 = [rect for layer, rect in routed.shapes[port] if layer == "li1"]
         half_li = rv("li_width") // 2
         assert inside((x - half_li, y - half_li, x + half_li, y + half_li), li1), port
 
-        # keepout around the via pad that the block's router would use
+        # the via pad that the block's router would use keeps clear of
+        # every other net's met1
         via_pad = (x - half_x, y - half_y, x + half_x, y + half_y)
         for net, rect in every_met1:
-            assert clearance(via_pad, rect) >= SPACE["met1"], (port, net, rect)
+            if net != port:
+                assert clearance(via_pad, rect) >= SPACE["met1"], (port, net, rect)
 
 
 def test_met1_area_matches_hand_calculation():
@@ -264,3 +285,149 @@ def test_fill_notches_bridges_facing_corners_on_grid():
     merged = region([rect for _, rect in routed.shapes["Y"]])
     assert merged.count() == 1
     assert merged.space_check(SPACE["li1"]).is_empty()
+
+
+# ----------------------------------------------------------------------------
+# Routing model of the block's met1 tracks
+# ----------------------------------------------------------------------------
+
+def lone_pad_frame(pad_x, width=6 * tp.SITE_WIDTH):
+    """A frame with one poly contact pad of net G and nothing else."""
+    from skcellsynth.compact import Frame, Pad
+    from skcellsynth.model import Placement
+    return Frame(name="lone_pad", width=width, gates=[pad_x], placement=Placement([], []),
+                 pads=[Pad(x=pad_x, net="G", columns=[0])], ports=["A"])
+
+
+def owners(frame):
+    grid = route.Grid(frame)
+    fixed = route.fixed_shapes(grid)
+    nets = sorted({net for net, _, _ in fixed} | {"A"})
+    return grid, nets, route.owners_of(grid, fixed, nets)
+
+
+@pytest.mark.parametrize("offset, closed", [(335, True), (340, False), (-335, True), (-340, False)])
+def test_pin_crossing_beside_a_pad(offset, closed):
+    # the pin crossing at x = 1.61 um on the 0.85 um row, with net G's pad
+    # 0.335 or 0.34 um to one side: li1 of the two keeps 0.165 or 0.17 um
+    pin_x = tp.PIN_X0 + 3 * tp.SITE_WIDTH
+    grid, nets, owned = owners(lone_pad_frame(pin_x - offset))
+    node = grid.nodes["li1", pin_x, "R1"]
+    assert node in grid.pin_keepout
+    element = grid.node_element[node]
+    assert bool(owned[element, nets.index("G")]) is closed
+    assert not owned[element, nets.index("A")]
+
+
+@pytest.mark.parametrize("dx, clash", [(375, True), (380, False), (-375, True), (-380, False)])
+def test_via_pads_on_neighbouring_tracks(dx, clash):
+    lower = route.Grid.via_pad(1000, 850)
+    upper = route.Grid.via_pad(1000 + dx, 1190)
+    assert apart(lower, upper, SPACE["met1"]) is not clash
+    assert apart(upper, lower, SPACE["met1"]) is not clash
+    boxes = numpy.array([upper])
+    assert bool(route.too_close(boxes, lower, SPACE["met1"])[0]) is clash
+
+
+def test_pad_via_takes_both_tracks():
+    pad_x = 1380
+    grid = route.Grid(lone_pad_frame(pad_x))
+    via = grid.node_element[grid.nodes["met1", pad_x, route.PAD_VIA]]
+    assert grid.elements[via] == ("met1", (pad_x - 145, 905, pad_x + 145, 1135))
+    near = set(grid.conflicts[via].tolist())
+    checked = 0
+    for track in ("T2", "T3"):
+        for x in grid.xs:
+            element = grid.node_element[grid.nodes["met1", x, track]]
+            _, (x0, _, x1, _) = grid.elements[element]
+            gap = max(x0 - (pad_x + 145), (pad_x - 145) - x1)
+            assert (element in near) is (gap < SPACE["met1"]), (track, x)
+            checked += 1
+    assert checked
+
+    # a wire of another net may end 0.285 um from the via's centre, not 0.28
+    for track_y in (850, 1190):
+        for end, clash in ((pad_x + 280, True), (pad_x + 285, False)):
+            wire = (end, track_y - 70, end + 1000, track_y + 70)
+            assert apart(grid.elements[via][1], wire, SPACE["met1"]) is not clash
+
+
+def test_pad_via_joins_both_tracks_of_its_own_net():
+    pad_x = 1380
+    grid = route.Grid(lone_pad_frame(pad_x))
+    via = grid.nodes["met1", pad_x, route.PAD_VIA]
+    reached = {grid.node_keys[other] for other, _ in grid.edges[via]}
+    assert reached == {("li1", pad_x, "PAD"), ("met1", pad_x, "T2"), ("met1", pad_x, "T3")}
+
+
+def test_met1_tracks_are_the_blocks():
+    assert tuple(route.M1_Y[track] for track in route.M1_ROWS) == (510, 850, 1190, 1530, 1870)
+    tracks = (ROOT_FLOW / "tracks.info").read_text()
+    assert "met1 Y 0.17 0.34" in tracks
+
+
+# ----------------------------------------------------------------------------
+# Path traces and rows out of order
+# ----------------------------------------------------------------------------
+
+class FakeGrid:
+    def __init__(self):
+        self.frame = type("F", (), {"name": "fake"})()
+        self.node_keys = [("li1", 0, "N"), ("li1", 0, "R1"), ("li1", 0, "R2")]
+        self.edge_elements = [(1,), (2,), (0,)]
+
+
+def test_trace_meeting_a_node_twice_names_the_net():
+    previous = {2: (1, 1), 1: (0, 0), 0: (2, 2)}
+    with pytest.raises(RouteError, match="net Q ") as error:
+        route._trace(2, previous, FakeGrid(), "Q")
+    assert error.value.net == "Q"
+
+
+def test_trace_of_a_plain_path():
+    previous = {2: (1, 1), 1: (0, 0)}
+    nodes, steps = route._trace(2, previous, FakeGrid(), "Q")
+    assert nodes == [0, 1, 2]
+    assert steps == [2, 1]
+
+
+def test_search_ends_on_negative_steps():
+    # every node is expanded once, so even a grid with negative step costs
+    # ends; the trace of a cycle then stops with the net named
+    grid = FakeGrid()
+    grid.edges = [[(1, 0)], [(2, 1), (0, 2)], [(1, 1), (0, 2)]]
+    costs = [1.0, -5.0, -5.0]
+    try:
+        route.search(grid, costs, {0}, {2: 0.0}, "Q")
+    except RouteError as error:
+        assert error.net == "Q"
+
+
+ROW_FAULT = Path(__file__).parent / "faults" / "template_row_2_low.patch"
+
+
+def test_row_fault_patch_says_it_is_deliberate():
+    assert "deliberate test bug" in ROW_FAULT.read_text().splitlines()[0].lower()
+
+
+def test_rows_out_of_order_end(tmp_path):
+    """A copy with the 1.19 um li1 row moved to 0.595 um once grew without
+    end in a path trace. Its build must now end, with a layout or a named
+    error, within a fixed memory and time."""
+    import os
+    import resource
+    import subprocess
+    import sys
+
+    from patched import source_copy
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_AS, (3 << 30, 3 << 30))
+
+    environment = dict(os.environ, PYTHONPATH=str(source_copy(tmp_path, ROW_FAULT)))
+    result = subprocess.run([sys.executable, "-m", "skcellsynth", "build", str(CASES / "skcell7t_xor2_tg.cdl"),
+                             "--out", str(tmp_path / "out")], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=300, preexec_fn=limit)
+    assert result.returncode in (0, 1), result.stderr[-2000:]
+    if result.returncode:
+        assert re.search(r"skcellsynth: error: .*net \S+", result.stderr), result.stderr[-2000:]

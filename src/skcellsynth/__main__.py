@@ -4,7 +4,9 @@
 
 import argparse
 import json
+import multiprocessing
 import sys
+from pathlib import Path
 
 from .build import build
 from .compact import CompactionError
@@ -23,7 +25,13 @@ def main(argv=None):
     build_command.add_argument("--out", default="build")
     build_command.add_argument("--core", action="store_true",
                                help="fail unless the placement's least cost is proved")
+    batch_command = commands.add_parser("batch", help="synthesise many cells in worker processes")
+    batch_command.add_argument("cdl", nargs="+")
+    batch_command.add_argument("--out", default="build")
+    batch_command.add_argument("--jobs", type=int, default=1)
     arguments = parser.parse_args(argv)
+    if arguments.command == "batch":
+        return batch(arguments.cdl, arguments.out, arguments.jobs)
 
     try:
         report = build(arguments.cdl, arguments.out, arguments.core)
@@ -37,6 +45,47 @@ def main(argv=None):
               f"  cpu {times['cpu_s']:7.3f} s", file=sys.stderr)
     print(json.dumps(report, sort_keys=True))
     return 0
+
+
+# ----------------------------------------------------------------------------
+# Many cells
+# ----------------------------------------------------------------------------
+
+FAILURES = (NetlistError, FoldError, PlaceError, CompactionError, RouteError, GridError)
+
+
+def _build_one(job):
+    cdl, out = job
+    name = Path(cdl).stem
+    reports = Path(out) / "reports"
+    for stale in (Path(out) / "gds" / f"{name}.gds", Path(out) / "lef" / f"{name}.lef", reports / f"{name}.json"):
+        stale.unlink(missing_ok=True)
+    try:
+        report = build(cdl, out)
+    except FAILURES as error:
+        return cdl, None, str(error)
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / f"{report['cell']}.json").write_text(json.dumps(report, sort_keys=True) + "\n")
+    return cdl, report, None
+
+
+def batch(paths, out, jobs):
+    """Builds every netlist, each in a worker forked after the imports, so
+    that the interpreter and gdsfactory load once. The largest netlists go
+    first. Returns 1 when any build failed."""
+    order = sorted(paths, key=lambda path: (-Path(path).stat().st_size, path))
+    failed = 0
+    context = multiprocessing.get_context("fork")
+    with context.Pool(max(1, jobs), maxtasksperchild=1) as pool:
+        for cdl, report, error in pool.imap_unordered(_build_one, [(path, out) for path in order]):
+            if error is not None:
+                failed += 1
+                print(f"skcellsynth: error: {error}", file=sys.stderr)
+                continue
+            print(f"skcellsynth: {report['cell']}: {report['sites']} sites, cpu {report['cpu_s']:.3f} s",
+                  file=sys.stderr)
+    print(f"skcellsynth: {len(paths) - failed} of {len(paths)} cells built", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

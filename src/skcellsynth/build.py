@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import template as tp
 from .cdl import read_cdl
-from .compact import CompactionError, compact
+from .compact import CompactionError, check_room, compact, compact_with_straps, demand, strap_candidates
 from .draw import check_grid, fill_cell, logic_cell, tap_cell, write_gds
 from .fold import fold_netlist
 from .lef import write_lef
@@ -17,7 +17,7 @@ from .place import NAMES, PlaceError, place_all
 from .route import RouteError, UnjoinedError, route
 
 ATTEMPTS   = 6       # frames routed for one placement
-WIDENING   = 115     # nm added to a gap around an unfinished net
+WIDENING   = 115     # nm of a gap's first widening, doubled each time
 WIDENINGS  = 4       # compactions for each frame routed, at most
 ROUTE_RUNS = 36      # router runs for one cell over all its tied placements
 
@@ -93,72 +93,90 @@ class Budget:
 
 def _narrowest(netlist, placed):
     """The narrowest routed cell over the tied placements. They are routed
-    in order of their first compaction, the earlier one first on equal
-    width, each first in its unwidened frame, and the first that routes
-    there is the narrowest of those. Only the ties that failed before it
-    are then routed again in widened frames, while the router runs last,
-    because routing only widens. A placement whose pads find no room
-    between its straps is passed over. The lower bound is the least
-    compaction with no strap in the channel."""
+    in order of their demand for horizontal tracks, then of their first
+    compaction, each first in its unwidened frame. A tie that compacts no
+    narrower than the best routed so far is not routed. The ties that
+    failed are then routed again in widened frames while the cell's router
+    runs last, unless more nets must cross one of their boundaries or
+    gates than there are tracks, which widening cannot mend. The lower
+    bound is the least compaction with no strap in the channel."""
     ports = netlist.signal_ports()
-    widths, lower, last_error = [], None, None
+    queue, lower, last_error = [], None, None
     for number, placement in enumerate(placed.placements):
         loose = compact(netlist.name, placement, ports, straps=set()).width
         lower = loose if lower is None else min(lower, loose)
         try:
-            widths.append((compact(netlist.name, placement, ports).width, number))
+            width = compact_with_straps(netlist.name, placement, ports).width
         except CompactionError as error:
             last_error = error
+            continue
+        queue.append((demand(placement), width, number))
+    queue.sort()
 
     budget = Budget(ROUTE_RUNS)
     best, tried, routed, failed = None, set(), 0, []
     for attempts in (1, ATTEMPTS):
-        queue = [(width, number, None) for width, number in sorted(widths)] if attempts == 1 else failed
-        for width, number, before in queue:
+        for _, width, number, *before in (queue if attempts == 1 else failed):
             if best is not None and width >= best[0].width:
-                break
+                continue
             if budget.left == 0:
                 break
             tried.add(number)
             try:
-                frame, wires = _compact_and_route(netlist, placed.placements[number], attempts, budget, before)
+                frame, wires = _compact_and_route(netlist, placed.placements[number], attempts, budget,
+                                                  before[0] if before else None)
             except UnjoinedError:
                 raise
             except RouteError as error:
                 last_error = error
-                if attempts == 1:
-                    failed.append((width, number, error))
+                if attempts == 1 and not error.passed_over:
+                    failed.append((None, width, number, error))
                 continue
             routed += 1
             if best is None or frame.width < best[0].width:
                 best = (frame, wires, placed.placements[number], number)
-            if attempts == 1:
-                break
     if best is None:
         raise last_error
     frame, wires, placement, number = best
-    choice = {"chosen": number, "compacted": len(widths), "routes_tried": len(tried), "routed": routed,
-              "router_runs": budget.used, "lower_bound_sites": lower // tp.SITE_WIDTH,
-              "lower_bound_width_um": tp.um(lower)}
+    choice = {"chosen": number, "compacted": len(queue), "routes_tried": len(tried), "routed": routed,
+              "router_runs": budget.used, "demand": demand(placement),
+              "lower_bound_sites": lower // tp.SITE_WIDTH, "lower_bound_width_um": tp.um(lower)}
     return frame, wires, placement, choice
 
 
 def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, failed=None):
-    """Pads are kept clear of every contact off the rails, so that each
-    can cross the channel in li1. A net that the router still cannot
-    finish raises the least pitch of the gaps around it, up to a fixed
-    number of frames or until the cell's router runs are spent. The router
-    is deterministic, so a frame equal to the one that just failed is not
+    """A placement with more nets to cross a boundary or a gate than there
+    are tracks is passed over without a router run. A frame that fails
+    gets back the straps dropped next to the places where the router ran
+    out of room, or else is widened there, up to a fixed number of frames
+    or until the cell's router runs are spent. The router is
+    deterministic, so a frame equal to the one that just failed is not
     routed again, nor the unwidened frame when failed holds its error.
     Such a frame does not count as one of the attempts."""
     ports = netlist.signal_ports()
-    extra = {}
+    crowded = check_room(netlist.name, placement, ports)
+    if crowded is not None:
+        kind, index, tracks, nets = crowded
+        if kind == "boundary":
+            place, where = f"the boundary between columns {index} and {index + 1}", ("boundary", index)
+        else:
+            place, where = f"the gate of column {index}", None
+        error = RouteError(f"{netlist.name}: {len(nets)} nets ({', '.join(sorted(nets))}) must cross {place}, "
+                           f"which has {tracks} tracks", nets=nets, where=where)
+        error.passed_over = True
+        raise error
+    extra, keep, returned, widenings = {}, set(), set(), 0
     last_error, last_shape = failed, None
     routed = 0 if failed is None else 1
     for step in range(attempts * WIDENINGS):
         if routed == attempts:
             break
-        frame = compact(netlist.name, placement, ports, extra_space=extra)
+        try:
+            frame = compact_with_straps(netlist.name, placement, ports, extra_space=extra, keep=keep)
+        except CompactionError:
+            # the straps brought back cannot all fit: widen instead
+            keep -= returned
+            frame = compact_with_straps(netlist.name, placement, ports, extra_space=extra, keep=keep)
         shape = (frame.width, frame.gates, [c.x for c in frame.contacts], [p.x for p in frame.pads])
         if step == 0 and failed is not None:
             last_shape = shape
@@ -172,13 +190,39 @@ def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, faile
                 raise
             except RouteError as error:
                 last_error, last_shape = error, shape
-        touched = set().union(*(_columns_of(frame, net) for net in last_error.nets)) if last_error.nets else set()
-        for index in range(len(placement.columns) - 1):
-            if index in touched or index + 1 in touched or not touched:
-                extra[index] = extra.get(index, 0) + WIDENING
+        # straps dropped next to the failure come back first, then the gap
+        # there grows
+        boundaries = _boundaries_to_widen(frame, last_error)
+        returned = {key for key in strap_candidates(placement, ports) - frame.straps - keep
+                    if any(column in (index, index + 1) for index in boundaries for column in key[1:])}
+        if returned:
+            keep |= returned
+            continue
+        # each widening of a frame doubles the one before
+        widenings += 1
+        for index in boundaries:
+            extra[index] = extra.get(index, 0) + WIDENING * 2 ** (widenings - 1)
     if last_error is None:
         raise RouteError(f"{netlist.name}: no router run left for this cell")
     raise last_error
+
+
+def _boundaries_to_widen(frame, error):
+    """The column boundaries beside every place where the router left a
+    contested element, or around the unfinished nets when the error names
+    no place."""
+    count = len(frame.gates) - 1
+    if error.places:
+        found = set()
+        for (kind, key), _ in error.places:
+            if kind == "boundary":
+                found.add(key)
+            else:
+                pad = next(pad for pad in frame.pads if pad.x == key)
+                found.update(index for index in (pad.columns[0] - 1, pad.columns[-1]) if 0 <= index < count)
+        return sorted(found)
+    touched = set().union(*(_columns_of(frame, net) for net in error.nets)) if error.nets else set()
+    return [index for index in range(count) if index in touched or index + 1 in touched or not touched]
 
 
 def _columns_of(frame, net):

@@ -2,13 +2,12 @@
 # compact.py  Gate, contact and pad positions at rule distances
 # ----------------------------------------------------------------------------
 """Turns a placement into x positions on the 5 nm grid. Gates, diffusion
-contacts and poly contact pads are CP-SAT variables tied by difference
-constraints, and the cell width is the least whole number of sites."""
+contacts and poly contact pads are tied by difference constraints, whose
+least solution is found by longest paths, and the cell width is the least
+whole number of sites."""
 
 from collections import Counter
 from dataclasses import dataclass, field
-
-from ortools.sat.python import cp_model
 
 from . import template as tp
 from .model import Placement
@@ -56,10 +55,70 @@ class Frame:
     ports: list = field(default_factory=list)
     straps: set = field(default_factory=set)
     tight_width: int = 0
+    critical_straps: list = field(default_factory=list)
 
 
 class CompactionError(Exception):
-    pass
+    """A placement whose distances cannot all hold. straps names the
+    straps on the cycle of distances that failed."""
+
+    def __init__(self, message, straps=()):
+        super().__init__(message)
+        self.straps = list(straps)
+
+
+# ----------------------------------------------------------------------------
+# Difference constraints
+# ----------------------------------------------------------------------------
+
+class Differences:
+    """Variables that are at least 0, tied by x[b] - x[a] >= c. The least
+    solution is the longest path from the origin to every variable, found
+    in at most one round per variable; a round still improving after that
+    is a positive cycle, so the constraints cannot all hold."""
+
+    def __init__(self):
+        self.names = []
+        self.arcs = []
+        self.reason = []
+
+    def variable(self, name):
+        self.names.append(name)
+        return len(self.names) - 1
+
+    def at_least(self, b, a, length, tag=None):
+        self.arcs.append((a, b, length, tag))
+
+    def equal(self, b, a, length):
+        self.arcs.append((a, b, length, None))
+        self.arcs.append((b, a, -length, None))
+
+    def solve(self):
+        values = [0] * len(self.names)
+        self.reason = [None] * len(self.names)
+        for _ in range(len(self.names) + 1):
+            changed = None
+            for number, (a, b, length, _) in enumerate(self.arcs):
+                if values[a] + length > values[b]:
+                    values[b] = values[a] + length
+                    self.reason[b] = number
+                    changed = b
+            if changed is None:
+                return values
+        self.last_changed = changed
+        return None
+
+    def tags_behind(self, variable):
+        """Tags of the arcs that last raised the variable, followed back to
+        the origin. Where the arcs run round a cycle, only the cycle's."""
+        arcs, visited = [], {}
+        while self.reason[variable] is not None and variable not in visited:
+            visited[variable] = len(arcs)
+            arcs.append(self.reason[variable])
+            variable = self.arcs[self.reason[variable]][0]
+        if variable in visited:
+            arcs = arcs[visited[variable]:]
+        return [self.arcs[number][3] for number in arcs if self.arcs[number][3] is not None]
 
 
 # ----------------------------------------------------------------------------
@@ -137,16 +196,16 @@ def compact(name, placement, ports, extra_space=None, min_sites=0, straps=None):
     if not placement.columns or len(placement.flips) != len(placement.columns):
         raise CompactionError(f"{name}: the placement has no columns or a flip missing")
     units = lambda length: -(-length // UNIT)
-    model = cp_model.CpModel()
+    model = Differences()
     count = len(placement.columns)
-    big = units(200000)
 
-    gates = [model.NewIntVar(0, big, f"g{i}") for i in range(count)]
-    right_edge = model.NewIntVar(0, big, "width")
+    origin = model.variable("origin")
+    gates = [model.variable(f"g{i}") for i in range(count)]
+    right_edge = model.variable("width")
 
     # gate to gate
     for index in range(count - 1):
-        model.Add(gates[index + 1] - gates[index] >= units(tp.PITCH_SHARED + extra_space.get(index, 0)))
+        model.at_least(gates[index + 1], gates[index], units(tp.PITCH_SHARED + extra_space.get(index, 0)))
 
     # diffusion junctions and contacts
     found = junctions(placement, ports)
@@ -154,21 +213,21 @@ def compact(name, placement, ports, extra_space=None, min_sites=0, straps=None):
     for row, left, right, net, contacted in found:
         if left is not None and right is not None:
             if contacted:
-                x = model.NewIntVar(0, big, f"c{row}{left}")
-                model.Add(x - gates[left] >= units(tp.PITCH_CONTACTED // 2))
-                model.Add(gates[right] - x >= units(tp.PITCH_CONTACTED // 2))
+                x = model.variable(f"c{row}{left}")
+                model.at_least(x, gates[left], units(tp.PITCH_CONTACTED // 2))
+                model.at_least(gates[right], x, units(tp.PITCH_CONTACTED // 2))
                 contact_vars.append((x, row, net, left, right))
             else:
-                model.Add(gates[right] - gates[left] >= units(tp.PITCH_SHARED))
+                model.at_least(gates[right], gates[left], units(tp.PITCH_SHARED))
         elif left is None:
-            x = model.NewIntVar(0, big, f"s{row}{right}")
-            model.Add(gates[right] - x == units(tp.PITCH_CONTACTED // 2))
-            model.Add(x >= units(tp.SIDE_TO_GATE - tp.PITCH_CONTACTED // 2))
+            x = model.variable(f"s{row}{right}")
+            model.equal(gates[right], x, units(tp.PITCH_CONTACTED // 2))
+            model.at_least(x, origin, units(tp.SIDE_TO_GATE - tp.PITCH_CONTACTED // 2))
             contact_vars.append((x, row, net, None, right))
         else:
-            x = model.NewIntVar(0, big, f"e{row}{left}")
-            model.Add(x - gates[left] == units(tp.PITCH_CONTACTED // 2))
-            model.Add(right_edge - x >= units(tp.SIDE_TO_GATE - tp.PITCH_CONTACTED // 2))
+            x = model.variable(f"e{row}{left}")
+            model.equal(x, gates[left], units(tp.PITCH_CONTACTED // 2))
+            model.at_least(right_edge, x, units(tp.SIDE_TO_GATE - tp.PITCH_CONTACTED // 2))
             contact_vars.append((x, row, net, left, None))
 
     # width steps on shared diffusion
@@ -176,17 +235,17 @@ def compact(name, placement, ports, extra_space=None, min_sites=0, straps=None):
         for run in row_runs(placement, row):
             for (left, _, _), (right, _, _) in zip(run, run[1:]):
                 if placement.columns[left].finger(row).w != placement.columns[right].finger(row).w:
-                    model.Add(gates[right] - gates[left] >= units(tp.PITCH_STEP))
+                    model.at_least(gates[right], gates[left], units(tp.PITCH_STEP))
 
     # diffusion breaks within a row
     for row in ("n", "p"):
         runs = row_runs(placement, row)
         for before, after in zip(runs, runs[1:]):
-            model.Add(gates[after[0][0]] - gates[before[-1][0]] >= units(tp.PITCH_BREAK))
+            model.at_least(gates[after[0][0]], gates[before[-1][0]], units(tp.PITCH_BREAK))
 
     # side clearance of every gate, also for columns with one device
-    model.Add(gates[0] >= units(tp.SIDE_TO_GATE))
-    model.Add(right_edge - gates[-1] >= units(tp.SIDE_TO_GATE))
+    model.at_least(gates[0], origin, units(tp.SIDE_TO_GATE))
+    model.at_least(right_edge, gates[-1], units(tp.SIDE_TO_GATE))
 
     # poly contact pads
     groups = pad_groups(placement)
@@ -195,40 +254,38 @@ def compact(name, placement, ports, extra_space=None, min_sites=0, straps=None):
     pad_vars = []
     for number, group in enumerate(groups):
         gate_net = placement.columns[group[0]].gate
-        pad = model.NewIntVar(0, big, f"p{number}")
+        pad = model.variable(f"p{number}")
         # the pad must overlap its gate strip
         reach = units(tp.PAD_HALF_X + tp.GATE_HALF - 15)
-        model.Add(pad >= gates[group[0]] - reach)
-        model.Add(pad <= gates[group[-1]] + reach)
+        model.at_least(pad, gates[group[0]], -reach)
+        model.at_least(gates[group[-1]], pad, -reach)
         if group[0] > 0:
-            model.Add(pad - gates[group[0] - 1] >= units(tp.PAD_TO_GATE))
+            model.at_least(pad, gates[group[0] - 1], units(tp.PAD_TO_GATE))
         if group[-1] < count - 1:
-            model.Add(gates[group[-1] + 1] - pad >= units(tp.PAD_TO_GATE))
-        model.Add(pad >= units(tp.PAD_HALF_X + tp.PAD_SIDE_CLEAR))
-        model.Add(right_edge - pad >= units(tp.PAD_HALF_X + tp.PAD_SIDE_CLEAR))
+            model.at_least(gates[group[-1] + 1], pad, units(tp.PAD_TO_GATE))
+        model.at_least(pad, origin, units(tp.PAD_HALF_X + tp.PAD_SIDE_CLEAR))
+        model.at_least(right_edge, pad, units(tp.PAD_HALF_X + tp.PAD_SIDE_CLEAR))
         for x, row, net, left, right in strap_contacts:
             if net == gate_net:
                 continue
             # a strap inside a group of columns is passed on its right
+            key = (row, left, right)
             if left is not None and left >= group[0]:
-                model.Add(x - pad >= units(tp.PAD_TO_STRAP))
+                model.at_least(x, pad, units(tp.PAD_TO_STRAP), key)
             elif right is not None and right <= group[0]:
-                model.Add(pad - x >= units(tp.PAD_TO_STRAP))
+                model.at_least(pad, x, units(tp.PAD_TO_STRAP), key)
         pad_vars.append((pad, gate_net, group))
     for (first, _, _), (second, _, _) in zip(pad_vars, pad_vars[1:]):
-        model.Add(second - first >= units(tp.PAD_PITCH))
+        model.at_least(second, first, units(tp.PAD_PITCH))
 
-    model.Add(right_edge >= units(min_sites * tp.SITE_WIDTH))
-    model.Minimize(right_edge * 1000 + sum(gates))
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = 1
-    solver.parameters.max_deterministic_time = 10.0
-    status = solver.Solve(model)
-    if status != cp_model.OPTIMAL:
-        raise CompactionError(f"{name}: compaction found no optimal solution ({solver.StatusName(status)})")
+    model.at_least(right_edge, origin, units(min_sites * tp.SITE_WIDTH))
+    solution = model.solve()
+    if solution is None:
+        raise CompactionError(f"{name}: the compaction's distances cannot all hold; a poly contact pad "
+                              f"finds no room between the li1 straps around it",
+                              model.tags_behind(model.last_changed))
 
-    value = lambda var: solver.Value(var) * UNIT
+    value = lambda var: solution[var] * UNIT
     tight = value(right_edge)
     width = tp.sites_for(tight) * tp.SITE_WIDTH
     shift = ((width - tight) // 2) // UNIT * UNIT
@@ -240,9 +297,143 @@ def compact(name, placement, ports, extra_space=None, min_sites=0, straps=None):
     for pad, gate_net, group in pad_vars:
         frame.pads.append(Pad(x=value(pad) + shift, net=gate_net, columns=group))
     frame.straps = {(item[1], item[3], item[4]) for item in strap_contacts}
+    frame.critical_straps = model.tags_behind(right_edge)
     _diffusion(frame)
     _poly(frame)
     return frame
+
+
+def strap_candidates(placement, ports):
+    return {(row, left, right) for row, left, right, net, contacted in junctions(placement, ports)
+            if contacted and net not in RAIL_NETS}
+
+
+def compact_with_straps(name, placement, ports, extra_space=None, keep=frozenset()):
+    """Every contact off the rails crosses the channel as an li1 strap,
+    except where a strap costs width: a strap on the chain of distances
+    that sets the width, or on a cycle of distances that cannot hold, is
+    dropped, one at a time, and its net crosses in met1 instead. Straps in
+    keep are never dropped. The narrowest frame is kept, the first on
+    equal width."""
+    candidates = strap_candidates(placement, ports)
+    straps = set(candidates)
+    loose = compact(name, placement, ports, extra_space=extra_space, straps=candidates & set(keep))
+    best, error = None, None
+    for _ in range(len(candidates) + 1):
+        try:
+            frame = compact(name, placement, ports, extra_space=extra_space, straps=straps)
+        except CompactionError as failure:
+            error = failure
+            dropped = sorted((key for key in failure.straps if key in straps and key not in keep), key=_strap_order)
+        else:
+            if best is None or frame.width < best.width:
+                best = frame
+            if frame.width <= loose.width:
+                break
+            dropped = sorted((key for key in frame.critical_straps if key in straps and key not in keep),
+                             key=_strap_order)
+        if not dropped:
+            break
+        straps = straps - {dropped[0]}
+    if best is None:
+        raise error
+    return best
+
+
+def _strap_order(key):
+    row, left, right = key
+    return row, -1 if left is None else left, -1 if right is None else right
+
+
+# ----------------------------------------------------------------------------
+# Demand for horizontal tracks
+# ----------------------------------------------------------------------------
+
+def _spans(placement):
+    """Positions of each net's terminals on a half-column scale: the gate
+    of column c at 2c + 1, the junction after it at 2c + 2. A pad group is
+    one interval, since its poly joins its columns."""
+    spans = {}
+    for index in range(len(placement.columns)):
+        for row in ("n", "p"):
+            nets = placement.row_nets(index, row)
+            if nets:
+                spans.setdefault(nets[0], []).append((2 * index, 2 * index))
+                spans.setdefault(nets[1], []).append((2 * index + 2, 2 * index + 2))
+    for group in pad_groups(placement):
+        gate = placement.columns[group[0]].gate
+        spans.setdefault(gate, []).append((2 * group[0] + 1, 2 * group[-1] + 1))
+    return spans
+
+
+def crossing_at(spans, position):
+    """Nets other than the rails with terminals on both sides of the
+    position and none at it."""
+    nets = set()
+    for net, intervals in spans.items():
+        if net in RAIL_NETS:
+            continue
+        left = any(high < position for _, high in intervals)
+        right = any(low > position for low, _ in intervals)
+        at = any(low <= position <= high for low, high in intervals)
+        if left and right and not at:
+            nets.add(net)
+    return nets
+
+
+def crossing_nets(placement):
+    """For each column boundary, the nets that must cross it. A net at the
+    boundary (its diffusion junction there, or the poly of one pad group
+    across it) is joined there and needs no track."""
+    spans = _spans(placement)
+    return [crossing_at(spans, 2 * boundary + 2) for boundary in range(len(placement.columns) - 1)]
+
+
+def demand(placement):
+    """The largest number of nets that must cross one column boundary."""
+    return max((len(nets) for nets in crossing_nets(placement)), default=0)
+
+
+MET1_TRACKS = 5
+
+
+def track_room(placement, ports):
+    """Horizontal tracks at every column boundary and every gate that no
+    widening of the frame can add to, as (kind, index, tracks, nets that
+    must cross). Every boundary has the five met1 tracks and the two
+    channel rows, which widening can clear of pads. The n and p rows are
+    closed where a contact sits at the boundary, and the row above the p
+    contacts where that contact is VPWR's, whose li1 climbs to the rail.
+    At a gate the channel rows belong to its pad and the n and p rows stay
+    open, since widening moves the contacts on both sides away."""
+    spans = _spans(placement)
+    contacts = {}
+    for row, left, right, net, contacted in junctions(placement, ports):
+        if contacted:
+            position = 2 * left + 2 if left is not None else 2 * right
+            contacts.setdefault(position, set()).add((row, net))
+    room = []
+    for boundary in range(len(placement.columns) - 1):
+        position = 2 * boundary + 2
+        at = contacts.get(position, set())
+        tracks = MET1_TRACKS + 2
+        tracks += not any(row == "n" for row, _ in at)
+        tracks += not any(row == "p" for row, _ in at)
+        tracks += ("p", "VPWR") not in at
+        room.append(("boundary", boundary, tracks, crossing_at(spans, position)))
+    for index, column in enumerate(placement.columns):
+        nets = crossing_at(spans, 2 * index + 1) - {column.gate}
+        room.append(("gate", index, MET1_TRACKS + 3, nets))
+    return room
+
+
+def check_room(name, placement, ports):
+    """The first boundary or gate where more nets must cross than there
+    are tracks, as (kind, index, tracks, nets), or None."""
+    for kind, index, tracks, nets in track_room(placement, ports):
+        if len(nets) > tracks:
+            return kind, index, tracks, nets
+    return None
 
 
 # ----------------------------------------------------------------------------

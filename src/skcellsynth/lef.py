@@ -25,8 +25,9 @@ def _layer_block(lines, layer, rects, indent):
 
 
 def write_lef(drawing):
-    """Signal pins are the li1 of their net; supply pins carry the rails and
-    their li1. Every other li1 and all met1 off the rails go under OBS."""
+    """Signal pins are the li1 and met1 of their net; supply pins carry the
+    rails and their li1. The li1 and met1 of internal nets and the supplies'
+    met1 off the rails go under OBS."""
     width = drawing.width
     by_net = {}
     for layer, rect, net in drawing.shapes:
@@ -65,9 +66,11 @@ def write_lef(drawing):
                   f"    DIRECTION {DIRECTIONS[drawing.pins[port]]} ;",
                   "    USE SIGNAL ;",
                   "    PORT"]
+        # the port's own met1 is part of its pin, so the block router may
+        # land on it where it covers a pin crossing
         _layer_block(lines, "li1", metal.get("li1", []), "      ")
+        _layer_block(lines, "met1", metal.get("met1", []), "      ")
         lines += ["    END", f"  END {port}"]
-        obstruction["met1"] += metal.get("met1", [])
 
     # supplies
     for net, use in (("VGND", "GROUND"), ("VPWR", "POWER")):

@@ -1,16 +1,16 @@
 # ----------------------------------------------------------------------------
-# route.py  li1-first router with met1 as second layer
+# route.py  li1-first router with met1 on the block's tracks
 # ----------------------------------------------------------------------------
 """The grid's columns are the contact, pad, gate and pin x positions plus a
-quarter-site raster, and its rows are the template's li1 and met1 rows.
-Every node, edge and via is an element with its drawn rectangle, and two
-elements conflict when their rectangles break the layer's spacing. Nets
-are routed by negotiated congestion: conflicts are allowed but priced, the
-price of contested elements grows every pass, and the result is taken only
-from a pass without any conflict."""
+quarter-site raster. Its li1 rows are the template's routing rows, and its
+met1 rows are the block's met1 tracks. Every node, edge and via is an
+element with its drawn rectangle, and two elements conflict when their
+rectangles break the layer's spacing, corners measured as the decks do.
+Nets are routed by negotiated congestion: conflicts are allowed but
+priced, the price of contested elements grows every pass, and the result
+is taken only from a pass without any conflict."""
 
 import heapq
-from collections import Counter
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -20,36 +20,60 @@ from . import template as tp
 from .rules import value as rv
 
 SPACE = {"li1": rv("li_space"), "met1": rv("met1_space"), "mcon": rv("mcon_space")}
+LAYER_CODE = {"li1": 0, "met1": 1, "mcon": 2}
 HALF_LI = rv("li_width") // 2                                          # 85
 VIA_HALF_X = rv("mcon_size") // 2 + rv("met1_mcon_enc_dir")            # 145
 VIA_HALF_Y = rv("mcon_size") // 2 + rv("met1_mcon_enc")                # 115
 HALF_M1 = rv("met1_width") // 2                                        # 70
 MCON_HALF = rv("mcon_size") // 2
 
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
 LI_ROWS = ("VGND", "N", "R1", "PAD", "R2", "P", "P2", "VPWR")
 ROW_Y = {"VGND": 0, "N": tp.ROW_N, "R1": tp.ROW_1, "PAD": tp.ROW_PAD, "R2": tp.ROW_2,
          "P": tp.ROW_P, "P2": tp.ROW_P2, "VPWR": tp.HEIGHT}
-# met1 rows: vias land on n contacts (mcon at 0.51 um over the contact's li1),
-# on the two channel rows and on the p row; M4 runs clear of the VPWR rail.
-M1_ROWS = ("M1", "V1", "V2", "VP", "M4")
-M1_Y = {"M1": 510, "V1": tp.ROW_1, "V2": tp.ROW_2, "VP": tp.ROW_P, "M4": 1930}
-VIA_ROWS = {"M1": "N", "V1": "R1", "V2": "R2", "VP": "P"}
+
+# met1 runs on the block's tracks; the outer two rows are the rails
+M1_ROWS = ("T1", "T2", "T3", "T4", "T5")
+M1_Y = dict(zip(M1_ROWS, tp.PIN_ROWS))
+PAD_VIA = "TP"                       # met1 of a via on a poly contact pad
 RAILS = ("VGND", "VPWR")
+
+# li1 rows and the tracks their vias reach; every poly contact pad has one too
+VIAS = {"N": "T1", "R1": "T2", "R2": "T3", "P": "T4", "P2": "T5"}
+
+# Pin crossings off the li1 rows hang below or above a row's node.
+PIN_ROWS = {tp.PIN_ROWS[0]: "N", tp.PIN_ROWS[1]: "R1", tp.PIN_ROWS[2]: "R2",
+            tp.PIN_ROWS[3]: "P", tp.PIN_ROWS[4]: "P2"}
+
+# ----------------------------------------------------------------------------
+# Negotiation
+# ----------------------------------------------------------------------------
 
 MET1_COST = 3
 VIA_COST = 1500
 PASSES = 40
+STALL = 6                   # passes without a new least count of contested elements
 PRESENT_START = 1000.0
 PRESENT_GROWTH = 1.6
-HISTORY_STEP = 800.0
+HISTORY_STEP = 3000.0
 
 
 class RouteError(Exception):
-    def __init__(self, message, net=None, box=None, nets=()):
+    """A frame that does not route. where names the column boundary or pad
+    where the router ran out of room, as a tuple ("boundary", index) or
+    ("pad", x), when it is known."""
+
+    def __init__(self, message, net=None, box=None, nets=(), where=None):
         super().__init__(message)
         self.net = net
         self.box = box
         self.nets = set(nets) or ({net} if net else set())
+        self.where = where
+        self.places = [(where, 1)] if where else []
+        self.passed_over = False
 
 
 @dataclass
@@ -73,8 +97,23 @@ def gaps(a, b):
 
 
 def apart(a, b, space):
+    """Spacing as the decks measure it: across a corner the distance is
+    Euclidean, so two via pads 0.11 um apart in y clear met1.2 at 0.09 um
+    in x."""
     dx, dy = gaps(a, b)
+    if dx > 0 and dy > 0:
+        return dx * dx + dy * dy >= space * space
     return max(dx, dy) >= space
+
+
+def too_close(boxes, box, space):
+    """Vector form of not apart() for an array of boxes against one box."""
+    dx = numpy.maximum(boxes[:, 0] - box[2], box[0] - boxes[:, 2])
+    dy = numpy.maximum(boxes[:, 1] - box[3], box[1] - boxes[:, 3])
+    corner = (dx > 0) & (dy > 0)
+    near = numpy.maximum(dx, dy) < space
+    near[corner] = (dx[corner] ** 2 + dy[corner] ** 2) < space * space
+    return near
 
 
 # ----------------------------------------------------------------------------
@@ -84,10 +123,11 @@ def apart(a, b, space):
 def second_licon(frame, x):
     """A VPWR contact gets a second licon where its diffusion is tall
     enough. Other p contacts keep one, which leaves the li1 row above them
-    free for routing."""
+    free for routing. The top enclosure is licon.5c's, because at the end
+    of a diffusion the side enclosure is only licon.5a's."""
     if not any(c.x == x and c.row == "p" and c.net == "VPWR" for c in frame.contacts):
         return False
-    top_needed = tp.ROW_P_SECOND + MCON_HALF + rv("diff_licon_enc")
+    top_needed = tp.ROW_P_SECOND + MCON_HALF + rv("diff_licon_enc_dir")
     half = MCON_HALF + rv("diff_licon_enc")
     return any(d.row == "p" and d.x0 <= x - half and d.x1 >= x + half and d.y1 >= top_needed
                for d in frame.diffusion)
@@ -106,18 +146,39 @@ class Grid:
 
         self.elements = []            # (layer, rect)
         self.element_index = {}
-        self.nodes = {}               # (layer, x, row) -> element
-        self.edges = {}               # node -> list of (node, [elements], cost)
+        self.nodes = {}               # (layer, x, row) -> node number
+        self.node_keys = []
+        self.node_element = []
+        self.edges = []               # node -> list of (node, edge number)
+        self.edge_elements = []       # edge -> tuple of elements, the far node's last
+        self.edge_step = []
+        self.pin_keepout = {}         # pin node -> met1 via pad of the block's router
         self._build()
         self._conflicts()
 
     # element bookkeeping
     def element(self, layer, rect):
-        key = (layer, rect)
+        key = (layer, tuple(rect))
         if key not in self.element_index:
             self.element_index[key] = len(self.elements)
             self.elements.append(key)
         return self.element_index[key]
+
+    def node(self, key, rect):
+        if key not in self.nodes:
+            self.nodes[key] = len(self.node_keys)
+            self.node_keys.append(key)
+            self.node_element.append(self.element(key[0], rect))
+            self.edges.append([])
+        return self.nodes[key]
+
+    def link(self, a, b, rects, cost):
+        extra = tuple(self.element(layer, rect) for layer, rect in rects)
+        for start, end in ((a, b), (b, a)):
+            number = len(self.edge_elements)
+            self.edge_elements.append(extra + (self.node_element[end],))
+            self.edge_step.append(cost)
+            self.edges[start].append((end, number))
 
     def second_licon(self, x):
         return (x, "p") in self.contacts and second_licon(self.frame, x)
@@ -133,74 +194,130 @@ class Grid:
         y = ROW_Y[row]
         return (x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI)
 
-    def m1_rect(self, x, row):
+    @staticmethod
+    def m1_rect(x, row):
         y = M1_Y[row]
         return (x - HALF_M1, y - HALF_M1, x + HALF_M1, y + HALF_M1)
 
-    def via_pad(self, x, row):
-        y = self.via_y(row)
+    @staticmethod
+    def via_pad(x, y):
         return (x - VIA_HALF_X, y - VIA_HALF_Y, x + VIA_HALF_X, y + VIA_HALF_Y)
 
-    def mcon(self, x, row):
-        y = self.via_y(row)
-        return (x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
-
     @staticmethod
-    def via_y(row):
-        return M1_Y["M1"] if row == "N" else ROW_Y[row]
+    def mcon(x, y):
+        return (x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF)
 
     def _build(self):
         for x in self.xs:
             for row in LI_ROWS:
-                self.nodes[("li1", x, row)] = self.element("li1", self.li_rect(x, row))
+                self.node(("li1", x, row), self.li_rect(x, row))
             for row in M1_ROWS:
-                self.nodes[("met1", x, row)] = self.element("met1", self.m1_rect(x, row))
+                self.node(("met1", x, row), self.m1_rect(x, row))
 
-        def link(a, b, rects, cost):
-            elements = [self.element(layer, rect) for layer, rect in rects]
-            self.edges.setdefault(a, []).append((b, elements + [self.nodes[b]], cost))
-            self.edges.setdefault(b, []).append((a, elements + [self.nodes[a]], cost))
-
+        # horizontal runs
         for left, right in zip(self.xs, self.xs[1:]):
             for row in LI_ROWS[1:-1]:
                 y = ROW_Y[row]
                 band = (left - HALF_LI, y - HALF_LI, right + HALF_LI, y + HALF_LI)
-                link(("li1", left, row), ("li1", right, row), [("li1", band)], right - left)
+                self.link(self.nodes["li1", left, row], self.nodes["li1", right, row], [("li1", band)], right - left)
             for row in M1_ROWS:
                 y = M1_Y[row]
                 band = (left - HALF_M1, y - HALF_M1, right + HALF_M1, y + HALF_M1)
-                link(("met1", left, row), ("met1", right, row), [("met1", band)], (right - left) * MET1_COST)
+                self.link(self.nodes["met1", left, row], self.nodes["met1", right, row], [("met1", band)],
+                          (right - left) * MET1_COST)
+
         for x in self.xs:
+            # vertical li1
             for lower, upper in zip(LI_ROWS, LI_ROWS[1:]):
                 a, b = self.li_rect(x, lower), self.li_rect(x, upper)
                 bar = (x - HALF_LI, min(a[1], b[1]), x + HALF_LI, max(a[3], b[3]))
-                link(("li1", x, lower), ("li1", x, upper), [("li1", bar)], b[1] - a[1])
+                self.link(self.nodes["li1", x, lower], self.nodes["li1", x, upper], [("li1", bar)],
+                          abs(ROW_Y[upper] - ROW_Y[lower]))
+
+            # vertical met1, through the pad's via where there is one
             for lower, upper in zip(M1_ROWS, M1_ROWS[1:]):
                 a, b = self.m1_rect(x, lower), self.m1_rect(x, upper)
                 bar = (x - HALF_M1, a[1], x + HALF_M1, b[3])
-                link(("met1", x, lower), ("met1", x, upper), [("met1", bar)], (b[1] - a[1]) * MET1_COST)
-            for m1row, lirow in VIA_ROWS.items():
-                if lirow == "N" and (x, "n") not in self.contacts:
+                self.link(self.nodes["met1", x, lower], self.nodes["met1", x, upper], [("met1", bar)],
+                          abs(M1_Y[upper] - M1_Y[lower]) * MET1_COST)
+
+            # vias; off a contact the li1 row grows over the via's mcon
+            for row, track in VIAS.items():
+                y = M1_Y[track]
+                rects = [("mcon", self.mcon(x, y)), ("met1", self.via_pad(x, y))]
+                base = self.li_rect(x, row)
+                mcon = self.mcon(x, y)
+                if mcon[1] < base[1] or mcon[3] > base[3]:
+                    rects.append(("li1", (x - HALF_LI, min(base[1], mcon[1]), x + HALF_LI, max(base[3], mcon[3]))))
+                self.link(self.nodes["li1", x, row], self.nodes["met1", x, track], rects, VIA_COST)
+            if x in self.pads:
+                # the via pad itself is the met1 node; it joins both tracks it touches
+                y = tp.PCON_Y
+                node = self.node(("met1", x, PAD_VIA), self.via_pad(x, y))
+                self.link(self.nodes["li1", x, "PAD"], node, [("mcon", self.mcon(x, y))], VIA_COST)
+                for track in ("T2", "T3"):
+                    a = self.via_pad(x, y)
+                    b = self.m1_rect(x, track)
+                    bar = (x - HALF_M1, min(a[1], b[1]), x + HALF_M1, max(a[3], b[3]))
+                    self.link(node, self.nodes["met1", x, track], [("met1", bar)],
+                              abs(M1_Y[track] - y) * MET1_COST)
+
+        # met1 may drop onto a rail from the track next to it
+        half_rail = tp.MET1_RAIL_WIDTH // 2
+        for x in self.xs:
+            for net, y, track in (("VGND", 0, "T1"), ("VPWR", tp.HEIGHT, "T5")):
+                node = self.node(("met1", x, net), (x - HALF_M1, y - half_rail, x + HALF_M1, y + half_rail))
+                a, b = self.m1_rect(x, track), (x - HALF_M1, y - half_rail, x + HALF_M1, y + half_rail)
+                bar = (x - HALF_M1, min(a[1], b[1]), x + HALF_M1, max(a[3], b[3]))
+                self.link(self.nodes["met1", x, track], node, [("met1", bar)], abs(M1_Y[track] - y) * MET1_COST)
+
+        # pin crossings off the li1 rows
+        for x in self.pin_xs:
+            if ("li1", x, "N") not in self.nodes:
+                continue
+            for y, row in PIN_ROWS.items():
+                keepout = self.element("met1", self.via_pad(x, y))
+                if ROW_Y[row] == y:
+                    self.pin_keepout[self.nodes["li1", x, row]] = keepout
                     continue
-                link(("li1", x, lirow), ("met1", x, m1row),
-                     [("mcon", self.mcon(x, lirow)), ("met1", self.via_pad(x, lirow))], VIA_COST)
+                rect = (x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI)
+                node = self.node(("li1", x, f"Q{y}"), rect)
+                base = self.li_rect(x, row)
+                bar = (x - HALF_LI, min(base[1], rect[1]), x + HALF_LI, max(base[3], rect[3]))
+                self.link(self.nodes["li1", x, row], node, [("li1", bar)], abs(y - ROW_Y[row]))
+                self.pin_keepout[node] = keepout
+
+        self.edge_step = numpy.array(self.edge_step, dtype=float)
+        flat = [element for elements in self.edge_elements for element in elements]
+        self.edge_flat = numpy.array(flat, dtype=numpy.int64)
+        self.edge_start = numpy.cumsum([0] + [len(elements) for elements in self.edge_elements[:-1]])
 
     def _conflicts(self):
-        """Pairs of elements on one layer closer than its spacing."""
-        self.conflicts = [set() for _ in self.elements]
+        """Pairs of elements on one layer closer than its spacing, each
+        element with itself included, as index arrays."""
+        count = len(self.elements)
+        self.layer = numpy.array([LAYER_CODE[layer] for layer, _ in self.elements])
+        self.boxes = numpy.array([rect for _, rect in self.elements], dtype=numpy.int64)
+        self.conflicts = [None] * count
         for layer, space in SPACE.items():
-            members = [i for i, (element_layer, _) in enumerate(self.elements) if element_layer == layer]
-            if not members:
+            members = numpy.nonzero(self.layer == LAYER_CODE[layer])[0]
+            if not len(members):
                 continue
-            boxes = numpy.array([self.elements[i][1] for i in members])
-            for row, index in enumerate(members):
-                x0, y0, x1, y1 = boxes[row]
-                dx = numpy.maximum(boxes[:, 0] - x1, x0 - boxes[:, 2])
-                dy = numpy.maximum(boxes[:, 1] - y1, y0 - boxes[:, 3])
-                close = numpy.nonzero(numpy.maximum(dx, dy) < space)[0]
-                self.conflicts[index].update(members[k] for k in close)
+            order = members[numpy.argsort(self.boxes[members, 0], kind="stable")]
+            starts = self.boxes[order, 0]
+            widest = int((self.boxes[order, 2] - self.boxes[order, 0]).max())
             for index in members:
-                self.conflicts[index].add(index)
+                x0, _, x1, _ = self.boxes[index]
+                low = numpy.searchsorted(starts, x0 - widest - space, side="left")
+                high = numpy.searchsorted(starts, x1 + space, side="right")
+                near = order[low:high]
+                close = near[too_close(self.boxes[near], self.boxes[index], space)]
+                self.conflicts[index] = numpy.union1d(close, [index])
+
+    def conflict_list(self, elements):
+        if not elements:
+            return numpy.zeros(0, dtype=numpy.int64)
+        return numpy.concatenate([self.conflicts[element] for element in elements])
 
 
 # ----------------------------------------------------------------------------
@@ -233,25 +350,27 @@ def net_terminals(grid):
     terminals = {}
     for contact in frame.contacts:
         row = "N" if contact.row == "n" else "P"
-        terminals.setdefault(contact.net, []).append([("li1", contact.x, row)])
+        terminals.setdefault(contact.net, []).append([grid.nodes["li1", contact.x, row]])
     for pad in frame.pads:
-        terminals.setdefault(pad.net, []).append([("li1", pad.x, "PAD")])
+        terminals.setdefault(pad.net, []).append([grid.nodes["li1", pad.x, "PAD"]])
     for net in RAILS:
         if net in terminals:
-            terminals[net].append([("li1", x, net) for x in grid.xs])
+            terminals[net].append([grid.nodes[layer, x, net] for layer in ("li1", "met1") for x in grid.xs])
     return terminals
 
 
-def forbidden_for(grid, fixed):
-    """For each element, the nets whose fixed shapes it would touch. An
-    element may be used only by a net when no other net is in its set."""
-    owners = [set() for _ in grid.elements]
+def owners_of(grid, fixed, nets):
+    """owners[e, k] is set where a fixed shape of nets[k] lies within
+    spacing of element e. Only that net may use e then. An mcon equal to a
+    rail's own mcon belongs to the rail alone."""
+    owners = numpy.zeros((len(grid.elements), len(nets)), dtype=bool)
+    column = {net: k for k, net in enumerate(nets)}
     for net, layer, rect in fixed:
-        for index, (element_layer, element_rect) in enumerate(grid.elements):
-            if element_layer == layer and not apart(rect, element_rect, SPACE[layer]):
-                if layer == "mcon" and rect == element_rect:
-                    continue
-                owners[index].add(net)
+        members = numpy.nonzero(grid.layer == LAYER_CODE[layer])[0]
+        close = members[too_close(grid.boxes[members], rect, SPACE[layer])]
+        if layer == "mcon":
+            close = close[numpy.any(grid.boxes[close] != numpy.array(rect), axis=1)]
+        owners[close, column[net]] = True
     return owners
 
 
@@ -260,140 +379,168 @@ def forbidden_for(grid, fixed):
 # ----------------------------------------------------------------------------
 
 class Usage:
-    """pressure[e][net] counts the elements of net that conflict with e."""
+    """pressure[e, k] counts the elements of net k that conflict with e.
+    A port's pin keepout counts as its own net's element."""
 
-    def __init__(self, grid):
+    def __init__(self, grid, nets):
         self.grid = grid
-        self.pressure = [Counter() for _ in grid.elements]
+        self.nets = list(nets)
+        self.column = {net: k for k, net in enumerate(self.nets)}
+        self.pressure = numpy.zeros((len(grid.elements), len(self.nets)), dtype=numpy.int32)
         self.used = {}
 
     def add(self, net, elements):
-        for element in elements:
-            for other in self.grid.conflicts[element]:
-                self.pressure[other][net] += 1
+        if elements:
+            numpy.add.at(self.pressure[:, self.column[net]], self.grid.conflict_list(elements), 1)
         self.used.setdefault(net, []).extend(elements)
 
     def remove(self, net):
-        for element in self.used.pop(net, []):
-            for other in self.grid.conflicts[element]:
-                self.pressure[other][net] -= 1
-                if not self.pressure[other][net]:
-                    del self.pressure[other][net]
+        elements = self.used.pop(net, [])
+        if elements:
+            numpy.subtract.at(self.pressure[:, self.column[net]], self.grid.conflict_list(elements), 1)
 
-    def others(self, element, net):
-        return sum(1 for owner in self.pressure[element] if owner != net)
+    def crowd(self, net):
+        """Number of other nets near each element."""
+        busy = self.pressure > 0
+        return busy.sum(axis=1) - busy[:, self.column[net]]
 
 
 def route(frame):
     grid = Grid(frame)
     fixed = fixed_shapes(grid)
-    owners = forbidden_for(grid, fixed)
     terminals = net_terminals(grid)
     signal_nets = sorted((net for net in terminals if net not in RAILS),
                          key=lambda net: (-len(terminals[net]), net))
     order = [net for net in RAILS if net in terminals] + signal_nets
+    nets = sorted(set(order) | {net for net, _, _ in fixed})
+    owners = owners_of(grid, fixed, nets)
     ports = set(frame.ports)
 
-    usage = Usage(grid)
-    history = [0.0] * len(grid.elements)
+    usage = Usage(grid, nets)
+    history = numpy.zeros(len(grid.elements))
     present = PRESENT_START
-    paths, pins = {}, {}
+    paths, pins, keep = {}, {}, {}
+    least, least_pass = None, 0
     for number in range(1, PASSES + 1):
         for net in order:
             usage.remove(net)
-            usage.remove("__pin__" + net)
-            elements, pin = route_net(grid, usage, history, present, owners, net, terminals[net], net in ports)
-            usage.add(net, elements)
+            k = usage.column[net]
+            forbidden = owners.sum(axis=1) - owners[:, k] > 0
+            crowd = usage.crowd(net)
+            price = (history + 1.0) * present * crowd + history * 0.1
+            price[forbidden] = numpy.inf
+            elements, pin = route_net(grid, price, net, terminals[net], net in ports)
             paths[net] = elements
-            if pin:
-                pins[net] = pin
-                keepout = grid.element_index[("met1", grid.via_pad(*pin_node(pin)))]
-                usage.add("__pin__" + net, [keepout])
+            keep[net] = []
+            if pin is not None:
+                pins[net] = pin[:2]
+                keep[net] = [pin[2]]
+            usage.add(net, elements + keep[net])
 
-        contested = [e for net in order for e in paths[net] if usage.others(e, net)]
+        contested = set()
+        for net in order:
+            crowd = usage.crowd(net)
+            contested.update(element for element in paths[net] + keep[net] if crowd[element])
         if not contested:
             try:
                 result = _result(grid, fixed, paths, pins, number)
             except RouteError as error:
                 if error.box is None:
                     raise
-                # a notch that cannot be filled: price the net's shapes by it
-                contested = [e for net in order for e in paths[net]
-                             if grid.elements[e][0] != "mcon" and not apart(grid.elements[e][1], error.box, SPACE["li1"])]
+                # a notch that cannot be filled, or two vias of one net too
+                # close: price the net's shapes by it
+                contested = {e for e in paths[error.net]
+                             if not apart(grid.elements[e][1], error.box, SPACE[grid.elements[e][0]])}
             else:
                 check_joined(frame, result)
                 return result
-        for element in set(contested):
-            history[element] += HISTORY_STEP
+        if least is None or len(contested) < least:
+            least, least_pass = len(contested), number
+        if number - least_pass >= STALL:
+            break
+        history[list(contested)] += HISTORY_STEP
         present *= PRESENT_GROWTH
-    contested = set(contested)
-    worst = Counter(net for net in order for e in paths[net] if e in contested)
-    raise RouteError(f"{frame.name}: {len(contested)} contested elements after {number} passes "
-                     f"(nets {', '.join(sorted(worst)) or 'none'})",
-                     worst.most_common(1)[0][0] if worst else None, nets=set(worst))
+
+    worst = {}
+    for net in order:
+        for element in paths[net]:
+            if element in contested:
+                worst[net] = worst.get(net, 0) + 1
+    places = crowded_places(grid, contested)
+    where = places[0][0] if places else None
+    error = RouteError(f"{frame.name}: {len(contested)} contested elements after {number} passes "
+                       f"(nets {', '.join(sorted(worst)) or 'none'}), most of them {describe(frame, where)}",
+                       max(sorted(worst), key=worst.get) if worst else None, nets=set(worst), where=where)
+    error.places = places
+    raise error
 
 
-def pin_node(pin):
-    x, y = pin
-    return x, ("R1" if y == tp.ROW_1 else "R2")
+def crowded_places(grid, contested):
+    """Votes of the contested elements for the column boundary or pad
+    nearest to each, largest first, the first on equal votes."""
+    frame = grid.frame
+    places = [("boundary", index, (left + right) // 2)
+              for index, (left, right) in enumerate(zip(frame.gates, frame.gates[1:]))]
+    places += [("pad", pad.x, pad.x) for pad in frame.pads]
+    votes = {}
+    if not places:
+        return []
+    for element in sorted(contested):
+        x0, _, x1, _ = grid.elements[element][1]
+        centre = (x0 + x1) // 2
+        kind, key, _ = min(places, key=lambda place: (abs(place[2] - centre), place[0], place[1]))
+        votes[kind, key] = votes.get((kind, key), 0) + 1
+    return sorted(votes.items(), key=lambda item: (-item[1], item[0]))
 
 
-def route_net(grid, usage, history, present, owners, net, terminals, is_port):
-    def price(element, avoid=frozenset()):
-        if owners[element] - {net} or element in avoid:
-            return None
-        crowd = usage.others(element, net)
-        return (history[element] + 1.0) * present * crowd + history[element] * 0.1
+def describe(frame, where):
+    if where is None:
+        return "nowhere in particular"
+    kind, key = where
+    if kind == "pad":
+        return f"at the poly contact pad at x = {tp.um(key)} um"
+    return f"at the boundary between columns {key} and {key + 1}"
 
-    elements, tree = connect(grid, price, net, terminals)
+
+def route_net(grid, price, net, terminals, is_port):
+    edge_cost = edge_costs(grid, price)
+    elements, tree = connect(grid, edge_cost, price, net, terminals)
     if not is_port:
         return elements, None
 
-    targets = [("li1", x, row) for x in grid.pin_xs for row in ("R1", "R2") if ("li1", x, row) in grid.nodes]
-    keep_price, own = {}, {}
-    for node in targets:
-        keepout = grid.element_index[("met1", grid.via_pad(node[1], node[2]))]
-        own[node] = own_met1(grid, elements, keepout)
-        crowd = usage.others(keepout, net) + own[node]
-        keep_price[node] = (history[keepout] + 1.0) * present * crowd
-
-    # reach the pin in li1 alone where possible, so that no met1 of the
-    # net's own comes near the crossing that the block's router uses
-    li1_only = lambda element: price(element) if grid.elements[element][0] == "li1" else None
-    found = search(grid, li1_only, tree, dict.fromkeys(targets, 0), end_price=keep_price)
-    if found is None:
-        found = search(grid, price, tree, dict.fromkeys(targets, 0), end_price=keep_price)
+    # a pin crossing whose via pad keeps clear of other nets' met1
+    end_price = {}
+    for node, keepout in grid.pin_keepout.items():
+        if numpy.isfinite(price[grid.node_element[node]]):
+            end_price[node] = price[keepout]
+    found = search(grid, edge_cost, tree, end_price, net)
     if found is None:
         raise RouteError(f"{grid.frame.name}: net {net} cannot reach a pin crossing", net)
     nodes, steps = found
-    pin_at = nodes[-1]
-
-    # the chosen crossing sits by the net's own met1: route again with
-    # that met1 kept away and the crossing as one more terminal
-    if own[pin_at]:
-        keepout = grid.element_index[("met1", grid.via_pad(pin_at[1], pin_at[2]))]
-        avoid = frozenset(e for e in grid.conflicts[keepout] if grid.elements[e][0] == "met1")
-        try:
-            elements, tree = connect(grid, lambda e: price(e, avoid), net, terminals + [[pin_at]])
-            steps = []
-        except RouteError:
-            pass
-    return elements + steps, (pin_at[1], ROW_Y[pin_at[2]])
+    pin_node = nodes[-1]
+    _, x, row = grid.node_keys[pin_node]
+    y = int(row[1:]) if row.startswith("Q") else ROW_Y[row]
+    return elements + steps, (x, y, grid.pin_keepout[pin_node])
 
 
-def connect(grid, price, net, terminals):
-    elements = []
+def edge_costs(grid, price):
+    """Step cost plus the price of every element of each edge; infinite
+    where an element is forbidden to the net."""
+    summed = numpy.add.reduceat(price[grid.edge_flat], grid.edge_start)
+    return (grid.edge_step + summed).tolist()
+
+
+def connect(grid, edge_cost, price, net, terminals):
     tree = set(terminals[0])
-    for node in tree:
-        elements.append(grid.nodes[node])
+    elements = [grid.node_element[node] for node in tree]
     remaining = [list(t) for t in terminals[1:]]
     while remaining:
-        targets = {node: i for i, t in enumerate(remaining) for node in t}
-        found = search(grid, price, tree, targets)
+        targets = {node: 0.0 for t in remaining for node in t if numpy.isfinite(price[grid.node_element[node]])}
+        found = search(grid, edge_cost, tree, targets, net)
         if found is None:
             raise RouteError(f"{grid.frame.name}: net {net} has no path", net)
         nodes, steps = found
-        reached = targets[nodes[-1]]
+        reached = next(index for index, t in enumerate(remaining) if nodes[-1] in t)
         tree.update(nodes)
         # a rail terminal is one shape, so all of it joins the tree
         tree.update(remaining[reached])
@@ -402,61 +549,49 @@ def connect(grid, price, net, terminals):
     return elements, tree
 
 
-def own_met1(grid, elements, keepout):
-    conflicts = grid.conflicts[keepout]
-    return sum(1 for element in set(elements) if element in conflicts and grid.elements[element][0] == "met1")
-
-
-def search(grid, price, sources, targets, end_price=None):
-    """Dijkstra from every node of the tree to the cheapest target node."""
-    cache = {}
-
-    def cost_of(element):
-        if element not in cache:
-            cache[element] = price(element)
-        return cache[element]
-
+def search(grid, edge_cost, sources, targets, net):
+    """Dijkstra from every node of the tree to the cheapest target, where
+    each target adds its own end price."""
+    infinity = float("inf")
     best, previous, heap = {}, {}, []
     for node in sorted(sources):
         best[node] = 0.0
-        heapq.heappush(heap, (0.0, node))
-    end_price = end_price or {}
+        heap.append((0.0, node))
+    heapq.heapify(heap)
     done = set()
+    ended = {}
     while heap:
         cost, node = heapq.heappop(heap)
-        if cost > best.get(node, float("inf")) or node in done:
+        if node < 0:
+            return _trace(-node - 1, previous, grid, net)
+        if node in done:
             continue
         done.add(node)
-        if node in targets:
-            if node in end_price and ("end", node) not in best:
-                best[("end", node)] = cost + end_price[node]
-                heapq.heappush(heap, (cost + end_price[node], ("end", node)))
-                continue
-            if node not in end_price:
-                return _trace(node, previous)
-        if node[0] == "end":
-            return _trace(node[1], previous)
-        for other, elements, step_cost in grid.edges.get(node, ()):
-            total = cost + step_cost
-            for element in elements:
-                extra = cost_of(element)
-                if extra is None:
-                    break
-                total += extra
-            else:
-                if total < best.get(other, float("inf")):
-                    best[other] = total
-                    previous[other] = (node, elements)
-                    heapq.heappush(heap, (total, other))
+        if node in targets and node not in ended:
+            ended[node] = cost + targets[node]
+            if ended[node] < infinity:
+                heapq.heappush(heap, (ended[node], -node - 1))
+        for other, edge in grid.edges[node]:
+            total = cost + edge_cost[edge]
+            if total < best.get(other, infinity):
+                best[other] = total
+                previous[other] = (node, edge)
+                heapq.heappush(heap, (total, other))
     return None
 
 
-def _trace(node, previous):
-    nodes, steps = [node], []
+def _trace(node, previous, grid, net):
+    """Nodes and elements of the path that ends at node. A path that meets
+    a node twice is a fault of the grid, never a route."""
+    nodes, steps, seen = [node], [], {node}
     while node in previous:
-        node, elements = previous[node]
+        node, edge = previous[node]
+        if node in seen:
+            raise RouteError(f"{grid.frame.name}: the path of net {net} meets node {grid.node_keys[node]} "
+                             f"twice", net)
+        seen.add(node)
         nodes.append(node)
-        steps.extend(elements)
+        steps.extend(grid.edge_elements[edge])
     return list(reversed(nodes)), steps
 
 
@@ -545,7 +680,8 @@ def check_mcons(result):
     for i, (net, a) in enumerate(every):
         for other, b in every[i + 1:]:
             if a != b and not apart(a, b, SPACE["mcon"]):
-                raise RouteError(f"mcon of {net} and {other} closer than ct.2", net)
+                box = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+                raise RouteError(f"mcon of {net} and {other} closer than ct.2", net, box)
 
 
 # ----------------------------------------------------------------------------

@@ -9,11 +9,11 @@ Every cell is rebuilt from its CDL on every run, so the netlist and the synthesi
 | read | cdl.py | reads one .SUBCKT into devices and a networkx device graph, and refuses a netlist it cannot build with the file, the line and the reason |
 | fold | fold.py | splits a device wider than its strip (0.51 um n, 0.805 um p) into equal fingers of at least 0.42 um |
 | place | place.py | chooses the pairing of n and p fingers into columns of their gate net, the column order and every flip in one CP-SAT model, for the fewest diffusion breaks, then the fewest cut column boundaries, then the fewest poly contact pads, and lists up to 16 placements that tie on all three |
-| compact | compact.py | places gates, diffusion contacts and poly contact pads on the 5 nm grid at their rule distances and rounds the width up to whole sites |
-| route | route.py | routes every net in li1 with met1 as a costlier second layer, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
-| draw | draw.py, lef.py | draws the cell with gdsfactory and writes GDS and LEF |
+| compact | compact.py | places gates, diffusion contacts and poly contact pads on the 5 nm grid at their rule distances (the least solution of difference constraints) and rounds the width up to whole sites, dropping an li1 strap across the channel where it costs width, so that its net crosses in met1 |
+| route | route.py | routes every net in li1 with met1 on the block's five met1 tracks, vias on every li1 row and poly contact pad, and one pin crossing per port kept clear of other nets' met1, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
+| draw | draw.py, lef.py | draws the cell with gdsfactory and writes GDS and LEF, with each port's in-cell met1 in its PIN |
 
-The tied placements are compacted and routed in order of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell. A placement that does not route gets up to six frames, each widened around the nets that failed, and a widening that leaves the frame unchanged is not counted as one of them. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties. A library cell is built with `--core`, which fails the build unless CP-SAT proved all three terms least. src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist.
+The tied placements are routed in order of their demand for horizontal tracks (the most nets that must cross one column boundary), then of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell. A placement where more nets must cross a boundary or a gate than there are tracks there is passed over with that place named. A placement that does not route gets up to six frames: the straps dropped next to the place where the router ran out of room come back first, and then the gaps beside every place with a contested element grow, by twice as much each time. A widening that leaves the frame unchanged is not counted as one of them. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties. A library cell is built with `--core`, which fails the build unless CP-SAT proved all three terms least. src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist.
 
 Every diffusion junction whose net leaves the two fingers that share it gets a contact, the supplies included, so a source shared by two fingers is tied to its rail. The template's heights and distances come from the rule table in src/skcellsynth/rules.py, each value with the name of its rule, and are given in doc/datasheet.rst (section 1).
 
@@ -51,7 +51,7 @@ The commands below are used while working.
 | command | what it does |
 |---|---|
 | `make bench` | prints, for every library cell and regression netlist, its width and lower bound in sites, its break count beside the exact reference's least, the placer's status and ties, and the CPU time of placement, of the exact reference and of the whole synthesis on one core (scripts/bench_synth.py); it fails when a synthesis takes 10 s or more, when placement or the exact reference takes 60 s or more, or when a break count is not the least |
-| `make regress` | builds every regression netlist into build/regress/ |
+| `make regress` | builds every regression netlist into build/regress/ with `skcellsynth batch`, which forks one worker per core after a single import |
 | `make skew` | runs `signoff run signoff/skcell7t_skew.toml --only spec -v`, which judges the specification rows at the sign-off corners and at the two skew corners (section 4), then prints every row's figure at every corner from sign-off's spec/values.csv |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/` | builds one cell into build/gds/ and build/lef/ and prints its report |
 
