@@ -25,7 +25,7 @@ cell height                       2.38 um (7 x 0.34 um)
 site                              skcell7t_site, 0.46 x 2.38 um, CORE, SYMMETRY Y
 met1 rails                        0.48 um wide, centred on the bottom (VGND) and top (VPWR) edges
 li1 rails                         0.17 um wide, centred on each edge, mcon at every site
-pin grid                          li1, x = 0.23 + 0.46 i, y = 0.85 or 1.19
+pin grid                          li1, x = 0.23 + 0.46 i, y = 0.51 to 1.87 in steps of 0.34
 nwell                             1.12 to 2.57 um, 0.19 um past both sides
 nsdm, psdm                        -0.19 to 0.87 um and 1.215 to 2.57 um
 cell marker                       areaid.standardc (81/4) over the whole cell
@@ -148,11 +148,12 @@ breaks (n strip and p strip together) first, then the column boundaries
 cut in either strip, then the poly contact pads, each held at its least
 value while the next is minimised. It then lists up to 16 placements that
 tie on all three, mirror images left out. The build compacts each tie,
-routes them in order of their first compaction and keeps the narrowest
-that routes, within 36 router runs for the cell. The lower bound is the
-least compaction without li1 straps in the channel over the same ties. A
-library cell is built with ``--core``, which fails unless all three terms
-were proved least.
+routes them in order of their demand for horizontal tracks (the most nets
+that must cross one column boundary) and then of their first compaction,
+and keeps the narrowest that routes, within 36 router runs for the cell.
+The lower bound is the least compaction without li1 straps in the channel
+over the same ties. A library cell is built with ``--core``, which fails
+unless all three terms were proved least.
 
 The exact reference (src/skcellsynth/place_exact.py) finds the least break
 count over every pairing, order and flip by a best-first search over
@@ -212,8 +213,12 @@ cannot be compacted (the compaction model is infeasible). The other three do not
 three route in widened frames, which take 17 router runs in all. The
 narrowest, 8 sites, is kept.
 
-The in-cell met1 of each net is written to the LEF as OBS, and every input
-keeps its pin crossing clear of in-cell met1. When routing ends, the router
+In-cell met1 runs on the block's met1 tracks (y = 0.51, 0.85, 1.19, 1.53
+and 1.87 um). Every li1 row has vias to the track it lies on or beside, and
+every poly contact pad has a via that joins the tracks at 0.85 and 1.19 um.
+A port's own met1 is written to the LEF in its PIN, and other nets' met1 as
+OBS. Every port keeps one pin crossing whose via pad, as the block's router
+would draw it, is clear of other nets' met1. When routing ends, the router
 walks every net from its first terminal through its li1, mcon and met1 and
 stops the build if a terminal is not reached or two nets touch. This is the
 synthesiser's own check and does not replace LVS.
@@ -269,9 +274,8 @@ skcell7t_c2r replaces the output inverter with a NOR2 of Z and RESET. While
 RESET is high Y is 0 and the feedback inverter pulls Z high unless A and B
 are both high, so every node is known when RESET falls. Its stacks are
 balanced (A is the outer device of the n stack, B of the p stack). The same
-arrangement in skcell7t_c2 does not compact, and the unbalanced one in
-skcell7t_c2r does not route, so both are kept as regression netlists
-(c2_balanced, c2r_outer) with their rows in signoff/pending.
+arrangement in skcell7t_c2 and the unbalanced one in skcell7t_c2r are kept
+as regression netlists (c2_balanced and c2r_outer, section 3).
 
 skcell7t_schmitt_inv is the six-device Schmitt inverter. Two series 0.51 um
 nfets and two series 0.80 um pfets form the inverter. The feedback nfet

@@ -376,9 +376,12 @@ concern are not built.
 
 The plan's routing model and the runs at the skew corners were changed
 after the full adder and six regression netlists failed to route, and
-concrete cases were worked through the change. The finding on the skew
-corners is listed below. The routing findings (DR-19 to DR-22) are added
-with the routing part, which is not built yet.
+concrete cases were worked through the change. The findings are listed
+below. DR-19 to DR-22 were found on the plan and DR-24 to DR-31 while the
+routing part was built and measured. The runs named are ``make regress``
+on 2 cores, the full set of library and regression netlists synthesised one
+process each, and sign-off of both configurations, all at commit e760ea3
+unless another commit is given.
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +392,52 @@ with the routing part, which is not built yet.
      - severity
      - fix
      - covered by
+   * - DR-19
+     - The budgets added up to 66 minutes on 2 cores once the regression,
+       regression sign-off and skew stages were added, and the regression
+       builds took 1136 s against 300 s, most of it spent on netlists that
+       did not route.
+     - CI past its limit
+     - The regression netlists are built by ``skcellsynth batch``, which
+       forks one worker per core after a single import (about 5.7 s of
+       interpreter start and import for each of 43 netlists before), with
+       the library's counted router limits. Router passes end after 6
+       passes without a new least count of contested elements, and compaction
+       is no longer a CP-SAT model (DR-25).
+     - ``make regress`` on 2 cores took 189 s (41 of 43 built); the stage
+       times of .ci/run
+   * - DR-20
+     - A via on a poly contact pad is centred at y = 1.02, midway between
+       tracks 0.85 and 1.19, and its met1 (0.905 to 1.135) lies within
+       spacing of both, so a wire on 1.19 past a via filed under 0.85
+       shorts, and a failure named no boundary.
+     - frames fail blindly, a possible short
+     - The pad's via is a node of its own that joins tracks 0.85 and 1.19 of
+       its own net and conflicts with other nets' wires on both within
+       0.285 um of its centre. The demand count and the room at every
+       column boundary and gate are counted before routing, and a failed
+       frame names the boundary or pad with most contested elements.
+     - tests/test_route.py (pad via with wires on both tracks, its joins);
+       tests/test_room.py (demand, room, the named boundary and gate);
+       regression sign-off drc and lvs
+   * - DR-21
+     - Via pads on neighbouring tracks are 0.11 um apart in y, so they clash
+       for any x offset under 0.377 um, and an input's pin crossing beside a
+       neighbouring via cannot take the block router's via.
+     - DRC failure in the cell or no pin access in the block
+     - Spacing across a corner is Euclidean in the router's conflict model
+       (DR-24), which gives the 0.38 um. A pin crossing's keepout is the
+       block router's via pad and is priced like any other met1 of its net.
+     - tests/test_route.py (via pads 0.375 and 0.38 um apart, pins kept
+       clear); regression sign-off drc; the routed block is not built yet
+   * - DR-22
+     - An input joined through the vias on its own pads had its pin
+       crossings under its own met1, which the LEF wrote as OBS.
+     - inputs unreachable in the block
+     - A port's own met1 is written into its PIN beside its li1. Only other
+       nets' met1 is OBS.
+     - tests/test_lef.py; sign-off lef of the library and the regression
+       set; the routed block is not built yet
    * - DR-23
      - The skew configuration includes the library's, so ``--only
        spec,faults`` runs every planted fault again, each of which rebuilds
@@ -404,6 +453,89 @@ with the routing part, which is not built yet.
        (budget 3 minutes) on a clean clone of commit 3e7d570, against
        140 s for the removed own bench runs and window check at commit
        e1cb43b
+   * - DR-24
+     - A Magic drc(full) run on two met1 rectangles 0.11 um apart in y
+       flagged met1.2 at an x gap of 0.085 um and not at 0.09 um, so Magic,
+       like the KLayout deck, measures across a corner in Euclidean
+       distance. The router required the full spacing on one axis, which
+       closed via sites and pin crossings that are legal.
+     - room lost in every cell
+     - apart() and the conflict model measure across a corner as the decks
+       do.
+     - tests/test_route.py (both sides of the limit, both orders);
+       regression sign-off drc on 41 netlists and the library
+   * - DR-25
+     - A profile of xor2_cmos spent 29.5 of 195 s of CPU in 62 CP-SAT solves
+       of the compaction, 0.4 to 0.6 s each. Every distance of the
+       compaction is a difference of two positions.
+     - synthesis time
+     - The compaction is the least solution of its difference constraints,
+       found by longest paths in at most one round per variable. A round
+       still improving after that is a positive cycle, which names the
+       straps on it.
+     - tests/test_compact.py (a solution by hand, the chain that sets the
+       width in both orders, a positive cycle, and every frame check)
+   * - DR-26
+     - With a strap for every contact off the rails, c2_balanced and dff_tg
+       could not be compacted at all, and most cells were wider than their
+       lower bound.
+     - cells refused or wide
+     - A strap on the chain of distances that sets the width, or on a cycle
+       that cannot hold, is dropped one at a time, and its net crosses the
+       channel in met1. When a frame fails, the straps dropped next to the
+       places it names come back before any gap is widened.
+     - tests/test_compact.py (straps that cannot fit, never wider, kept
+       straps); c2_balanced signed off at its lower bound of 12 sites
+   * - DR-27
+     - The plan says that widening adds no horizontal track, but it moves
+       pads away from a column boundary and so opens the channel rows
+       there. A room check on the compacted frame passed over dff_tg in a
+       frame whose rows were closed only by its pads.
+     - placements passed over that could route
+     - The room is counted on the placement: five met1 tracks, the two
+       channel rows, and the n, p and upper p rows unless a contact at the
+       boundary closes them; at a gate, the met1 tracks and the n, p and
+       upper p rows. Only a placement over that room is passed over.
+     - tests/test_room.py
+   * - DR-28
+     - The negotiation does not settle on tight frames: on failing frames the
+       count of contested elements wandered between about 100 and 500 for 40
+       to 150 passes, and relaxing li1 spacing (not met1) made 7 of 14 such
+       frames routable. The outcome on one frame changes with small changes
+       of the costs.
+     - cells wider than needed, full adders unrouted
+     - A frame gets 6 passes without a new least count, the history step is
+       3000, and a failed frame is widened beside every place with a
+       contested element, by 0.115 um doubled at each widening. Of the
+       settings tried on the full set, this one left the fewest netlists
+       without a layout (dff_tg and fa_tg).
+     - the full-set runs; the datasheet's synthesis tables
+   * - DR-29
+     - The Schmitt inverter's feedback devices put a VPWR contact in the n
+       row and a VGND contact in the p row of one column, and each had to
+       reach its rail across the channel in li1 or through a via to li1
+       beside the rail.
+     - wider cells
+     - met1 on the track next to a rail may drop onto the rail.
+     - skcell7t_schmitt_inv at 7 sites (8 at commit 8439e60); library
+       sign-off drc and lvs
+   * - DR-30
+     - rnd_mux2_fold was written with exit 0 and two licon.5c errors at the
+       second licon of a VPWR contact on a folded 0.75 um pfet: the
+       diffusion ran 0.055 um past it, and at the end of a diffusion the
+       side enclosure is only licon.5a's 0.04 um.
+     - DRC-dirty cell written
+     - A second licon needs licon.5c's 0.06 um of diffusion above it.
+     - regression sign-off drc on rnd_mux2_fold
+   * - DR-31
+     - A copy with the 1.19 um row moved to 0.595 um made the step costs of
+       vertical li1 negative, and the path trace followed a cycle of its
+       predecessor map without end.
+     - a build without end
+     - Step costs are distances, every node is expanded once, and a trace
+       that meets a node twice raises an error naming the net.
+     - tests/test_route.py (a planted cycle, a grid with negative steps,
+       and the moved-row copy built under a memory and time limit)
 
 6. Changes found by the decks in the first part
 ===============================================
@@ -438,8 +570,8 @@ template and the rule named, and no check was eased.
        nets could not all cross it.
      - n contacts sit at 0.43 um and p contacts at 1.61 um. A p contact off
        VPWR keeps one licon, which frees an li1 row at 2.03 um. met1 runs on
-       rows at 0.51, 0.85, 1.19, 1.61 and 1.93 um, with mcon on the pin rows,
-       stacked on p contacts and at 0.51 um on n contacts.
+       the block's tracks at 0.51, 0.85, 1.19, 1.53 and 1.87 um, with vias
+       from every li1 row and every poly contact pad (section 5).
    * - transmission-gate XOR
      - Every input must drive gates only, so B cannot feed a transmission
        gate directly.

@@ -66,29 +66,45 @@ def test_rails_never_cross():
 # Room
 # ----------------------------------------------------------------------------
 
-def boundary_crowd():
-    """Eight gate nets cross the middle boundary, where VGND and VPWR
-    contacts close the n, p and upper p rows: five met1 tracks and two
-    channel rows, seven in all."""
-    gates = [f"G{i}" for i in range(8)]
-    left = [unique(gate, index) for index, gate in enumerate(gates)]
-    right = [unique(gate, index + 8) for index, gate in enumerate(gates)]
-    left[-1] = column(gates[-1], ("a7", "VGND"), ("c7", "VPWR"), 7)
-    right[0] = column(gates[0], ("VGND", "b8"), ("VPWR", "d8"), 8)
+def chain(gates, first=0, n_ends=None, p_ends=None):
+    """Columns on one diffusion run per row whose inner junction nets join
+    two fingers only, so only the run's ends are contacted."""
+    count = len(gates)
+    n_nets = [f"n{first + i}" for i in range(count + 1)]
+    p_nets = [f"p{first + i}" for i in range(count + 1)]
+    if n_ends:
+        n_nets[0], n_nets[-1] = n_ends
+    if p_ends:
+        p_nets[0], p_nets[-1] = p_ends
+    return [column(gate, (n_nets[i], n_nets[i + 1]), (p_nets[i], p_nets[i + 1]), first + i)
+            for i, gate in enumerate(gates)]
+
+
+def boundary_crowd(count=8):
+    """count gate nets cross the middle boundary, where a shared VGND and
+    a shared VPWR contact close the n, p and upper p rows: five met1
+    tracks and two channel rows, seven in all."""
+    gates = [f"G{i}" for i in range(count)]
+    left = chain(gates, 0, n_ends=("e0", "VGND"), p_ends=("f0", "VPWR"))
+    right = chain(gates, 100, n_ends=("VGND", "e1"), p_ends=("VPWR", "f1"))
     return placement(left + right)
 
 
 def gate_crowd():
-    """Nine gate nets cross the gate of column 9, whose neighbours share
-    uncontacted diffusion with it: the gate has the five met1 tracks and
-    the n, p and upper p rows, eight in all."""
+    """Nine gate nets cross the gate of column 9 inside one run: the gate
+    has the five met1 tracks and the n, p and upper p rows, eight in all,
+    and the boundaries beside it have ten."""
     gates = [f"G{i}" for i in range(9)]
-    left = [unique(gate, index) for index, gate in enumerate(gates)]
-    right = [unique(gate, index + 10) for index, gate in enumerate(gates)]
-    left[-1] = column(gates[-1], ("a8", "m1"), ("c8", "q1"), 8)
-    middle = column("X", ("m1", "m2"), ("q1", "q2"), 9)
-    right[0] = column(gates[0], ("m2", "b10"), ("q2", "d10"), 10)
-    return placement(left + [middle] + right)
+    return placement(chain(gates + ["X"] + gates))
+
+
+def lone_gate_crowd():
+    """Six gate nets cross column 6, a run of its own whose end contacts
+    (VGND and a, b and VPWR) close the n, p and upper p rows there: five
+    tracks."""
+    gates = [f"G{i}" for i in range(6)]
+    lone = column("X", ("VGND", "a"), ("b", "VPWR"), 50)
+    return placement(chain(gates, 0) + [lone] + chain(gates, 100))
 
 
 def test_boundary_room_by_hand():
@@ -96,6 +112,8 @@ def test_boundary_room_by_hand():
     tracks, nets = room["boundary", 7]
     assert tracks == 7 and len(nets) == 8
     tracks, nets = room["boundary", 6]
+    assert tracks == 10 and len(nets) == 7
+    tracks, nets = room["gate", 7]
     assert tracks == 8 and len(nets) == 7
 
 
@@ -104,17 +122,30 @@ def test_boundary_over_its_room_is_named():
     assert (kind, index, tracks, len(nets)) == ("boundary", 7, 7, 8)
 
 
+def test_room_one_short_of_the_limit_passes():
+    assert check_room("fits", boundary_crowd(7), []) is None
+
+
 def test_gate_over_its_room_is_named():
     room = {(kind, index): (tracks, nets) for kind, index, tracks, nets in track_room(gate_crowd(), [])}
     assert room["boundary", 8][0] == 10 and len(room["boundary", 8][1]) == 9
     assert check_room("crowd", gate_crowd(), []) == ("gate", 9, 8, set(f"G{i}" for i in range(9)))
 
 
-def test_room_one_short_of_the_limit_passes():
-    # drop one crossing net from each crowd: both fit
-    columns = boundary_crowd().columns
-    fewer = columns[:7] + columns[8:15]
-    assert check_room("fits", placement(fewer), []) is None
+def test_end_contacts_close_the_rows_at_their_gate():
+    room = {(kind, index): (tracks, nets) for kind, index, tracks, nets in track_room(lone_gate_crowd(), [])}
+    assert room["gate", 6] == (5, set(f"G{i}" for i in range(6)))
+    assert check_room("crowd", lone_gate_crowd(), [])[:3] == ("gate", 6, 5)
+
+
+def test_group_gate_keeps_the_channel_rows():
+    # the two X columns share one pad; the room at each of their gates
+    # counts the channel rows, since the pad may lie at the other gate
+    gates = [f"G{i}" for i in range(3)]
+    columns = chain(gates + ["X", "X"] + gates)
+    room = {(kind, index): tracks for kind, index, tracks, _ in track_room(placement(columns), [])}
+    assert room["gate", 3] == room["gate", 4] == 10
+    assert room["gate", 2] == 8
 
 
 def test_passed_over_without_a_router_run():
@@ -125,7 +156,7 @@ def test_passed_over_without_a_router_run():
 
     netlist = SimpleNamespace(name="crowd", signal_ports=lambda: [])
     budget = build_module.Budget(3)
-    with pytest.raises(RouteError, match="must cross the gate of column 9, which has 8 tracks") as error:
+    with pytest.raises(RouteError, match="9 nets .* must cross the gate of column 9, which has 8 tracks") as error:
         build_module._compact_and_route(netlist, gate_crowd(), budget=budget)
     assert error.value.passed_over
     assert budget.used == 0

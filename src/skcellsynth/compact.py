@@ -400,30 +400,49 @@ MET1_TRACKS = 5
 def track_room(placement, ports):
     """Horizontal tracks at every column boundary and every gate that no
     widening of the frame can add to, as (kind, index, tracks, nets that
-    must cross). Every boundary has the five met1 tracks and the two
-    channel rows, which widening can clear of pads. The n and p rows are
-    closed where a contact sits at the boundary, and the row above the p
-    contacts where that contact is VPWR's, whose li1 climbs to the rail.
-    At a gate the channel rows belong to its pad and the n and p rows stay
-    open, since widening moves the contacts on both sides away."""
+    must cross). Every place has the five met1 tracks. A boundary also has
+    the two channel rows, which widening can clear of pads. The n and p
+    rows are closed by a contact of another net where it cannot move off
+    the place: at a boundary, any contact there; at a gate, the contact at
+    the end of a run that the gate starts or ends, which always sits
+    0.215 um from it, and the channel rows belong to the gate's pad unless
+    the pad serves a group of gates. The row above the p contacts is closed
+    the same way by a VPWR contact, whose li1 climbs to the rail. A row
+    closed only by one crossing net counts for it."""
     spans = _spans(placement)
-    contacts = {}
+    at_boundary, beside_gate = {}, {}
     for row, left, right, net, contacted in junctions(placement, ports):
-        if contacted:
-            position = 2 * left + 2 if left is not None else 2 * right
-            contacts.setdefault(position, set()).add((row, net))
+        if not contacted:
+            continue
+        position = 2 * left + 2 if left is not None else 2 * right
+        at_boundary.setdefault(position, []).append((row, net))
+        # the contact at either end of a run sits 0.215 um from its gate
+        if left is None:
+            beside_gate.setdefault(right, []).append((row, net))
+        elif right is None:
+            beside_gate.setdefault(left, []).append((row, net))
+
+    def rows_open(closing, crossing):
+        tracks = 0
+        for row in ("n", "p", "upper"):
+            nets = {net for contact_row, net in closing
+                    if contact_row == row or (row == "upper" and contact_row == "p" and net == "VPWR")}
+            if not nets or (len(nets) == 1 and nets <= crossing):
+                tracks += 1
+        return tracks
+
     room = []
     for boundary in range(len(placement.columns) - 1):
         position = 2 * boundary + 2
-        at = contacts.get(position, set())
-        tracks = MET1_TRACKS + 2
-        tracks += not any(row == "n" for row, _ in at)
-        tracks += not any(row == "p" for row, _ in at)
-        tracks += ("p", "VPWR") not in at
-        room.append(("boundary", boundary, tracks, crossing_at(spans, position)))
+        crossing = crossing_at(spans, position)
+        tracks = MET1_TRACKS + 2 + rows_open(at_boundary.get(position, []), crossing)
+        room.append(("boundary", boundary, tracks, crossing))
+    grouped = {index for group in pad_groups(placement) if len(group) > 1 for index in group}
     for index, column in enumerate(placement.columns):
-        nets = crossing_at(spans, 2 * index + 1) - {column.gate}
-        room.append(("gate", index, MET1_TRACKS + 3, nets))
+        crossing = crossing_at(spans, 2 * index + 1) - {column.gate}
+        # the pad of a group may lie at another of its gates
+        tracks = MET1_TRACKS + 2 * (index in grouped) + rows_open(beside_gate.get(index, []), crossing)
+        room.append(("gate", index, tracks, crossing))
     return room
 
 
