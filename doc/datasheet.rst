@@ -111,17 +111,17 @@ The cells built so far are listed below with their width beside the nearest
 sky130_fd_sc_hd cell. The skcell7t row is 2.38 um high and the kit's is
 2.72 um, so the area ratio is lower than the site ratio. Widths and areas
 come from ``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of
-.ci/run at commit c8ae0b5 (figures area_um2, sites_* and area_ratio_*).
+.ci/run at commit 8377ac8 (figures area_um2, sites_* and area_ratio_*).
 
 ====================  =====  ==========  ===============  =========  ===========
 cell                  sites  area (um2)  kit cell         kit sites  area ratio
 ====================  =====  ==========  ===============  =========  ===========
 skcell7t_inv_x1       3      3.2844      inv_1            3          0.875
 skcell7t_xor2_tg      12     13.138      xor2_1           7          1.5
-skcell7t_latn         12     13.138      dlxtn_1          12         0.875
+skcell7t_latn         11     12.043      dlxtn_1          12         0.802
 skcell7t_c2           12     13.138      none             -          -
-skcell7t_c2r          15     16.422      none             -          -
-skcell7t_schmitt_inv  8      8.7584      none             -          -
+skcell7t_c2r          13     14.232      none             -          -
+skcell7t_schmitt_inv  7      7.6636      none             -          -
 skcell7t_tap          2      2.1896      tapvpwrvgnd_1    1          (not compared)
 skcell7t_fill_x1      1      1.0948      fill_1           1          (not compared)
 skcell7t_fill_x2      2      2.1896      fill_2           2          (not compared)
@@ -129,13 +129,13 @@ skcell7t_fill_x2      2      2.1896      fill_2           2          (not compar
 
 skcell7t_xor2_tg is wider than the kit's cell for three reasons. Every input
 drives gates only, so B is buffered before the transmission gates and the
-cell has 12 devices in 6 columns. Most columns have li1 straps across the
-channel on both sides, and each poly contact pad keeps 0.34 um from them.
-The placer also ranks the diffusion breaks first, as use case 1 requires,
-and the least count of 2 breaks needs 6 pads. With the cut boundaries
-ranked first the cell had 3 breaks and 5 pads and was 11 sites wide. Its
-lower bound, the least compaction without straps over its tied placements,
-is 9 sites.
+cell has 12 devices in 6 columns. The placer ranks the diffusion breaks
+first, as use case 1 requires, and the least count of 2 breaks needs 6
+poly contact pads, each of which closes both channel rows over 0.34 um on
+either side. The compaction can reach 9 sites, its lower bound, by taking
+the channel crossings into met1, but the frames narrower than 12 sites do
+not route (section 2.2). skcell7t_latn is one site and skcell7t_c2r two
+sites narrower than at commit 8439e60, and skcell7t_schmitt_inv one.
 
 2.2 Placement and synthesis
 ---------------------------
@@ -162,56 +162,57 @@ expanded states. It is held to plain enumeration on netlists of up to 6
 columns by tests/test_place_exact.py, which also holds the placer's break
 count to it on every library and regression netlist (use case 1).
 
-The table below gives the placement of each library cell with logic. The
-rows of skcell7t_xor2_tg and skcell7t_inv_x1 are from ``make bench`` at
-commit 04004ef, and those of the four sequential and ratioed cells from
-``.venv/bin/python scripts/bench_synth.py`` on their four netlists at commit
-c8ae0b5, with the cut boundaries and pads from the reports of ``make`` at
-that commit. Least is the exact reference's count. Ties is the number of
-tied placements listed, and tried is how many of them the build sent to
-the router.
+The table below gives the placement of each library cell with logic, from
+the cells' reports of ``make`` and from ``make bench`` (the least count of
+the exact reference), both at commit 8377ac8. The bench was run as
+scripts/bench_synth.py on the netlists of ``make bench``, pinned to one
+core with taskset on an otherwise idle machine. Ties is the number of tied
+placements listed, tried is how many of them the build sent to the router,
+and demand is the most nets that must cross one column boundary in the
+placement kept.
 
-====================  =======  =======  ======  =====  ==========  ====  ====  ======
-cell                  devices  columns  breaks  least  boundaries  pads  ties  tried
-====================  =======  =======  ======  =====  ==========  ====  ====  ======
-skcell7t_xor2_tg      12       6        2       2      2           6     4     2
-skcell7t_inv_x1       2        1        0       0      0           1     2     1
-skcell7t_latn         12       6        2       2      2           6     4     1
-skcell7t_c2           12       11       1       1      1           4     1     1
-skcell7t_c2r          14       12       1       1      1           6     1     1
-skcell7t_schmitt_inv  6        4        1       1      1           3     8     3
-====================  =======  =======  ======  =====  ==========  ====  ====  ======
+====================  =======  =======  ======  =====  ==========  ====  ====  =====  ======
+cell                  devices  columns  breaks  least  boundaries  pads  ties  tried  demand
+====================  =======  =======  ======  =====  ==========  ====  ====  =====  ======
+skcell7t_xor2_tg      12       6        2       2      2           6     4     4      3
+skcell7t_inv_x1       2        1        0       0      0           1     2     1      0
+skcell7t_latn         12       6        2       2      2           6     4     4      3
+skcell7t_c2           12       11       1       1      1           4     1     1      4
+skcell7t_c2r          14       12       1       1      1           6     1     1      3
+skcell7t_schmitt_inv  6        4        1       1      1           3     8     8      3
+====================  =======  =======  ======  =====  ==========  ====  ====  =====  ======
 
 Every term of every cell was proved least (status OPTIMAL), and all ties
-were listed. The widths and CPU times of the same runs are given below. The
-times are of ``skcellsynth.build.synthesise()``, one run, imports excluded
-(importing skcellsynth and gdsfactory took a further 5.5 s). The nets with
-met1 come from the cells' reports of ``make`` at commit 52f5676 for the
-first two cells and at commit c8ae0b5 for the others.
+were listed. The widths and CPU times are given below, from the same runs.
+The times are of ``skcellsynth.build.synthesise()``, one run on one core,
+imports excluded (importing skcellsynth and gdsfactory took a further
+6.1 s).
 
 ====================  =====  ===========  ==============================  =========  =========  =======
 cell                  sites  lower bound  nets with met1                  place (s)  exact (s)  CPU (s)
 ====================  =====  ===========  ==============================  =========  =========  =======
-skcell7t_xor2_tg      12     9            A, AN, BB, BN, Z                1.55       0.01       12.90
-skcell7t_inv_x1       3      3            none                            0.01       0.00       0.15
-skcell7t_latn         12     10           DN, G, GATE_N, Q_N, S, X        1.09       0.01       6.85
-skcell7t_c2           12     12           P1, Y, Z                        1.89       0.02       3.49
-skcell7t_c2r          15     13           B, P1                           6.90       0.05       9.33
-skcell7t_schmitt_inv  8      6            A, W, Y                         0.40       0.00       41.57
+skcell7t_xor2_tg      12     9            A, AN, BB, Z                    1.25       0.01       5.58
+skcell7t_inv_x1       3      3            none                            0.01       0.00       0.10
+skcell7t_latn         11     10           G, GATE_N, Q_N, S, X            0.93       0.01       9.96
+skcell7t_c2           12     12           P1, Y, Z                        1.96       0.04       2.94
+skcell7t_c2r          13     13           B, P1, Y                        8.96       0.08       10.19
+skcell7t_schmitt_inv  7      6            A, W, X, Y                      0.48       0.00       12.40
 skcell7t_tap          2      -            none                            -          -          0.00
 skcell7t_fill_x1      1      -            none                            -          -          0.00
 skcell7t_fill_x2      2      -            none                            -          -          0.00
 ====================  =====  ===========  ==============================  =========  =========  =======
 
-Of the eight placements of skcell7t_xor2_tg with 2 breaks (the four ties
-and their mirror images), each routed alone with up to six widened frames,
-four route at 12 sites, two at 13 and two do not route (a script run at
-commit 42a2fa0, not kept). skcell7t_xor2_tg and skcell7t_schmitt_inv miss
-the synthesis target of 10 s of CPU, nearly all of it in routing, and
-signoff/pending lists them. Five of the Schmitt inverter's eight ties
-cannot be compacted (the compaction model is infeasible). The other three do not route in their unwidened frames, and all
-three route in widened frames, which take 17 router runs in all. The
-narrowest, 8 sites, is kept.
+skcell7t_c2r and skcell7t_schmitt_inv miss the synthesis target of 10 s of
+CPU in this run (10.19 and 12.40 s), and skcell7t_latn meets it by 0.04 s.
+``make bench`` at commit e760ea3, whose synthesiser builds these cells
+alike, gave 7.50, 8.72 and 7.34 s for the same three cells, so times on
+this machine vary by up to about 40 % from run to run. At commit 04004ef
+skcell7t_xor2_tg took 12.90 s, and at commit c8ae0b5 skcell7t_schmitt_inv
+took 41.57 s, nearly all of it in routing. All four ties of
+skcell7t_xor2_tg route, and the narrowest, 12 sites, is kept. All eight
+ties of skcell7t_schmitt_inv compact now that a strap that costs width is
+dropped, and the narrowest that routes is 7 sites against a lower bound
+of 6.
 
 In-cell met1 runs on the block's met1 tracks (y = 0.51, 0.85, 1.19, 1.53
 and 1.87 um). Every li1 row has vias to the track it lies on or beside, and
@@ -310,7 +311,7 @@ takes the upper and lower thresholds where Y crosses VDD/2. A .dc sweep is
 not used, because in sign-off's simulator set-up every sweep point was
 solved again from gmin stepping and landed on the other branch of the loop.
 The table below gives the thresholds and hysteresis from the skew run in the
-``make test`` stage of .ci/run at commit 3e7d570 (hysteresis from
+``make test`` stage of .ci/run at commit 8377ac8 (hysteresis from
 spec/values.csv, thresholds from the bench's run.log at each corner). The
 last column is the hysteresis with the feedback nfet at half width (one
 0.42 um finger), from the faults item of ``signoff run
@@ -320,16 +321,17 @@ and ss only.
 ================  ===============  ===============  ==============  =====================
 corner            upper (V)        lower (V)        hysteresis (V)  at half width (V)
 ================  ===============  ===============  ==============  =====================
-tt_025C_1v80      1.247            0.629            0.618           0.536
-ss_100C_1v60      1.110            0.604            0.506           0.448
-sf_n40C_1v60      1.113            0.425            0.688           not run
-fs_n40C_1v60      1.172            0.542            0.629           not run
+tt_025C_1v80      1.246            0.630            0.616           0.534
+ss_100C_1v60      1.110            0.605            0.505           0.447
+sf_n40C_1v60      1.111            0.428            0.683           not run
+fs_n40C_1v60      1.170            0.545            0.625           not run
 ================  ===============  ===============  ==============  =====================
 
 The hysteresis is least at ss_100C_1v60, and there the window between the
-half-width device and the design runs from 0.448 to 0.506 V. The datasheet
-hysteresis is its middle, **0.477 V**, which the row schmitt_hysteresis of
-signoff/skcell7t.toml holds at every corner of the skew run. The window is
+half-width device and the design runs from 0.447 to 0.505 V. The datasheet
+hysteresis, **0.477 V**, lies near its middle (set from the window of 0.448
+to 0.506 V at commit 3e7d570), and the row schmitt_hysteresis of
+signoff/skcell7t.toml holds it at every corner of the skew run. The window is
 judged from both sides by sign-off. The row fails when the design falls
 below 0.477 V at any corner, and the faults item fails unless the half-width
 copy falls below it, which it does at ss_100C_1v60 only. At sf and fs the
@@ -348,10 +350,10 @@ the same commit.
 ================  ==========  ==========  ===========  ===========  =============
 corner            c2 rise     c2 fall     c2r rise     c2r fall     c2r RESET
 ================  ==========  ==========  ===========  ===========  =============
-tt_025C_1v80      188 ps      139 ps      260 ps       160 ps       65 ps
-ss_100C_1v60      293 ps      194 ps      387 ps       222 ps       97 ps
-sf_n40C_1v60      226 ps      264 ps      389 ps       304 ps       59 ps
-fs_n40C_1v60      239 ps      169 ps      329 ps       193 ps       82 ps
+tt_025C_1v80      190 ps      140 ps      259 ps       159 ps       65 ps
+ss_100C_1v60      296 ps      196 ps      383 ps       221 ps       97 ps
+sf_n40C_1v60      229 ps      266 ps      389 ps       300 ps       60 ps
+fs_n40C_1v60      242 ps      170 ps      326 ps       192 ps       82 ps
 limit             450 ps      450 ps      450 ps       450 ps       150 ps
 ================  ==========  ==========  ===========  ===========  =============
 
@@ -367,87 +369,95 @@ the shapes of an ordinary library. They are kept in tests/cases/regress/ and
 signed off for drc, lvs and lef only, by ``signoff run
 signoff/regress.toml --only drc,lvs,lef``. The table below gives each
 netlist's width, lower bound, break count, ties, the ties routed (tried)
-and CPU time from ``make bench`` at commit 04004ef, except the last six
-rows. Every break count equals the exact reference's least in the same
-run, and the netlists without a layout show the least. The sign-off result
-is from the ``make test`` stage of .ci/run at commit c8ae0b5, which ended
-SIGNOFF PARTIAL (only drc, lvs and lef are run) with every failing item
-listed in signoff/pending.
+and CPU time. Widths, bounds and tried come from the reports of ``make
+regress`` in the ``make test`` stage of .ci/run at commit 8377ac8, and the
+CPU times from ``make bench`` at the same commit. Every break count equals
+the exact reference's least in the same run, and the netlists without a
+layout show the least. The sign-off result is from the same stage, which
+ended SIGNOFF PARTIAL (only drc, lvs and lef are run) with every failing
+item listed in signoff/pending.
 
-=============  =========================================  =====  =====  ======  ====  =====  =======  =============
-netlist        shape                                      sites  bound  breaks  ties  tried  CPU (s)  drc, lvs, lef
-=============  =========================================  =====  =====  ======  ====  =====  =======  =============
-nand2          two series nfets                           4      3      0       2     1      0.61     pass
-nand3          three series nfets                         5      4      0       2     1      1.03     pass
-nand4          four series nfets                          7      5      0       2     1      1.29     pass
-nor2           two series pfets                           4      3      0       2     1      0.45     pass
-nor3           three series pfets                         5      4      0       2     1      0.89     pass
-nor4           four series pfets, each folded             15     9      0       6     6      132.05   pass
-aoi21          series-parallel stacks                     6      4      0       2     1      2.15     pass
-oai21          series-parallel stacks                     6      4      0       2     1      1.30     pass
-aoi22          two series pairs in parallel               7      5      0       4     3      6.18     pass
-a31oi          three-high stack beside one device         7      5      0       2     1      2.98     pass
-o2bb2ai        inverted inputs into an OAI                9      7      1       10    1      8.52     pass
-aoi222         three series pairs, pfets folded           16     13     1       16    3      41.53    pass
-xor2_cmos      static XOR with input inverters            12     9      1       7     5      93.81    pass
-xnor2_cmos     static XNOR with input inverters           none   -      1       -     -      failed   no layout
-inv_par_n      two parallel nfets on VGND                 3      3      0       4     1      0.05     pass
-inv_par_mixed  parallel nfets of unequal width            4      4      0       8     1      0.22     pass
-inv_m2         devices with m = 2                         3      3      0       4     1      0.08     pass
-nor2_m3        devices with m = 3                         8      7      0       2     1      0.43     pass
-nor2_m4        devices with m = 4                         10     9      0       2     1      0.84     pass
-inv_fold_n     nfet folded into two fingers               3      3      0       4     1      0.06     pass
-inv_p3         pfet folded into three fingers             4      4      0       2     1      0.08     pass
-inv_p0p42      pfet of 0.42 um, the narrowest accepted    3      3      0       2     1      0.14     pass
-nand2_fold     series nfets, each folded in two           6      5      0       2     1      0.31     pass
-nand3_fold_n   more n fingers than p fingers per gate     9      7      0       4     1      6.30     pass
-nand3_taper    stacks of tapered widths                   5      5      0       2     1      1.11     pass
-buf_fold       two stages, the second folded              5      5      0       1     1      0.30     pass
-buf_x4         output stage of four fingers               7      6      0       1     1      0.39     pass
-latch_tg       transmission-gate latch                    12     10     2       4     1      4.10     pass
-sr_nand        cross-coupled NAND2 pair                   7      5      0       1     1      1.30     pass
-dff_tg         transmission-gate flip-flop                none   -      6       -     -      failed   no layout
-maj_mirror     mirror majority gate                       9      7      0       2     2      16.18    pass
-inv_clocked    clocked inverter                           7      6      1       4     1      1.33     pass
-mux2i          two clocked inverters on one output        10     9      2       14    1      8.76     pass
-fa_tg          transmission-gate full adder, 30 devices   none   -      6       -     -      failed   no layout
-fa_mirror      mirror full adder, 28 devices              none   -      2       -     -      failed   no layout
-inv_weak       three same-gate devices in series per row  4      4      0       2     1      0.20     pass
-c3             three-input C-element, stacked keeper      21     11     1       8     6      260.48   pass
-schmitt_buf    Schmitt stage and output inverter          10     7      1       8     4      98.89    pass
-latch_loop     latch whose feedback gate is fed by Q_N    12     11     3       2     2      8.02     pass
-c2_balanced    C-element with balanced stacks             none   -      1       -     -      failed   no layout
-c2r_outer      reset C-element, A outer in both stacks    none   -      1       -     -      failed   no layout
-=============  =========================================  =====  =====  ======  ====  =====  =======  =============
+==============  ===========================================  =====  =====  ======  ====  =====  =======  =============
+netlist         shape                                        sites  bound  breaks  ties  tried  CPU (s)  drc, lvs, lef
+==============  ===========================================  =====  =====  ======  ====  =====  =======  =============
+a31oi           three-high stack beside one device           5      5      0       2     1      0.35     pass
+aoi21           series-parallel stacks                       4      4      0       2     1      0.30     pass
+aoi22           two series pairs in parallel                 5      5      0       4     1      0.54     pass
+aoi222          three series pairs, pfets folded             13     13     1       16    5      27.88    pass
+buf_fold        two stages, the second folded                5      5      0       1     1      0.29     pass
+buf_x4          output stage of four fingers                 6      6      0       1     1      0.43     pass
+c2_balanced     C-element with balanced stacks               12     12     1       1     1      3.59     pass
+c2r_outer       reset C-element, A outer in both stacks      25     13     0       1     1      7.31     pass
+c3              three-input C-element, stacked keeper        14     11     1       8     8      41.80    pass
+dff_tg          transmission-gate flip-flop                  none   -      6       1     -      failed   no layout
+fa_mirror       mirror full adder, 28 devices                31     16     2       16    16     129.74   pass
+fa_tg           transmission-gate full adder, 30 devices     none   -      6       2     -      failed   no layout
+inv_clocked     clocked inverter                             6      6      1       4     1      0.60     pass
+inv_fold_n      nfet folded into two fingers                 3      3      0       4     1      0.17     pass
+inv_m2          devices with m = 2                           3      3      0       4     1      0.10     pass
+inv_p0p42       pfet of 0.42 um, the narrowest accepted      3      3      0       2     1      0.11     pass
+inv_p3          pfet folded into three fingers               4      4      0       2     1      0.22     pass
+inv_par_mixed   parallel nfets of unequal width              4      4      0       8     1      0.23     pass
+inv_par_n       two parallel nfets on VGND                   3      3      0       4     1      0.14     pass
+inv_weak        three same-gate devices in series per row    4      4      0       2     1      0.27     pass
+latch_loop      latch whose feedback gate is fed by Q_N      12     11     3       2     2      8.25     pass
+latch_tg        transmission-gate latch                      11     10     2       4     4      9.66     pass
+maj_mirror      mirror majority gate                         9      7      0       2     2      4.98     pass
+mux2i           two clocked inverters on one output          9      9      2       14    1      1.74     pass
+nand2           two series nfets                             3      3      0       2     1      0.15     pass
+nand2_fold      series nfets, each folded in two             5      5      0       2     1      0.33     pass
+nand3           three series nfets                           4      4      0       2     1      0.28     pass
+nand3_fold_n    more n fingers than p fingers per gate       7      7      0       4     3      2.51     pass
+nand3_taper     stacks of tapered widths                     5      5      0       2     1      0.32     pass
+nand4           four series nfets                            5      5      0       2     1      0.41     pass
+nor2            two series pfets                             3      3      0       2     1      0.15     pass
+nor2_m3         devices with m = 3                           7      7      0       2     1      0.71     pass
+nor2_m4         devices with m = 4                           9      9      0       2     1      1.26     pass
+nor3            three series pfets                           4      4      0       2     1      0.30     pass
+nor4            four series pfets, each folded               11     9      0       6     6      25.13    pass
+o2bb2ai         inverted inputs into an OAI                  7      7      1       10    1      1.28     pass
+oai21           series-parallel stacks                       4      4      0       2     1      0.29     pass
+rnd_latch_fold  clocked latch, folded devices (random draw)  14     14     2       2     1      9.11     pass
+rnd_mux2_fold   multiplexer, a folded pfet (random draw)     12     11     3       2     2      6.72     pass
+schmitt_buf     Schmitt stage and output inverter            12     7      1       8     8      18.10    pass
+sr_nand         cross-coupled NAND2 pair                     7      5      0       1     1      0.86     pass
+xnor2_cmos      static XNOR with input inverters             14     9      1       2     2      9.72     pass
+xor2_cmos       static XOR with input inverters              9      9      1       7     3      4.16     pass
+==============  ===========================================  =====  =====  ======  ====  =====  =======  =============
 
-The last six rows carry the shapes of the sequential and ratioed cells.
-They come from the reports of ``make regress`` at commit c8ae0b5 (CPU time
-of each build, several builds at a time on separate cores), and their
-break counts equal the exact reference's in tests/test_place_exact.py.
-The same run gave every older netlist the width listed above. c3 is sized
-for tt only, and at sf, 1.60 V and -40 C its keeper holds Z at 0.26 V in a
-schematic deck run with ``ngspice -b``. A variant with four keeper nfets,
-which flips there, did not route in ``skcellsynth build``. Both runs were
-made by a helper on the working sources before commit c8ae0b5,
-and are not kept.
+Two netlists have no layout, and each stands in signoff/pending with its
+reason. Both placements of fa_tg need 6 horizontal tracks at a gate that
+has 5, where the contacts at the ends of the runs beside the gate close
+the n, p and upper p rows, so the build passes them over without a router
+run. The one placement of dff_tg that the placer lists needs 7 tracks at
+the boundary between columns 3 and 4, exactly the room there, and does not
+route in any of its six frames. Both reach the placer's work limit on the
+cut boundaries and pads (status FEASIBLE).
 
-Every netlist that routes passes drc, lvs and lef, and every placement was
-proved least in all three terms. Six netlists have no layout, and each
-stands in signoff/pending with its reason. c2_balanced cannot be compacted,
-and c2r_outer does not route within its 36 router runs. The flip-flop dff_tg and the
-30-device adder fa_tg reach the placer's work limit on the cut boundaries
-and pads (status FEASIBLE). The one placement of dff_tg that was listed
-cannot be compacted, because a poly contact pad finds no room between the
-straps around it. fa_tg, fa_mirror and xnor2_cmos do not route within the
-cell's 36 router runs. nor4, xor2_cmos, aoi222 and maj_mirror miss the
-synthesis target of 10 s of CPU, nearly all of it in routing.
+The routing model of section 2.2 changed the widths against
+scripts/bench_synth.py at commit 8439e60 (one process per netlist, six at a
+time on 8 cores, output not kept). The
+netlists without a layout then were c2_balanced, c2r_outer, dff_tg, fa_tg,
+fa_mirror and xnor2_cmos, and rnd_latch_fold did not route either. Of the
+rest, 22 are narrower now, most of them at their lower bound (nor4 by 4
+sites, aoi222 by 3, xor2_cmos by 3, c3 by 7), 13 are as wide as before,
+and one is wider:
+schmitt_buf takes 12 sites against 10, because the router does not settle
+on its frames of 10 and 11 sites (design review, DR-28). The mirror adder
+fa_mirror routes at 31 sites against a lower bound of 16, after most of its
+frames fail, and c2r_outer at 25 against 13.
 
-Ranking the breaks first changed the widths of nine netlists against
-``make bench`` at commit b8ddee4, where the cut boundaries were ranked first.
-aoi22, o2bb2ai, mux2i, nor3 and inv_p3 are one site narrower and aoi222 is
-9 sites narrower. xor2_cmos and latch_tg are one site wider, and xnor2_cmos, which
-was 10 sites wide, no longer routes. The mirror adder fa_mirror joined the
-set once the placer chose the pairing inside its search.
+c3 is sized for tt only, and at sf, 1.60 V and -40 C its keeper holds Z at
+0.26 V in a schematic deck run with ``ngspice -b``. A variant with four
+keeper nfets, which flips there, did not route in ``skcellsynth build``
+before the routing model of section 2.2. Both runs were made on the working
+sources before commit c8ae0b5 and are not kept.
+
+nor4, aoi222, c3, fa_mirror and schmitt_buf miss the synthesis target of
+10 s of CPU in this run, and xnor2_cmos (9.72 s) meets it narrowly. aoi222,
+fa_mirror, fa_tg and dff_tg spend most of their time in placement, and the
+placement of fa_mirror took 64.7 s. The misses are listed in
+signoff/pending.
 
 The netlists nand2, nand3,
 nor2, nor3, aoi21, oai21, aoi22, inv_par_n, inv_m2, inv_fold_n, nand2_fold,
@@ -460,7 +470,7 @@ function of the others was not simulated.
 ==================
 
 ``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of .ci/run
-at commit 3e7d570 ended SIGNOFF OPEN.
+at commit 8377ac8 ended SIGNOFF OPEN.
 The items that were run and passed are listed below, with what each leaves
 out as sign-off itself notes.
 

@@ -378,10 +378,9 @@ The plan's routing model and the runs at the skew corners were changed
 after the full adder and six regression netlists failed to route, and
 concrete cases were worked through the change. The findings are listed
 below. DR-19 to DR-22 were found on the plan and DR-24 to DR-31 while the
-routing part was built and measured. The runs named are ``make regress``
-on 2 cores, the full set of library and regression netlists synthesised one
-process each, and sign-off of both configurations, all at commit e760ea3
-unless another commit is given.
+routing part was built and measured. The full-set runs named below
+synthesised every library and regression netlist, one process each, on the
+working sources between commits 8439e60 and 8377ac8, and are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -404,8 +403,10 @@ unless another commit is given.
        the library's counted router limits. Router passes end after 6
        passes without a new least count of contested elements, and compaction
        is no longer a CP-SAT model (DR-25).
-     - ``make regress`` on 2 cores took 189 s (41 of 43 built); the stage
-       times of .ci/run
+     - .ci/run on a clean clone on 2 cores at commit 8377ac8: regression
+       builds 217 s (budget 5 minutes), regression sign-off 31 s (budget 1
+       minute), pytest 175 s, cells 95 s, the whole run 698 s, against
+       789 s, 19 s and 1237 s at commit 8439e60
    * - DR-20
      - A via on a poly contact pad is centred at y = 1.02, midway between
        tracks 0.85 and 1.19, and its met1 (0.905 to 1.135) lies within
@@ -465,7 +466,8 @@ unless another commit is given.
      - tests/test_route.py (both sides of the limit, both orders);
        regression sign-off drc on 41 netlists and the library
    * - DR-25
-     - A profile of xor2_cmos spent 29.5 of 195 s of CPU in 62 CP-SAT solves
+     - A cProfile run of xor2_cmos at commit 8439e60 (not kept) spent 29.5
+       of 195 s of CPU in 62 CP-SAT solves
        of the compaction, 0.4 to 0.6 s each. Every distance of the
        compaction is a difference of two positions.
      - synthesis time
@@ -473,8 +475,9 @@ unless another commit is given.
        found by longest paths in at most one round per variable. A round
        still improving after that is a positive cycle, which names the
        straps on it.
-     - tests/test_compact.py (a solution by hand, the chain that sets the
-       width in both orders, a positive cycle, and every frame check)
+     - tests/test_compact.py (a three-variable system with its least
+       solution written into the test, the chain that sets the width in
+       both orders, a positive cycle, and every frame check)
    * - DR-26
      - With a strap for every contact off the rails, c2_balanced and dff_tg
        could not be compacted at all, and most cells were wider than their
@@ -492,11 +495,16 @@ unless another commit is given.
        there. A room check on the compacted frame passed over dff_tg in a
        frame whose rows were closed only by its pads.
      - placements passed over that could route
-     - The room is counted on the placement: five met1 tracks, the two
-       channel rows, and the n, p and upper p rows unless a contact at the
-       boundary closes them; at a gate, the met1 tracks and the n, p and
-       upper p rows. Only a placement over that room is passed over.
-     - tests/test_room.py
+     - The room is counted on the placement. A boundary has the five met1
+       tracks, the two channel rows, and the n, p and upper p rows unless a
+       contact at the boundary closes them. A gate has the met1 tracks, the
+       n, p and upper p rows unless the end contact of a run that the gate
+       starts or ends closes them (it always sits 0.215 um from the gate),
+       and the channel rows only where it shares its pad with other gates.
+       Only a placement over that room is passed over, with the place
+       named. Both placements of fa_tg need 6 tracks at a gate that has 5.
+     - tests/test_room.py (a boundary and a gate over their room, one short
+       of it, end contacts, a pad group)
    * - DR-28
      - The negotiation does not settle on tight frames: on failing frames the
        count of contested elements wandered between about 100 and 500 for 40

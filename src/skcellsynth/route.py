@@ -234,7 +234,7 @@ class Grid:
                 self.link(self.nodes["li1", x, lower], self.nodes["li1", x, upper], [("li1", bar)],
                           abs(ROW_Y[upper] - ROW_Y[lower]))
 
-            # vertical met1, through the pad's via where there is one
+            # vertical met1
             for lower, upper in zip(M1_ROWS, M1_ROWS[1:]):
                 a, b = self.m1_rect(x, lower), self.m1_rect(x, upper)
                 bar = (x - HALF_M1, a[1], x + HALF_M1, b[3])

@@ -85,7 +85,7 @@ signoff/pending also names every cell, bench, fault and study of the specificati
 
 The benches of the library also run at two skew corners, sf_n40C_1v60 and fs_n40C_1v60 (sf and fs, 1.60 V, -40 C), because the ratioed fights of the Schmitt inverter and the C-elements are hardest cold at the low supply. signoff/skcell7t_skew.toml includes the library's configuration and adds those corners, and `make test` runs it with `--only spec`, so every specification row is judged at tt, ss, sf and fs. The planted faults run only in the library's own run, where the Schmitt fault is caught at ss, the corner of least hysteresis. The project runs no bench and judges no row itself.
 
-A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two to four inputs, AOI and OAI gates, static XOR and XNOR, parallel devices of equal and unequal width, m = 2 to 4, folded devices and folded series stacks, tapered stacks, the narrowest pfet, a transmission-gate latch and flip-flop, a cross-coupled SR latch, a mirror majority gate, a clocked inverter, a two-input multiplexer of clocked inverters, stacks of same-gate minimum devices (a weak inverter), C-elements of two and three inputs with stacked keepers, a Schmitt buffer whose feedback devices reach the opposite rail, and a latch whose feedback gate is driven from its output. Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
+A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two to four inputs, AOI and OAI gates, static XOR and XNOR, parallel devices of equal and unequal width, m = 2 to 4, folded devices and folded series stacks, tapered stacks, the narrowest pfet, a transmission-gate latch and flip-flop, a cross-coupled SR latch, a mirror majority gate, a clocked inverter, a two-input multiplexer of clocked inverters, stacks of same-gate minimum devices (a weak inverter), C-elements of two and three inputs with stacked keepers, a Schmitt buffer whose feedback devices reach the opposite rail, a latch whose feedback gate is driven from its output, and two netlists from a random draw of ordinary netlists (a clocked latch and a multiplexer, both with folded devices). Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
 
 ## 5. Repository layout
 
