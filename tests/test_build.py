@@ -300,6 +300,42 @@ def test_widening_that_never_moves_ends(monkeypatch):
 # Regression set
 # ----------------------------------------------------------------------------
 
+def test_batch_builds_the_rest_when_one_fails(tmp_path):
+    out = tmp_path / "out"
+    stale = [out / "gds" / "wrong_model.gds", out / "lef" / "wrong_model.lef", out / "reports" / "wrong_model.json"]
+    for path in stale:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale")
+    missing = tmp_path / "no_such_cell.cdl"
+    result = command_line("batch", CASES / "bad" / "wrong_model.cdl", missing, CASES / "skcell7t_inv_x1.cdl",
+                          "--out", out, "--jobs", 2)
+    assert result.returncode == 1, result.stderr
+    assert "1 of 3 cells built" in result.stderr
+    assert str(missing) in result.stderr
+    assert not any(path.exists() for path in stale)
+    report = json.loads((out / "reports" / "skcell7t_inv_x1.json").read_text())
+    assert report["sites"] == 3
+    assert (out / "gds" / "skcell7t_inv_x1.gds").exists() and (out / "lef" / "skcell7t_inv_x1.lef").exists()
+
+
+def test_batch_reports_a_crash_and_goes_on(monkeypatch, tmp_path):
+    from skcellsynth import __main__ as command
+
+    def crash(cdl, out):
+        raise KeyError("planted")
+
+    monkeypatch.setattr(command, "build", crash)
+    cdl, report, error = command._build_one((str(CASES / "skcell7t_inv_x1.cdl"), str(tmp_path)))
+    assert report is None
+    assert "skcell7t_inv_x1.cdl: KeyError: 'planted'" in error
+
+
+def test_batch_of_good_cells_passes(tmp_path):
+    result = command_line("batch", CASES / "skcell7t_inv_x1.cdl", CASES / "skcell7t_tap.cdl", "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "2 of 2 cells built" in result.stderr
+
+
 def test_every_regression_netlist_is_signed_off():
     # make regress builds every file, so a file missing from the sign-off
     # list would be built and never judged

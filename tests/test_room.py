@@ -118,24 +118,24 @@ def test_boundary_room_by_hand():
 
 
 def test_boundary_over_its_room_is_named():
-    kind, index, tracks, nets = check_room("crowd", boundary_crowd(), [])
+    kind, index, tracks, nets = check_room(boundary_crowd(), [])
     assert (kind, index, tracks, len(nets)) == ("boundary", 7, 7, 8)
 
 
 def test_room_one_short_of_the_limit_passes():
-    assert check_room("fits", boundary_crowd(7), []) is None
+    assert check_room(boundary_crowd(7), []) is None
 
 
 def test_gate_over_its_room_is_named():
     room = {(kind, index): (tracks, nets) for kind, index, tracks, nets in track_room(gate_crowd(), [])}
     assert room["boundary", 8][0] == 10 and len(room["boundary", 8][1]) == 9
-    assert check_room("crowd", gate_crowd(), []) == ("gate", 9, 8, set(f"G{i}" for i in range(9)))
+    assert check_room(gate_crowd(), []) == ("gate", 9, 8, set(f"G{i}" for i in range(9)))
 
 
 def test_end_contacts_close_the_rows_at_their_gate():
     room = {(kind, index): (tracks, nets) for kind, index, tracks, nets in track_room(lone_gate_crowd(), [])}
     assert room["gate", 6] == (5, set(f"G{i}" for i in range(6)))
-    assert check_room("crowd", lone_gate_crowd(), [])[:3] == ("gate", 6, 5)
+    assert check_room(lone_gate_crowd(), [])[:3] == ("gate", 6, 5)
 
 
 def test_group_gate_keeps_the_channel_rows():

@@ -6,6 +6,7 @@ import argparse
 import json
 import multiprocessing
 import sys
+import traceback
 from pathlib import Path
 
 from .build import build
@@ -64,6 +65,11 @@ def _build_one(job):
         report = build(cdl, out)
     except FAILURES as error:
         return cdl, None, str(error)
+    except Exception as error:
+        # a crash of one build is reported with its place and the others go on
+        where = traceback.extract_tb(error.__traceback__)[-1]
+        return cdl, None, (f"{cdl}: {type(error).__name__}: {error} "
+                           f"(at {Path(where.filename).name}:{where.lineno})")
     reports.mkdir(parents=True, exist_ok=True)
     (reports / f"{report['cell']}.json").write_text(json.dumps(report, sort_keys=True) + "\n")
     return cdl, report, None
@@ -73,7 +79,8 @@ def batch(paths, out, jobs):
     """Builds every netlist, each in a worker forked after the imports, so
     that the interpreter and gdsfactory load once. The largest netlists go
     first. Returns 1 when any build failed."""
-    order = sorted(paths, key=lambda path: (-Path(path).stat().st_size, path))
+    size = lambda path: Path(path).stat().st_size if Path(path).is_file() else 0
+    order = sorted(paths, key=lambda path: (-size(path), path))
     failed = 0
     context = multiprocessing.get_context("fork")
     with context.Pool(max(1, jobs), maxtasksperchild=1) as pool:

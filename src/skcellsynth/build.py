@@ -127,9 +127,10 @@ def _narrowest(netlist, placed):
                                                   before[0] if before else None)
             except UnjoinedError:
                 raise
-            except RouteError as error:
+            except (RouteError, CompactionError) as error:
+                # a frame whose straps cannot come back is a failed tie too
                 last_error = error
-                if attempts == 1 and not error.passed_over:
+                if attempts == 1 and not getattr(error, "passed_over", True):
                     failed.append((None, width, number, error))
                 continue
             routed += 1
@@ -154,7 +155,7 @@ def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, faile
     routed again, nor the unwidened frame when failed holds its error.
     Such a frame does not count as one of the attempts."""
     ports = netlist.signal_ports()
-    crowded = check_room(netlist.name, placement, ports)
+    crowded = check_room(placement, ports)
     if crowded is not None:
         kind, index, tracks, nets = crowded
         if kind == "boundary":

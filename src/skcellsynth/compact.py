@@ -446,7 +446,7 @@ def track_room(placement, ports):
     return room
 
 
-def check_room(name, placement, ports):
+def check_room(placement, ports):
     """The first boundary or gate where more nets must cross than there
     are tracks, as (kind, index, tracks, nets), or None."""
     for kind, index, tracks, nets in track_room(placement, ports):

@@ -414,6 +414,7 @@ def route(frame):
     order = [net for net in RAILS if net in terminals] + signal_nets
     nets = sorted(set(order) | {net for net, _, _ in fixed})
     owners = owners_of(grid, fixed, nets)
+    owned = owners.sum(axis=1)
     ports = set(frame.ports)
 
     usage = Usage(grid, nets)
@@ -425,7 +426,7 @@ def route(frame):
         for net in order:
             usage.remove(net)
             k = usage.column[net]
-            forbidden = owners.sum(axis=1) - owners[:, k] > 0
+            forbidden = owned - owners[:, k] > 0
             crowd = usage.crowd(net)
             price = (history + 1.0) * present * crowd + history * 0.1
             price[forbidden] = numpy.inf
