@@ -7,8 +7,9 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 BUILD  := build
 
-CELLS  := skcell7t_xor2_tg skcell7t_inv_x1 skcell7t_latn skcell7t_c2 skcell7t_c2r \
-          skcell7t_schmitt_inv skcell7t_tap skcell7t_fill_x1 skcell7t_fill_x2
+CELLS  := skcell7t_xor2_tg skcell7t_inv_x1 skcell7t_inv_x4 skcell7t_buf_x2 skcell7t_latn \
+          skcell7t_c2 skcell7t_c2r skcell7t_schmitt_inv skcell7t_tiehi skcell7t_tielo \
+          skcell7t_tap skcell7t_fill_x1 skcell7t_fill_x2
 GDS    := $(CELLS:%=$(BUILD)/gds/%.gds)
 VIEWS  := $(CELLS:%=lef/%.lef)
 SOURCES := $(wildcard src/skcellsynth/*.py)

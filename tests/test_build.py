@@ -49,7 +49,9 @@ def untouched(folder):
 
 
 def check_refusal(path, code, stderr):
-    assert code != 0
+    assert code == 1
+    assert "Traceback" not in stderr
+    assert len(stderr.splitlines()) == 1, stderr
     match = re.search(re.escape(str(path)) + r":(\d+):", stderr)
     assert match, stderr
     return int(match.group(1))
@@ -72,6 +74,8 @@ def runs(tmp_path_factory):
     jobs[("bad", 0)] = (["build", BAD[0], "--out", base / "bad"], base / "bad")
     missing = base / "absent" / "skcell7t_none.cdl"
     jobs[("missing", 0)] = (["build", missing, "--out", base / "missing"], base / "missing")
+    escaped = base / "escaped" / "a" / "b" / "out"
+    jobs[("escaped", 0)] = (["build", CASES / "bad" / "escaped_cell.cdl", "--out", escaped], base / "escaped")
 
     with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
         futures = {key: pool.submit(command_line, *arguments) for key, (arguments, _) in jobs.items()}
@@ -115,6 +119,13 @@ def test_bad_netlist_refused_by_command_line(runs):
     assert untouched(out)
 
 
+def test_escaped_cell_refused_by_command_line(runs):
+    result, base, path = runs[("escaped", 0)]
+    assert check_refusal(path, result.returncode, result.stderr) == 5
+    assert "plain identifier" in result.stderr
+    assert not base.exists()
+
+
 def test_missing_file_refused(runs, tmp_path, capsys):
     result, out, path = runs[("missing", 0)]
     check_refusal(path, result.returncode, result.stderr)
@@ -137,6 +148,15 @@ def test_rebuild_is_identical(runs, cell):
     for view in (f"gds/{cell}.gds", f"lef/{cell}.lef"):
         assert (first / view).stat().st_size > 0
         assert filecmp.cmp(first / view, second / view, shallow=False), view
+
+
+def test_same_cell_twice_in_one_process(tmp_path):
+    from skcellsynth.build import build
+
+    for out in ("first", "second"):
+        build(CASES / "skcell7t_inv_x1.cdl", tmp_path / out)
+    view = "gds/skcell7t_inv_x1.gds"
+    assert filecmp.cmp(tmp_path / "first" / view, tmp_path / "second" / view, shallow=False)
 
 
 # ----------------------------------------------------------------------------

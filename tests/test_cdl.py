@@ -2,6 +2,7 @@
 # test_cdl.py  CDL reader on good, bad and limit netlists
 # ----------------------------------------------------------------------------
 
+import time
 from pathlib import Path
 
 import pytest
@@ -28,6 +29,18 @@ REFUSALS = {
     "instance_nets.cdl":         (6,  "5 nets for the 6 ports"),
     "missing_ends.cdl":          (7,  "missing .ENDS"),
     "no_subckt.cdl":             (4,  "no .SUBCKT"),
+    "w_underscore.cdl":          (6,  "cannot read W=0.5_1"),
+
+    # top subcircuit and its name
+    "escaped_cell.cdl":          (5,  "plain identifier"),
+    "name_65.cdl":               (5,  "65 characters, more than the 64 allowed"),
+    "two_tops.cdl":              (9,  "inv_a (line 5) and inv_b (line 9) are instantiated by no other"),
+    "no_top.cdl":                (5,  "none of them is the top one"),
+
+    # limits of one cell
+    "depth_9.cdl":               (27, "level 9 of the hierarchy, deeper than the 8 levels"),
+    "devices_65.cdl":            (7,  "65 devices, more than the 64 allowed"),
+    "fingers_129.cdl":           (7,  "129 fingers, more than the 128 allowed"),
 
     # device model and size
     "wrong_model.cdl":           (6,  "device model"),
@@ -60,9 +73,12 @@ REFUSALS = {
     "wrong_body.cdl":            (6,  "body terminal"),
     "pass_only_port.cdl":        (10, "pass devices"),
     "input_on_pass_device.cdl":  (10, "input port A"),
+    "one_rail_output.cdl":       (8,  "output port Y has a channel path to VPWR but none to VGND"),
+    "net_clash.cdl":             (11, "net MID of XI0 and net XI0_MID both become XI0_MID"),
 }
 
 GOOD = sorted(CASES.glob("*.cdl"))
+REGRESSION = sorted(REGRESS.glob("*.cdl"))
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -77,8 +93,33 @@ MP0 Y A VPWR VPB {PFET} W={{p}} L=0.15
 
 def write(tmp_path, text, name="cell.cdl"):
     path = tmp_path / name
-    path.write_text(text)
+    path.write_text(text, encoding="utf-8")
     return path
+
+
+def refusal(path, cell=None):
+    with pytest.raises(NetlistError) as info:
+        read_cdl(path, cell)
+    return info.value
+
+
+def inverters(name, count, first="A"):
+    """A chain of count inverters from port A to port Y, one card a device."""
+    nets = [first] + [f"N{index}" for index in range(1, count)] + ["Y"]
+    cards = [f".SUBCKT {name} A VGND VNB VPB VPWR Y"]
+    for index in range(count):
+        cards.append(f"MN{index} {nets[index + 1]} {nets[index]} VGND VNB {NFET} W=0.51 L=0.15")
+        cards.append(f"MP{index} {nets[index + 1]} {nets[index]} VPWR VPB {PFET} W=0.80 L=0.15")
+    return "\n".join(cards + [".ENDS", ""])
+
+
+def nested(levels):
+    """levels subcircuits, each instantiating the next, the last an inverter."""
+    cards = []
+    for level in range(1, levels):
+        cards += [f".SUBCKT level{level} A VGND VNB VPB VPWR Y",
+                  f"XI{level} A VGND VNB VPB VPWR Y level{level + 1}", ".ENDS"]
+    return "\n".join(cards) + "\n" + inverters(f"level{levels}", 1)
 
 
 # ----------------------------------------------------------------------------
@@ -146,6 +187,13 @@ def test_good_netlist_read(path):
     assert netlist.name == path.stem
     assert netlist.path == str(path)
     assert set(netlist.directions) == set(netlist.ports)
+
+
+@pytest.mark.parametrize("path", REGRESSION, ids=[path.name for path in REGRESSION])
+def test_regression_netlist_read(path):
+    netlist = read_cdl(path)
+    assert netlist.name == path.stem
+    assert netlist.devices
 
 
 def test_inverter():
@@ -326,3 +374,296 @@ def test_narrow_pfet_refused(tmp_path, p):
         read_cdl(path)
     assert info.value.line == 3
     assert info.value.reason == f"MP0: W = {p} um is {PFET_REASON}"
+
+
+# ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["0.5_1", "nan", "inf", "-inf", "0x1p-1", " 1_000", "1e999", "0.51uu",
+                                  "u", "0.51um", "0,51", "1.5e", "+", "5.1e-1n"])
+def test_width_that_is_not_a_decimal_number(tmp_path, text):
+    error = refusal(write(tmp_path, INVERTER.format(n=text, p="0.80")))
+    assert error.line == 2
+    assert error.reason == f"syntax error: cannot read W={text.strip()} as a number"
+
+
+@pytest.mark.parametrize("text", ["2.5", "0", "-1"])
+def test_m_that_is_not_a_whole_number(tmp_path, text):
+    error = refusal(write(tmp_path, INVERTER.format(n=f"0.51 m={text}", p="0.80")))
+    assert (error.line, error.reason) == (2, f"syntax error: MN0: m={float(text):g} is not a whole "
+                                             f"number of at least 1")
+
+
+@pytest.mark.parametrize("text", ["2u", "1_0", "nan", "0x2"])
+def test_m_that_is_not_a_number(tmp_path, text):
+    error = refusal(write(tmp_path, INVERTER.format(n=f"0.51 m={text}", p="0.80")))
+    assert (error.line, error.reason) == (2, f"syntax error: cannot read m={text} as a number")
+
+
+@pytest.mark.parametrize("n,m", [("510e-3", "2"), ("+0.51", "2.0"), ("0.51E0", "2e0"), ("51.e-2u", "02")])
+def test_other_decimal_forms(tmp_path, n, m):
+    devices = read_cdl(write(tmp_path, INVERTER.format(n=f"{n} M={m}", p="0.80"))).devices
+    assert [(device.name, device.w) for device in devices] == [("MN0", 510), ("MN0_m2", 510), ("MP0", 800)]
+
+
+# ----------------------------------------------------------------------------
+# Top subcircuit
+# ----------------------------------------------------------------------------
+
+BUFFER = f"""\
+.SUBCKT twostage IN OUT VGND VNB VPB VPWR
+MN0 MID IN VGND VNB {NFET} W=0.51 L=0.15
+MP0 MID IN VPWR VPB {PFET} W=0.80 L=0.15
+MN1 OUT MID VGND VNB {NFET} W=0.51 L=0.15
+MP1 OUT MID VPWR VPB {PFET} W=0.80 L=0.15
+.ENDS
+.SUBCKT buf A VGND VNB VPB VPWR X
+XI0 A X VGND VNB VPB VPWR twostage
+.ENDS
+* never instantiated by buf, and its port B is unused
+.SUBCKT spare A B VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB {NFET} W=0.51 L=0.15
+MP0 Y A VPWR VPB {PFET} W=0.80 L=0.15
+XI0 A Y VGND VNB VPB VPWR twostage
+.ENDS
+"""
+
+
+def test_helper_placed_first_is_not_the_cell(tmp_path):
+    text = BUFFER.split("* never")[0]
+    netlist = read_cdl(write(tmp_path, text))
+    assert netlist.name == "buf"
+    assert netlist.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
+    assert sorted(device.name for device in netlist.devices) == ["XI0_MN0", "XI0_MN1", "XI0_MP0", "XI0_MP1"]
+
+
+def test_two_tops_need_a_cell(tmp_path):
+    path = write(tmp_path, BUFFER)
+    error = refusal(path)
+    assert error.line == 11
+    assert "buf (line 7) and spare (line 11) are instantiated by no other" in error.reason
+
+
+@pytest.mark.parametrize("cell,devices", [("buf", 4), ("twostage", 4)])
+def test_cell_names_the_top(tmp_path, cell, devices):
+    # only what the top reaches is flattened and checked, so spare's
+    # unused port B does not stop buf or twostage
+    netlist = read_cdl(write(tmp_path, BUFFER), cell=cell)
+    assert netlist.name == cell
+    assert len(netlist.devices) == devices
+
+
+def test_unused_port_of_a_reached_subcircuit_refused(tmp_path):
+    text = BUFFER.replace("XI0 A X VGND VNB VPB VPWR twostage", "XI0 A X VGND VNB VPB VPWR spare2") \
+        .replace(".SUBCKT spare A B", ".SUBCKT spare2 A X VGND VNB VPB VPWR\nXS A X VGND VNB VPB VPWR twostage"
+                 "\n.ENDS\n.SUBCKT spare A B")
+    assert read_cdl(write(tmp_path, text), cell="buf").name == "buf"
+    error = refusal(write(tmp_path, BUFFER.replace("XI0 A X VGND VNB VPB VPWR twostage",
+                                                   "XI0 A A VGND VNB VPB VPWR X spare")))
+    assert (error.line, error.reason) == (11, "port B of spare is not connected to any device")
+
+
+@pytest.mark.parametrize("cell", ["nand9", "Buf", "", "../buf"])
+def test_cell_that_names_no_subcircuit(tmp_path, cell):
+    path = write(tmp_path, BUFFER)
+    error = refusal(path, cell)
+    assert error.line is None
+    assert str(error) == f"{path}: no .SUBCKT {cell} in the file"
+
+
+def test_file_name_differs_from_cell(tmp_path):
+    text = (CASES / "regress" / "nand2.cdl").read_text().replace(".SUBCKT nand2 ", ".SUBCKT my_nand2 ")
+    netlist = read_cdl(write(tmp_path, text, "nand2.cdl"))
+    assert netlist.name == "my_nand2"
+    assert len(netlist.devices) == 4
+
+
+@pytest.mark.parametrize("name", ["a" * 64, "x_1", "9track", "A"])
+def test_name_inside_the_limits(tmp_path, name):
+    assert read_cdl(write(tmp_path, inverters(name, 1))).name == name
+
+
+@pytest.mark.parametrize("length", [65, 300])
+def test_name_too_long(tmp_path, length):
+    name = "c" * length
+    error = refusal(write(tmp_path, "* long name\n" + inverters(name, 1)))
+    assert error.line == 2
+    assert error.reason == (f".SUBCKT {name[:16]}...: the cell name has {length} characters, "
+                            f"more than the 64 allowed")
+
+
+@pytest.mark.parametrize("name", ["../../escaped_cell", "a/b", "cell.gds", "nand-2", "café", "x\\y", "~"])
+def test_name_not_an_identifier(tmp_path, name):
+    error = refusal(write(tmp_path, inverters(name, 1)))
+    assert error.line == 1
+    assert f".SUBCKT {name}: the cell name must be a plain identifier" in error.reason
+
+
+def test_helper_name_stays_free(tmp_path):
+    # only the top name names files
+    text = BUFFER.split("* never")[0].replace("twostage", "two-stage.x")
+    assert read_cdl(write(tmp_path, text)).name == "buf"
+
+
+# ----------------------------------------------------------------------------
+# Limits of one cell
+# ----------------------------------------------------------------------------
+
+def test_eight_levels_accepted(tmp_path):
+    netlist = read_cdl(write(tmp_path, nested(8)))
+    assert netlist.name == "level1"
+    assert [device.name for device in netlist.devices] == \
+        ["XI1_XI2_XI3_XI4_XI5_XI6_XI7_MN0", "XI1_XI2_XI3_XI4_XI5_XI6_XI7_MP0"]
+
+
+def test_nine_levels_refused(tmp_path):
+    error = refusal(write(tmp_path, nested(9)))
+    assert error.line == 23
+    assert error.reason == ("XI8: subcircuit level9 would be level 9 of the hierarchy, deeper than "
+                            "the 8 levels allowed (the top subcircuit is level 1)")
+
+
+def test_deep_nesting_is_refused_quickly(tmp_path):
+    path = write(tmp_path, nested(1500))
+    start = time.perf_counter()
+    error = refusal(path)
+    assert time.perf_counter() - start < 2
+    assert error.line == 23
+    assert "level 9 of the hierarchy" in error.reason
+
+
+def test_empty_subcircuits_do_not_multiply(tmp_path):
+    # ten instances at each of seven levels would be ten million walks
+    cards = [inverters("fan", 1).replace(".ENDS", "\n".join(f"XE{index} VGND VPWR empty1"
+                                                             for index in range(10)) + "\n.ENDS")]
+    for level in range(1, 8):
+        below = [f"XE{index} VGND VPWR empty{level + 1}" for index in range(10)] if level < 7 else []
+        cards.append("\n".join([f".SUBCKT empty{level} VGND VPWR", *below, ".ENDS", ""]))
+    start = time.perf_counter()
+    netlist = read_cdl(write(tmp_path, "".join(cards)))
+    assert time.perf_counter() - start < 2
+    assert [device.name for device in netlist.devices] == ["MN0", "MP0"]
+
+
+@pytest.mark.parametrize("n,p", [("32", "32"), ("1", "63")])
+def test_64_devices_accepted(tmp_path, n, p):
+    netlist = read_cdl(write(tmp_path, INVERTER.format(n=f"0.51 m={n}", p=f"0.80 m={p}")))
+    assert len(netlist.devices) == 64
+
+
+def test_64_device_cards_accepted(tmp_path):
+    assert len(read_cdl(write(tmp_path, inverters("chain", 32))).devices) == 64
+
+
+def test_65_device_cards_refused(tmp_path):
+    text = inverters("chain", 33)
+    error = refusal(write(tmp_path, text))
+    assert error.line == 66
+    assert error.reason == "MN32: the cell would hold 65 devices, more than the 64 allowed"
+
+
+@pytest.mark.parametrize("m", ["100000", "1e12", "1e300"])
+def test_huge_m_refused_before_any_copy(tmp_path, m):
+    start = time.perf_counter()
+    error = refusal(write(tmp_path, INVERTER.format(n="0.51", p=f"0.80 m={m}")))
+    assert time.perf_counter() - start < 1
+    assert error.line == 3
+    assert error.reason == (f"MP0 (m={int(float(m))}): the cell would hold {int(float(m)) + 1} devices, "
+                            f"more than the 64 allowed")
+
+
+def test_many_devices_refused_quickly(tmp_path):
+    path = write(tmp_path, inverters("many", 18500))
+    start = time.perf_counter()
+    error = refusal(path)
+    assert time.perf_counter() - start < 3
+    assert (error.line, error.reason) == (66, "MN32: the cell would hold 65 devices, more than the 64 allowed")
+
+
+@pytest.mark.parametrize("n,p", [
+    ("0.51", "102.235"),            # 1 + 127
+    ("0.51 m=16", "6.44 m=14"),     # 16 + 14 * 8
+    ("21.93 m=2", "33.81"),         # 2 * 43 + 42
+])
+def test_128_fingers_accepted(tmp_path, n, p):
+    from skcellsynth.fold import fold_netlist
+    assert len(fold_netlist(read_cdl(write(tmp_path, INVERTER.format(n=n, p=p))))) == 128
+
+
+@pytest.mark.parametrize("n,p,line,name", [
+    ("0.51 m=2", "102.235", 3, "MP0"),       # 2 + 127
+    ("21.93 m=3", "0.80", 2, "MN0 (m=3)"),   # 3 * 43
+])
+def test_129_fingers_refused(tmp_path, n, p, line, name):
+    error = refusal(write(tmp_path, INVERTER.format(n=n, p=p)))
+    assert (error.line, error.reason) == (line, f"{name}: the cell would hold 129 fingers, more than "
+                                                f"the 128 allowed")
+
+
+@pytest.mark.parametrize("w,count", [("103.845", "129 fingers, more than the 128"),
+                                     ("103.85", "more than the 128 fingers"),
+                                     ("1e9", "more than the 128 fingers"),
+                                     ("1e306", "more than the 128 fingers")])
+def test_one_device_with_too_many_fingers(tmp_path, w, count):
+    start = time.perf_counter()
+    error = refusal(write(tmp_path, INVERTER.format(n="0.51", p=w)))
+    assert time.perf_counter() - start < 1
+    assert error.line == 3
+    assert error.reason.startswith(f"MP0: W = {float(w):g} um folds into {count}")
+    assert error.reason.endswith("a cell may hold")
+
+
+def test_one_device_of_128_fingers_accepted(tmp_path):
+    from skcellsynth.fold import fold_netlist
+    text = f""".SUBCKT wide HI VGND VNB VPB VPWR
+MP0 HI VGND VPWR VPB {PFET} W=103.04 L=0.15
+.ENDS
+"""
+    assert len(fold_netlist(read_cdl(write(tmp_path, text)))) == 128
+
+
+def test_wide_pfet_stays_legal(tmp_path):
+    # 40 um in 50 fingers is inside the limits; its full build is slow
+    from skcellsynth.fold import fold_netlist
+    netlist = read_cdl(write(tmp_path, INVERTER.format(n="0.51", p="40")))
+    assert len(fold_netlist(netlist)) == 51
+
+
+# ----------------------------------------------------------------------------
+# Rails of an output
+# ----------------------------------------------------------------------------
+
+HALF = f"""\
+.SUBCKT half A VGND VNB VPB VPWR Y
+MN0 N1 A VGND VNB {NFET} W=0.51 L=0.15
+MP0 N1 A VPWR VPB {PFET} W=0.80 L=0.15
+{{output}}
+.ENDS
+"""
+
+
+@pytest.mark.parametrize("output,present,missing", [
+    (f"MP1 Y N1 VPWR VPB {PFET} W=0.80 L=0.15", "VPWR", "VGND"),
+    (f"MN1 Y N1 VGND VNB {NFET} W=0.51 L=0.15", "VGND", "VPWR"),
+    (f"MN1 Y N1 P1 VNB {NFET} W=0.51 L=0.15\nMN2 P1 A VGND VNB {NFET} W=0.51 L=0.15", "VGND", "VPWR"),
+])
+def test_output_with_one_rail_refused(tmp_path, output, present, missing):
+    error = refusal(write(tmp_path, HALF.format(output=output)))
+    assert error.line == 4
+    assert error.reason == (f"output port Y has a channel path to {present} but none to {missing}, "
+                            f"so it is never driven to {missing}")
+
+
+def test_output_through_a_stage_reaches_both_rails(tmp_path):
+    text = HALF.format(output=f"MP1 Y N1 VPWR VPB {PFET} W=0.80 L=0.15\n"
+                              f"MN1 Y A N1 VNB {NFET} W=0.51 L=0.15")
+    assert read_cdl(write(tmp_path, text)).directions["Y"] == "output"
+
+
+@pytest.mark.parametrize("name", ["skcell7t_tiehi.cdl", "skcell7t_tielo.cdl", "regress/conb.cdl",
+                                  "regress/tiehi_fold.cdl"])
+def test_tie_cells_drive_one_rail(name):
+    netlist = read_cdl(CASES / name)
+    assert "input" not in netlist.directions.values()
+    assert "output" in netlist.directions.values()

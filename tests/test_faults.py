@@ -68,3 +68,23 @@ def test_schmitt_with_half_feedback_builds(tmp_path):
     assert "MNF W Y VPWR VNB sky130_fd_pr__nfet_01v8 W=0.42" in (copy / cdl).read_text()
     report = build(copy, cdl, tmp_path / "out")
     assert report["devices"] == 6 and report["fingers"] == 6
+
+
+def diffusion_boxes(gds):
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    region = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(65, 20)))
+    return [(box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
+            for box in (polygon.bbox() for polygon in region.each())]
+
+
+def test_inv_x4_with_folding_skipped_builds(tmp_path):
+    copy = project_copy(tmp_path, FAULTS / "fold_skipped.patch")
+    report = build(copy, ROOT / "tests" / "cases" / "skcell7t_inv_x4.cdl", tmp_path / "out")
+    assert (report["devices"], report["fingers"]) == (2, 2)
+
+    # one n diffusion 2.04 um tall from the n strip's foot, past the p strip
+    # that starts at 1.34 um
+    tops = sorted(round(top, 3) for _, bottom, _, top in diffusion_boxes(tmp_path / "out" / "gds" / "skcell7t_inv_x4.gds")
+                  if round(bottom, 3) == 0.235)
+    assert tops == [2.275]

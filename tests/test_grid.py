@@ -10,8 +10,10 @@ import pytest
 
 from skcellsynth import build as build_module
 from skcellsynth import template as tp
-from skcellsynth.build import build
-from skcellsynth.draw import Drawing, GridError, check_grid
+from skcellsynth.build import build, synthesise_netlist
+from skcellsynth.cdl import read_cdl
+from skcellsynth.draw import Drawing, GridError, check_grid, write_gds
+from skcellsynth.model import Device, Netlist, NetlistError
 
 CASES = Path(__file__).parent / "cases" / "grid"
 PROBES = ["c2mos_inv", "one_nfet"]
@@ -59,12 +61,36 @@ def corners(rect):
 # Probe cells
 # ----------------------------------------------------------------------------
 
+# one_nfet has an input and an output that reaches VGND only, so the
+# reader refuses it. Its devices go to the later stages directly, because
+# a column with an nfet alone occurs in legal cells too.
+ONE_NFET = Netlist(name="one_nfet", ports=["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                   devices=[Device(name="MN0", kind="n", drain="Y", gate="A", source="VGND", body="VNB",
+                                   w=510, l=150)],
+                   directions={"A": "input", "Y": "output", "VGND": "inout", "VNB": "inout",
+                               "VPB": "inout", "VPWR": "inout"})
+
+
 @pytest.fixture(scope="module")
 def probes(tmp_path_factory):
     out = tmp_path_factory.mktemp("grid")
-    for cell in PROBES:
-        build(CASES / f"{cell}.cdl", out)
+    build(CASES / "c2mos_inv.cdl", out)
+    drawing, _ = synthesise_netlist(ONE_NFET)
+    check_grid(drawing)
+    write_gds(drawing, out / "gds" / "one_nfet.gds")
     return out
+
+
+def test_one_nfet_refused_by_the_reader():
+    with pytest.raises(NetlistError) as error:
+        read_cdl(CASES / "one_nfet.cdl")
+    assert "output port Y has a channel path to VGND but none to VPWR" in str(error.value)
+
+
+def test_one_nfet_devices_match_its_netlist_file():
+    text = (CASES / "one_nfet.cdl").read_text()
+    assert ".SUBCKT one_nfet " + " ".join(ONE_NFET.ports) in text
+    assert "MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.51 L=0.15" in text
 
 
 @pytest.mark.parametrize("cell", PROBES)
@@ -111,7 +137,7 @@ def test_guard_refuses_an_off_grid_pin_shape():
 def test_build_refuses_an_off_grid_drawing_and_writes_nothing(tmp_path, monkeypatch):
     drawing = small_drawing()
     drawing.add("li1", (990, 515, 1065, 748), "A")
-    monkeypatch.setattr(build_module, "synthesise", lambda path, core=False: (drawing, {"cell": drawing.name}))
+    monkeypatch.setattr(build_module, "synthesise", lambda path, core=False, cell=None: (drawing, {"cell": drawing.name}))
     out = tmp_path / "out"
     with pytest.raises(GridError) as error:
         build(CASES / "one_nfet.cdl", out)

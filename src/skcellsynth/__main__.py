@@ -9,13 +9,8 @@ import sys
 import traceback
 from pathlib import Path
 
-from .build import build
-from .compact import CompactionError
-from .draw import GridError
-from .fold import FoldError
-from .model import NetlistError
-from .place import PlaceError
-from .route import RouteError
+from .build import FAILURES, build, failure
+from .cdl import read_cdl
 
 
 def main(argv=None):
@@ -26,6 +21,7 @@ def main(argv=None):
     build_command.add_argument("--out", default="build")
     build_command.add_argument("--core", action="store_true",
                                help="fail unless the placement's least cost is proved")
+    build_command.add_argument("--cell", help="the top subcircuit, when no single one is top")
     batch_command = commands.add_parser("batch", help="synthesise many cells in worker processes")
     batch_command.add_argument("cdl", nargs="+")
     batch_command.add_argument("--out", default="build")
@@ -35,9 +31,9 @@ def main(argv=None):
         return batch(arguments.cdl, arguments.out, arguments.jobs)
 
     try:
-        report = build(arguments.cdl, arguments.out, arguments.core)
-    except (NetlistError, FoldError, PlaceError, CompactionError, RouteError, GridError) as error:
-        print(f"skcellsynth: error: {error}", file=sys.stderr)
+        report = build(arguments.cdl, arguments.out, arguments.core, arguments.cell)
+    except FAILURES as error:
+        print(f"skcellsynth: error: {failure(error, arguments.cdl, arguments.cell)}", file=sys.stderr)
         return 1
 
     # stage times on stderr, as the flow scripts print them
@@ -52,26 +48,29 @@ def main(argv=None):
 # Many cells
 # ----------------------------------------------------------------------------
 
-FAILURES = (NetlistError, FoldError, PlaceError, CompactionError, RouteError, GridError)
-
-
 def _build_one(job):
     cdl, out = job
-    name = Path(cdl).stem
-    reports = Path(out) / "reports"
-    for stale in (Path(out) / "gds" / f"{name}.gds", Path(out) / "lef" / f"{name}.lef", reports / f"{name}.json"):
-        stale.unlink(missing_ok=True)
+    # the cell's old views go first, so that a failed build leaves none
     try:
+        name = read_cdl(cdl).name
+    except Exception:
+        # the build below fails the same way and reports it
+        name = Path(cdl).stem
+    reports = Path(out) / "reports"
+    try:
+        for stale in (Path(out) / "gds" / f"{name}.gds", Path(out) / "lef" / f"{name}.lef",
+                      reports / f"{name}.json"):
+            stale.unlink(missing_ok=True)
         report = build(cdl, out)
+        reports.mkdir(parents=True, exist_ok=True)
+        (reports / f"{report['cell']}.json").write_text(json.dumps(report, sort_keys=True) + "\n")
     except FAILURES as error:
-        return cdl, None, str(error)
+        return cdl, None, failure(error, cdl, name)
     except Exception as error:
         # a crash of one build is reported with its place and the others go on
         where = traceback.extract_tb(error.__traceback__)[-1]
         return cdl, None, (f"{cdl}: {type(error).__name__}: {error} "
                            f"(at {Path(where.filename).name}:{where.lineno})")
-    reports.mkdir(parents=True, exist_ok=True)
-    (reports / f"{report['cell']}.json").write_text(json.dumps(report, sort_keys=True) + "\n")
     return cdl, report, None
 
 

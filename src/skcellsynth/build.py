@@ -2,15 +2,19 @@
 # build.py  One cell from CDL to GDS, LEF and report
 # ----------------------------------------------------------------------------
 
+import errno
+import os
 import re
+import shutil
+import tempfile
 import time
 from pathlib import Path
 
 from . import template as tp
 from .cdl import read_cdl
 from .compact import CompactionError, check_room, compact, compact_with_straps, demand, strap_candidates
-from .draw import check_grid, fill_cell, logic_cell, tap_cell, write_gds
-from .fold import fold_netlist
+from .draw import GridError, check_grid, fill_cell, logic_cell, tap_cell, write_gds
+from .fold import FoldError, fold_netlist
 from .lef import write_lef
 from .model import NetlistError
 from .place import NAMES, PlaceError, place_all
@@ -20,6 +24,9 @@ ATTEMPTS   = 6       # frames routed for one placement
 WIDENING   = 115     # nm of a gap's first widening, doubled each time
 WIDENINGS  = 4       # compactions for each frame routed, at most
 ROUTE_RUNS = 36      # router runs for one cell over all its tied placements
+
+STAGE_ERRORS = (FoldError, PlaceError, CompactionError, RouteError, GridError)
+FAILURES     = (NetlistError, OSError) + STAGE_ERRORS
 
 
 class Stages:
@@ -36,14 +43,34 @@ class Stages:
         self._mark = (wall, cpu)
 
 
-def synthesise(cdl_path, core=False):
-    """Returns the drawing and a report. Raises NetlistError, PlaceError or
-    RouteError and writes nothing. A core cell must have a placement whose
-    cost was proved least."""
+def synthesise(cdl_path, core=False, cell=None):
+    """Returns the drawing and a report, and writes nothing. Raises
+    NetlistError, or one of STAGE_ERRORS marked with the file and the cell.
+    A core cell must have a placement whose cost was proved least."""
     start = time.process_time()
     stages = Stages()
-    netlist = read_cdl(cdl_path)
+    netlist = read_cdl(cdl_path, cell)
     stages.done("read")
+    try:
+        drawing, report = _draw(netlist, core, stages)
+    except STAGE_ERRORS as error:
+        _mark(error, cdl_path, netlist.name)
+        raise
+    drawing.ports = list(netlist.ports)
+    report["cpu_s"] = round(time.process_time() - start, 3)
+    report["stages"] = stages.times
+    return drawing, report
+
+
+def synthesise_netlist(netlist, core=False):
+    """The drawing and report of a netlist that was not read from a file,
+    past the reader's checks, for tests of the later stages."""
+    drawing, report = _draw(netlist, core, Stages())
+    drawing.ports = list(netlist.ports)
+    return drawing, report
+
+
+def _draw(netlist, core, stages):
     if not netlist.devices:
         drawing = _special_cell(netlist)
         stages.done("draw")
@@ -70,9 +97,6 @@ def synthesise(cdl_path, core=False):
                                 "ties": len(placed.placements), "all_ties_found": placed.complete,
                                 **choice},
                   "met1_nets": drawing.report["met1_nets"]}
-    drawing.ports = list(netlist.ports)
-    report["cpu_s"] = round(time.process_time() - start, 3)
-    report["stages"] = stages.times
     return drawing, report
 
 
@@ -253,17 +277,114 @@ def _special_cell(netlist):
                                          "or a filler named ..._xN with the four supply ports")
 
 
-def build(cdl_path, out, core=False):
-    drawing, report = synthesise(cdl_path, core)
+def build(cdl_path, out, core=False, cell=None):
+    drawing, report = synthesise(cdl_path, core, cell)
     stages = Stages()
-    check_grid(drawing)
-    out = Path(out)
-    gds = out / "gds" / f"{drawing.name}.gds"
-    lef = out / "lef" / f"{drawing.name}.lef"
-    for folder in (gds.parent, lef.parent):
-        folder.mkdir(parents=True, exist_ok=True)
-    write_gds(drawing, gds)
-    lef.write_text(write_lef(drawing))
+    try:
+        check_grid(drawing)
+        _write_views(drawing, Path(out))
+    except (GridError, OSError) as error:
+        _mark(error, cdl_path, drawing.name)
+        raise
     stages.done("write")
     report["stages"] += stages.times
     return report
+
+
+# ----------------------------------------------------------------------------
+# Views on disk
+# ----------------------------------------------------------------------------
+
+def _write_views(drawing, out):
+    """GDS and LEF are written to a temporary folder inside out, so that
+    moving them into out/gds and out/lef is a rename on one file system.
+    They are moved only when both are complete, and a failure takes away
+    whatever this build made."""
+    made = _make_folders(out)
+    try:
+        staging = Path(tempfile.mkdtemp(prefix=".views-", dir=out))
+    except OSError as error:
+        _remove_folders(made)
+        raise OSError(error.errno, error.strerror, str(out)) from None
+
+    moved = []
+    try:
+        gds = staging / f"{drawing.name}.gds"
+        try:
+            write_gds(drawing, gds)
+        except RuntimeError as error:
+            # klayout reports a failed write as RuntimeError
+            raise OSError(errno.EIO, str(error), str(gds)) from None
+        lef = staging / f"{drawing.name}.lef"
+        lef.write_text(write_lef(drawing))
+
+        targets = [(gds, out / "gds"), (lef, out / "lef")]
+        for _, folder in targets:
+            made[:0] = _make_folders(folder)
+        for view, folder in targets:
+            os.replace(view, folder / view.name)
+            moved.append(folder / view.name)
+    except BaseException:
+        for path in moved:
+            path.unlink(missing_ok=True)
+        shutil.rmtree(staging, ignore_errors=True)
+        _remove_folders(made)
+        raise
+    shutil.rmtree(staging, ignore_errors=True)
+
+
+def _make_folders(folder):
+    """Makes folder and its missing parents, and returns the ones made,
+    innermost first."""
+    if folder.exists() and not folder.is_dir():
+        raise NotADirectoryError(errno.ENOTDIR, os.strerror(errno.ENOTDIR), str(folder))
+    missing = []
+    path = folder
+    while not path.exists():
+        missing.append(path)
+        path = path.parent
+    made = []
+    for path in reversed(missing):
+        try:
+            path.mkdir()
+        except FileExistsError:
+            # another worker of the batch made it first
+            if not path.is_dir():
+                raise
+            continue
+        made.insert(0, path)
+    return made
+
+
+def _remove_folders(folders):
+    for folder in folders:
+        try:
+            folder.rmdir()
+        except OSError:
+            return
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+def _mark(error, cdl_path, cell):
+    error.cdl, error.cell = str(cdl_path), cell
+
+
+def failure(error, cdl_path=None, cell=None):
+    """The one line of a failed build: FILE:LINE: reason for a netlist,
+    FILE: CELL: reason for every later stage. cdl_path and cell stand in
+    for an error raised before the netlist was read."""
+    if isinstance(error, NetlistError):
+        return str(error)
+    path, cell = getattr(error, "cdl", cdl_path), getattr(error, "cell", cell)
+    if isinstance(error, OSError) and error.strerror:
+        target = error.filename2 or error.filename
+        reason = f"cannot write {target} ({error.strerror})" if target else error.strerror
+    else:
+        reason = str(error) or type(error).__name__
+    # most stage messages begin with the cell already
+    if cell and reason.startswith(f"{cell}: "):
+        reason = reason[len(cell) + 2:]
+    return ": ".join(str(part) for part in (path, cell, reason) if part)

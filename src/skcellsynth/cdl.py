@@ -2,7 +2,8 @@
 # cdl.py  CDL netlist reader with connection checks
 # ----------------------------------------------------------------------------
 """W and L are read in um and stored as integer nanometres. Every refusal
-raises NetlistError with the file, the line and the reason."""
+raises NetlistError with the file, the line where there is one, and the
+reason."""
 
 import math
 import re
@@ -26,6 +27,15 @@ W_MIN       = fold.DEVICE_W_MIN              # n 360, p 420
 GRID        = template.GRID                  # 5
 ROUNDING    = 1e-9                           # um
 
+# limits of one cell
+NAME_MAX    = 64                             # characters
+DEPTH_MAX   = 8                              # subcircuit levels, the top is level 1
+DEVICES_MAX = 64                             # after m is expanded
+FINGERS_MAX = 128
+
+IDENTIFIER  = re.compile(r"[A-Za-z0-9_]+")
+NUMBER      = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+
 
 @dataclass
 class Instance:
@@ -40,7 +50,8 @@ class Block:
     name: str
     ports: list
     line: int
-    devices: list = field(default_factory=list)
+    devices: list = field(default_factory=list)      # (Device, copies from m)
+    names: set = field(default_factory=set)          # of the devices
     instances: list = field(default_factory=list)
 
 
@@ -63,7 +74,9 @@ def _um(length):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_cdl(path):
+def read_cdl(path, cell=None):
+    """The subcircuit named by cell, or else the only one that no other
+    instantiates, flattened."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -78,16 +91,15 @@ def read_cdl(path):
     if not blocks:
         raise NetlistError(path, len(lines), "no .SUBCKT in the file")
 
-    for block in blocks.values():
-        _check_block_ports(path, block)
-
-    cell = next(iter(blocks.values()))
-    devices = _flatten(path, blocks, cell, {}, "", [cell.name])
+    top = _top(path, blocks, cell)
+    _check_name(path, top)
+    devices = _flatten(path, blocks, top)
     _check_bodies(path, devices)
-    _check_nets(path, cell, devices)
-    directions = _directions(path, cell, devices)
+    _check_nets(path, top, devices)
+    directions = _directions(path, top, devices)
+    _check_rails(path, top, devices, directions)
 
-    return Netlist(name=cell.name, ports=list(cell.ports), devices=devices,
+    return Netlist(name=top.name, ports=list(top.ports), devices=devices,
                    path=str(path), directions=directions)
 
 
@@ -140,7 +152,7 @@ def _blocks(path, cards, last_line):
             if current is None:
                 raise _syntax(path, line, f"{tokens[0]} lies outside a .SUBCKT")
             if head[0] == "M":
-                _add_devices(current, _devices(path, line, tokens), path, line)
+                _add_device(current, _device(path, line, tokens), path, line)
             else:
                 current.instances.append(_instance(path, line, tokens))
         else:
@@ -166,13 +178,50 @@ def _subckt(path, line, tokens, blocks):
     return Block(name=name, ports=ports, line=line)
 
 
-def _add_devices(block, devices, path, line):
-    names = {device.name for device in block.devices}
-    for device in devices:
-        if device.name in names:
-            raise _syntax(path, line, f"device name {device.name} is used twice")
-        names.add(device.name)
-        block.devices.append(device)
+def _add_device(block, card, path, line):
+    name = card[0].name
+    if name in block.names:
+        raise _syntax(path, line, f"device name {name} is used twice")
+    block.names.add(name)
+    block.devices.append(card)
+
+
+# ----------------------------------------------------------------------------
+# Top subcircuit
+# ----------------------------------------------------------------------------
+
+def _top(path, blocks, cell):
+    if cell is not None:
+        if cell not in blocks:
+            raise NetlistError(path, None, f"no .SUBCKT {cell} in the file")
+        return blocks[cell]
+
+    used = {instance.subckt for block in blocks.values() for instance in block.instances
+            if instance.subckt != block.name}
+    tops = [block for block in blocks.values() if block.name not in used]
+    if not tops:
+        first = next(iter(blocks.values()))
+        raise NetlistError(path, first.line, "every subcircuit is instantiated by another, "
+                                             "so none of them is the top one")
+    if len(tops) > 1:
+        named = " and ".join(f"{block.name} (line {block.line})" for block in tops[:2])
+        more = f" and {len(tops) - 2} more" if len(tops) > 2 else ""
+        raise NetlistError(path, tops[1].line, f"{named}{more} are instantiated by no other "
+                                               f"subcircuit, so the cell must be named with --cell")
+    return tops[0]
+
+
+def _check_name(path, block):
+    # the name becomes the GDS and LEF file names
+    name = block.name
+    if len(name) > NAME_MAX:
+        raise NetlistError(path, block.line, f".SUBCKT {name[:16]}...: the cell name has "
+                                             f"{len(name)} characters, more than the "
+                                             f"{NAME_MAX} allowed")
+    if not IDENTIFIER.fullmatch(name):
+        raise NetlistError(path, block.line, f".SUBCKT {name}: the cell name must be a plain "
+                                             f"identifier (letters, digits and underscores), "
+                                             f"since it names the GDS and LEF files")
 
 
 # ----------------------------------------------------------------------------
@@ -180,17 +229,19 @@ def _add_devices(block, devices, path, line):
 # ----------------------------------------------------------------------------
 
 def _number(path, line, key, text):
-    body = text[:-1] if text[-1:] in ("u", "U") else text
-    try:
-        number = float(body)
-    except ValueError:
-        number = math.nan
+    """A decimal number, with an optional u after W and L. The pattern is
+    matched before float(), which alone would also take 0.5_1, nan, inf
+    and 0x1p-1, forms that no SPICE reader accepts."""
+    body = text[:-1] if key.upper() != "M" and text[-1:] in ("u", "U") else text
+    number = float(body) if NUMBER.fullmatch(body) else math.nan
     if not math.isfinite(number):
         raise _syntax(path, line, f"cannot read {key}={text} as a number")
     return number
 
 
-def _devices(path, line, tokens):
+def _device(path, line, tokens):
+    """One device and its copy count. The copies are made while flattening,
+    after the limits of the cell are checked."""
     name = tokens[0]
     positional = []
     values = {}
@@ -220,7 +271,7 @@ def _devices(path, line, tokens):
             raise _syntax(path, line, f"{name}: missing {key}")
     copies = values.get("M", 1.0)
     if copies < 1 or not copies.is_integer():
-        raise _syntax(path, line, f"{name}: m={copies:g} is not a whole number of devices")
+        raise _syntax(path, line, f"{name}: m={copies:g} is not a whole number of at least 1")
 
     drain, gate, source, body, model_name = positional
     kind = KINDS.get(model_name.lower())
@@ -234,19 +285,27 @@ def _devices(path, line, tokens):
                                        f"{_um(LIBRARY_L)} um")
     if w_um < W_MIN[kind] / 1000 - ROUNDING:
         raise NetlistError(path, line, f"{name}: W = {w_um:g} um is {fold.narrow_reason(kind)}")
+    # The count comes first, so that a huge W never builds its finger
+    # list. The first test also keeps W * 1000 finite for round().
+    if w_um * 1000 > (FINGERS_MAX + 1) * fold.STRIP_MAX[kind]:
+        raise NetlistError(path, line, f"{name}: W = {w_um:g} um folds into more than the "
+                                       f"{FINGERS_MAX} fingers a cell may hold")
+    w = round(w_um * 1000)
+    fingers = fold.finger_count(kind, w)
+    if fingers > FINGERS_MAX:
+        raise NetlistError(path, line, f"{name}: W = {w_um:g} um folds into {fingers} fingers, "
+                                       f"more than the {FINGERS_MAX} a cell may hold")
     step = GRID / 1000
     if abs(w_um - round(w_um / step) * step) > ROUNDING:
         raise NetlistError(path, line, f"{name}: W = {w_um:g} um is off the {step:g} um grid")
-    w = round(w_um * 1000)
     try:
         fold.finger_widths(kind, w)
     except fold.FoldError as error:
         raise NetlistError(path, line, f"{name}: {error.reason}") from None
 
-    # parallel copies from m
-    names = [name] + [f"{name}_m{index}" for index in range(2, int(copies) + 1)]
-    return [Device(name=copy, kind=kind, drain=drain, gate=gate, source=source, body=body,
-                   w=w, l=round(l_um * 1000), line=line) for copy in names]
+    device = Device(name=name, kind=kind, drain=drain, gate=gate, source=source, body=body,
+                    w=w, l=round(l_um * 1000), line=line)
+    return device, int(copies)
 
 
 def _instance(path, line, tokens):
@@ -264,38 +323,115 @@ def _instance(path, line, tokens):
 # Flattening
 # ----------------------------------------------------------------------------
 
-def _flatten(path, blocks, block, mapping, prefix, stack):
-    def net(local):
-        return mapping.get(local, prefix + local)
+def _flatten(path, blocks, top):
+    """Devices of the top subcircuit and of the subcircuits it reaches, with
+    m expanded. Each count is checked before the copies are made."""
+    devices, fingers = [], 0
+    owners = {port: ((), port) for port in top.ports}
+    checked = set()
+    holding = _holding(blocks)
+    walked = {}
 
-    devices = [Device(name=prefix + device.name, kind=device.kind, drain=net(device.drain),
-                      gate=net(device.gate), source=net(device.source), body=net(device.body),
-                      w=device.w, l=device.l, line=device.line)
-               for device in block.devices]
+    def visit(block, mapping, instances, stack):
+        nonlocal fingers
+        if block.name not in checked:
+            _check_block_ports(path, block)
+            checked.add(block.name)
+        prefix = "".join(name + "_" for name in instances)
 
-    for instance in block.instances:
-        child = blocks.get(instance.subckt)
-        if child is None:
-            raise _syntax(path, instance.line, f"{instance.name}: unknown subcircuit "
-                                               f"{instance.subckt}")
-        if child.name in stack:
-            raise _syntax(path, instance.line, f"{instance.name}: subcircuit {child.name} "
-                                               f"instantiates itself")
-        if len(instance.nets) != len(child.ports):
-            raise _syntax(path, instance.line, f"{instance.name}: {len(instance.nets)} nets "
-                                               f"for the {len(child.ports)} ports of {child.name}")
-        child_mapping = dict(zip(child.ports, (net(local) for local in instance.nets)))
-        devices.extend(_flatten(path, blocks, child, child_mapping,
-                                prefix + instance.name + "_", stack + [child.name]))
+        # A net inside an instance takes the instance name as a prefix,
+        # which can meet a net of that name outside it. Such a clash would
+        # join two nets, so it is refused.
+        def net(local, line):
+            if local in mapping:
+                return mapping[local]
+            name = prefix + local
+            owner = owners.setdefault(name, (instances, local))
+            if owner != (instances, local):
+                raise NetlistError(path, line, f"net {_scoped(instances, local)} and net "
+                                               f"{_scoped(*owner)} both become {name} after "
+                                               f"flattening")
+            return name
 
-    if not prefix:
-        seen = set()
-        for device in devices:
-            if device.name in seen:
-                raise _syntax(path, device.line, f"device name {device.name} occurs twice "
-                                                 f"after flattening")
-            seen.add(device.name)
+        # devices, counted before their copies are made
+        for device, copies in block.devices:
+            name = prefix + device.name
+            given = f" (m={copies})" if copies > 1 else ""
+            if len(devices) + copies > DEVICES_MAX:
+                raise NetlistError(path, device.line, f"{name}{given}: the cell would hold "
+                                                      f"{len(devices) + copies} devices, more "
+                                                      f"than the {DEVICES_MAX} allowed")
+            fingers += fold.finger_count(device.kind, device.w) * copies
+            if fingers > FINGERS_MAX:
+                raise NetlistError(path, device.line, f"{name}{given}: the cell would hold "
+                                                      f"{fingers} fingers, more than the "
+                                                      f"{FINGERS_MAX} allowed")
+            terminals = {terminal: net(getattr(device, terminal), device.line)
+                         for terminal in ("drain", "gate", "source", "body")}
+            for copy in range(1, copies + 1):
+                devices.append(Device(name=name if copy == 1 else f"{name}_m{copy}",
+                                      kind=device.kind, w=device.w, l=device.l,
+                                      line=device.line, **terminals))
+
+        # instances
+        for instance in block.instances:
+            child = blocks.get(instance.subckt)
+            if child is None:
+                raise _syntax(path, instance.line, f"{instance.name}: unknown subcircuit "
+                                                   f"{instance.subckt}")
+            if child.name in stack:
+                raise _syntax(path, instance.line, f"{instance.name}: subcircuit {child.name} "
+                                                   f"instantiates itself")
+            if len(instance.nets) != len(child.ports):
+                raise _syntax(path, instance.line, f"{instance.name}: {len(instance.nets)} nets "
+                                                   f"for the {len(child.ports)} ports of {child.name}")
+            level = len(stack) + 1
+            if level > DEPTH_MAX:
+                raise NetlistError(path, instance.line, f"{instance.name}: subcircuit {child.name} "
+                                                        f"would be level {level} of the hierarchy, "
+                                                        f"deeper than the {DEPTH_MAX} levels allowed "
+                                                        f"(the top subcircuit is level 1)")
+            nets = [net(local, instance.line) for local in instance.nets]
+
+            # A subcircuit without devices adds nothing, so it is walked
+            # only for its checks, and again only at a deeper level. Many
+            # instances of it would otherwise multiply at every level.
+            if child.name not in holding:
+                if walked.get(child.name, 0) >= level:
+                    continue
+                walked[child.name] = level
+            visit(child, dict(zip(child.ports, nets)), instances + (instance.name,),
+                  stack + [child.name])
+
+    visit(top, {}, (), [top.name])
+
+    seen = set()
+    for device in devices:
+        if device.name in seen:
+            raise _syntax(path, device.line, f"device name {device.name} occurs twice "
+                                             f"after flattening")
+        seen.add(device.name)
     return devices
+
+
+def _holding(blocks):
+    """Names of the subcircuits that hold a device or reach one."""
+    parents = {}
+    for block in blocks.values():
+        for instance in block.instances:
+            parents.setdefault(instance.subckt, set()).add(block.name)
+    holding = {name for name, block in blocks.items() if block.devices}
+    frontier = list(holding)
+    while frontier:
+        for parent in parents.get(frontier.pop(), ()):
+            if parent not in holding:
+                holding.add(parent)
+                frontier.append(parent)
+    return holding
+
+
+def _scoped(instances, local):
+    return f"{local} of {'/'.join(instances)}" if instances else local
 
 
 # ----------------------------------------------------------------------------
@@ -304,7 +440,7 @@ def _flatten(path, blocks, block, mapping, prefix, stack):
 
 def _check_block_ports(path, block):
     used = set()
-    for device in block.devices:
+    for device, _ in block.devices:
         for terminal in (device.drain, device.gate, device.source, device.body):
             used.add(terminal)
             if terminal in SUPPLIES and terminal not in block.ports:
@@ -373,11 +509,10 @@ def _channel_reach(devices, rail, kind):
     return reached
 
 
-def _restored(port, devices, ports, blocking):
-    """True when a channel path leads from the port to VPWR or VGND through
-    internal nets only (stack nodes, never ports or other stage outputs)."""
-    seen = {port}
-    frontier = [port]
+def _rails_from(port, devices, closed=()):
+    """VPWR and VGND as far as channels lead from the port, through any net
+    but a supply or one in closed."""
+    reached, seen, frontier = set(), {port}, [port]
     while frontier:
         net = frontier.pop()
         for device in devices:
@@ -385,12 +520,11 @@ def _restored(port, devices, ports, blocking):
                 continue
             other = device.source if device.drain == net else device.drain
             if other in RAILS:
-                return True
-            if other in seen or other in ports or other in blocking:
-                continue
-            seen.add(other)
-            frontier.append(other)
-    return False
+                reached.add(other)
+            elif other not in seen and other not in SUPPLIES and other not in closed:
+                seen.add(other)
+                frontier.append(other)
+    return reached
 
 
 def _directions(path, cell, devices):
@@ -412,7 +546,7 @@ def _directions(path, cell, devices):
                                                 f"connected to any device")
         if not on_diffusion:
             directions[port] = "input"
-        elif _restored(port, devices, cell.ports, outputs):
+        elif _rails_from(port, devices, set(cell.ports) | outputs):
             directions[port] = "output"
         elif on_gate:
             raise NetlistError(path, on_diffusion[0].line,
@@ -426,3 +560,20 @@ def _directions(path, cell, devices):
                                f"devices ({names}), so it is neither an input nor a "
                                f"restored output")
     return directions
+
+
+def _check_rails(path, cell, devices, directions):
+    # The tie cells have no input and drive one rail only by design.
+    if "input" not in directions.values():
+        return
+    for port in cell.ports:
+        if directions[port] != "output":
+            continue
+        reached = _rails_from(port, devices)
+        for rail in RAILS:
+            if rail not in reached:
+                first = next(device for device in devices if port in (device.drain, device.source))
+                other = next(other for other in RAILS if other != rail)
+                raise NetlistError(path, first.line, f"output port {port} has a channel path to "
+                                                     f"{other} but none to {rail}, so it is "
+                                                     f"never driven to {rail}")

@@ -251,5 +251,10 @@ def write_gds(drawing, path):
     options.gds2_write_timestamps = False
     options.gds2_write_cell_properties = False
     options.gds2_write_file_properties = False
-    component.write_gds(path, save_options=options, with_metadata=False)
+    try:
+        component.write_gds(path, save_options=options, with_metadata=False)
+    finally:
+        # gdsfactory keeps every cell by name, so a second build of the same
+        # cell in one process would be refused
+        component.delete()
     return path

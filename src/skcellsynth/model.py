@@ -11,13 +11,15 @@ PFET = "sky130_fd_pr__pfet_01v8"
 
 
 class NetlistError(Exception):
-    """A netlist that cannot be built. The message gives file, line and reason."""
+    """A netlist that cannot be built. The message gives file, line and
+    reason, or file and reason when line is None."""
 
     def __init__(self, path, line, reason):
         self.path = str(path)
         self.line = line
         self.reason = reason
-        super().__init__(f"{self.path}:{line}: {reason}")
+        where = self.path if line is None else f"{self.path}:{line}"
+        super().__init__(f"{where}: {reason}")
 
 
 @dataclass(frozen=True)

@@ -25,10 +25,14 @@ The library so far contains the cells below. Each has the supply ports VPWR, VGN
 |---|---|
 | skcell7t_xor2_tg | Y = A ^ B, transmission gates with a restored output |
 | skcell7t_inv_x1 | Y = !A |
+| skcell7t_inv_x4 | Y = !A, four fingers per device |
+| skcell7t_buf_x2 | X = A, with a second stage of two fingers per device |
 | skcell7t_latn | latch, Q_N = !D while GATE_N is low, held while GATE_N is high |
 | skcell7t_c2 | Muller C-element with a weak feedback inverter |
 | skcell7t_c2r | skcell7t_c2 with an active-high RESET that forces Y to 0 |
 | skcell7t_schmitt_inv | Y = !A with hysteresis |
+| skcell7t_tiehi | HI = 1, the output pfet's gate held low by a diode-connected nfet |
+| skcell7t_tielo | LO = 0, the output nfet's gate held high by a diode-connected pfet |
 | skcell7t_tap | well and substrate taps (VPB to VPWR, VNB to VGND) |
 | skcell7t_fill_x1 | filler with wells, implants and rails only |
 | skcell7t_fill_x2 | the same filler at twice the width |
@@ -53,9 +57,9 @@ The commands below are used while working.
 | `make bench` | prints, for every library cell and regression netlist, its width and lower bound in sites, its break count beside the exact reference's least, the placer's status and ties, and the CPU time of placement, of the exact reference and of the whole synthesis on one core (scripts/bench_synth.py); it fails when a synthesis takes 10 s or more, when placement or the exact reference takes 60 s or more, or when a break count is not the least |
 | `make regress` | builds every regression netlist into build/regress/ with `skcellsynth batch`, which forks one worker per core after a single import |
 | `make skew` | runs `signoff run signoff/skcell7t_skew.toml --only spec -v`, which judges the specification rows at the sign-off corners and at the two skew corners (section 4), then prints every row's figure at every corner from sign-off's spec/values.csv |
-| `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/` | builds one cell into build/gds/ and build/lef/ and prints its report |
+| `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/ [--cell NAME]` | builds one cell into build/gds/ and build/lef/ and prints its report |
 
-A netlist that cannot be built stops the synthesiser with the file, the line and the reason, and nothing is written. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
+The cell is the subcircuit named by `--cell`, or else the only subcircuit of the file that no other instantiates, and its name must be a plain identifier of at most 64 characters. A cell holds at most 64 devices and 128 fingers, after m is expanded, and subcircuits nest at most 8 levels deep. A netlist that cannot be built, a failure of any later stage and a file system error each stop the synthesiser with one line that gives the file, the line where there is one (or the cell, after reading) and the reason. GDS and LEF are written to a temporary folder inside --out and moved into gds/ and lef/ only when both are complete, so a failed build leaves nothing behind. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
 
 ## 3. Required tools
 
