@@ -111,17 +111,25 @@ The cells built so far are listed below with their width beside the nearest
 sky130_fd_sc_hd cell. The skcell7t row is 2.38 um high and the kit's is
 2.72 um, so the area ratio is lower than the site ratio. Widths and areas
 come from ``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of
-.ci/run at commit 8377ac8 (figures area_um2, sites_* and area_ratio_*).
+.ci/run at commit 8377ac8 (figures area_um2, sites_* and area_ratio_*), and
+those of skcell7t_inv_x4, skcell7t_buf_x2, skcell7t_tiehi and skcell7t_tielo
+from the same stage at commit 25347ec (figure area_um2). The kit's conb_1
+holds both constants in one cell, so the ratio of each tie cell to it is
+given for one constant each.
 
 ====================  =====  ==========  ===============  =========  ===========
 cell                  sites  area (um2)  kit cell         kit sites  area ratio
 ====================  =====  ==========  ===============  =========  ===========
 skcell7t_inv_x1       3      3.2844      inv_1            3          0.875
+skcell7t_inv_x4       5      5.474       inv_4            5          0.875
+skcell7t_buf_x2       4      4.3792      buf_2            4          0.875
 skcell7t_xor2_tg      12     13.138      xor2_1           7          1.5
 skcell7t_latn         11     12.043      dlxtn_1          12         0.802
 skcell7t_c2           12     13.138      none             -          -
 skcell7t_c2r          13     14.232      none             -          -
 skcell7t_schmitt_inv  7      7.6636      none             -          -
+skcell7t_tiehi        3      3.2844      conb_1           3          0.875
+skcell7t_tielo        3      3.2844      conb_1           3          0.875
 skcell7t_tap          2      2.1896      tapvpwrvgnd_1    1          (not compared)
 skcell7t_fill_x1      1      1.0948      fill_1           1          (not compared)
 skcell7t_fill_x2      2      2.1896      fill_2           2          (not compared)
@@ -136,6 +144,42 @@ either side. The compaction can reach 9 sites, its lower bound, by taking
 the channel crossings into met1, but the frames narrower than 12 sites do
 not route (section 2.2). skcell7t_latn is one site and skcell7t_c2r two
 sites narrower than at commit 8439e60, and skcell7t_schmitt_inv one.
+
+The devices of skcell7t_inv_x4 and skcell7t_buf_x2 are folded into fingers
+of the strip's largest width, 0.51 um for an nfet and 0.805 um for a pfet,
+as listed below. The counts are held by tests/test_cells.py, which counts
+the poly gates drawn over each strip, and the widths in sites come from the
+same sign-off run as the table above.
+
+===============  ======  ====  ======  =======  =============
+cell             device  kind  W (um)  fingers  finger W (um)
+===============  ======  ====  ======  =======  =============
+skcell7t_inv_x4  MN0     nfet  2.04    4        0.51
+skcell7t_inv_x4  MP0     pfet  3.22    4        0.805
+skcell7t_buf_x2  MN0     nfet  0.51    1        0.51
+skcell7t_buf_x2  MP0     pfet  0.805   1        0.805
+skcell7t_buf_x2  MN1     nfet  1.02    2        0.51
+skcell7t_buf_x2  MP1     pfet  1.61    2        0.805
+skcell7t_tiehi   MN0     nfet  0.42    1        0.42
+skcell7t_tiehi   MP0     pfet  0.80    1        0.80
+skcell7t_tielo   MN0     nfet  0.51    1        0.51
+skcell7t_tielo   MP0     pfet  0.42    1        0.42
+===============  ======  ====  ======  =======  =============
+
+The first stage of skcell7t_buf_x2 is as wide as a finger of the second.
+With the first stage at 0.51 and 0.805 um the three columns share their
+diffusion at the contacted pitch, 0.95 + 2 x 0.43 = 1.81 um, or 4 sites.
+With 0.42 and 0.63 um the step in width between the stages needs 0.475 um
+between gate centres, and ``skcellsynth build`` on the working sources
+before commit 25347ec gave 5 sites. In the tie
+cells a diode-connected device holds the gate of the output device (the
+nfet MN0 with its gate on its drain LO in skcell7t_tiehi, the pfet MP0 on
+HI in skcell7t_tielo), so no gate is tied straight to a rail. Both share
+one gate column, so each is 3 sites wide. scripts/bench_synth.py, run at
+commit 25347ec on these four netlists (section 2.2 gives how),
+synthesised skcell7t_inv_x4, skcell7t_buf_x2, skcell7t_tiehi and
+skcell7t_tielo in 0.34, 0.26, 0.10 and 0.12 s of CPU, each at its lower
+bound with no diffusion break.
 
 2.2 Placement and synthesis
 ---------------------------
@@ -164,9 +208,13 @@ count to it on every library and regression netlist (use case 1).
 
 The table below gives the placement of each library cell with logic, from
 the cells' reports of ``make`` and from ``make bench`` (the least count of
-the exact reference), both at commit 8377ac8. The bench was run as
-scripts/bench_synth.py on the netlists of ``make bench``, pinned to one
-core with taskset on an otherwise idle machine. Ties is the number of tied
+the exact reference), both at commit 8377ac8, and for skcell7t_inv_x4,
+skcell7t_buf_x2, skcell7t_tiehi and skcell7t_tielo from the reports of
+.ci/run and from scripts/bench_synth.py at commit 25347ec. The bench at
+commit 8377ac8 was run as scripts/bench_synth.py on the netlists of ``make
+bench``, pinned to one core with taskset on an otherwise idle machine, and
+the one at commit 25347ec on the four netlists alone, pinned to one core
+while .ci/run used two others. Ties is the number of tied
 placements listed, tried is how many of them the build sent to the router,
 and demand is the most nets that must cross one column boundary in the
 placement kept.
@@ -176,10 +224,14 @@ cell                  devices  columns  breaks  least  boundaries  pads  ties  t
 ====================  =======  =======  ======  =====  ==========  ====  ====  =====  ======
 skcell7t_xor2_tg      12       6        2       2      2           6     4     4      3
 skcell7t_inv_x1       2        1        0       0      0           1     2     1      0
+skcell7t_inv_x4       2        4        0       0      0           1     4     1      0
+skcell7t_buf_x2       4        3        0       0      0           2     1     1      1
 skcell7t_latn         12       6        2       2      2           6     4     4      3
 skcell7t_c2           12       11       1       1      1           4     1     1      4
 skcell7t_c2r          14       12       1       1      1           6     1     1      3
 skcell7t_schmitt_inv  6        4        1       1      1           3     8     8      3
+skcell7t_tiehi        2        1        0       0      0           1     2     1      0
+skcell7t_tielo        2        1        0       0      0           1     2     1      0
 ====================  =======  =======  ======  =====  ==========  ====  ====  =====  ======
 
 Every term of every cell was proved least (status OPTIMAL), and all ties
@@ -193,10 +245,14 @@ cell                  sites  lower bound  nets with met1                  place 
 ====================  =====  ===========  ==============================  =========  =========  =======
 skcell7t_xor2_tg      12     9            A, AN, BB, Z                    1.25       0.01       5.58
 skcell7t_inv_x1       3      3            none                            0.01       0.00       0.10
+skcell7t_inv_x4       5      5            Y                               0.08       0.00       0.34
+skcell7t_buf_x2       4      4            X_N                             0.03       0.00       0.26
 skcell7t_latn         11     10           G, GATE_N, Q_N, S, X            0.93       0.01       9.96
 skcell7t_c2           12     12           P1, Y, Z                        1.96       0.04       2.94
 skcell7t_c2r          13     13           B, P1, Y                        8.96       0.08       10.19
 skcell7t_schmitt_inv  7      6            A, W, X, Y                      0.48       0.00       12.40
+skcell7t_tiehi        3      3            none                            0.01       0.00       0.10
+skcell7t_tielo        3      3            none                            0.01       0.00       0.12
 skcell7t_tap          2      -            none                            -          -          0.00
 skcell7t_fill_x1      1      -            none                            -          -          0.00
 skcell7t_fill_x2      2      -            none                            -          -          0.00
@@ -235,6 +291,10 @@ cell                  port       direction  function
 ====================  =========  =========  =====================================
 skcell7t_inv_x1       A          input
 skcell7t_inv_x1       Y          output     Y = !A
+skcell7t_inv_x4       A          input
+skcell7t_inv_x4       Y          output     Y = !A
+skcell7t_buf_x2       A          input
+skcell7t_buf_x2       X          output     X = A
 skcell7t_xor2_tg      A, B       input
 skcell7t_xor2_tg      Y          output     Y = A ^ B
 skcell7t_latn         D, GATE_N  input
@@ -246,6 +306,8 @@ skcell7t_c2r          RESET      input      active high
 skcell7t_c2r          Y          output     0 while RESET is high, else as c2
 skcell7t_schmitt_inv  A          input
 skcell7t_schmitt_inv  Y          output     Y = !A with hysteresis
+skcell7t_tiehi        HI         output     HI = 1
+skcell7t_tielo        LO         output     LO = 0
 ====================  =========  =========  =====================================
 
 2.4 Sequential and ratioed cells
@@ -375,7 +437,10 @@ CPU times from ``make bench`` at the same commit. Every break count equals
 the exact reference's least in the same run, and the netlists without a
 layout show the least. The sign-off result is from the same stage, which
 ended SIGNOFF PARTIAL (only drc, lvs and lef are run) with every failing
-item listed in signoff/pending.
+item listed in signoff/pending. The rows conb, inv_fold4 and tiehi_fold
+were added with the tie and folded cells and come from the same stage of
+.ci/run at commit 25347ec, their CPU times from scripts/bench_synth.py on
+one core at that commit.
 
 ==============  ===========================================  =====  =====  ======  ====  =====  =======  =============
 netlist         shape                                        sites  bound  breaks  ties  tried  CPU (s)  drc, lvs, lef
@@ -389,10 +454,12 @@ buf_x4          output stage of four fingers                 6      6      0    
 c2_balanced     C-element with balanced stacks               12     12     1       1     1      3.59     pass
 c2r_outer       reset C-element, A outer in both stacks      25     13     0       1     1      7.31     pass
 c3              three-input C-element, stacked keeper        14     11     1       8     8      41.80    pass
+conb            two diode-connected devices, HI and LO       4      4      0       1     1      0.21     pass
 dff_tg          transmission-gate flip-flop                  none   -      6       1     -      failed   no layout
 fa_mirror       mirror full adder, 28 devices                31     16     2       16    16     129.74   pass
 fa_tg           transmission-gate full adder, 30 devices     none   -      6       2     -      failed   no layout
 inv_clocked     clocked inverter                             6      6      1       4     1      0.60     pass
+inv_fold4       four fingers per device below the strip      5      5      0       4     1      0.34     pass
 inv_fold_n      nfet folded into two fingers                 3      3      0       4     1      0.17     pass
 inv_m2          devices with m = 2                           3      3      0       4     1      0.10     pass
 inv_p0p42       pfet of 0.42 um, the narrowest accepted      3      3      0       2     1      0.11     pass
@@ -421,6 +488,7 @@ rnd_latch_fold  clocked latch, folded devices (random draw)  14     14     2    
 rnd_mux2_fold   multiplexer, a folded pfet (random draw)     12     11     3       2     2      6.72     pass
 schmitt_buf     Schmitt stage and output inverter            12     7      1       8     8      18.10    pass
 sr_nand         cross-coupled NAND2 pair                     7      5      0       1     1      0.86     pass
+tiehi_fold      diode-connected nfet, output pfet folded     3      3      0       4     1      0.16     pass
 xnor2_cmos      static XNOR with input inverters             14     9      1       2     2      9.72     pass
 xor2_cmos       static XOR with input inverters              9      9      1       7     3      4.16     pass
 ==============  ===========================================  =====  =====  ======  ====  =====  =======  =============
@@ -470,24 +538,27 @@ function of the others was not simulated.
 ==================
 
 ``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of .ci/run
-at commit 8377ac8 ended SIGNOFF OPEN.
+at commit 25347ec ended SIGNOFF OPEN.
 The items that were run and passed are listed below, with what each leaves
 out as sign-off itself notes.
 
 ============  ===================================================  ==============================================
 item          judged                                               not checked
 ============  ===================================================  ==============================================
-drc           all nine cells, with Magic's full rules and KLayout  antenna rules, density rules
-abutment      every side-by-side pair and flip of the nine         above and below only a sample of pairs
-lvs           all nine                                             the tap's ties to the wells, in its own cell
-pex           all nine                                             wire resistance (capacitance only)
-lef           all nine                                             none noted
-original      the six cells with devices                           the tap and the fillers, which have no device
+drc           all 13 cells, with Magic's full rules and KLayout    antenna rules, density rules
+abutment      351 side-by-side junctions of the 13 in 23 rows      above and below only a sample of pairs
+lvs           all 13                                               the tap's ties to the wells, in its own cell
+pex           all 13                                               wire resistance (capacitance only)
+lef           all 13                                               none noted
+original      the ten cells with devices                           the tap and the fillers, which have no device
 spec          six rows at tt and ss (section 2.5)                  sf and fs, which the skew run judges
 faults        D and GATE_N swapped on skcell7t_latn (caught by     none noted
               lvs), the Schmitt feedback nfet at half width
-              (caught by the row schmitt_hysteresis at ss)
-rebuilt       the nine committed LEF views                         none noted
+              (caught by the row schmitt_hysteresis at ss),
+              folding skipped on skcell7t_inv_x4 (caught by
+              drc, KLayout licon.4_a where the 2.04 um n
+              diffusion runs under the poly contact)
+rebuilt       the 13 committed LEF views                           none noted
 lock          the copy of the specification's limits               none noted
 ============  ===================================================  ==============================================
 

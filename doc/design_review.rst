@@ -377,8 +377,9 @@ concern are not built.
 The plan's routing model and the runs at the skew corners were changed
 after the full adder and six regression netlists failed to route, and
 concrete cases were worked through the change. The findings are listed
-below. DR-19 to DR-22 were found on the plan and DR-24 to DR-31 while the
-routing part was built and measured. The full-set runs named below
+below. DR-19 to DR-22 were found on the plan, DR-24 to DR-31 while the
+routing part was built and measured, and DR-32 to DR-34 while the folded
+and tie cells and the refusals of hostile inputs were built. The full-set runs named below
 synthesised every library and regression netlist, one process each, on the
 working sources between commits 8439e60 and 8377ac8, and are not kept.
 
@@ -544,6 +545,31 @@ working sources between commits 8439e60 and 8377ac8, and are not kept.
        that meets a node twice raises an error naming the net.
      - tests/test_route.py (a planted cycle, a grid with negative steps,
        and the moved-row copy built under a memory and time limit)
+
+   * - DR-32
+     - The one-rail rule for outputs refused tests/cases/grid/one_nfet.cdl,
+       the probe of an li1 notch fill that once ended off the 5 nm grid,
+       because its Y reaches VGND only.
+     - a drawing probe lost
+     - The probe's devices go to the stages after the reader directly
+       (``synthesise_netlist``), since a column with an nfet alone occurs in
+       legal cells too, and a test holds the file's refusal.
+     - tests/test_grid.py
+   * - DR-33
+     - A net MID inside instance XI0 and a top-level net XI0_MID both
+       became XI0_MID after flattening, which joined two nets silently.
+       Found while the hostile inputs were written.
+     - wrong netlist built
+     - Such a clash is refused with both names.
+     - tests/cases/bad/net_clash.cdl
+   * - DR-34
+     - gdsfactory keeps every cell it makes by name, so a second build of
+       the same cell in one process raised ValueError from the drawing
+       step, a traceback for any caller of ``build()``.
+     - crash
+     - The component is deleted once its GDS is written.
+     - tests/test_build.py (the same cell built twice in one process, with
+       equal GDS bytes)
 
 6. Changes found by the decks in the first part
 ===============================================
