@@ -77,7 +77,7 @@ def runs(tmp_path_factory):
     escaped = base / "escaped" / "a" / "b" / "out"
     jobs[("escaped", 0)] = (["build", CASES / "bad" / "escaped_cell.cdl", "--out", escaped], base / "escaped")
 
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), len(os.sched_getaffinity(0))))) as pool:
         futures = {key: pool.submit(command_line, *arguments) for key, (arguments, _) in jobs.items()}
         return {key: (futures[key].result(), jobs[key][1], jobs[key][0][1]) for key in jobs}
 
