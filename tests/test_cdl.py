@@ -2,15 +2,15 @@
 # test_cdl.py  CDL reader on good, bad and limit netlists
 # ----------------------------------------------------------------------------
 
-import time
+import sys
 from pathlib import Path
 
 import pytest
 
-from skcellsynth import cdl
+from skcellsynth import cdl, fold
 from skcellsynth.build import synthesise
 from skcellsynth.cdl import read_cdl
-from skcellsynth.model import NetlistError
+from skcellsynth.model import Device, NetlistError
 
 CASES = Path(__file__).parent / "cases"
 BAD = CASES / "bad"
@@ -101,6 +101,30 @@ def refusal(path, cell=None):
     with pytest.raises(NetlistError) as info:
         read_cdl(path, cell)
     return info.value
+
+
+class Calls:
+    """Counts the calls of one function of a module while the block runs,
+    and raises once they pass a bound, so that a search gone wide fails at
+    once instead of running for minutes."""
+
+    def __init__(self, module, function, bound):
+        self.file, self.function, self.bound, self.count = module.__file__, function, bound, 0
+
+    def _profile(self, frame, event, argument):
+        code = frame.f_code
+        if event == "call" and code.co_name == self.function and code.co_filename == self.file:
+            self.count += 1
+            if self.count > self.bound:
+                raise AssertionError(f"{self.function} called more than {self.bound} times")
+
+    def __enter__(self):
+        sys.setprofile(self._profile)
+        return self
+
+    def __exit__(self, *exception):
+        sys.setprofile(None)
+        return False
 
 
 def inverters(name, count, first="A"):
@@ -526,9 +550,10 @@ def test_nine_levels_refused(tmp_path):
 
 def test_deep_nesting_is_refused_quickly(tmp_path):
     path = write(tmp_path, nested(1500))
-    start = time.perf_counter()
-    error = refusal(path)
-    assert time.perf_counter() - start < 2
+    # levels 1 to 8 are walked, and the instance of level 9 is refused
+    with Calls(cdl, "visit", 8) as calls:
+        error = refusal(path)
+    assert calls.count == 8
     assert error.line == 23
     assert "level 9 of the hierarchy" in error.reason
 
@@ -540,9 +565,10 @@ def test_empty_subcircuits_do_not_multiply(tmp_path):
     for level in range(1, 8):
         below = [f"XE{index} VGND VPWR empty{level + 1}" for index in range(10)] if level < 7 else []
         cards.append("\n".join([f".SUBCKT empty{level} VGND VPWR", *below, ".ENDS", ""]))
-    start = time.perf_counter()
-    netlist = read_cdl(write(tmp_path, "".join(cards)))
-    assert time.perf_counter() - start < 2
+    # the top, then each empty subcircuit once at its first level
+    with Calls(cdl, "visit", 8) as calls:
+        netlist = read_cdl(write(tmp_path, "".join(cards)))
+    assert calls.count == 8
     assert [device.name for device in netlist.devices] == ["MN0", "MP0"]
 
 
@@ -564,10 +590,18 @@ def test_65_device_cards_refused(tmp_path):
 
 
 @pytest.mark.parametrize("m", ["100000", "1e12", "1e300"])
-def test_huge_m_refused_before_any_copy(tmp_path, m):
-    start = time.perf_counter()
+def test_huge_m_refused_before_any_copy(tmp_path, monkeypatch, m):
+    # one device per card while reading, and MN0 once flattened
+    made = []
+
+    def device(**fields):
+        made.append(fields)
+        assert len(made) <= 65, "copies made before the count was checked"
+        return Device(**fields)
+
+    monkeypatch.setattr(cdl, "Device", device)
     error = refusal(write(tmp_path, INVERTER.format(n="0.51", p=f"0.80 m={m}")))
-    assert time.perf_counter() - start < 1
+    assert len(made) == 3
     assert error.line == 3
     assert error.reason == (f"MP0 (m={int(float(m))}): the cell would hold {int(float(m)) + 1} devices, "
                             f"more than the 64 allowed")
@@ -575,9 +609,8 @@ def test_huge_m_refused_before_any_copy(tmp_path, m):
 
 def test_many_devices_refused_quickly(tmp_path):
     path = write(tmp_path, inverters("many", 18500))
-    start = time.perf_counter()
-    error = refusal(path)
-    assert time.perf_counter() - start < 3
+    with Calls(cdl, "visit", 1):
+        error = refusal(path)
     assert (error.line, error.reason) == (66, "MN32: the cell would hold 65 devices, more than the 64 allowed")
 
 
@@ -606,9 +639,10 @@ def test_129_fingers_refused(tmp_path, n, p, line, name):
                                      ("1e9", "more than the 128 fingers"),
                                      ("1e306", "more than the 128 fingers")])
 def test_one_device_with_too_many_fingers(tmp_path, w, count):
-    start = time.perf_counter()
-    error = refusal(write(tmp_path, INVERTER.format(n="0.51", p=w)))
-    assert time.perf_counter() - start < 1
+    # the fingers of MN0 are made, and MP0 is refused before its own
+    with Calls(fold, "finger_widths", 1) as calls:
+        error = refusal(write(tmp_path, INVERTER.format(n="0.51", p=w)))
+    assert calls.count == 1
     assert error.line == 3
     assert error.reason.startswith(f"MP0: W = {float(w):g} um folds into {count}")
     assert error.reason.endswith("a cell may hold")

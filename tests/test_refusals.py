@@ -35,8 +35,8 @@ def inverter(name):
 
 @pytest.fixture
 def fresh(tmp_path):
-    """An inverter netlist of a cell name no other build of this process
-    has used, since gdsfactory keeps every cell it has drawn."""
+    """An inverter netlist under a cell name of its own, so that its views
+    are told apart from the library's."""
     name = f"refusal_inv_{next(NUMBERS)}"
     cdl = tmp_path / f"{name}.cdl"
     cdl.write_text(inverter(name))
