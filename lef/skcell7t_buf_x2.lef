@@ -17,13 +17,13 @@ MACRO skcell7t_buf_x2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
+        RECT 1.065 0.765 1.235 0.935 ;
+        RECT 1.065 0.765 1.235 1.105 ;
         RECT 1.065 0.935 1.235 1.105 ;
-        RECT 1.065 0.935 1.235 1.275 ;
         RECT 1.065 0.935 1.350 1.105 ;
-        RECT 1.065 1.105 1.235 1.275 ;
         RECT 1.180 0.935 1.350 1.105 ;
         RECT 1.180 0.935 1.425 1.105 ;
-        RECT 1.235 1.105 1.255 1.185 ;
+        RECT 1.235 0.855 1.255 0.935 ;
         RECT 1.255 0.855 1.425 1.185 ;
     END
   END A
@@ -83,69 +83,67 @@ MACRO skcell7t_buf_x2
     PORT
       LAYER li1 ;
         RECT 0.605 0.345 0.775 0.515 ;
+        RECT 0.605 0.345 0.775 0.595 ;
         RECT 0.605 0.345 0.775 0.935 ;
         RECT 0.605 0.345 0.790 0.515 ;
+        RECT 0.605 0.425 0.775 0.595 ;
         RECT 0.605 0.765 0.775 0.935 ;
         RECT 0.605 0.765 0.775 1.105 ;
         RECT 0.605 0.935 0.775 1.105 ;
         RECT 0.605 0.935 0.775 1.275 ;
         RECT 0.605 1.105 0.775 1.275 ;
-        RECT 0.605 1.105 0.790 1.275 ;
-        RECT 0.605 1.445 0.775 1.615 ;
-        RECT 0.605 1.445 0.775 1.695 ;
+        RECT 0.605 1.105 0.775 1.695 ;
         RECT 0.605 1.525 0.775 1.695 ;
         RECT 0.605 1.525 0.790 1.695 ;
         RECT 0.620 0.265 0.790 0.595 ;
-        RECT 0.620 1.105 0.790 1.275 ;
-        RECT 0.620 1.105 0.790 1.775 ;
         RECT 0.620 1.445 0.790 1.775 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.210 0.765 0.380 0.935 ;
-      RECT 0.210 0.765 0.380 1.185 ;
-      RECT 0.210 0.765 0.430 0.935 ;
       RECT 0.210 0.855 0.380 1.185 ;
-      RECT 0.260 0.765 0.430 0.935 ;
+      RECT 0.210 0.855 0.380 1.275 ;
+      RECT 0.210 1.105 0.380 1.275 ;
+      RECT 0.210 1.105 0.430 1.275 ;
+      RECT 0.260 1.105 0.430 1.275 ;
       RECT 1.480 0.265 1.650 0.595 ;
       RECT 1.480 1.445 1.650 1.775 ;
     LAYER met1 ;
-      RECT 0.200 0.735 0.490 0.965 ;
-      RECT 0.275 0.780 0.415 0.920 ;
-      RECT 0.275 0.780 0.530 0.920 ;
-      RECT 0.390 0.780 0.530 0.920 ;
-      RECT 0.390 0.780 0.560 0.920 ;
-      RECT 0.420 0.780 0.560 0.920 ;
-      RECT 0.420 0.780 0.645 0.920 ;
-      RECT 0.505 0.780 0.645 0.920 ;
-      RECT 0.505 0.780 0.760 0.920 ;
-      RECT 0.620 0.780 0.760 0.920 ;
-      RECT 0.620 0.780 0.775 0.920 ;
-      RECT 0.635 0.780 0.775 0.920 ;
-      RECT 0.635 0.780 0.875 0.920 ;
-      RECT 0.735 0.780 0.875 0.920 ;
-      RECT 0.735 0.780 0.990 0.920 ;
-      RECT 0.850 0.780 0.990 0.920 ;
-      RECT 0.850 0.780 1.105 0.920 ;
-      RECT 0.965 0.780 1.105 0.920 ;
-      RECT 0.965 0.780 1.205 0.920 ;
-      RECT 1.065 0.780 1.205 0.920 ;
-      RECT 1.065 0.780 1.220 0.920 ;
-      RECT 1.080 0.780 1.220 0.920 ;
-      RECT 1.080 0.780 1.335 0.920 ;
-      RECT 1.195 0.780 1.335 0.920 ;
-      RECT 1.195 0.780 1.410 0.920 ;
-      RECT 1.270 0.780 1.410 0.920 ;
-      RECT 1.270 0.780 1.420 0.920 ;
-      RECT 1.280 0.780 1.420 0.920 ;
-      RECT 1.280 0.780 1.450 0.920 ;
-      RECT 1.310 0.780 1.450 0.920 ;
-      RECT 1.310 0.780 1.565 0.920 ;
+      RECT 0.200 1.075 0.490 1.305 ;
+      RECT 0.275 1.120 0.415 1.260 ;
+      RECT 0.275 1.120 0.530 1.260 ;
+      RECT 0.390 1.120 0.530 1.260 ;
+      RECT 0.390 1.120 0.560 1.260 ;
+      RECT 0.420 1.120 0.560 1.260 ;
+      RECT 0.420 1.120 0.645 1.260 ;
+      RECT 0.505 1.120 0.645 1.260 ;
+      RECT 0.505 1.120 0.760 1.260 ;
+      RECT 0.620 1.120 0.760 1.260 ;
+      RECT 0.620 1.120 0.775 1.260 ;
+      RECT 0.635 1.120 0.775 1.260 ;
+      RECT 0.635 1.120 0.875 1.260 ;
+      RECT 0.735 1.120 0.875 1.260 ;
+      RECT 0.735 1.120 0.990 1.260 ;
+      RECT 0.850 1.120 0.990 1.260 ;
+      RECT 0.850 1.120 1.105 1.260 ;
+      RECT 0.965 1.120 1.105 1.260 ;
+      RECT 0.965 1.120 1.205 1.260 ;
+      RECT 1.065 1.120 1.205 1.260 ;
+      RECT 1.065 1.120 1.220 1.260 ;
+      RECT 1.080 1.120 1.220 1.260 ;
+      RECT 1.080 1.120 1.335 1.260 ;
+      RECT 1.195 1.120 1.335 1.260 ;
+      RECT 1.195 1.120 1.410 1.260 ;
+      RECT 1.270 1.120 1.410 1.260 ;
+      RECT 1.270 1.120 1.420 1.260 ;
+      RECT 1.280 1.120 1.420 1.260 ;
+      RECT 1.280 1.120 1.450 1.260 ;
+      RECT 1.310 1.120 1.450 1.260 ;
+      RECT 1.310 1.120 1.565 1.260 ;
       RECT 1.420 0.395 1.710 0.625 ;
       RECT 1.420 1.415 1.710 1.645 ;
-      RECT 1.425 0.780 1.565 0.920 ;
-      RECT 1.425 0.780 1.635 0.920 ;
+      RECT 1.425 1.120 1.565 1.260 ;
+      RECT 1.425 1.120 1.635 1.260 ;
       RECT 1.495 0.440 1.635 0.580 ;
       RECT 1.495 0.440 1.635 0.920 ;
       RECT 1.495 0.780 1.635 0.920 ;

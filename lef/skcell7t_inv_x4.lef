@@ -17,11 +17,13 @@ MACRO skcell7t_inv_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.545 0.855 0.715 1.185 ;
-        RECT 0.545 0.935 0.775 1.105 ;
-        RECT 0.605 0.935 0.775 1.105 ;
-        RECT 0.605 0.935 0.775 1.275 ;
-        RECT 0.605 1.105 0.775 1.275 ;
+        RECT 0.145 0.765 0.315 0.935 ;
+        RECT 0.145 0.765 0.315 1.105 ;
+        RECT 0.145 0.935 0.315 1.105 ;
+        RECT 0.145 0.935 0.375 1.105 ;
+        RECT 0.205 0.935 0.375 1.105 ;
+        RECT 0.205 0.935 0.395 1.105 ;
+        RECT 0.225 0.855 0.395 1.185 ;
     END
   END A
   PIN VGND
@@ -67,13 +69,16 @@ MACRO skcell7t_inv_x4
         RECT 0.000 2.140 2.300 2.620 ;
       LAYER li1 ;
         RECT 0.000 2.295 2.300 2.465 ;
-        RECT 0.635 1.445 0.805 2.115 ;
-        RECT 0.635 1.945 0.805 2.115 ;
-        RECT 0.635 1.945 0.805 2.465 ;
-        RECT 0.635 2.295 0.805 2.465 ;
-        RECT 1.495 1.445 1.665 2.115 ;
-        RECT 1.495 1.945 1.665 2.115 ;
-        RECT 1.495 1.945 1.665 2.465 ;
+        RECT 0.205 1.445 0.375 2.115 ;
+        RECT 0.205 1.945 0.375 2.115 ;
+        RECT 0.205 1.945 0.375 2.465 ;
+        RECT 0.205 2.295 0.375 2.465 ;
+        RECT 1.065 1.445 1.235 2.115 ;
+        RECT 1.065 1.945 1.235 2.115 ;
+        RECT 1.065 1.945 1.235 2.465 ;
+        RECT 1.925 1.445 2.095 2.115 ;
+        RECT 1.925 1.945 2.095 2.115 ;
+        RECT 1.925 1.945 2.095 2.465 ;
     END
   END VPWR
   PIN Y
@@ -81,96 +86,43 @@ MACRO skcell7t_inv_x4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.205 0.765 0.375 0.935 ;
-        RECT 0.205 0.765 0.375 1.105 ;
-        RECT 0.205 0.935 0.375 1.105 ;
-        RECT 0.205 0.935 0.375 1.275 ;
-        RECT 0.205 1.105 0.375 1.275 ;
-        RECT 0.205 1.105 0.375 1.775 ;
-        RECT 0.205 1.445 0.375 1.775 ;
         RECT 0.635 0.265 0.805 0.595 ;
-        RECT 0.635 0.345 0.890 0.515 ;
-        RECT 0.720 0.345 0.890 0.515 ;
-        RECT 0.720 0.345 0.890 0.595 ;
+        RECT 0.635 0.265 0.805 0.935 ;
+        RECT 0.635 0.765 0.805 0.935 ;
+        RECT 0.635 0.765 0.805 1.105 ;
+        RECT 0.635 0.765 0.890 0.935 ;
+        RECT 0.635 0.935 0.805 1.105 ;
+        RECT 0.635 0.935 0.805 1.275 ;
+        RECT 0.635 1.105 0.805 1.275 ;
+        RECT 0.635 1.105 0.805 1.775 ;
+        RECT 0.635 1.445 0.805 1.775 ;
+        RECT 0.720 0.765 0.890 0.935 ;
+        RECT 0.720 0.765 1.005 0.935 ;
+        RECT 0.835 0.765 1.005 0.935 ;
+        RECT 0.835 0.765 1.020 0.935 ;
+        RECT 0.850 0.765 1.020 0.935 ;
+        RECT 0.850 0.765 1.120 0.935 ;
+        RECT 0.950 0.765 1.120 0.935 ;
+        RECT 0.950 0.765 1.235 0.935 ;
         RECT 1.065 0.765 1.235 0.935 ;
-        RECT 1.065 0.765 1.235 1.105 ;
         RECT 1.065 0.765 1.350 0.935 ;
-        RECT 1.065 0.935 1.235 1.105 ;
-        RECT 1.065 0.935 1.235 1.275 ;
-        RECT 1.065 1.105 1.235 1.275 ;
-        RECT 1.065 1.105 1.235 1.775 ;
-        RECT 1.065 1.445 1.235 1.775 ;
         RECT 1.180 0.765 1.350 0.935 ;
         RECT 1.180 0.765 1.450 0.935 ;
         RECT 1.280 0.765 1.450 0.935 ;
         RECT 1.280 0.765 1.465 0.935 ;
         RECT 1.295 0.765 1.465 0.935 ;
         RECT 1.295 0.765 1.580 0.935 ;
-        RECT 1.410 0.345 1.580 0.515 ;
-        RECT 1.410 0.345 1.580 0.595 ;
-        RECT 1.410 0.345 1.580 0.935 ;
-        RECT 1.410 0.345 1.665 0.515 ;
         RECT 1.410 0.765 1.580 0.935 ;
         RECT 1.410 0.765 1.665 0.935 ;
         RECT 1.495 0.265 1.665 0.595 ;
+        RECT 1.495 0.265 1.665 0.935 ;
         RECT 1.495 0.765 1.665 0.935 ;
-        RECT 1.495 0.765 1.695 0.935 ;
-        RECT 1.525 0.765 1.695 0.935 ;
-        RECT 1.525 0.765 1.810 0.935 ;
-        RECT 1.640 0.765 1.810 0.935 ;
-        RECT 1.640 0.765 1.880 0.935 ;
-        RECT 1.710 0.765 1.880 0.935 ;
-        RECT 1.710 0.765 1.925 0.935 ;
-        RECT 1.755 0.765 1.925 0.935 ;
-        RECT 1.755 0.765 2.040 0.935 ;
-        RECT 1.870 0.765 2.040 0.935 ;
-        RECT 1.870 0.765 2.095 0.935 ;
-        RECT 1.925 0.765 2.095 0.935 ;
-        RECT 1.925 0.765 2.095 1.105 ;
-        RECT 1.925 0.935 2.095 1.105 ;
-        RECT 1.925 0.935 2.095 1.275 ;
-        RECT 1.925 1.105 2.095 1.275 ;
-        RECT 1.925 1.105 2.095 1.775 ;
-        RECT 1.925 1.445 2.095 1.775 ;
-      LAYER met1 ;
-        RECT 0.145 0.735 0.435 0.965 ;
-        RECT 0.220 0.440 0.360 0.580 ;
-        RECT 0.220 0.440 0.360 0.920 ;
-        RECT 0.220 0.440 0.415 0.580 ;
-        RECT 0.220 0.780 0.360 0.920 ;
-        RECT 0.275 0.440 0.415 0.580 ;
-        RECT 0.275 0.440 0.530 0.580 ;
-        RECT 0.390 0.440 0.530 0.580 ;
-        RECT 0.390 0.440 0.575 0.580 ;
-        RECT 0.435 0.440 0.575 0.580 ;
-        RECT 0.435 0.440 0.645 0.580 ;
-        RECT 0.505 0.440 0.645 0.580 ;
-        RECT 0.505 0.440 0.700 0.580 ;
-        RECT 0.560 0.440 0.700 0.580 ;
-        RECT 0.560 0.440 0.760 0.580 ;
-        RECT 0.620 0.440 0.760 0.580 ;
-        RECT 0.620 0.440 0.790 0.580 ;
-        RECT 0.650 0.440 0.790 0.580 ;
-        RECT 0.650 0.440 0.875 0.580 ;
-        RECT 0.660 0.395 0.950 0.625 ;
-        RECT 0.735 0.440 0.875 0.580 ;
-        RECT 0.735 0.440 0.990 0.580 ;
-        RECT 0.850 0.440 0.990 0.580 ;
-        RECT 0.850 0.440 1.005 0.580 ;
-        RECT 0.865 0.440 1.005 0.580 ;
-        RECT 0.865 0.440 1.105 0.580 ;
-        RECT 0.965 0.440 1.105 0.580 ;
-        RECT 0.965 0.440 1.220 0.580 ;
-        RECT 1.080 0.440 1.220 0.580 ;
-        RECT 1.080 0.440 1.335 0.580 ;
-        RECT 1.195 0.440 1.335 0.580 ;
-        RECT 1.195 0.440 1.435 0.580 ;
-        RECT 1.295 0.440 1.435 0.580 ;
-        RECT 1.295 0.440 1.450 0.580 ;
-        RECT 1.310 0.440 1.450 0.580 ;
-        RECT 1.310 0.440 1.565 0.580 ;
-        RECT 1.350 0.395 1.640 0.625 ;
-        RECT 1.425 0.440 1.565 0.580 ;
+        RECT 1.495 0.765 1.665 1.105 ;
+        RECT 1.495 0.935 1.665 1.105 ;
+        RECT 1.495 0.935 1.665 1.275 ;
+        RECT 1.495 1.105 1.665 1.275 ;
+        RECT 1.495 1.105 1.665 1.775 ;
+        RECT 1.495 1.445 1.665 1.775 ;
     END
   END Y
 END skcell7t_inv_x4

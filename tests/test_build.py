@@ -23,7 +23,7 @@ CELLS = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap", "skcell7t_fill_x
 TWICE = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap"]
 REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "boundaries", "pads", "met1_nets", "cpu_s", "stages"}
 PLACEMENT_FIELDS = {"status", "statuses", "ties", "all_ties_found", "chosen", "compacted", "routes_tried", "routed",
-                    "router_runs", "demand", "lower_bound_sites", "lower_bound_width_um"}
+                    "router_runs", "demand", "spread", "spread_chosen", "lower_bound_sites", "lower_bound_width_um"}
 LOGIC_STAGES = ["read", "fold", "place", "compact and route", "draw", "write"]
 CLASSES = {"skcell7t_tap": "CORE WELLTAP", "skcell7t_fill_x1": "CORE SPACER", "skcell7t_fill_x2": "CORE SPACER",
            "skcell7t_xor2_tg": "CORE", "skcell7t_inv_x1": "CORE"}
@@ -304,6 +304,28 @@ def test_unchanged_frame_is_not_an_attempt(monkeypatch):
     assert len(calls) >= 2 * build_module.ATTEMPTS - 1
 
 
+@pytest.mark.parametrize("margin", [0, 5], ids=["at_the_limit", "past_the_limit"])
+def test_widening_stops_at_the_width_already_routed(monkeypatch, margin):
+    # a frame as wide as the limit is not routed, one narrower is
+    from skcellsynth import build as build_module
+    from skcellsynth.route import RouteError
+
+    netlist, placement = xor2_placement()
+    _, routed = widening_stubs(monkeypatch, hold=lambda call: False)
+    with pytest.raises(RouteError):
+        build_module._compact_and_route(netlist, placement)
+    widths = [frame.width for frame in routed]
+    assert len(set(widths)) >= 2
+    limit = sorted(set(widths))[1] + margin
+
+    _, limited = widening_stubs(monkeypatch, hold=lambda call: False)
+    with pytest.raises(RouteError, match="planted failure"):
+        build_module._compact_and_route(netlist, placement, limit=limit)
+    assert all(frame.width < limit for frame in limited)
+    assert [frame.width for frame in limited] == [width for width in widths if width < limit][:len(limited)]
+    assert len(limited) == sum(1 for width in widths if width < limit)
+
+
 def test_widening_that_never_moves_ends(monkeypatch):
     from skcellsynth import build as build_module
     from skcellsynth.route import RouteError
@@ -385,7 +407,7 @@ class Stub:
         self.demand = demand
 
 
-def narrowest(monkeypatch, stubs, runs=None):
+def narrowest(monkeypatch, stubs, runs=None, spread=None):
     from types import SimpleNamespace
 
     from skcellsynth import build as build_module
@@ -397,7 +419,7 @@ def narrowest(monkeypatch, stubs, runs=None):
     def fake_compact(name, placement, ports, straps=None, **_):
         return SimpleNamespace(width=placement.loose_width if straps == set() else placement.first_width)
 
-    def fake_route(netlist, placement, attempts, budget, failed=None):
+    def fake_route(netlist, placement, attempts, budget, failed=None, limit=None):
         # an unwidened frame routes at the first compaction or not at all
         assert budget.take()
         routed.append((placement.name, attempts))
@@ -413,7 +435,16 @@ def narrowest(monkeypatch, stubs, runs=None):
         monkeypatch.setattr(build_module, "ROUTE_RUNS", runs)
     netlist = SimpleNamespace(name="stub", signal_ports=lambda: ["A", "Y"])
     placed = Placed(list(stubs), "OPTIMAL", (0, 0, 1), True, ["OPTIMAL"] * 3)
-    return build_module._narrowest(netlist, placed), routed
+    calls = []
+
+    def spread_call():
+        calls.append(1)
+        return list(spread)
+
+    result = build_module._narrowest(netlist, placed, None if spread is None else spread_call)
+    if spread is not None:
+        routed.append(("spread calls", len(calls)))
+    return result, routed
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["narrow_second", "narrow_first"])
@@ -485,6 +516,45 @@ def test_ties_are_routed_in_order_of_demand(monkeypatch, reverse):
     assert placement.name == "x" and frame.width == 2300
 
 
+def test_spread_routes_when_no_tie_does(monkeypatch):
+    # the tie fails in every frame, so the spread placement is taken
+    (frame, _, placement, choice), routed = narrowest(monkeypatch, [Stub("a", 2300, None, demand=2)],
+                                                      spread=[Stub("s", 2760, 2760, demand=1)])
+    assert placement.name == "s" and frame.width == 2760
+    assert routed == [("a", 1), ("s", 1), ("a", build_module_attempts()), ("spread calls", 1)]
+    assert choice["spread"] == 1 and choice["spread_chosen"] is True
+    assert choice["lower_bound_sites"] == 5
+
+
+def test_spread_is_not_placed_when_a_tie_routes_at_its_bound(monkeypatch):
+    (_, _, placement, choice), routed = narrowest(monkeypatch, [Stub("a", 2300, 2300, demand=3)],
+                                                  spread=[Stub("s", 2300, 2300, demand=1)])
+    assert placement.name == "a"
+    assert routed == [("a", 1), ("spread calls", 0)]
+    assert choice["spread"] == 0 and choice["spread_chosen"] is False
+
+
+def test_narrower_tie_beats_a_routed_spread(monkeypatch):
+    # the tie routes widened at 2530 and the spread placement at 2760
+    (_, _, placement, choice), routed = narrowest(monkeypatch, [Stub("a", 2300, 2530, demand=2)],
+                                                  spread=[Stub("s", 2760, 2760, demand=1)])
+    assert placement.name == "a"
+    assert routed == [("a", 1), ("s", 1), ("a", build_module_attempts()), ("spread calls", 1)]
+    assert choice["spread_chosen"] is False
+
+
+@pytest.mark.parametrize("tie_demand, first", [(5, "a"), (6, "s")], ids=["under", "at_the_limit"])
+def test_crowded_ties_route_after_the_spread(monkeypatch, tie_demand, first):
+    # ties whose least demand reaches SPREAD_DEMAND wait behind the spread
+    # placements; one under it goes first
+    from skcellsynth import build as build_module
+    assert build_module.SPREAD_DEMAND == 6
+    stubs = [Stub("a", 2300, 2300, demand=tie_demand), Stub("b", 2300, 2300, demand=tie_demand + 1)]
+    (_, _, placement, _), routed = narrowest(monkeypatch, stubs, spread=[Stub("s", 2300, 2300, demand=2)])
+    assert routed[0] == (first, 1)
+    assert placement.name == first
+
+
 def test_no_tie_routes_raises(monkeypatch):
     from skcellsynth.route import RouteError
     with pytest.raises(RouteError, match="b does not route"):
@@ -499,8 +569,8 @@ def unproved(monkeypatch):
     from skcellsynth import build as build_module
     real = build_module.place_all
 
-    def place_all(fingers):
-        placed = real(fingers)
+    def place_all(fingers, **limits):
+        placed = real(fingers, **limits)
         placed.statuses[1] = "FEASIBLE"
         placed.status = "FEASIBLE"
         return placed

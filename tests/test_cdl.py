@@ -281,6 +281,25 @@ MP0 Y A VPWR VPB {PFET} W=.8 L=1.5e-1
     assert (pfet.w, pfet.l) == (800, 150)
 
 
+@pytest.mark.parametrize("card", [
+    "MN0 Y A VGND VNB {nfet} L=0.15\n+W=0.51",
+    "MN0 Y A VGND VNB {nfet}\n+W=0.51 L=0.15",
+    "MN0 Y A VGND VNB {nfet} L=0.15 W=\n+0.51",
+    "MN0 Y A VGND VNB {nfet} L=0.15 W\n+=0.51",
+    "MN0 Y A VGND VNB\n+{nfet}\n+ W=0.51 L=0.15",
+], ids=["plus_key", "plus_first", "value_on_next", "equals_on_next", "model_on_next"])
+def test_continuation_without_space(tmp_path, card):
+    text = f"""\
+.SUBCKT inv A VGND VNB VPB VPWR Y
+{card.format(nfet=NFET)}
+MP0 Y A VPWR VPB {PFET} W=0.80 L=0.15
+.ENDS
+"""
+    nfet, pfet = read_cdl(write(tmp_path, text)).devices
+    assert (nfet.w, nfet.l, nfet.line) == (510, 150, 2)
+    assert (pfet.w, pfet.line) == (800, 2 + card.count("\n") + 1)
+
+
 def test_parallel_copies(tmp_path):
     text = INVERTER.format(n="0.51 m=3", p="0.80 M=2")
     names = [device.name for device in read_cdl(write(tmp_path, text)).devices]

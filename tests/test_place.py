@@ -12,7 +12,8 @@ import pytest
 
 from skcellsynth import model
 from skcellsynth.model import Finger
-from skcellsynth.place import PlaceError, cost, make_placement, mirror, place, place_all
+from skcellsynth.place import (Model, PlaceError, cost, make_placement, mirror, place, place_all, place_spread,
+                               seed_placement, track_demand)
 
 from patched import source_copy
 
@@ -272,9 +273,108 @@ def test_non_finger_raises():
         place([("MN", "n", "A", "VGND", "Y")])
 
 
-def test_solver_without_work_raises():
-    with pytest.raises(PlaceError, match="status"):
-        place_all(TG_PAIR, work_limit=(0.0, 0.0, 0.0))
+def test_solver_without_work_keeps_the_seed():
+    # no search finds anything, so the Euler trail seed stands, unproved
+    placed = place_all(TG_PAIR, work_limit=(0.0, 0.0, 0.0), tie_limit=1)
+    assert placed.statuses == ["UNKNOWN"] * 3
+    assert placed.status == "FEASIBLE"
+    seed = seed_placement(TG_PAIR)
+    assert cost(placed.placements[0]) == cost(seed)
+    assert placed.placements[0].columns == seed.columns
+
+
+# ----------------------------------------------------------------------------
+# Terms of the model against the drawn counts
+# ----------------------------------------------------------------------------
+
+def term_counterexample(fingers, exact):
+    """Whether CP-SAT finds a solution whose pad or join literals differ
+    from the drawn adjacency, that is a term that is not the drawn count."""
+    from ortools.sat.python import cp_model
+    layout = Model(fingers)
+    if exact:
+        layout.make_exact()
+    wrong = []
+    for first, second, literal in layout.pad_parts:
+        missed = layout.cp.NewBoolVar("")
+        layout.cp.AddBoolAnd([layout.beside(first, second), literal.Not()]).OnlyEnforceIf(missed)
+        wrong.append(missed)
+    for first, own, second, next_flip, join in layout.join_parts:
+        missed = layout.cp.NewBoolVar("")
+        layout.cp.AddBoolAnd([layout.beside(first, second), layout._flip_is(first, own),
+                              layout._flip_is(second, next_flip), join.Not()]).OnlyEnforceIf(missed)
+        wrong.append(missed)
+    layout.cp.AddBoolOr(wrong)
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.max_deterministic_time = 10.0
+    status = solver.Solve(layout.cp)
+    assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE, cp_model.INFEASIBLE), solver.StatusName(status)
+    return status != cp_model.INFEASIBLE
+
+
+@pytest.mark.parametrize("name", ["xor3", "nand3b"])
+def test_terms_are_the_drawn_counts_for_ties(name):
+    # a tie held at the least term once came back with one pad fewer than
+    # the term (xor3: (2, 1, 12) against (2, 1, 13)), because a literal for
+    # a shared pad could stay false; the ties' model admits no such solution
+    fingers = netlist_fingers(CASES / "regress" / f"{name}.cdl")
+    assert term_counterexample(fingers, exact=True) is False
+
+
+def test_terms_without_the_exact_clauses_can_differ():
+    fingers = netlist_fingers(CASES / "regress" / "nand3b.cdl")
+    assert term_counterexample(fingers, exact=False) is True
+
+
+def test_ties_of_xor3_all_cost_the_least():
+    fingers = netlist_fingers(CASES / "regress" / "xor3.cdl")
+    placed = place_all(fingers, work_limit=(10.0, 0.5, 0.5), tie_limit=4, tie_work=0.5)
+    assert len(placed.placements) >= 2
+    assert all(cost(tie) == placed.cost for tie in placed.placements)
+
+
+# ----------------------------------------------------------------------------
+# Spread placements
+# ----------------------------------------------------------------------------
+
+def test_track_demand_by_hand():
+    # nand3b's least-break placement nests N0 inside N1; at its middle gate
+    # N0, N1, Y, AN, B and C all have terminals on both sides
+    fingers = netlist_fingers(CASES / "regress" / "nand3b.cdl")
+    placement = place(fingers)
+    assert [column.gate for column in placement.columns] in (["C", "B", "AN", "AN", "B", "C", "A_N"],
+                                                             ["A_N", "C", "B", "AN", "AN", "B", "C"])
+    assert track_demand(placement) == 6
+
+
+@pytest.mark.parametrize("extra", [0, 1, 2])
+def test_spread_keeps_its_break_limit(extra):
+    fingers = netlist_fingers(CASES / "regress" / "nand3b.cdl")
+    least = place(fingers).breaks
+    placed = place_spread(fingers, least - 2 + extra)
+    assert all(tie.breaks <= least + extra for tie in placed.placements)
+    assert placed.demand == track_demand(placed.placements[0])
+
+
+def test_spread_without_work_keeps_the_seed_or_finds_nothing():
+    fingers = netlist_fingers(CASES / "regress" / "nand3b.cdl")
+    seed = seed_placement(fingers)
+    kept = place_spread(fingers, seed.breaks, work_limit=(0.0, 0.0, 0.0, 0.0), tie_limit=1)
+    assert kept.statuses == ["UNKNOWN"] * 4
+    assert [cost(tie) for tie in kept.placements] == [cost(seed)]
+    # with the seed over the break limit there is nothing to keep
+    none = place_spread(fingers, seed.breaks - 3, work_limit=(0.0, 0.0, 0.0, 0.0), tie_limit=1)
+    assert none.placements == [] and none.status == "UNKNOWN"
+
+
+def test_spread_lowers_the_demand():
+    fingers = netlist_fingers(CASES / "regress" / "nand3b.cdl")
+    least = place_all(fingers)
+    spread = place_spread(fingers, least.cost[0])
+    assert spread.demand < min(track_demand(tie) for tie in least.placements)
+    assert spread.statuses[0] == "OPTIMAL"
+    assert all(track_demand(tie) == spread.demand for tie in spread.placements)
 
 
 # ----------------------------------------------------------------------------

@@ -202,8 +202,8 @@ def test_gds_writer_failure(tmp_path, capsys, monkeypatch):
 
 @pytest.mark.parametrize("stage,error,reason", [
     ("fold_netlist", FoldError("nfet W = 1.1 um lies in a folding gap"), "nfet W = 1.1 um lies in a folding gap"),
-    ("place_all", PlaceError("CP-SAT ended with status UNKNOWN on the diffusion breaks"),
-     "CP-SAT ended with status UNKNOWN on the diffusion breaks"),
+    ("place_all", PlaceError("CP-SAT ended with status INFEASIBLE on the diffusion breaks"),
+     "CP-SAT ended with status INFEASIBLE on the diffusion breaks"),
     ("_narrowest", CompactionError(f"{CELL}: the compaction's distances cannot all hold"),
      "the compaction's distances cannot all hold"),
     ("_narrowest", RouteError(f"{CELL}: net Y has no path", "Y"), "net Y has no path"),
@@ -225,8 +225,8 @@ def test_unproved_core_cell_names_file_and_cell(tmp_path, capsys, monkeypatch):
     # least cost was not proved within the work limit
     real = build_module.place_all
 
-    def place_all(fingers):
-        placed = real(fingers)
+    def place_all(fingers, **limits):
+        placed = real(fingers, **limits)
         placed.statuses[0] = placed.status = "FEASIBLE"
         return placed
 
@@ -248,8 +248,8 @@ def test_batch_names_file_and_cell(tmp_path):
 
 def test_batch_removes_the_old_views_of_the_cell(tmp_path, monkeypatch):
     # the file's name is not the cell's, so the old views go by the cell
-    def failing(fingers):
-        raise PlaceError("CP-SAT ended with status UNKNOWN on the diffusion breaks")
+    def failing(fingers, **limits):
+        raise PlaceError("CP-SAT ended with status INFEASIBLE on the diffusion breaks")
 
     monkeypatch.setattr(build_module, "place_all", failing)
     cdl = tmp_path / "nand2.cdl"
@@ -260,16 +260,16 @@ def test_batch_removes_the_old_views_of_the_cell(tmp_path, monkeypatch):
         (out / view).write_text("stale")
     _, report, error = _build_one((str(cdl), str(out)))
     assert report is None
-    assert error == f"{cdl}: my_inv: CP-SAT ended with status UNKNOWN on the diffusion breaks"
+    assert error == f"{cdl}: my_inv: CP-SAT ended with status INFEASIBLE on the diffusion breaks"
     assert everything(out) == [Path("gds"), Path("lef"), Path("reports")]
 
 
 def test_batch_stage_error(tmp_path, monkeypatch):
-    def failing(fingers):
-        raise PlaceError("CP-SAT ended with status UNKNOWN on the diffusion breaks")
+    def failing(fingers, **limits):
+        raise PlaceError("CP-SAT ended with status INFEASIBLE on the diffusion breaks")
 
     monkeypatch.setattr(build_module, "place_all", failing)
     _, report, error = _build_one((str(INVERTER), str(tmp_path / "out")))
     assert report is None
-    assert error == f"{INVERTER}: {CELL}: CP-SAT ended with status UNKNOWN on the diffusion breaks"
+    assert error == f"{INVERTER}: {CELL}: CP-SAT ended with status INFEASIBLE on the diffusion breaks"
     assert os.listdir(tmp_path) == []

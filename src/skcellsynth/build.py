@@ -12,18 +12,21 @@ from pathlib import Path
 
 from . import template as tp
 from .cdl import read_cdl
-from .compact import CompactionError, check_room, compact, compact_with_straps, demand, strap_candidates
-from .draw import GridError, check_grid, fill_cell, logic_cell, tap_cell, write_gds
+from .compact import CompactionError, check_room, compact, compact_with_straps, strap_candidates
+from .draw import GridError, check_grid, check_licons, fill_cell, logic_cell, tap_cell, write_gds
 from .fold import FoldError, fold_netlist
 from .lef import write_lef
 from .model import NetlistError
-from .place import NAMES, PlaceError, place_all
+from .place import NAMES, OTHER_TIE_WORK, OTHER_TIES, OTHER_WORK, PlaceError, place_all, place_spread
+from .place import track_demand as demand
 from .route import RouteError, UnjoinedError, route
 
 ATTEMPTS   = 6       # frames routed for one placement
 WIDENING   = 115     # nm of a gap's first widening, doubled each time
 WIDENINGS  = 4       # compactions for each frame routed, at most
 ROUTE_RUNS = 36      # router runs for one cell over all its tied placements
+OTHER_RUNS = 16      # the same for a cell that need not be core
+SPREAD_DEMAND = 6    # least tie demand at which spread placements are routed first
 
 STAGE_ERRORS = (FoldError, PlaceError, CompactionError, RouteError, GridError)
 FAILURES     = (NetlistError, OSError) + STAGE_ERRORS
@@ -79,13 +82,18 @@ def _draw(netlist, core, stages):
     else:
         fingers = fold_netlist(netlist)
         stages.done("fold")
-        placed = place_all(fingers)
+        if core:
+            placed = place_all(fingers)
+        else:
+            placed = place_all(fingers, work_limit=OTHER_WORK, tie_limit=OTHER_TIES, tie_work=OTHER_TIE_WORK)
         if core and placed.status != "OPTIMAL":
             unproved = ", ".join(name for name, status in zip(NAMES, placed.statuses) if status != "OPTIMAL")
             raise PlaceError(f"{netlist.name}: the least {unproved} of this core cell was not proved "
                              f"within the work limit")
         stages.done("place")
-        frame, routed, placement, choice = _narrowest(netlist, placed)
+        # a cell that need not be core may trade breaks for room
+        spread = None if core else (lambda: place_spread(fingers, placed.cost[0]).placements)
+        frame, routed, placement, choice = _narrowest(netlist, placed, spread, ROUTE_RUNS if core else OTHER_RUNS)
         stages.done("compact and route")
         drawing = logic_cell(frame, routed, netlist.directions)
         stages.done("draw")
@@ -115,69 +123,100 @@ class Budget:
         return True
 
 
-def _narrowest(netlist, placed):
+def _narrowest(netlist, placed, spread=None, runs=None):
     """The narrowest routed cell over the tied placements. They are routed
     in order of their demand for horizontal tracks, then of their first
     compaction, each first in its unwidened frame. A tie that compacts no
-    narrower than the best routed so far is not routed. The ties that
-    failed are then routed again in widened frames while the cell's router
-    runs last, unless more nets must cross one of their boundaries or
-    gates than there are tracks, which widening cannot mend. The lower
-    bound is the least compaction with no strap in the channel."""
+    narrower than the best routed so far is not routed. When no tie routes
+    in its unwidened frame at its lower bound, the placements that spread()
+    returns, which trade breaks for fewer crossing nets, get their
+    unwidened frames too. The placements that failed are then routed again
+    in widened frames while the cell's router runs last, unless more nets
+    must cross one of their boundaries or gates than there are tracks,
+    which widening cannot mend. The lower bound is the least compaction of
+    the ties with no strap in the channel."""
     ports = netlist.signal_ports()
-    queue, lower, last_error = [], None, None
-    for number, placement in enumerate(placed.placements):
-        loose = compact(netlist.name, placement, ports, straps=set()).width
-        lower = loose if lower is None else min(lower, loose)
-        try:
-            width = compact_with_straps(netlist.name, placement, ports).width
-        except CompactionError as error:
-            last_error = error
-            continue
-        queue.append((demand(placement), width, number))
-    queue.sort()
+    candidates, errors = [], []
+    lower = None
 
-    budget = Budget(ROUTE_RUNS)
-    best, tried, routed, failed = None, set(), 0, []
-    for attempts in (1, ATTEMPTS):
-        for _, width, number, *before in (queue if attempts == 1 else failed):
+    def compacted(placements, bound):
+        nonlocal lower
+        entries = []
+        for placement in placements:
+            number = len(candidates)
+            candidates.append(placement)
+            if bound:
+                loose = compact(netlist.name, placement, ports, straps=set()).width
+                lower = loose if lower is None else min(lower, loose)
+            try:
+                width = compact_with_straps(netlist.name, placement, ports).width
+            except CompactionError as error:
+                errors.append(error)
+                continue
+            entries.append((demand(placement), width, number))
+        return sorted(entries)
+
+    budget = Budget(ROUTE_RUNS if runs is None else runs)
+    best, tried, failed = None, set(), []
+    routed = 0
+
+    def route_each(entries, attempts):
+        nonlocal best, routed
+        for _, width, number, *before in entries:
             if best is not None and width >= best[0].width:
                 continue
             if budget.left == 0:
                 break
             tried.add(number)
             try:
-                frame, wires = _compact_and_route(netlist, placed.placements[number], attempts, budget,
-                                                  before[0] if before else None)
+                frame, wires = _compact_and_route(netlist, candidates[number], attempts, budget,
+                                                  before[0] if before else None,
+                                                  None if best is None else best[0].width)
             except UnjoinedError:
                 raise
             except (RouteError, CompactionError) as error:
                 # a frame whose straps cannot come back is a failed tie too
-                last_error = error
+                errors.append(error)
                 if attempts == 1 and not getattr(error, "passed_over", True):
-                    failed.append((None, width, number, error))
+                    failed.append((demand(candidates[number]), width, number, error))
                 continue
             routed += 1
             if best is None or frame.width < best[0].width:
-                best = (frame, wires, placed.placements[number], number)
+                best = (frame, wires, candidates[number], number)
+
+    ties = compacted(placed.placements, bound=True)
+    spread_count = 0
+    early = spread is not None and ties and min(entry[0] for entry in ties) >= SPREAD_DEMAND
+    if early:
+        extra = spread()
+        spread_count = len(extra)
+        ties = sorted(ties + compacted(extra, bound=False))
+    route_each(ties, 1)
+    if spread is not None and not early and (best is None or lower is None or best[0].width > lower):
+        extra = spread()
+        spread_count = len(extra)
+        route_each(compacted(extra, bound=False), 1)
+    route_each(sorted(failed, key=lambda entry: entry[:3]), ATTEMPTS)
     if best is None:
-        raise last_error
+        raise errors[-1]
     frame, wires, placement, number = best
-    choice = {"chosen": number, "compacted": len(queue), "routes_tried": len(tried), "routed": routed,
-              "router_runs": budget.used, "demand": demand(placement),
+    choice = {"chosen": number, "compacted": len(candidates), "routes_tried": len(tried), "routed": routed,
+              "router_runs": budget.used, "demand": demand(placement), "spread": spread_count,
+              "spread_chosen": number >= len(placed.placements),
               "lower_bound_sites": lower // tp.SITE_WIDTH, "lower_bound_width_um": tp.um(lower)}
     return frame, wires, placement, choice
 
 
-def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, failed=None):
+def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, failed=None, limit=None):
     """A placement with more nets to cross a boundary or a gate than there
     are tracks is passed over without a router run. A frame that fails
     gets back the straps dropped next to the places where the router ran
     out of room, or else is widened there, up to a fixed number of frames
-    or until the cell's router runs are spent. The router is
-    deterministic, so a frame equal to the one that just failed is not
-    routed again, nor the unwidened frame when failed holds its error.
-    Such a frame does not count as one of the attempts."""
+    or until the cell's router runs are spent. Widening stops at a frame
+    as wide as limit, the width already routed with another placement. The
+    router is deterministic, so a frame equal to the one that just failed
+    is not routed again, nor the unwidened frame when failed holds its
+    error. Such a frame does not count as one of the attempts."""
     ports = netlist.signal_ports()
     crowded = check_room(placement, ports)
     if crowded is not None:
@@ -205,6 +244,8 @@ def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, faile
         shape = (frame.width, frame.gates, [c.x for c in frame.contacts], [p.x for p in frame.pads])
         if step == 0 and failed is not None:
             last_shape = shape
+        if limit is not None and frame.width >= limit:
+            break
         if shape != last_shape:
             if budget is not None and not budget.take():
                 break
@@ -282,6 +323,7 @@ def build(cdl_path, out, core=False, cell=None):
     stages = Stages()
     try:
         check_grid(drawing)
+        check_licons(drawing)
         _write_views(drawing, Path(out))
     except (GridError, OSError) as error:
         _mark(error, cdl_path, drawing.name)

@@ -108,19 +108,21 @@ def _syntax(path, line, reason):
 
 
 def _cards(path, lines):
-    """(line, tokens) per card, with continuations joined to their card."""
-    cards = []
+    """(line, tokens) per card. A continuation's text is joined to its
+    card's before the card is split, as SPICE does, so that W= at the end
+    of one line and its value on the next are one parameter."""
+    texts = []
     for number, raw in enumerate(lines, 1):
         text = raw.strip()
         if not text or text.startswith("*"):
             continue
         if text.startswith("+"):
-            if not cards:
+            if not texts:
                 raise _syntax(path, number, "continuation line with no card before it")
-            cards[-1][1].extend(_tokens(text[1:]))
+            texts[-1][1].append(text[1:])
             continue
-        cards.append((number, _tokens(text)))
-    return cards
+        texts.append((number, [text]))
+    return [(number, _tokens(" ".join(parts))) for number, parts in texts]
 
 
 def _tokens(text):

@@ -186,6 +186,23 @@ def check_grid(drawing):
                                 f"is off the {tp.GRID} nm grid")
 
 
+def check_licons(drawing):
+    """Refuses a licon that does not lie wholly on diffusion, tap or poly.
+    The kit's decks have no rule for a licon over nothing, so a fault of
+    the contact code would pass sign-off; this check is the synthesiser's
+    own."""
+    base = kdb.Region()
+    for layer, rect, _ in drawing.shapes:
+        if layer in ("diff", "tap", "poly"):
+            base.insert(kdb.Box(*rect))
+    base.merge()
+    for layer, (x0, y0, x1, y1), net in drawing.shapes:
+        if layer == "licon1" and not (kdb.Region(kdb.Box(x0, y0, x1, y1)) - base).is_empty():
+            owner = f" of net {net}" if net else ""
+            raise GridError(f"{drawing.name}: licon{owner} at ({tp.um(x0)}, {tp.um(y0)}) to "
+                            f"({tp.um(x1)}, {tp.um(y1)}) um lies off diffusion, tap and poly")
+
+
 # ----------------------------------------------------------------------------
 # GDS
 # ----------------------------------------------------------------------------

@@ -10,12 +10,23 @@ from ortools.sat.python import cp_model
 
 from . import model
 
-ROWS       = ("n", "p")
-SEED       = 1
-WORK_LIMIT = (30.0, 5.0, 5.0)   # CP-SAT deterministic time for each term
-TIE_LIMIT  = 16                 # tied placements handed on to compaction
-TIE_WORK   = 1.0                # CP-SAT deterministic time for each further tie
-NAMES      = ("diffusion breaks", "cut boundaries", "poly contact pads")
+ROWS           = ("n", "p")
+SEED           = 1
+WORK_LIMIT     = (30.0, 5.0, 5.0)        # CP-SAT deterministic time for each term
+TIE_LIMIT      = 16                      # tied placements handed on to compaction
+TIE_WORK       = 1.0                     # CP-SAT deterministic time for each further tie
+NAMES          = ("diffusion breaks", "cut boundaries", "poly contact pads")
+
+# a cell that need not be core is placed with less work, and no proof
+OTHER_WORK     = (5.0, 1.0, 1.0)
+OTHER_TIES     = 4
+OTHER_TIE_WORK = 0.5
+
+# spread placements, for cells whose placements of least cost do not route
+SPREAD_BREAKS  = 2                       # breaks allowed over the least count
+SPREAD_WORK    = (2.0, 1.0, 0.5, 0.5)    # for the demand and then each term
+SPREAD_TIES    = 2
+SPREAD_NAMES   = ("track demand",) + NAMES
 
 
 class PlaceError(Exception):
@@ -26,12 +37,16 @@ class PlaceError(Exception):
 class Placed:
     """The tied placements in the order the solver found them. status is
     OPTIMAL when the least cost was proved, FEASIBLE when the work limit
-    ended the search first. complete is true when no further tie exists."""
+    ended the search first. complete is true when no further tie exists.
+    A term whose search found nothing within its work limit has the status
+    UNKNOWN and keeps the placement found before it, the Euler trail seed
+    for the first term."""
     placements: list
     status: str
     cost: tuple                    # (breaks, boundaries, pads)
     complete: bool
     statuses: list                 # of each term in turn
+    demand: int = None             # the least track demand, for spread placements
 
 
 # ----------------------------------------------------------------------------
@@ -191,6 +206,33 @@ def cost(placement):
     return placement.breaks, placement.boundaries, placement.pads
 
 
+RAILS = ("VGND", "VPWR")
+
+
+def terminal_positions(placement):
+    """Positions of every terminal of each net other than the rails, on
+    the half-column scale: the gate of column c at 2c + 1, the junctions on
+    either side of it at 2c and 2c + 2."""
+    found = {}
+    for index, column in enumerate(placement.columns):
+        found.setdefault(column.gate, []).append(2 * index + 1)
+        for side, row in enumerate(ROWS):
+            finger = column.finger(row)
+            if finger is not None:
+                left, right = finger.nets(placement.flips[index][side])
+                found.setdefault(left, []).append(2 * index)
+                found.setdefault(right, []).append(2 * index + 2)
+    return {net: positions for net, positions in found.items() if net not in RAILS}
+
+
+def track_demand(placement):
+    """The largest number of nets with terminals on both sides of one gate
+    or column boundary, a terminal at that place or not."""
+    spans = [(min(positions), max(positions)) for positions in terminal_positions(placement).values()]
+    places = range(1, 2 * len(placement.columns))
+    return max((sum(1 for low, high in spans if low < place < high) for place in places), default=0)
+
+
 def mirror(placement):
     flips = [tuple(flipped != (column.finger(row) is not None
                                and column.finger(row).left != column.finger(row).right)
@@ -221,6 +263,8 @@ class Model:
         self.rows = {row: [index for index, finger in enumerate(self.fingers) if finger.kind == row]
                      for row in ROWS}
         self.cp = cp_model.CpModel()
+        self._beside = {}
+        self.exact = False
         self._columns()
         self._joins()
         self._cost()
@@ -256,22 +300,56 @@ class Model:
             for first, second in zip(members, members[1:]):
                 cp.Add(self.column[first] + 1 <= self.column[second])
 
+    def beside(self, first, second):
+        """A literal that is true exactly when finger second takes the
+        column right of finger first."""
+        key = (first, second)
+        if key not in self._beside:
+            literal = self.cp.NewBoolVar(f"beside_{first}_{second}")
+            self.cp.Add(self.column[second] == self.column[first] + 1).OnlyEnforceIf(literal)
+            self.cp.Add(self.column[second] != self.column[first] + 1).OnlyEnforceIf(literal.Not())
+            self._beside[key] = literal
+        return self._beside[key]
+
+    def _flip_is(self, index, flipped):
+        """A literal true exactly when the finger's flip is flipped."""
+        if len(flip_choices(self.fingers[index])) == 1:
+            return self.cp.NewConstant(int(not flipped))
+        return self.flip[index] if flipped else self.flip[index].Not()
+
+    def make_exact(self):
+        """Two fingers side by side with equal nets between them are joined,
+        and two neighbouring columns on one gate share a pad, so that every
+        term is the drawn count for every solution and not only for the
+        least. The searches of least cost go faster without these clauses,
+        and their least is the same, so they are added for the ties."""
+        if self.exact:
+            return
+        for first, own, second, next_flip, join in self.join_parts:
+            self.cp.AddBoolOr([self.beside(first, second).Not(), self._flip_is(first, not own),
+                               self._flip_is(second, not next_flip), join])
+        for first, second, literal in self.pad_parts:
+            self.cp.AddImplication(self.beside(first, second), literal)
+        self.exact = True
+
     def _joins(self):
         cp, fingers = self.cp, self.fingers
         self.joins = {}
         self.cut = {}
+        self.join_parts = []
         for row, members in self.rows.items():
             outgoing = {index: [] for index in members}
             incoming = {index: [] for index in members}
             for first, second in itertools.permutations(members, 2):
-                for own, next_flip in itertools.product(flip_choices(fingers[first]),
-                                                        flip_choices(fingers[second])):
-                    if fingers[first].nets(own)[1] != fingers[second].nets(next_flip)[0]:
-                        continue
+                choices = [(own, next_flip) for own, next_flip in
+                           itertools.product(flip_choices(fingers[first]), flip_choices(fingers[second]))
+                           if fingers[first].nets(own)[1] == fingers[second].nets(next_flip)[0]]
+                for own, next_flip in choices:
                     join = cp.NewBoolVar(f"join_{first}_{second}_{int(own)}{int(next_flip)}")
                     cp.Add(self.column[second] == self.column[first] + 1).OnlyEnforceIf(join)
                     cp.Add(self.flip[first] == int(own)).OnlyEnforceIf(join)
                     cp.Add(self.flip[second] == int(next_flip)).OnlyEnforceIf(join)
+                    self.join_parts.append((first, own, second, next_flip, join))
                     outgoing[first].append(join)
                     incoming[second].append(join)
                     self.joins[first, second, own, next_flip] = join
@@ -314,15 +392,53 @@ class Model:
         # neighbouring columns on one gate share a pad. Each column of a gate
         # holds one finger of its larger row, so those fingers stand for it.
         shared = []
+        self.pad_parts = []
         for gate in self.columns:
             sides = [[index for index in self.rows[row] if fingers[index].gate == gate] for row in ROWS]
             anchors = max(sides, key=len)
             for first, second in itertools.permutations(anchors, 2):
                 literal = cp.NewBoolVar(f"pad_{first}_{second}")
                 cp.Add(self.column[second] == self.column[first] + 1).OnlyEnforceIf(literal)
+                self.pad_parts.append((first, second, literal))
                 shared.append(literal)
         self.pads = self.count - sum(shared)
         self.terms = (self.breaks, self.boundaries, self.pads)
+
+    def demand(self):
+        """The track demand of track_demand() as a variable."""
+        cp, fingers = self.cp, self.fingers
+        top = 2 * self.count
+        positions = {}
+        for index, finger in enumerate(fingers):
+            column, flip = self.column[index], self.flip[index]
+            positions.setdefault(finger.gate, []).append(2 * column + 1)
+            if finger.left == finger.right:
+                positions.setdefault(finger.left, []).extend([2 * column, 2 * column + 2])
+                continue
+            positions.setdefault(finger.left, []).append(2 * column + 2 * flip)
+            positions.setdefault(finger.right, []).append(2 * column + 2 - 2 * flip)
+
+        demand = cp.NewIntVar(0, len(positions), "demand")
+        crossing = {place: [] for place in range(1, top)}
+        for net, expressions in sorted(positions.items()):
+            if net in RAILS or len(expressions) < 2:
+                continue
+            low, high = cp.NewIntVar(0, top, f"low_{net}"), cp.NewIntVar(0, top, f"high_{net}")
+            cp.AddMinEquality(low, expressions)
+            cp.AddMaxEquality(high, expressions)
+            for place in range(1, top):
+                left, right = cp.NewBoolVar(f"left_{net}_{place}"), cp.NewBoolVar(f"right_{net}_{place}")
+                cp.Add(low < place).OnlyEnforceIf(left)
+                cp.Add(low >= place).OnlyEnforceIf(left.Not())
+                cp.Add(high > place).OnlyEnforceIf(right)
+                cp.Add(high <= place).OnlyEnforceIf(right.Not())
+                across = cp.NewBoolVar(f"across_{net}_{place}")
+                cp.AddBoolAnd([left, right]).OnlyEnforceIf(across)
+                cp.AddBoolOr([left.Not(), right.Not(), across])
+                crossing[place].append(across)
+        for literals in crossing.values():
+            cp.Add(demand >= sum(literals))
+        return demand
 
     # ------------------------------------------------------------------------
 
@@ -396,29 +512,81 @@ def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, ti
     excluded."""
     check_fingers(fingers)
     layout = Model(fingers)
-    statuses = []
     current = seed_placement(layout.fingers)
-    for number, term in enumerate(layout.terms):
-        layout.cp.ClearHints()
-        layout.hint(current)
-        layout.cp.Minimize(term)
-        solver = solver_for(seed, work_limit[number], core=number == 0)
-        status = solver.Solve(layout.cp)
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            raise PlaceError(f"CP-SAT ended with status {solver.StatusName(status)} on the "
-                             f"{NAMES[number]}")
-        statuses.append(solver.StatusName(status))
-        current = layout.read(solver)
-        if cost(current)[number] != round(solver.ObjectiveValue()):
-            raise PlaceError(f"the solver's {NAMES[number]} {solver.ObjectiveValue()} differ from the "
-                             f"placement's {cost(current)}")
-        layout.cp.ClearObjective()
-        layout.cp.Add(term == cost(current)[number])
-
+    current, statuses = _minimise(layout, layout.terms, NAMES, current, seed, work_limit, core_first=True)
     status = "OPTIMAL" if all(status == "OPTIMAL" for status in statuses) else "FEASIBLE"
     found = Placed([current], status, cost(current), complete=False, statuses=statuses)
+    _ties(layout, found, layout.terms, found.cost, seed, tie_limit, tie_work, lambda tie: cost(tie) == found.cost)
+    return found
 
-    # further ties
+
+def place_spread(fingers, least_breaks, seed=SEED, work_limit=SPREAD_WORK, tie_limit=SPREAD_TIES,
+                 tie_work=TIE_WORK):
+    """Placements that keep the track demand least, with at most
+    SPREAD_BREAKS breaks over least_breaks, and then the usual cost. The
+    demand is the largest number of nets whose terminals lie on both sides
+    of one gate or column boundary."""
+    check_fingers(fingers)
+    layout = Model(fingers)
+    layout.cp.Add(layout.breaks <= least_breaks + SPREAD_BREAKS)
+    demand = layout.demand()
+    current = seed_placement(layout.fingers)
+    if current.breaks > least_breaks + SPREAD_BREAKS:
+        current = None
+    terms = (demand,) + layout.terms
+    measure = lambda placement: (track_demand(placement),) + cost(placement)
+    try:
+        current, statuses = _minimise(layout, terms, SPREAD_NAMES, current, seed, work_limit, measure=measure)
+    except PlaceError:
+        if current is not None:
+            raise
+        # no placement within the break limit was found in the work limit
+        return Placed([], "UNKNOWN", None, complete=False, statuses=["UNKNOWN"])
+    status = "OPTIMAL" if all(status == "OPTIMAL" for status in statuses) else "FEASIBLE"
+    found = Placed([current], status, cost(current), complete=False, statuses=statuses,
+                   demand=track_demand(current))
+    _ties(layout, found, terms, measure(current), seed, tie_limit, tie_work,
+          lambda tie: measure(tie) == measure(current))
+    return found
+
+
+def _minimise(layout, terms, names, current, seed, work_limit, core_first=False, measure=None):
+    """Each term minimised in turn and then held at its value. A search
+    that ends without a placement keeps the one before it, and its term is
+    held at that placement's value."""
+    measure = measure or cost
+    statuses = []
+    for number, term in enumerate(terms):
+        layout.cp.ClearHints()
+        if current is not None:
+            layout.hint(current)
+        layout.cp.Minimize(term)
+        solver = solver_for(seed, work_limit[number], core=core_first and number == 0)
+        status = solver.Solve(layout.cp)
+        if status == cp_model.UNKNOWN and current is not None:
+            statuses.append("UNKNOWN")
+        elif status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            statuses.append(solver.StatusName(status))
+            current = layout.read(solver)
+            # the drawn count may lie under the term, whose literals are
+            # not exact here, but never over it
+            if measure(current)[number] > round(solver.ObjectiveValue()):
+                raise PlaceError(f"the solver's {names[number]} {solver.ObjectiveValue()} differ from the "
+                                 f"placement's {measure(current)}")
+        else:
+            raise PlaceError(f"CP-SAT ended with status {solver.StatusName(status)} on the {names[number]}")
+        layout.cp.ClearObjective()
+        layout.cp.Add(term <= measure(current)[number])
+    return current, statuses
+
+
+def _ties(layout, found, terms, values, seed, tie_limit, tie_work, same_cost):
+    """Further placements of the found cost, each with the earlier ones
+    and their mirror images excluded. With the exact clauses every term
+    is the drawn count, so the terms are held at the found placement's."""
+    layout.make_exact()
+    for term, value in zip(terms, values):
+        layout.cp.Add(term == value)
     layout.cp.ClearHints()
     while len(found.placements) < tie_limit:
         layout.exclude(found.placements[-1])
@@ -431,10 +599,9 @@ def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, ti
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             break
         tie = layout.read(solver)
-        if cost(tie) != found.cost:
+        if not same_cost(tie):
             raise PlaceError(f"a tie of cost {cost(tie)} differs from the least cost {found.cost}")
         found.placements.append(tie)
-    return found
 
 
 def place(fingers, seed=SEED, work_limit=WORK_LIMIT):

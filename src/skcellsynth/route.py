@@ -10,11 +10,12 @@ Nets are routed by negotiated congestion: conflicts are allowed but
 priced, the price of contested elements grows every pass, and the result
 is taken only from a pass without any conflict."""
 
-import heapq
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 import numpy
+from scipy.sparse import csr_matrix
+from scipy.sparse.csgraph import dijkstra
 
 from . import template as tp
 from .rules import value as rv
@@ -54,8 +55,8 @@ PIN_ROWS = {tp.PIN_ROWS[0]: "N", tp.PIN_ROWS[1]: "R1", tp.PIN_ROWS[2]: "R2",
 
 MET1_COST = 3
 VIA_COST = 1500
-PASSES = 40
-STALL = 6                   # passes without a new least count of contested elements
+PASSES = 80
+STALL = 20                  # passes without a new least count of contested elements
 PRESENT_START = 1000.0
 PRESENT_GROWTH = 1.6
 HISTORY_STEP = 3000.0
@@ -294,7 +295,8 @@ class Grid:
 
     def _conflicts(self):
         """Pairs of elements on one layer closer than its spacing, each
-        element with itself included, as index arrays."""
+        element with itself included, as index arrays. Candidate pairs
+        come from one sweep over x for each layer."""
         count = len(self.elements)
         self.layer = numpy.array([LAYER_CODE[layer] for layer, _ in self.elements])
         self.boxes = numpy.array([rect for _, rect in self.elements], dtype=numpy.int64)
@@ -304,15 +306,23 @@ class Grid:
             if not len(members):
                 continue
             order = members[numpy.argsort(self.boxes[members, 0], kind="stable")]
-            starts = self.boxes[order, 0]
-            widest = int((self.boxes[order, 2] - self.boxes[order, 0]).max())
-            for index in members:
-                x0, _, x1, _ = self.boxes[index]
-                low = numpy.searchsorted(starts, x0 - widest - space, side="left")
-                high = numpy.searchsorted(starts, x1 + space, side="right")
-                near = order[low:high]
-                close = near[too_close(self.boxes[near], self.boxes[index], space)]
-                self.conflicts[index] = numpy.union1d(close, [index])
+            boxes = self.boxes[order]
+            widest = int((boxes[:, 2] - boxes[:, 0]).max())
+            low = numpy.searchsorted(boxes[:, 0], boxes[:, 0] - widest - space, side="left")
+            high = numpy.searchsorted(boxes[:, 0], boxes[:, 2] + space, side="right")
+            counts = high - low
+            first = numpy.repeat(numpy.arange(len(order)), counts)
+            second = numpy.repeat(low - (numpy.cumsum(counts) - counts), counts) + numpy.arange(counts.sum())
+            a, b = boxes[first], boxes[second]
+            dx = numpy.maximum(a[:, 0] - b[:, 2], b[:, 0] - a[:, 2])
+            dy = numpy.maximum(a[:, 1] - b[:, 3], b[:, 1] - a[:, 3])
+            corner = (dx > 0) & (dy > 0)
+            near = numpy.maximum(dx, dy) < space
+            near[corner] = (dx[corner] ** 2 + dy[corner] ** 2) < space * space
+            first, second = first[near], order[second[near]]
+            bounds = numpy.searchsorted(first, numpy.arange(len(order) + 1))
+            for position, element in enumerate(order):
+                self.conflicts[element] = numpy.sort(second[bounds[position]:bounds[position + 1]])
 
     def conflict_list(self, elements):
         if not elements:
@@ -389,15 +399,18 @@ class Usage:
         self.pressure = numpy.zeros((len(grid.elements), len(self.nets)), dtype=numpy.int32)
         self.used = {}
 
+    def _counts(self, elements):
+        return numpy.bincount(self.grid.conflict_list(elements), minlength=len(self.pressure)).astype(numpy.int32)
+
     def add(self, net, elements):
         if elements:
-            numpy.add.at(self.pressure[:, self.column[net]], self.grid.conflict_list(elements), 1)
+            self.pressure[:, self.column[net]] += self._counts(elements)
         self.used.setdefault(net, []).extend(elements)
 
     def remove(self, net):
         elements = self.used.pop(net, [])
         if elements:
-            numpy.subtract.at(self.pressure[:, self.column[net]], self.grid.conflict_list(elements), 1)
+            self.pressure[:, self.column[net]] -= self._counts(elements)
 
     def crowd(self, net):
         """Number of other nets near each element."""
@@ -422,8 +435,12 @@ def route(frame):
     present = PRESENT_START
     paths, pins, keep = {}, {}, {}
     least, least_pass = None, 0
+    dirty = set(order)
     for number in range(1, PASSES + 1):
+        # only the nets with a contested element are routed again
         for net in order:
+            if net not in dirty:
+                continue
             usage.remove(net)
             k = usage.column[net]
             forbidden = owned - owners[:, k] > 0
@@ -438,10 +455,13 @@ def route(frame):
                 keep[net] = [pin[2]]
             usage.add(net, elements + keep[net])
 
-        contested = set()
+        contested, dirty = set(), set()
         for net in order:
             crowd = usage.crowd(net)
-            contested.update(element for element in paths[net] + keep[net] if crowd[element])
+            touched = [element for element in paths[net] + keep[net] if crowd[element]]
+            if touched:
+                contested.update(touched)
+                dirty.add(net)
         if not contested:
             try:
                 result = _result(grid, fixed, paths, pins, number)
@@ -452,6 +472,7 @@ def route(frame):
                 # close: price the net's shapes by it
                 contested = {e for e in paths[error.net]
                              if not apart(grid.elements[e][1], error.box, SPACE[grid.elements[e][0]])}
+                dirty = {error.net}
             else:
                 check_joined(frame, result)
                 return result
@@ -528,7 +549,7 @@ def edge_costs(grid, price):
     """Step cost plus the price of every element of each edge; infinite
     where an element is forbidden to the net."""
     summed = numpy.add.reduceat(price[grid.edge_flat], grid.edge_start)
-    return (grid.edge_step + summed).tolist()
+    return grid.edge_step + summed
 
 
 def connect(grid, edge_cost, price, net, terminals):
@@ -550,35 +571,49 @@ def connect(grid, edge_cost, price, net, terminals):
     return elements, tree
 
 
+def _graph(grid):
+    """The grid's edges in compressed rows, kept on the grid: each row
+    holds one node's edges, and order maps the rows' entries to edge
+    numbers."""
+    graph = getattr(grid, "_csr", None)
+    if graph is None:
+        entries = sorted((start, end, number) for start, edges in enumerate(grid.edges) for end, number in edges)
+        starts = numpy.array([start for start, _, _ in entries], dtype=numpy.int64)
+        indptr = numpy.searchsorted(starts, numpy.arange(len(grid.edges) + 1))
+        indices = numpy.array([end for _, end, _ in entries], dtype=numpy.int32)
+        order = numpy.array([number for _, _, number in entries], dtype=numpy.int64)
+        between = {(start, end): number for start, end, number in entries}
+        matrix = csr_matrix((numpy.zeros(len(order)), indices, indptr), shape=(len(grid.edges),) * 2)
+        graph = grid._csr = (matrix, order, between)
+    return graph
+
+
 def search(grid, edge_cost, sources, targets, net):
     """Dijkstra from every node of the tree to the cheapest target, where
-    each target adds its own end price."""
-    infinity = float("inf")
-    best, previous, heap = {}, {}, []
-    for node in sorted(sources):
-        best[node] = 0.0
-        heap.append((0.0, node))
-    heapq.heapify(heap)
-    done = set()
-    ended = {}
-    while heap:
-        cost, node = heapq.heappop(heap)
-        if node < 0:
-            return _trace(-node - 1, previous, grid, net)
-        if node in done:
-            continue
-        done.add(node)
-        if node in targets and node not in ended:
-            ended[node] = cost + targets[node]
-            if ended[node] < infinity:
-                heapq.heappush(heap, (ended[node], -node - 1))
-        for other, edge in grid.edges[node]:
-            total = cost + edge_cost[edge]
-            if total < best.get(other, infinity):
-                best[other] = total
-                previous[other] = (node, edge)
-                heapq.heappush(heap, (total, other))
-    return None
+    each target adds its own end price. A step cost under zero is a fault
+    of the grid, never a route."""
+    if not targets:
+        return None
+    matrix, order, between = _graph(grid)
+    data = numpy.asarray(edge_cost, dtype=float)[order]
+    if (data < 0).any():
+        raise RouteError(f"{grid.frame.name}: a step of net {net} costs less than nothing", net)
+    count = len(grid.edges)
+    matrix.data = data
+    distances, predecessors, _ = dijkstra(matrix, directed=True, indices=sorted(sources), min_only=True,
+                                          return_predecessors=True)
+    ends = [(distances[node] + price, node) for node, price in targets.items()]
+    total, end = min(ends, default=(float("inf"), None))
+    if not numpy.isfinite(total):
+        return None
+    previous, node = {}, end
+    for _ in range(count):
+        before = int(predecessors[node])
+        if before < 0:
+            break
+        previous[node] = (before, between[before, node])
+        node = before
+    return _trace(end, previous, grid, net)
 
 
 def _trace(node, previous, grid, net):
@@ -609,6 +644,9 @@ def _result(grid, fixed, paths, pins, passes):
     for net, layer, rect in fixed:
         result.add(net, layer, rect)
     fill_notches(result)
+    if grow_small_pieces(result):
+        fill_notches(result)
+    check_widths(result)
     check_mcons(result)
     result.met1_nets = met1_areas(result)
     return result
@@ -674,6 +712,90 @@ def fill_notches(result):
                 region.merge()
             else:
                 raise RouteError(f"notch on {net} ({layer}) remains after filling", net)
+
+
+MIN_AREA = {"li1": rv("li_area"), "met1": rv("met1_area")}
+MIN_WIDTH = {"li1": rv("li_width"), "met1": rv("met1_width")}
+
+
+def _pieces(shapes, layer):
+    """A net's merged shapes on one layer, pieces that touch at a corner
+    taken as one, as the decks see them."""
+    region = kdb.Region()
+    for shape_layer, rect in shapes:
+        if shape_layer == layer:
+            region.insert(kdb.Box(*rect))
+    return region.merged(True, 0)
+
+
+def _clear(result, net, layer, rect, keepouts):
+    """True when rect keeps the layer's spacing to every other net and to
+    the pin keepouts of other ports, and the cell's side clearance."""
+    if rect[0] < HALF_LI or rect[2] > result.width - HALF_LI:
+        return False
+    space = SPACE[layer]
+    for other, shapes in result.shapes.items():
+        if other == net:
+            continue
+        for other_layer, other_rect in shapes:
+            if other_layer == layer and not apart(rect, other_rect, space):
+                return False
+    return all(apart(rect, keepout, space) for port, keepout in keepouts if port != net)
+
+
+def grow_small_pieces(result):
+    """A piece of li1 or met1 under the layer's least area, such as a pin
+    stub reached through a via, grows out of one side of its bounding box
+    by what it lacks, on the first side that keeps clear of other nets.
+    Returns whether anything grew; raises RouteError with the piece's box
+    where no side has room."""
+    keepouts = [(port, Grid.via_pad(x, y)) for port, (x, y) in result.pins.items()]
+    grown = False
+    for layer in ("li1", "met1"):
+        least = MIN_AREA[layer]
+        for net in sorted(result.shapes):
+            for polygon in _pieces(result.shapes[net], layer).each():
+                lacking = least - polygon.area()
+                if lacking <= 0:
+                    continue
+                box = polygon.bbox()
+                x0, y0, x1, y1 = box.left, box.bottom, box.right, box.top
+                across_x = tp.snap_up(-(-lacking // (y1 - y0)))
+                across_y = tp.snap_up(-(-lacking // (x1 - x0)))
+                sides = [(x1, y0, x1 + across_x, y1), (x0 - across_x, y0, x0, y1),
+                         (x0, y1, x1, y1 + across_y), (x0, y0 - across_y, x1, y0)]
+                for side in sides:
+                    if _clear(result, net, layer, side, keepouts):
+                        result.add(net, layer, side)
+                        grown = True
+                        break
+                else:
+                    raise RouteError(f"{layer} of {net} at ({tp.um(x0)}, {tp.um(y0)}) um is under the least "
+                                     f"area and has no room to grow", net, (x0, y0, x1, y1))
+    return grown
+
+
+def check_widths(result):
+    """Raises RouteError where a net's merged li1 or met1 is narrower than
+    the layer's width, as where two pieces meet only at a corner."""
+    for layer in ("li1", "met1"):
+        for net in sorted(result.shapes):
+            pieces = _pieces(result.shapes[net], layer)
+            narrow = [pair.bbox() for pair in pieces.width_check(MIN_WIDTH[layer]).each()]
+            # pieces that meet only at a corner join when corners are not kept
+            # apart; the corner between them has no width
+            joined = _region(rect for shape_layer, rect in result.shapes[net] if shape_layer == layer).merged(False, 0)
+            if joined.count() < pieces.count():
+                polygons = list(pieces.each())
+                for index, polygon in enumerate(polygons):
+                    for other in polygons[index + 1:]:
+                        if (kdb.Region(polygon).sized(1) & kdb.Region(other)).is_empty():
+                            continue
+                        narrow.append((kdb.Region(polygon).sized(1) & kdb.Region(other).sized(1)).bbox())
+            for box in narrow:
+                raise RouteError(f"{layer} of {net} is narrower than {tp.um(MIN_WIDTH[layer])} um at "
+                                 f"({tp.um(box.left)}, {tp.um(box.bottom)}) um", net,
+                                 (box.left, box.bottom, box.right, box.top))
 
 
 def check_mcons(result):

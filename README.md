@@ -8,12 +8,18 @@ Every cell is rebuilt from its CDL on every run, so the netlist and the synthesi
 |---|---|---|
 | read | cdl.py | reads one .SUBCKT into devices and a networkx device graph, and refuses a netlist it cannot build with the file, the line and the reason |
 | fold | fold.py | splits a device wider than its strip (0.51 um n, 0.805 um p) into equal fingers of at least 0.42 um |
-| place | place.py | chooses the pairing of n and p fingers into columns of their gate net, the column order and every flip in one CP-SAT model, for the fewest diffusion breaks, then the fewest cut column boundaries, then the fewest poly contact pads, and lists up to 16 placements that tie on all three |
+| place | place.py | chooses the pairing of n and p fingers into columns of their gate net, the column order and every flip in one CP-SAT model, for the fewest diffusion breaks, then the fewest cut column boundaries, then the fewest poly contact pads, and lists up to 16 placements that tie on all three; for a cell built without `--core` it can also give spread placements, which trade up to two more breaks for the least track demand |
 | compact | compact.py | places gates, diffusion contacts and poly contact pads on the 5 nm grid at their rule distances (the least solution of difference constraints) and rounds the width up to whole sites, dropping an li1 strap across the channel where it costs width, so that its net crosses in met1 |
-| route | route.py | routes every net in li1 with met1 on the block's five met1 tracks, vias on every li1 row and poly contact pad, and one pin crossing per port kept clear of other nets' met1, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
-| draw | draw.py, lef.py | draws the cell with gdsfactory and writes GDS and LEF, with each port's in-cell met1 in its PIN |
+| route | route.py | routes every net in li1 with met1 on the block's five met1 tracks, vias on every li1 row and poly contact pad, and one pin crossing per port kept clear of other nets' met1, by negotiated congestion; grows li1 and met1 pieces under their least area, refuses pieces under their least width, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
+| draw | draw.py, lef.py | draws the cell with gdsfactory, refuses a licon that does not lie on diffusion, tap or poly, and writes GDS and LEF, with each port's in-cell met1 in its PIN |
 
-The tied placements are routed in order of their demand for horizontal tracks (the most nets that must cross one column boundary), then of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell. A placement where more nets must cross a boundary or a gate than there are tracks there is passed over with that place named. A placement that does not route gets up to six frames: the straps dropped next to the place where the router ran out of room come back first, and then the gaps beside every place with a contested element grow, by twice as much each time. A widening that leaves the frame unchanged is not counted as one of them. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties. A library cell is built with `--core`, which fails the build unless CP-SAT proved all three terms least. src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist.
+The tied placements are routed in order of their track demand (the most nets with terminals on both sides of one gate or column boundary), then of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell (24 for a cell built without `--core`). A placement where more nets must cross a boundary or a gate than there are tracks there is passed over with that place named. A placement that does not route gets up to six frames: the straps dropped next to the place where the router ran out of room come back first, and then the gaps beside every place with a contested element grow, by twice as much each time. A widening that leaves the frame unchanged is not counted as one of them, and a frame as wide as the cell already routed is not routed. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, whether a spread placement was chosen, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties.
+
+The router negotiates congestion: every net may take any element at a price that grows with the other nets near it and with the element's history, and after the first pass only the nets with a contested element are routed again. A frame is given up after 20 passes without a new least count of contested elements, or after 80 passes. Shortest paths come from SciPy's compiled Dijkstra search.
+
+A library cell is built with `--core`, which fails the build unless CP-SAT proved all three terms least, and which keeps the least break count. A cell built without `--core` (the regression netlists, and any user's netlist) is placed with less work and no proof, and when its least-cost placements ask for six or more tracks at one place, or none of them routes at its lower bound, up to two spread placements are routed too. A spread placement keeps the least track demand with at most two breaks over the least count. Folded series stacks show why: the least-break placement of a three-input NAND with two fingers a device nests the two internal nodes, so six nets must pass its middle gate over the five met1 tracks, while a placement with two more breaks asks for two. When a search ends without a placement within its work limit (a 40-device scan flip-flop does), the Euler trail seed or the placement found before stands, unproved, so every netlist within the device limit is placed.
+
+src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist but the scan flip-flop (section 4).
 
 Every diffusion junction whose net leaves the two fingers that share it gets a contact, the supplies included, so a source shared by two fingers is tied to its rail. The template's heights and distances come from the rule table in src/skcellsynth/rules.py, each value with the name of its rule, and are given in doc/datasheet.rst (section 1).
 
@@ -59,7 +65,7 @@ The commands below are used while working.
 | `make skew` | runs `signoff run signoff/skcell7t_skew.toml --only spec -v`, which judges the specification rows at the sign-off corners and at the two skew corners (section 4), then prints every row's figure at every corner from sign-off's spec/values.csv |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/ [--cell NAME]` | builds one cell into build/gds/ and build/lef/ and prints its report |
 
-The cell is the subcircuit named by `--cell`, or else the only subcircuit of the file that no other instantiates, and its name must be a plain identifier of at most 64 characters. A cell holds at most 64 devices and 128 fingers, after m is expanded, and subcircuits nest at most 8 levels deep. A netlist that cannot be built, a failure of any later stage and a file system error each stop the synthesiser with one line that gives the file, the line where there is one (or the cell, after reading) and the reason. GDS and LEF are written to a temporary folder inside --out and moved into gds/ and lef/ only when both are complete, so a failed build leaves nothing behind. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
+The cell is the subcircuit named by `--cell`, or else the only subcircuit of the file that no other instantiates, and its name must be a plain identifier of at most 64 characters. A continuation line (`+`) is joined to its card before the card is split, as SPICE does, so `W=` at the end of one line and `+0.51` on the next are one parameter. A cell holds at most 64 devices and 128 fingers, after m is expanded, and subcircuits nest at most 8 levels deep. A netlist that cannot be built, a failure of any later stage and a file system error each stop the synthesiser with one line that gives the file, the line where there is one (or the cell, after reading) and the reason. GDS and LEF are written to a temporary folder inside --out and moved into gds/ and lef/ only when both are complete, so a failed build leaves nothing behind. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
 
 ## 3. Required tools
 
@@ -68,7 +74,7 @@ The tools below must be on the machine. All named packages are served by their r
 | tool | source | used for |
 |---|---|---|
 | Python 3.11 | system (the venv is made with python3.11 where it is on PATH, else python3) | the synthesiser and its tests |
-| gdsfactory, ortools, networkx | PyPI, pinned in pyproject.toml | drawing, placement and compaction, netlist graphs |
+| gdsfactory, ortools, networkx, scipy | PyPI, pinned in pyproject.toml | drawing, placement and compaction, netlist graphs, the router's shortest paths |
 | pytest | PyPI, pinned in the test extra of pyproject.toml | the project's own tests |
 | GNU make | system | the build |
 | GNU patch | system | applies the deliberate test bug patches of tests/faults/ to copies in the tests |
@@ -89,7 +95,7 @@ signoff/pending also names every cell, bench, fault and study of the specificati
 
 The benches of the library also run at two skew corners, sf_n40C_1v60 and fs_n40C_1v60 (sf and fs, 1.60 V, -40 C), because the ratioed fights of the Schmitt inverter and the C-elements are hardest cold at the low supply. signoff/skcell7t_skew.toml includes the library's configuration and adds those corners, and `make test` runs it with `--only spec`, so every specification row is judged at tt, ss, sf and fs. The planted faults run only in the library's own run, where the Schmitt fault is caught at ss, the corner of least hysteresis. The project runs no bench and judges no row itself.
 
-A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two to four inputs, AOI and OAI gates, static XOR and XNOR, parallel devices of equal and unequal width, m = 2 to 4, folded devices and folded series stacks, tapered stacks, the narrowest pfet, a transmission-gate latch and flip-flop, a cross-coupled SR latch, a mirror majority gate, a clocked inverter, a two-input multiplexer of clocked inverters, stacks of same-gate minimum devices (a weak inverter), C-elements of two and three inputs with stacked keepers, a Schmitt buffer whose feedback devices reach the opposite rail, a latch whose feedback gate is driven from its output, and two netlists from a random draw of ordinary netlists (a clocked latch and a multiplexer, both with folded devices). Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
+A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two to four inputs, AOI and OAI gates, static XOR and XNOR, parallel devices of equal and unequal width, m = 2 to 4, folded devices and folded series stacks, tapered stacks, the narrowest pfet, a transmission-gate latch and flip-flop, a cross-coupled SR latch, a mirror majority gate, a clocked inverter, a two-input multiplexer of clocked inverters, stacks of same-gate minimum devices (a weak inverter), C-elements of two and three inputs with stacked keepers, a Schmitt buffer whose feedback devices reach the opposite rail, a latch whose feedback gate is driven from its output, two netlists from a random draw of ordinary netlists (a clocked latch and a multiplexer, both with folded devices), and the shapes of an ordinary library sized for a taller row, so that most devices fold in two: NAND3 and NOR3 with an inverted input, four- and five-input AND-OR and OR-AND gates, a static inverting multiplexer, a tristate inverter, a 22-device three-input XOR of transmission gates, a 40-device scan flip-flop with set, and three more netlists of a random draw. Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
 
 ## 5. Repository layout
 
