@@ -48,10 +48,12 @@ def fresh_import_time():
 # ----------------------------------------------------------------------------
 
 def measure(synthesise, path):
-    """One synthesis, timed in CPU and elapsed seconds, and its report."""
+    """One synthesis, timed in CPU and elapsed seconds, and its report. A
+    library cell is synthesised as make builds it, with --core."""
     gc.collect()
+    core = Path(path).parent.name != "regress"
     cpu_start, wall_start = time.process_time(), time.perf_counter()
-    drawing, report = synthesise(path)
+    drawing, report = synthesise(path, core=core)
     cpu, wall = time.process_time() - cpu_start, time.perf_counter() - wall_start
     del drawing
     return report, cpu, wall

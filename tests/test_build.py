@@ -22,8 +22,9 @@ BAD = sorted((CASES / "bad").glob("*.cdl"))
 CELLS = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap", "skcell7t_fill_x1", "skcell7t_fill_x2"]
 TWICE = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap"]
 REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "boundaries", "pads", "met1_nets", "cpu_s", "stages"}
-PLACEMENT_FIELDS = {"status", "statuses", "ties", "all_ties_found", "chosen", "compacted", "routes_tried", "routed",
-                    "router_runs", "demand", "spread", "spread_chosen", "lower_bound_sites", "lower_bound_width_um"}
+PLACEMENT_FIELDS = {"status", "statuses", "ties", "all_ties_found", "least_breaks", "chosen", "compacted",
+                    "routes_tried", "routed", "router_runs", "demand", "spread", "spread_chosen", "lower_bound_sites",
+                    "lower_bound_width_um"}
 LOGIC_STAGES = ["read", "fold", "place", "compact and route", "draw", "write"]
 CLASSES = {"skcell7t_tap": "CORE WELLTAP", "skcell7t_fill_x1": "CORE SPACER", "skcell7t_fill_x2": "CORE SPACER",
            "skcell7t_xor2_tg": "CORE", "skcell7t_inv_x1": "CORE"}
@@ -208,7 +209,9 @@ def test_inverter_report(runs):
 def test_xor2_report(runs):
     report, _ = built(runs, "skcell7t_xor2_tg")
     placement = report["placement"]
-    assert report["breaks"] == 2
+    assert report["breaks"] == placement["least_breaks"] == 2
+    # a core cell keeps the least break count and takes no spread placement
+    assert placement["spread"] == 0 and placement["spread_chosen"] is False
     assert placement["routed"] <= placement["routes_tried"] <= placement["compacted"] <= placement["ties"] <= 16
     assert placement["lower_bound_sites"] <= report["sites"]
 

@@ -103,6 +103,7 @@ def _draw(netlist, core, stages):
                   "columns": [column.gate for column in placement.columns],
                   "placement": {"status": placed.status, "statuses": dict(zip(NAMES, placed.statuses)),
                                 "ties": len(placed.placements), "all_ties_found": placed.complete,
+                                "least_breaks": placed.cost[0],
                                 **choice},
                   "met1_nets": drawing.report["met1_nets"]}
     return drawing, report

@@ -60,7 +60,7 @@ The commands below are used while working.
 
 | command | what it does |
 |---|---|
-| `make bench` | prints, for every library cell and regression netlist, its width and lower bound in sites, its break count beside the exact reference's least, the placer's status and ties, and the CPU time of placement, of the exact reference and of the whole synthesis on one core (scripts/bench_synth.py); it fails when a synthesis takes 10 s or more, when placement or the exact reference takes 60 s or more, or when a break count is not the least |
+| `make bench` | prints, for every library cell and regression netlist, its width and lower bound in sites, its break count beside the exact reference's least, the placer's status and ties, and the CPU time of placement, of the exact reference and of the whole synthesis on one core, a library cell built with `--core` as `make` builds it (scripts/bench_synth.py); it fails when a synthesis takes 10 s or more, when placement or the exact reference takes 60 s or more, or when a break count is not the least |
 | `make regress` | builds every regression netlist into build/regress/ with `skcellsynth batch`, which forks one worker per core after a single import |
 | `make skew` | runs `signoff run signoff/skcell7t_skew.toml --only spec -v`, which judges the specification rows at the sign-off corners and at the two skew corners (section 4), then prints every row's figure at every corner from sign-off's spec/values.csv |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/ [--cell NAME]` | builds one cell into build/gds/ and build/lef/ and prints its report |
