@@ -192,12 +192,15 @@ breaks (n strip and p strip together) first, then the column boundaries
 cut in either strip, then the poly contact pads, each held at its least
 value while the next is minimised. It then lists up to 16 placements that
 tie on all three, mirror images left out. The build compacts each tie,
-routes them in order of their demand for horizontal tracks (the most nets
-that must cross one column boundary) and then of their first compaction,
-and keeps the narrowest that routes, within 36 router runs for the cell.
-The lower bound is the least compaction without li1 straps in the channel
-over the same ties. A library cell is built with ``--core``, which fails
-unless all three terms were proved least.
+routes them in order of their track demand (the most nets with terminals
+on both sides of one gate or column boundary) and then of their first
+compaction, and keeps the narrowest that routes, within 36 router runs for
+the cell. The lower bound is the least compaction without li1 straps in
+the channel over the same ties. A library cell is built with ``--core``,
+which fails unless all three terms were proved least and keeps the least
+break count. A regression netlist is built without it, so its placer
+works less (4 ties, 16 router runs) and may route spread placements, which
+keep the least track demand within two breaks over the least count.
 
 The exact reference (src/skcellsynth/place_exact.py) finds the least break
 count over every pairing, order and flip by a best-first search over
@@ -207,68 +210,65 @@ columns by tests/test_place_exact.py, which also holds the placer's break
 count to it on every library and regression netlist (use case 1).
 
 The table below gives the placement of each library cell with logic, from
-the cells' reports of ``make`` and from ``make bench`` (the least count of
-the exact reference), both at commit 8377ac8, and for skcell7t_inv_x4,
-skcell7t_buf_x2, skcell7t_tiehi and skcell7t_tielo from the reports of
-.ci/run and from scripts/bench_synth.py at commit 25347ec. The bench at
-commit 8377ac8 was run as scripts/bench_synth.py on the netlists of ``make
-bench``, pinned to one core with taskset on an otherwise idle machine, and
-the one at commit 25347ec on the four netlists alone, pinned to one core
-while .ci/run used two others. Ties is the number of tied
-placements listed, tried is how many of them the build sent to the router,
-and demand is the most nets that must cross one column boundary in the
-placement kept.
+the cells' reports of the cells stage of .ci/run at commit 8d1e9cf (a clean
+clone, two cores, an empty HOME) and the least count of the exact reference
+from scripts/bench_synth.py on the library netlists at commit 3ef8b1e,
+whose synthesiser builds these cells alike, pinned to one core while other
+work used the rest of the machine. Ties is the number of tied placements
+listed, tried is how many of them the build sent to the router, and demand
+is the track demand of the placement kept.
 
 ====================  =======  =======  ======  =====  ==========  ====  ====  =====  ======
 cell                  devices  columns  breaks  least  boundaries  pads  ties  tried  demand
 ====================  =======  =======  ======  =====  ==========  ====  ====  =====  ======
 skcell7t_xor2_tg      12       6        2       2      2           6     4     4      3
 skcell7t_inv_x1       2        1        0       0      0           1     2     1      0
-skcell7t_inv_x4       2        4        0       0      0           1     4     1      0
+skcell7t_inv_x4       2        4        0       0      0           1     4     1      2
 skcell7t_buf_x2       4        3        0       0      0           2     1     1      1
 skcell7t_latn         12       6        2       2      2           6     4     4      3
-skcell7t_c2           12       11       1       1      1           4     1     1      4
-skcell7t_c2r          14       12       1       1      1           6     1     1      3
-skcell7t_schmitt_inv  6        4        1       1      1           3     8     8      3
+skcell7t_c2           12       11       1       1      1           4     1     1      5
+skcell7t_c2r          14       12       1       1      1           6     1     1      4
+skcell7t_schmitt_inv  6        4        1       1      1           3     8     8      4
 skcell7t_tiehi        2        1        0       0      0           1     2     1      0
 skcell7t_tielo        2        1        0       0      0           1     2     1      0
 ====================  =======  =======  ======  =====  ==========  ====  ====  =====  ======
 
 Every term of every cell was proved least (status OPTIMAL), and all ties
-were listed. The widths and CPU times are given below, from the same runs.
-The times are of ``skcellsynth.build.synthesise()``, one run on one core,
+were listed. The widths are from the same cells stage and the CPU times
+from the same bench, given below. The times are of
+``skcellsynth.build.synthesise()`` with ``--core``, one run on one core,
 imports excluded (importing skcellsynth and gdsfactory took a further
-6.1 s).
+4.4 s in the bench).
 
 ====================  =====  ===========  ==============================  =========  =========  =======
 cell                  sites  lower bound  nets with met1                  place (s)  exact (s)  CPU (s)
 ====================  =====  ===========  ==============================  =========  =========  =======
-skcell7t_xor2_tg      12     9            A, AN, BB, Z                    1.25       0.01       5.58
-skcell7t_inv_x1       3      3            none                            0.01       0.00       0.10
-skcell7t_inv_x4       5      5            Y                               0.08       0.00       0.34
-skcell7t_buf_x2       4      4            X_N                             0.03       0.00       0.26
-skcell7t_latn         11     10           G, GATE_N, Q_N, S, X            0.93       0.01       9.96
-skcell7t_c2           12     12           P1, Y, Z                        1.96       0.04       2.94
-skcell7t_c2r          13     13           B, P1, Y                        8.96       0.08       10.19
-skcell7t_schmitt_inv  7      6            A, W, X, Y                      0.48       0.00       12.40
-skcell7t_tiehi        3      3            none                            0.01       0.00       0.10
-skcell7t_tielo        3      3            none                            0.01       0.00       0.12
+skcell7t_xor2_tg      12     9            A, AN, BB, BN, Z                1.06       0.01       3.78
+skcell7t_inv_x1       3      3            none                            0.01       0.00       0.05
+skcell7t_inv_x4       5      5            none                            0.08       0.00       0.19
+skcell7t_buf_x2       4      4            X_N                             0.04       0.00       0.08
+skcell7t_latn         11     10           G, GATE_N, Q_N, S, X            0.77       0.01       4.07
+skcell7t_c2           12     12           P1, Y, Z                        2.20       0.03       2.53
+skcell7t_c2r          13     13           B, P1, Y                        9.99       0.07       10.56
+skcell7t_schmitt_inv  7      6            A, W, Y                         0.57       0.00       10.21
+skcell7t_tiehi        3      3            none                            0.01       0.00       0.06
+skcell7t_tielo        3      3            none                            0.01       0.00       0.05
 skcell7t_tap          2      -            none                            -          -          0.00
 skcell7t_fill_x1      1      -            none                            -          -          0.00
 skcell7t_fill_x2      2      -            none                            -          -          0.00
 ====================  =====  ===========  ==============================  =========  =========  =======
 
 skcell7t_c2r and skcell7t_schmitt_inv miss the synthesis target of 10 s of
-CPU in this run (10.19 and 12.40 s), and skcell7t_latn meets it by 0.04 s.
-``make bench`` at commit e760ea3, whose synthesiser builds these cells
-alike, gave 7.50, 8.72 and 7.34 s for the same three cells, so times on
-this machine vary by up to about 40 % from run to run. At commit 04004ef
-skcell7t_xor2_tg took 12.90 s, and at commit c8ae0b5 skcell7t_schmitt_inv
-took 41.57 s, nearly all of it in routing. All four ties of
-skcell7t_xor2_tg route, and the narrowest, 12 sites, is kept. All eight
-ties of skcell7t_schmitt_inv compact now that a strap that costs width is
-dropped, and the narrowest that routes is 7 sites against a lower bound
-of 6.
+CPU in this bench (10.56 and 10.21 s); an earlier run of the same bench on
+the same sources gave 8.36 and 7.50 s, so times on this machine vary by up
+to about 40 % from run to run. Every width is the one before the routing
+repair. All four ties of
+skcell7t_xor2_tg route, and the narrowest, 12 sites, is kept, and the
+narrowest tie of skcell7t_schmitt_inv that routes is 7 sites against a
+lower bound of 6. With the routing repair the router takes another tie of
+skcell7t_inv_x4, skcell7t_buf_x2, skcell7t_latn, skcell7t_xor2_tg and
+skcell7t_schmitt_inv, or routes the same one differently, at the same
+width, so their committed LEF views were drawn again.
 
 In-cell met1 runs on the block's met1 tracks (y = 0.51, 0.85, 1.19, 1.53
 and 1.87 um). Every li1 row has vias to the track it lies on or beside, and
@@ -429,91 +429,110 @@ than skcell7t_c2.
 The synthesiser is also run on netlists that are not library cells but carry
 the shapes of an ordinary library. They are kept in tests/cases/regress/ and
 signed off for drc, lvs and lef only, by ``signoff run
-signoff/regress.toml --only drc,lvs,lef``. The table below gives each
-netlist's width, lower bound, break count, ties, the ties routed (tried)
-and CPU time. Widths, bounds and tried come from the reports of ``make
-regress`` in the ``make test`` stage of .ci/run at commit 8377ac8, and the
-CPU times from ``make bench`` at the same commit. Every break count equals
-the exact reference's least in the same run, and the netlists without a
-layout show the least. The sign-off result is from the same stage, which
-ended SIGNOFF PARTIAL (only drc, lvs and lef are run) with every failing
-item listed in signoff/pending. The rows conb, inv_fold4 and tiehi_fold
-were added with the tie and folded cells and come from the same stage of
-.ci/run at commit 25347ec, their CPU times from scripts/bench_synth.py on
-one core at that commit.
+signoff/regress.toml --only drc,lvs,lef``. They are built without
+``--core`` (section 2.2), so a netlist whose least-break placements ask for
+more tracks than the row has may take a spread placement. The table below
+gives each netlist's width and lower bound in sites, the break count of the
+placement kept and the least break count, whether a spread placement was
+kept, the CPU time of its synthesis and its sign-off. Widths, bounds,
+breaks and spread come from the reports of ``make regress`` in the ``make
+test`` stage of .ci/run at commit 8d1e9cf on a clean clone on two cores,
+and the sign-off from the next stage of that run, which ended SIGNOFF
+PARTIAL (only drc, lvs and lef are run) with every failing item listed in
+signoff/pending. The least break count (the exact reference's) and the CPU
+times, one synthesis on one core, come from ``make bench`` at the same
+commit. The lower bound is taken over the ties that the build lists, 4 for
+a regression netlist against 16 before the routing repair, so o2bb2ai's is
+8 sites where it was 7.
 
-==============  ===========================================  =====  =====  ======  ====  =====  =======  =============
-netlist         shape                                        sites  bound  breaks  ties  tried  CPU (s)  drc, lvs, lef
-==============  ===========================================  =====  =====  ======  ====  =====  =======  =============
-a31oi           three-high stack beside one device           5      5      0       2     1      0.35     pass
-aoi21           series-parallel stacks                       4      4      0       2     1      0.30     pass
-aoi22           two series pairs in parallel                 5      5      0       4     1      0.54     pass
-aoi222          three series pairs, pfets folded             13     13     1       16    5      27.88    pass
-buf_fold        two stages, the second folded                5      5      0       1     1      0.29     pass
-buf_x4          output stage of four fingers                 6      6      0       1     1      0.43     pass
-c2_balanced     C-element with balanced stacks               12     12     1       1     1      3.59     pass
-c2r_outer       reset C-element, A outer in both stacks      25     13     0       1     1      7.31     pass
-c3              three-input C-element, stacked keeper        14     11     1       8     8      41.80    pass
-conb            two diode-connected devices, HI and LO       4      4      0       1     1      0.21     pass
-dff_tg          transmission-gate flip-flop                  none   -      6       1     -      failed   no layout
-fa_mirror       mirror full adder, 28 devices                31     16     2       16    16     129.74   pass
-fa_tg           transmission-gate full adder, 30 devices     none   -      6       2     -      failed   no layout
-inv_clocked     clocked inverter                             6      6      1       4     1      0.60     pass
-inv_fold4       four fingers per device below the strip      5      5      0       4     1      0.34     pass
-inv_fold_n      nfet folded into two fingers                 3      3      0       4     1      0.17     pass
-inv_m2          devices with m = 2                           3      3      0       4     1      0.10     pass
-inv_p0p42       pfet of 0.42 um, the narrowest accepted      3      3      0       2     1      0.11     pass
-inv_p3          pfet folded into three fingers               4      4      0       2     1      0.22     pass
-inv_par_mixed   parallel nfets of unequal width              4      4      0       8     1      0.23     pass
-inv_par_n       two parallel nfets on VGND                   3      3      0       4     1      0.14     pass
-inv_weak        three same-gate devices in series per row    4      4      0       2     1      0.27     pass
-latch_loop      latch whose feedback gate is fed by Q_N      12     11     3       2     2      8.25     pass
-latch_tg        transmission-gate latch                      11     10     2       4     4      9.66     pass
-maj_mirror      mirror majority gate                         9      7      0       2     2      4.98     pass
-mux2i           two clocked inverters on one output          9      9      2       14    1      1.74     pass
-nand2           two series nfets                             3      3      0       2     1      0.15     pass
-nand2_fold      series nfets, each folded in two             5      5      0       2     1      0.33     pass
-nand3           three series nfets                           4      4      0       2     1      0.28     pass
-nand3_fold_n    more n fingers than p fingers per gate       7      7      0       4     3      2.51     pass
-nand3_taper     stacks of tapered widths                     5      5      0       2     1      0.32     pass
-nand4           four series nfets                            5      5      0       2     1      0.41     pass
-nor2            two series pfets                             3      3      0       2     1      0.15     pass
-nor2_m3         devices with m = 3                           7      7      0       2     1      0.71     pass
-nor2_m4         devices with m = 4                           9      9      0       2     1      1.26     pass
-nor3            three series pfets                           4      4      0       2     1      0.30     pass
-nor4            four series pfets, each folded               11     9      0       6     6      25.13    pass
-o2bb2ai         inverted inputs into an OAI                  7      7      1       10    1      1.28     pass
-oai21           series-parallel stacks                       4      4      0       2     1      0.29     pass
-rnd_latch_fold  clocked latch, folded devices (random draw)  14     14     2       2     1      9.11     pass
-rnd_mux2_fold   multiplexer, a folded pfet (random draw)     12     11     3       2     2      6.72     pass
-schmitt_buf     Schmitt stage and output inverter            12     7      1       8     8      18.10    pass
-sr_nand         cross-coupled NAND2 pair                     7      5      0       1     1      0.86     pass
-tiehi_fold      diode-connected nfet, output pfet folded     3      3      0       4     1      0.16     pass
-xnor2_cmos      static XNOR with input inverters             14     9      1       2     2      9.72     pass
-xor2_cmos       static XOR with input inverters              9      9      1       7     3      4.16     pass
-==============  ===========================================  =====  =====  ======  ====  =====  =======  =============
+==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
+netlist         shape                                        sites  bound  breaks  least  spread  CPU (s)  drc, lvs, lef
+==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
+a31oi           three-high stack beside one device           5      5      0       0      no      0.20     pass
+a32oi           AOI32, every device folded in two            13     11     2       0      yes     9.50     pass
+a41oi           AOI41, every device folded in two            13     11     2       0      yes     12.00    pass
+aoi21           series-parallel stacks                       4      4      0       0      no      0.12     pass
+aoi22           two series pairs in parallel                 5      5      0       0      no      0.28     pass
+aoi222          three series pairs, pfets folded             14     13     3       1      yes     18.40    pass
+buf_fold        two stages, the second folded                5      5      0       0      no      0.17     pass
+buf_x4          output stage of four fingers                 6      6      0       0      no      0.15     pass
+c2_balanced     C-element with balanced stacks               12     12     1       1      no      4.21     pass
+c2r_outer       reset C-element, A outer in both stacks      12     13     2       0      yes     10.96    pass
+c3              three-input C-element, stacked keeper        12     11     3       1      yes     7.40     pass
+conb            two diode-connected devices, HI and LO       4      4      0       0      no      0.06     pass
+dff_tg          transmission-gate flip-flop                  21     18     7       6      yes     40.26    pass
+einvp           tristate inverter, folded stack              9      8      1       1      no      2.54     pass
+fa_mirror       mirror full adder, 28 devices                none   -      -       2      -       failed   no layout
+fa_tg           transmission-gate full adder, 30 devices     none   -      -       6      -       failed   no layout
+inv_clocked     clocked inverter                             6      6      1       1      no      0.19     pass
+inv_fold4       four fingers per device below the strip      5      5      0       0      no      0.11     pass
+inv_fold_n      nfet folded into two fingers                 3      3      0       0      no      0.04     pass
+inv_m2          devices with m = 2                           3      3      0       0      no      0.05     pass
+inv_p0p42       pfet of 0.42 um, the narrowest accepted      3      3      0       0      no      0.03     pass
+inv_p3          pfet folded into three fingers               4      4      0       0      no      0.07     pass
+inv_par_mixed   parallel nfets of unequal width              4      4      0       0      no      0.06     pass
+inv_par_n       two parallel nfets on VGND                   3      3      0       0      no      0.04     pass
+inv_weak        three same-gate devices in series per row    4      4      0       0      no      0.12     pass
+latch_loop      latch whose feedback gate is fed by Q_N      11     11     3       3      yes     3.46     pass
+latch_tg        transmission-gate latch                      11     10     2       2      no      4.62     pass
+maj_mirror      mirror majority gate                         8      7      0       0      yes     2.95     pass
+mux2i           two clocked inverters on one output          9      9      2       2      no      0.44     pass
+mux2i_cmos      static inverting mux, AOI22 folded           13     11     2       1      yes     14.81    pass
+nand2           two series nfets                             3      3      0       0      no      0.05     pass
+nand2_fold      series nfets, each folded in two             5      5      0       0      no      0.13     pass
+nand3           three series nfets                           4      4      0       0      no      0.11     pass
+nand3_fold_n    more n fingers than p fingers per gate       8      7      2       0      yes     1.93     pass
+nand3_taper     stacks of tapered widths                     5      5      0       0      no      0.14     pass
+nand3b          NAND3 with an inverted input, folded         10     8      2       0      yes     1.52     pass
+nand4           four series nfets                            5      5      0       0      no      0.20     pass
+nor2            two series pfets                             3      3      0       0      no      0.06     pass
+nor2_m3         devices with m = 3                           7      7      0       0      no      0.37     pass
+nor2_m4         devices with m = 4                           9      9      0       0      no      1.02     pass
+nor3            three series pfets                           4      4      0       0      no      0.14     pass
+nor3b           NOR3 with an inverted input, folded          10     8      2       0      yes     1.82     pass
+nor4            four series pfets, each folded               9      9      0       0      no      0.85     pass
+o2111ai         OAI2111, every device folded in two          14     11     2       0      yes     17.77    pass
+o211ai          OAI211, every device folded in two           10     9      2       0      yes     7.86     pass
+o2bb2ai         inverted inputs into an OAI                  8      8      1       1      no      0.57     pass
+oai21           series-parallel stacks                       4      4      0       0      no      0.18     pass
+rnd_2_11        transmission-gate XOR2 (random draw)         14     12     2       2      yes     16.73    pass
+rnd_2_2         OAI21 of unequal devices (random draw)       9      9      2       0      yes     1.61     pass
+rnd_2_3         AND-OR with output inverter (random draw)    12     12     1       1      no      3.13     pass
+rnd_latch_fold  clocked latch, folded devices (random draw)  15     14     2       2      no      30.19    pass
+rnd_mux2_fold   multiplexer, a folded pfet (random draw)     11     11     3       3      no      4.27     pass
+schmitt_buf     Schmitt stage and output inverter            7      7      2       1      yes     3.18     pass
+sdfsbp          scan flip-flop with set, 40 devices          none   -      -       10     -       failed   no layout
+sr_nand         cross-coupled NAND2 pair                     7      5      0       0      no      0.79     pass
+tiehi_fold      diode-connected nfet, output pfet folded     3      3      0       0      no      0.07     pass
+xnor2_cmos      static XNOR with input inverters             10     9      2       1      yes     4.30     pass
+xor2_cmos       static XOR with input inverters              9      9      1       1      no      1.19     pass
+xor3            three-input XOR of transmission gates        21     18     7       6      yes     40.16    pass
+==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
 
-Two netlists have no layout, and each stands in signoff/pending with its
-reason. Both placements of fa_tg need 6 horizontal tracks at a gate that
-has 5, where the contacts at the ends of the runs beside the gate close
-the n, p and upper p rows, so the build passes them over without a router
-run. The one placement of dff_tg that the placer lists needs 7 tracks at
-the boundary between columns 3 and 4, exactly the room there, and does not
-route in any of its six frames. Both reach the placer's work limit on the
-cut boundaries and pads (status FEASIBLE).
+Three netlists have no layout, and each stands in signoff/pending with its
+reason. Both least-break placements of fa_tg need 6 horizontal tracks at a
+gate that has 5, and its spread placement (7 breaks, track demand 5) leaves
+416 contested elements. Each of the three tied placements of sdfsbp needs
+one track more than one of its boundaries has, and no spread placement is
+found within its work limit, so it is placed (11 breaks against the least
+10, the placer's break search UNKNOWN within its work limit) but never
+routed. fa_mirror, which routed at 31 sites before the routing repair, has
+none of its frames routed (design review, DR-49).
 
-The routing model of section 2.2 changed the widths against
-scripts/bench_synth.py at commit 8439e60 (one process per netlist, six at a
-time on 8 cores, output not kept). The
-netlists without a layout then were c2_balanced, c2r_outer, dff_tg, fa_tg,
-fa_mirror and xnor2_cmos, and rnd_latch_fold did not route either. Of the
-rest, 22 are narrower now, most of them at their lower bound (nor4 by 4
-sites, aoi222 by 3, xor2_cmos by 3, c3 by 7), 13 are as wide as before,
-and one is wider:
-schmitt_buf takes 12 sites against 10, because the router does not settle
-on its frames of 10 and 11 sites (design review, DR-28). The mirror adder
-fa_mirror routes at 31 sites against a lower bound of 16, after most of its
-frames fail, and c2r_outer at 25 against 13.
+The netlists nand3b, nor3b, a41oi, a32oi, o2111ai, o211ai, mux2i_cmos,
+einvp, xor3, rnd_2_2, rnd_2_3 and rnd_2_11 stand for a held-out set of
+ordinary netlists sized for a taller row, in which most devices fold in
+two. At commit 18ac23d (``skcellsynth`` on each netlist, seven processes on
+8 cores, output not kept) nand3b, nor3b, a41oi, rnd_2_11 and xor3 had no
+layout, sdfsbp found no placement, rnd_2_3 was written with li.6 broken,
+and the others came out at 43 (a32oi), 31 (mux2i_cmos), 25 (o2111ai), 18
+(o211ai), 17 (rnd_2_2), 12 (rnd_2_3) and 9 (einvp) sites. All twelve now
+route and pass drc, lvs and lef, each within 1.5 times its lower bound plus
+one site, and rnd_2_2 takes 9 sites. Of the netlists that routed before,
+dff_tg has a layout now (21 sites), c2r_outer, c3, latch_loop, maj_mirror,
+nor4, rnd_mux2_fold, schmitt_buf and xnor2_cmos are narrower, and aoi222,
+nand3_fold_n, o2bb2ai and rnd_latch_fold are one site wider, as listed in
+signoff/pending.
 
 c3 is sized for tt only, and at sf, 1.60 V and -40 C its keeper holds Z at
 0.26 V in a schematic deck run with ``ngspice -b``. A variant with four
@@ -521,11 +540,10 @@ keeper nfets, which flips there, did not route in ``skcellsynth build``
 before the routing model of section 2.2. Both runs were made on the working
 sources before commit c8ae0b5 and are not kept.
 
-nor4, aoi222, c3, fa_mirror and schmitt_buf miss the synthesis target of
-10 s of CPU in this run, and xnor2_cmos (9.72 s) meets it narrowly. aoi222,
-fa_mirror, fa_tg and dff_tg spend most of their time in placement, and the
-placement of fa_mirror took 64.7 s. The misses are listed in
-signoff/pending.
+a41oi, aoi222, c2r_outer, dff_tg, mux2i_cmos, o2111ai, rnd_2_11,
+rnd_latch_fold and xor3 miss the synthesis target of 10 s of CPU in this
+bench, and sdfsbp's placement took 158 s and its exact reference 387 s.
+The misses are listed in signoff/pending.
 
 The netlists nand2, nand3,
 nor2, nor3, aoi21, oai21, aoi22, inv_par_n, inv_m2, inv_fold_n, nand2_fold,
@@ -538,7 +556,7 @@ function of the others was not simulated.
 ==================
 
 ``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of .ci/run
-at commit 25347ec ended SIGNOFF OPEN.
+at commit 8d1e9cf (a clean clone on two cores) ended SIGNOFF OPEN.
 The items that were run and passed are listed below, with what each leaves
 out as sign-off itself notes.
 

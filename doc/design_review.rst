@@ -571,7 +571,159 @@ working sources between commits 8439e60 and 8377ac8, and are not kept.
      - tests/test_build.py (the same cell built twice in one process, with
        equal GDS bytes)
 
-6. Changes found by the decks in the first part
+6. Review of the router's finish and the spread placements
+==========================================================
+
+A held-out set of 99 ordinary netlists, sized for a taller row so that
+most devices fold in two, was built at commit 18ac23d: 66 were clean, 23
+stopped in the router, 6 were written DRC-dirty with exit 0, and a 40-device
+flip-flop found no placement. The router and the placement of cells that
+need not be core were changed, and the cases below were worked through the
+change. The probe named below routed 190 frames of 22 cells (the first
+compaction and a widening of 0.115 um of three ties and two spread
+placements each) with each router setting, on the working sources before
+commit 8d1e9cf, seven processes on 8 cores; its output is not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-40
+     - The least-break placement of nand3b (two fingers a device) nests the
+       internal nodes of both stacks, so six nets have terminals on both
+       sides of its middle gate. Only the five met1 tracks carry a net
+       past several pads, and no frame up to 13 sites routed, with 200
+       passes or with a sequential router. The room check passes it,
+       because it counts the channel rows and the n and p rows, which
+       serve a short hop only.
+     - netlists without a layout, cells far over their bound
+     - A cell built without ``--core`` may take spread placements: the
+       least track demand (nets with terminals on both sides of one gate
+       or boundary) within two breaks over the least count, then the usual
+       terms. They are routed first when the ties' least demand is 6 or
+       more, and otherwise when no tie routes at its lower bound. nand3b
+       takes 2 breaks and a demand of 2 and routes at 10 sites in 3
+       passes. A core cell keeps the least break count.
+     - tests/test_place.py (demand by hand, the demand term against the
+       drawn demand, the break limit, a lower demand, searches without
+       work); tests/test_build.py (spread
+       placements in the route order); regression sign-off on nand3b,
+       nor3b, a41oi, a32oi, o2111ai, o211ai, mux2i_cmos, rnd_2_11, xor3
+       and dff_tg
+   * - DR-41
+     - The negotiation stopped after 6 passes without a new least count of
+       contested elements, while the count still fell: in the probe with
+       200 passes, frames routed after up to 177 passes, with up to 87
+       passes between new least counts.
+     - frames given up that route
+     - The count was set from the probe: a frame is given up after 20
+       passes without a new least count or after 80 passes. Of the 87
+       frames that route within 200 passes, 78 route within these limits,
+       and the narrowest routed frame of each cell is kept but for aoi222
+       (14 sites against 13) and mux2i_cmos (no frame of the probe at 11
+       sites).
+     - the probe; the regression table of the datasheet
+   * - DR-42
+     - A cProfile run of a41oi's first frame (40 passes) spent 41 % of its
+       time in the Python Dijkstra search and 22 % in numpy.add.at, and
+       every net was routed again on every pass.
+     - synthesis time, regression stage over its budget
+     - SciPy's compiled Dijkstra search over the grid kept as compressed
+       rows, pressure counted by bincount, only the nets with a contested
+       element routed again, and the conflict sweep done in one pass for
+       each layer. In the probe at 80 and 20 passes the router of commit
+       18ac23d routed 77 frames in 250 CPU s, this one 78 in 98 s.
+     - tests/test_route.py (search, trace, negative steps, conflict model);
+       the probe
+   * - DR-43
+     - Frames of a failed placement were widened past the width already
+       routed with another (c3 routed at 12 sites and then spent runs at
+       13 to 18), and ``make regress`` took 306 s on 2 cores with 59
+       netlists.
+     - regression stage over its budget
+     - Widening stops at the width already routed. A cell that need not be
+       core is placed with 5, 1 and 1 deterministic seconds, 4 ties and
+       16 router runs, and its spread placements with 2, 1, 0.5 and 0.5 s.
+       ``make regress`` then took 258 s on the same 2 cores, and 227 s in
+       .ci/run at commit 8d1e9cf.
+     - tests/test_build.py::test_widening_stops_at_the_width_already_routed;
+       the regression stage time of .ci/run (227 s, budget 5 minutes)
+   * - DR-44
+     - rnd_2_3 was written with exit 0 and li.6 broken at (0.23, 1.19): its
+       pin crossing, reached through a via, was an li1 square of
+       0.0289 um2. In the held-out set four cells broke li.6 (at a pin row
+       or the n row) and two m1.1.
+     - DRC-dirty cell written
+     - A piece of li1 or met1 under its least area grows out of one side
+       by what it lacks where it keeps clear of other nets and of other
+       ports' pin keepouts. A piece that cannot grow, or a piece narrower
+       than the layer's width (pieces that meet at a corner included),
+       fails the pass, and the negotiation prices the net's shapes there.
+     - tests/test_geometry.py (at the limit, 5 nm short, hemmed in, a met1
+       via pad, corners in both orders); regression sign-off drc
+   * - DR-45
+     - A mutant of route.py with one comparison turned round drew a licon
+       0.17 um square at y = 1.865 to 2.035 um over no diffusion, tap or
+       poly in tielo and c2, and sign-off passed it, since the kit's decks
+       have no rule for it.
+     - wrong cell accepted
+     - The build refuses a licon that does not lie wholly on diffusion,
+       tap or poly, before any view is written.
+     - tests/test_geometry.py, which builds a copy with
+       tests/faults/second_licon_off_diffusion.patch and expects the
+       refusal, and cases 5 nm past each edge
+   * - DR-46
+     - A tie of the held-out three-input XOR came back with one pad fewer
+       than the least (2, 1, 12 against 2, 1, 13), and the build stopped.
+       A literal for a shared pad or a join is implied one way only, so a
+       term whose search ended FEASIBLE held the model's count rather than
+       the drawn one.
+     - crash of the placer
+     - During the searches a term is held at or below the drawn count
+       found. The tie search adds the clauses that make every term the
+       drawn count (two fingers side by side with equal nets are joined,
+       two neighbouring columns of one gate share a pad) and holds each
+       term at the found placement's count.
+     - tests/test_place.py (no solution whose terms differ from the drawn
+       counts with the clauses, one without them; the ties of xor3)
+   * - DR-47
+     - A 40-device scan flip-flop with set, inside the device limit, ended
+       with CP-SAT status UNKNOWN on the diffusion breaks after 79 s.
+     - netlist within the limits refused by the placer
+     - A search that finds nothing within its work limit keeps the
+       placement found before it, the Euler trail seed for the first term,
+       with status UNKNOWN, and a core cell is refused. sdfsbp is placed
+       with 11 breaks (the exact search found 10 in 428 s of one core). It
+       has no layout: each of its ties needs one more track than one
+       boundary has.
+     - tests/test_place.py::test_solver_without_work_keeps_the_seed;
+       sdfsbp in the regression set, on the pending list
+   * - DR-48
+     - ``W=`` at the end of a line and ``+0.51`` on the next were read as a
+       W without a value, because each line was split before the
+       continuation was joined.
+     - netlist refused
+     - A continuation's text is joined to its card before the card is
+       split, as SPICE does.
+     - tests/test_cdl.py::test_continuation_without_space (five forms,
+       two of which fail at commit 18ac23d)
+   * - DR-49
+     - fa_mirror, which routed at 31 sites at commit 18ac23d, has no
+       layout: every frame of its placements (track demand 5 to 9) stops
+       with 250 to 450 contested elements, and uniform widenings to 32
+       sites with 200 passes and the router's settings left 29 or more.
+     - a regression netlist lost
+     - None yet. Its ties ask for 6 to 9 tracks, and the spread search
+       found none under 5, the room of the met1 tracks, within its break
+       limit and work. It stands on the pending list.
+     - regression sign-off, on the pending list
+
+7. Changes found by the decks in the first part
 ===============================================
 
 The first cells were taken through sign-off's Magic and KLayout decks, which
@@ -631,7 +783,7 @@ template and the rule named, and no check was eased.
        and the build refuses any drawn vertex off the grid
        (tests/test_grid.py, tests/test_route.py).
 
-7. Found sound
+8. Found sound
 ==============
 
 The nwell spacings, the 0.43 um contacted pitch, the li1 rail with an mcon

@@ -13,7 +13,7 @@ Every cell is rebuilt from its CDL on every run, so the netlist and the synthesi
 | route | route.py | routes every net in li1 with met1 on the block's five met1 tracks, vias on every li1 row and poly contact pad, and one pin crossing per port kept clear of other nets' met1, by negotiated congestion; grows li1 and met1 pieces under their least area, refuses pieces under their least width, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
 | draw | draw.py, lef.py | draws the cell with gdsfactory, refuses a licon that does not lie on diffusion, tap or poly, and writes GDS and LEF, with each port's in-cell met1 in its PIN |
 
-The tied placements are routed in order of their track demand (the most nets with terminals on both sides of one gate or column boundary), then of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell (24 for a cell built without `--core`). A placement where more nets must cross a boundary or a gate than there are tracks there is passed over with that place named. A placement that does not route gets up to six frames: the straps dropped next to the place where the router ran out of room come back first, and then the gaps beside every place with a contested element grow, by twice as much each time. A widening that leaves the frame unchanged is not counted as one of them, and a frame as wide as the cell already routed is not routed. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, whether a spread placement was chosen, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties.
+The tied placements are routed in order of their track demand (the most nets with terminals on both sides of one gate or column boundary), then of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell (24 for a cell built without `--core`). A placement where more nets must cross a boundary or a gate than there are tracks there is passed over with that place named. A placement that does not route gets up to six frames: the straps dropped next to the place where the router ran out of room come back first, and then the gaps beside every place with a contested element grow, by twice as much each time. A widening that leaves the frame unchanged is not counted as one of them, and a frame as wide as the cell already routed is not routed. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, the least break count of the ties, whether a spread placement was chosen, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties.
 
 The router negotiates congestion: every net may take any element at a price that grows with the other nets near it and with the element's history, and after the first pass only the nets with a contested element are routed again. A frame is given up after 20 passes without a new least count of contested elements, or after 80 passes. Shortest paths come from SciPy's compiled Dijkstra search.
 
