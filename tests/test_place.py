@@ -368,32 +368,42 @@ def test_spread_without_work_keeps_the_seed_or_finds_nothing():
     assert none.placements == [] and none.status == "UNKNOWN"
 
 
-def least_demand(fingers, placement=None):
-    """The least of the model's demand term, over every placement or with
-    every finger held where placement has it, and the placement found."""
+def solve_demand(fingers, placement=None, other_than=None):
+    """The least of the model's demand term and the placement found, over
+    every placement or with every finger held where placement has it;
+    other_than keeps the term off one value. None when no solution is
+    left."""
     from ortools.sat.python import cp_model
     layout = Model(fingers)
     if placement is not None:
         for index, (column, flipped) in layout.assignment(placement).items():
             layout.cp.Add(layout.column[index] == column)
             layout.cp.Add(layout._flip_is(index, True) == int(flipped))
-    layout.cp.Minimize(layout.demand())
+    demand = layout.demand()
+    if other_than is not None:
+        layout.cp.Add(demand != other_than)
+    layout.cp.Minimize(demand)
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.max_deterministic_time = 10.0
-    assert solver.Solve(layout.cp) == cp_model.OPTIMAL
+    status = solver.Solve(layout.cp)
+    if status == cp_model.INFEASIBLE:
+        return None
+    assert status == cp_model.OPTIMAL
     return round(solver.ObjectiveValue()), layout.read(solver)
 
 
 @pytest.mark.parametrize("name", ["nand3b", "rnd_2_2", "a41oi"])
 def test_demand_term_is_the_drawn_demand(name):
     # at its least the model's demand is the track demand of the placement
-    # it gives, and held to each tie of least breaks it is that tie's
+    # it gives, and held to a tie of least breaks it can take no value but
+    # that tie's
     fingers = netlist_fingers(CASES / "regress" / f"{name}.cdl")
-    value, placement = least_demand(fingers)
+    value, placement = solve_demand(fingers)
     assert value == track_demand(placement)
     for tie in place_all(fingers, tie_limit=4).placements:
-        assert least_demand(fingers, tie)[0] == track_demand(tie)
+        assert solve_demand(fingers, tie)[0] == track_demand(tie)
+        assert solve_demand(fingers, tie, other_than=track_demand(tie)) is None
 
 
 def test_spread_lowers_the_demand():

@@ -126,16 +126,17 @@ class Budget:
 
 def _narrowest(netlist, placed, spread=None, runs=None):
     """The narrowest routed cell over the tied placements. They are routed
-    in order of their demand for horizontal tracks, then of their first
-    compaction, each first in its unwidened frame. A tie that compacts no
-    narrower than the best routed so far is not routed. When no tie routes
-    in its unwidened frame at its lower bound, the placements that spread()
-    returns, which trade breaks for fewer crossing nets, get their
-    unwidened frames too. The placements that failed are then routed again
-    in widened frames while the cell's router runs last, unless more nets
-    must cross one of their boundaries or gates than there are tracks,
-    which widening cannot mend. The lower bound is the least compaction of
-    the ties with no strap in the channel."""
+    in order of their track demand, then of their first compaction, each
+    first in its unwidened frame. A tie that compacts no narrower than the
+    best routed so far is not routed. The placements that spread() returns,
+    which trade breaks for fewer crossing nets, join the ties in that order
+    when the ties' least demand is SPREAD_DEMAND or more, and are routed
+    after them when no tie routes at its lower bound. The placements that
+    failed are then routed again in widened frames while the cell's router
+    runs last, unless more nets must cross one of their boundaries or
+    gates than there are tracks, which widening cannot mend. The lower
+    bound is the least compaction of the ties with no strap in the
+    channel."""
     ports = netlist.signal_ports()
     candidates, errors = [], []
     lower = None

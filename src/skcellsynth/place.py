@@ -436,8 +436,14 @@ class Model:
                 cp.AddBoolAnd([left, right]).OnlyEnforceIf(across)
                 cp.AddBoolOr([left.Not(), right.Not(), across])
                 crossing[place].append(across)
-        for literals in crossing.values():
-            cp.Add(demand >= sum(literals))
+        # the demand is the largest count exactly, so that ties held at it
+        # have the drawn demand
+        counts = []
+        for place, literals in crossing.items():
+            count = cp.NewIntVar(0, len(positions), f"crossing_{place}")
+            cp.Add(count == sum(literals))
+            counts.append(count)
+        cp.AddMaxEquality(demand, counts or [0])
         return demand
 
     # ------------------------------------------------------------------------
