@@ -9,7 +9,8 @@ import sys
 import pytest
 
 from skcellsynth.draw import Drawing, GridError, check_licons
-from skcellsynth.route import MIN_AREA, SPACE, Routed, RouteError, check_widths, grow_small_pieces
+from skcellsynth.route import (MIN_AREA, MIN_HOLE, SPACE, Routed, RouteError, check_widths, fill_small_holes,
+                               grow_small_pieces)
 
 from patched import ROOT, project_copy
 
@@ -164,3 +165,46 @@ def test_pieces_meeting_at_a_corner_fail(order):
         routed.add("A", "met1", rect)
     with pytest.raises(RouteError, match="met1 of A is narrower"):
         check_widths(routed)
+
+
+# ----------------------------------------------------------------------------
+# Holes in met1
+# ----------------------------------------------------------------------------
+
+def ring(inner_width, inner_height, others=()):
+    """Net A's met1 ring, 140 nm wide, round a hole of the given size with
+    its lower left corner at (1140, 1140); others are met1 of net B."""
+    routed = Routed(width=4600)
+    x0, y0, x1, y1 = 1000, 1000, 1140 + inner_width + 140, 1140 + inner_height + 140
+    for rect in ((x0, y0, x1, 1140), (x0, y1 - 140, x1, y1), (x0, y0, 1140, y1), (x1 - 140, y0, x1, y1)):
+        routed.add("A", "met1", rect)
+    for rect in others:
+        routed.add("B", "met1", rect)
+    return routed
+
+
+def holes_of(routed, net):
+    from skcellsynth.route import _pieces
+    return [hole.area() for hole in _pieces(routed.shapes[net], "met1").holes().each()]
+
+
+def test_hole_at_the_least_area_stays():
+    routed = ring(350, 400)
+    assert 350 * 400 == MIN_HOLE
+    fill_small_holes(routed)
+    assert holes_of(routed, "A") == [MIN_HOLE]
+
+
+@pytest.mark.parametrize("size", [(345, 400), (200, 155)], ids=["5nm_short", "mux2i_cmos"])
+def test_hole_under_the_least_area_is_filled(size):
+    routed = ring(*size)
+    fill_small_holes(routed)
+    assert holes_of(routed, "A") == []
+
+
+def test_hole_fill_beside_another_net_raises():
+    # net B's met1 inside the ring's hole would sit within spacing of it
+    routed = ring(345, 400, [(1200, 1200, 1340, 1340)])
+    with pytest.raises(RouteError, match="met1 hole of A") as error:
+        fill_small_holes(routed)
+    assert error.value.net == "A"

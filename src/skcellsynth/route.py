@@ -646,6 +646,7 @@ def _result(grid, fixed, paths, pins, passes):
     fill_notches(result)
     if grow_small_pieces(result):
         fill_notches(result)
+    fill_small_holes(result)
     check_widths(result)
     check_mcons(result)
     result.met1_nets = met1_areas(result)
@@ -773,6 +774,29 @@ def grow_small_pieces(result):
                     raise RouteError(f"{layer} of {net} at ({tp.um(x0)}, {tp.um(y0)}) um is under the least "
                                      f"area and has no room to grow", net, (x0, y0, x1, y1))
     return grown
+
+
+MIN_HOLE = rv("met1_hole_area")
+
+
+def fill_small_holes(result):
+    """A hole that a net's met1 encloses with less than the least area is
+    filled with the net's met1. Another net's met1 and its spacing need
+    more room than such a hole has, but a fill that would come near one
+    raises RouteError with the hole's box all the same."""
+    for net in sorted(result.shapes):
+        holes = _pieces(result.shapes[net], "met1").holes()
+        for hole in holes.each():
+            if hole.area() >= MIN_HOLE:
+                continue
+            for box in kdb.Region(hole).decompose_trapezoids_to_region(1).each():
+                rect = tuple(getattr(box.bbox(), side) for side in ("left", "bottom", "right", "top"))
+                for other, shapes in result.shapes.items():
+                    if other != net and any(layer == "met1" and not apart(rect, other_rect, SPACE["met1"])
+                                            for layer, other_rect in shapes):
+                        raise RouteError(f"met1 hole of {net} at ({tp.um(rect[0])}, {tp.um(rect[1])}) um "
+                                         f"cannot be filled", net, rect)
+                result.add(net, "met1", rect)
 
 
 def check_widths(result):

@@ -75,6 +75,7 @@ RULES = {
     "met1_mcon_enc":        Rule(30,    "met1.4",               "met1 enclosure of mcon"),
     "met1_mcon_enc_dir":    Rule(60,    "met1.5",               "met1 enclosure of mcon, one direction"),
     "met1_area":            Rule(83000, "met1.6",               "met1 area, nm2"),
+    "met1_hole_area":       Rule(140000, "met1.7",              "area of a hole enclosed by met1, nm2"),
 
     # latch-up
     "tap_distance":         Rule(15000, "LU.2/LU.3",            "diffusion to a tap of its own well"),
