@@ -210,7 +210,7 @@ columns by tests/test_place_exact.py, which also holds the placer's break
 count to it on every library and regression netlist (use case 1).
 
 The table below gives the placement of each library cell with logic, from
-the cells' reports of the cells stage of .ci/run at commit 8d1e9cf (a clean
+the cells' reports of the cells stage of .ci/run at commit 78a5d0e (a clean
 clone, two cores, an empty HOME) and the least count of the exact reference
 from scripts/bench_synth.py on the library netlists at commit 3ef8b1e,
 whose synthesiser builds these cells alike, pinned to one core while other
@@ -433,91 +433,90 @@ signoff/regress.toml --only drc,lvs,lef``. They are built without
 ``--core`` (section 2.2), so a netlist whose least-break placements ask for
 more tracks than the row has may take a spread placement. The table below
 gives each netlist's width and lower bound in sites, the break count of the
-placement kept and the least break count, whether a spread placement was
-kept, the CPU time of its synthesis and its sign-off. Widths, bounds,
-breaks and spread come from the reports of ``make regress`` in the ``make
-test`` stage of .ci/run at commit 8d1e9cf on a clean clone on two cores,
-and the sign-off from the next stage of that run, which ended SIGNOFF
-PARTIAL (only drc, lvs and lef are run) with every failing item listed in
-signoff/pending. The least break count (the exact reference's) and the CPU
-times, one synthesis on one core, come from ``make bench`` at the same
-commit. The lower bound is taken over the ties that the build lists, 4 for
-a regression netlist against 16 before the routing repair, so o2bb2ai's is
-8 sites where it was 7.
+placement kept and the least break count of its ties, whether a spread
+placement was kept, the CPU time of its synthesis and its sign-off. All of
+it comes from the reports of ``make regress`` in the ``make test`` stage of
+.ci/run at commit 78a5d0e on a clean clone on two cores (two worker
+processes), and the sign-off from the next stage of that run, which ended
+SIGNOFF PARTIAL (only drc, lvs and lef are run) with every failing item
+listed in signoff/pending. The lower bound is taken over the ties that the
+build lists, 4 for a regression netlist against 16 before the routing
+repair, so o2bb2ai's is 8 sites where it was 7.
 
 ==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
 netlist         shape                                        sites  bound  breaks  least  spread  CPU (s)  drc, lvs, lef
 ==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
-a31oi           three-high stack beside one device           5      5      0       0      no      0.20     pass
-a32oi           AOI32, every device folded in two            13     11     2       0      yes     9.50     pass
-a41oi           AOI41, every device folded in two            13     11     2       0      yes     12.00    pass
-aoi21           series-parallel stacks                       4      4      0       0      no      0.12     pass
-aoi22           two series pairs in parallel                 5      5      0       0      no      0.28     pass
-aoi222          three series pairs, pfets folded             14     13     3       1      yes     18.40    pass
-buf_fold        two stages, the second folded                5      5      0       0      no      0.17     pass
-buf_x4          output stage of four fingers                 6      6      0       0      no      0.15     pass
-c2_balanced     C-element with balanced stacks               12     12     1       1      no      4.21     pass
-c2r_outer       reset C-element, A outer in both stacks      12     13     2       0      yes     10.96    pass
-c3              three-input C-element, stacked keeper        12     11     3       1      yes     7.40     pass
-conb            two diode-connected devices, HI and LO       4      4      0       0      no      0.06     pass
-dff_tg          transmission-gate flip-flop                  21     18     7       6      yes     40.26    pass
-einvp           tristate inverter, folded stack              9      8      1       1      no      2.54     pass
-fa_mirror       mirror full adder, 28 devices                none   -      -       2      -       failed   no layout
-fa_tg           transmission-gate full adder, 30 devices     none   -      -       6      -       failed   no layout
-inv_clocked     clocked inverter                             6      6      1       1      no      0.19     pass
-inv_fold4       four fingers per device below the strip      5      5      0       0      no      0.11     pass
-inv_fold_n      nfet folded into two fingers                 3      3      0       0      no      0.04     pass
-inv_m2          devices with m = 2                           3      3      0       0      no      0.05     pass
-inv_p0p42       pfet of 0.42 um, the narrowest accepted      3      3      0       0      no      0.03     pass
-inv_p3          pfet folded into three fingers               4      4      0       0      no      0.07     pass
-inv_par_mixed   parallel nfets of unequal width              4      4      0       0      no      0.06     pass
-inv_par_n       two parallel nfets on VGND                   3      3      0       0      no      0.04     pass
-inv_weak        three same-gate devices in series per row    4      4      0       0      no      0.12     pass
-latch_loop      latch whose feedback gate is fed by Q_N      11     11     3       3      yes     3.46     pass
-latch_tg        transmission-gate latch                      11     10     2       2      no      4.62     pass
-maj_mirror      mirror majority gate                         8      7      0       0      yes     2.95     pass
-mux2i           two clocked inverters on one output          9      9      2       2      no      0.44     pass
-mux2i_cmos      static inverting mux, AOI22 folded           13     11     2       1      yes     14.81    pass
-nand2           two series nfets                             3      3      0       0      no      0.05     pass
-nand2_fold      series nfets, each folded in two             5      5      0       0      no      0.13     pass
-nand3           three series nfets                           4      4      0       0      no      0.11     pass
-nand3_fold_n    more n fingers than p fingers per gate       8      7      2       0      yes     1.93     pass
-nand3_taper     stacks of tapered widths                     5      5      0       0      no      0.14     pass
-nand3b          NAND3 with an inverted input, folded         10     8      2       0      yes     1.52     pass
-nand4           four series nfets                            5      5      0       0      no      0.20     pass
-nor2            two series pfets                             3      3      0       0      no      0.06     pass
-nor2_m3         devices with m = 3                           7      7      0       0      no      0.37     pass
-nor2_m4         devices with m = 4                           9      9      0       0      no      1.02     pass
-nor3            three series pfets                           4      4      0       0      no      0.14     pass
-nor3b           NOR3 with an inverted input, folded          10     8      2       0      yes     1.82     pass
-nor4            four series pfets, each folded               9      9      0       0      no      0.85     pass
-o2111ai         OAI2111, every device folded in two          14     11     2       0      yes     17.77    pass
-o211ai          OAI211, every device folded in two           10     9      2       0      yes     7.86     pass
-o2bb2ai         inverted inputs into an OAI                  8      8      1       1      no      0.57     pass
-oai21           series-parallel stacks                       4      4      0       0      no      0.18     pass
-rnd_2_11        transmission-gate XOR2 (random draw)         14     12     2       2      yes     16.73    pass
-rnd_2_2         OAI21 of unequal devices (random draw)       9      9      2       0      yes     1.61     pass
-rnd_2_3         AND-OR with output inverter (random draw)    12     12     1       1      no      3.13     pass
-rnd_latch_fold  clocked latch, folded devices (random draw)  15     14     2       2      no      30.19    pass
-rnd_mux2_fold   multiplexer, a folded pfet (random draw)     11     11     3       3      no      4.27     pass
-schmitt_buf     Schmitt stage and output inverter            7      7      2       1      yes     3.18     pass
-sdfsbp          scan flip-flop with set, 40 devices          none   -      -       10     -       failed   no layout
-sr_nand         cross-coupled NAND2 pair                     7      5      0       0      no      0.79     pass
-tiehi_fold      diode-connected nfet, output pfet folded     3      3      0       0      no      0.07     pass
-xnor2_cmos      static XNOR with input inverters             10     9      2       1      yes     4.30     pass
-xor2_cmos       static XOR with input inverters              9      9      1       1      no      1.19     pass
-xor3            three-input XOR of transmission gates        21     18     7       6      yes     40.16    pass
+a31oi           three-high stack beside one device           5      5      0       0      no      0.30     pass
+a32oi           AOI32, every device folded in two            13     11     2       0      yes     14.02    pass
+a41oi           AOI41, every device folded in two            13     11     2       0      yes     15.08    pass
+aoi21           series-parallel stacks                       4      4      0       0      no      0.19     pass
+aoi22           two series pairs in parallel                 5      5      0       0      no      0.60     pass
+aoi222          three series pairs, pfets folded             14     13     3       1      yes     29.28    pass
+buf_fold        two stages, the second folded                5      5      0       0      no      0.24     pass
+buf_x4          output stage of four fingers                 6      6      0       0      no      0.22     pass
+c2_balanced     C-element with balanced stacks               12     12     1       1      no      4.18     pass
+c2r_outer       reset C-element, A outer in both stacks      12     13     2       0      yes     12.09    pass
+c3              three-input C-element, stacked keeper        12     11     3       1      yes     10.97    pass
+conb            two diode-connected devices, HI and LO       4      4      0       0      no      0.12     pass
+dff_tg          transmission-gate flip-flop                  21     18     7       6      yes     47.41    pass
+einvp           tristate inverter, folded stack              9      8      1       1      no      3.05     pass
+fa_mirror       mirror full adder, 28 devices                none   -      -       -      -       failed   no layout
+fa_tg           transmission-gate full adder, 30 devices     none   -      -       -      -       failed   no layout
+inv_clocked     clocked inverter                             6      6      1       1      no      0.25     pass
+inv_fold4       four fingers per device below the strip      5      5      0       0      no      0.22     pass
+inv_fold_n      nfet folded into two fingers                 3      3      0       0      no      0.12     pass
+inv_m2          devices with m = 2                           3      3      0       0      no      0.12     pass
+inv_p0p42       pfet of 0.42 um, the narrowest accepted      3      3      0       0      no      0.11     pass
+inv_p3          pfet folded into three fingers               4      4      0       0      no      0.20     pass
+inv_par_mixed   parallel nfets of unequal width              4      4      0       0      no      0.18     pass
+inv_par_n       two parallel nfets on VGND                   3      3      0       0      no      0.11     pass
+inv_weak        three same-gate devices in series per row    4      4      0       0      no      0.30     pass
+latch_loop      latch whose feedback gate is fed by Q_N      11     11     3       3      yes     5.23     pass
+latch_tg        transmission-gate latch                      11     10     2       2      no      7.85     pass
+maj_mirror      mirror majority gate                         8      7      0       0      yes     3.64     pass
+mux2i           two clocked inverters on one output          9      9      2       2      no      0.87     pass
+mux2i_cmos      static inverting mux, AOI22 folded           12     11     2       1      yes     20.65    pass
+nand2           two series nfets                             3      3      0       0      no      0.13     pass
+nand2_fold      series nfets, each folded in two             5      5      0       0      no      0.34     pass
+nand3           three series nfets                           4      4      0       0      no      0.20     pass
+nand3_fold_n    more n fingers than p fingers per gate       8      7      2       0      yes     3.47     pass
+nand3_taper     stacks of tapered widths                     5      5      0       0      no      0.20     pass
+nand3b          NAND3 with an inverted input, folded         10     8      2       0      yes     1.67     pass
+nand4           four series nfets                            5      5      0       0      no      0.24     pass
+nor2            two series pfets                             3      3      0       0      no      0.13     pass
+nor2_m3         devices with m = 3                           7      7      0       0      no      0.80     pass
+nor2_m4         devices with m = 4                           9      9      0       0      no      0.85     pass
+nor3            three series pfets                           4      4      0       0      no      0.19     pass
+nor3b           NOR3 with an inverted input, folded          10     8      2       0      yes     1.98     pass
+nor4            four series pfets, each folded               9      9      0       0      no      1.68     pass
+o2111ai         OAI2111, every device folded in two          13     11     2       0      yes     16.15    pass
+o211ai          OAI211, every device folded in two           10     9      2       0      yes     7.42     pass
+o2bb2ai         inverted inputs into an OAI                  8      8      1       1      no      0.44     pass
+oai21           series-parallel stacks                       4      4      0       0      no      0.19     pass
+rnd_2_11        transmission-gate XOR2 (random draw)         14     12     2       2      yes     20.62    pass
+rnd_2_2         OAI21 of unequal devices (random draw)       9      9      2       0      yes     1.80     pass
+rnd_2_3         AND-OR with output inverter (random draw)    12     12     1       1      no      3.41     pass
+rnd_latch_fold  clocked latch, folded devices (random draw)  15     14     2       2      no      34.95    pass
+rnd_mux2_fold   multiplexer, a folded pfet (random draw)     11     11     3       3      no      5.50     pass
+schmitt_buf     Schmitt stage and output inverter            7      7      2       1      yes     2.38     pass
+sdfsbp          scan flip-flop with set, 40 devices          none   -      -       -      -       failed   no layout
+sr_nand         cross-coupled NAND2 pair                     7      5      0       0      no      0.75     pass
+tiehi_fold      diode-connected nfet, output pfet folded     3      3      0       0      no      0.14     pass
+xnor2_cmos      static XNOR with input inverters             10     9      2       1      yes     4.95     pass
+xor2_cmos       static XOR with input inverters              9      9      1       1      no      2.01     pass
+xor3            three-input XOR of transmission gates        21     18     7       6      yes     36.93    pass
 ==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
 
 Three netlists have no layout, and each stands in signoff/pending with its
 reason. Both least-break placements of fa_tg need 6 horizontal tracks at a
-gate that has 5, and its spread placement (7 breaks, track demand 5) leaves
-416 contested elements. Each of the three tied placements of sdfsbp needs
-one track more than one of its boundaries has, and no spread placement is
-found within its work limit, so it is placed (11 breaks against the least
-10, the placer's break search UNKNOWN within its work limit) but never
-routed. fa_mirror, which routed at 31 sites before the routing repair, has
-none of its frames routed (design review, DR-49).
+gate that has 5, and its spread placements leave 392 contested elements or
+more. Each of the three tied placements of sdfsbp needs one track more than
+one of its boundaries has, and no spread placement is found within its work
+limit, so it is placed (11 breaks against the least 10 of the exact
+reference, the placer's break search UNKNOWN within its work limit) but
+never routed. fa_mirror, which routed at 31 sites before the routing
+repair, has none of its frames routed; the nearest left 97 contested
+elements (design review, DR-49).
 
 The netlists nand3b, nor3b, a41oi, a32oi, o2111ai, o211ai, mux2i_cmos,
 einvp, xor3, rnd_2_2, rnd_2_3 and rnd_2_11 stand for a held-out set of
@@ -540,10 +539,11 @@ keeper nfets, which flips there, did not route in ``skcellsynth build``
 before the routing model of section 2.2. Both runs were made on the working
 sources before commit c8ae0b5 and are not kept.
 
-a41oi, aoi222, c2r_outer, dff_tg, mux2i_cmos, o2111ai, rnd_2_11,
-rnd_latch_fold and xor3 miss the synthesis target of 10 s of CPU in this
-bench, and sdfsbp's placement took 158 s and its exact reference 387 s.
-The misses are listed in signoff/pending.
+In ``make bench`` at commit 8d1e9cf, one synthesis on one core, a41oi,
+aoi222, c2r_outer, dff_tg, mux2i_cmos, o2111ai, rnd_2_11, rnd_latch_fold
+and xor3 missed the synthesis target of 10 s of CPU, and sdfsbp's placement
+took 158 s and its exact reference 387 s. The misses are listed in
+signoff/pending.
 
 The netlists nand2, nand3,
 nor2, nor3, aoi21, oai21, aoi22, inv_par_n, inv_m2, inv_fold_n, nand2_fold,
@@ -556,7 +556,7 @@ function of the others was not simulated.
 ==================
 
 ``signoff run signoff/skcell7t.toml`` in the ``make test`` stage of .ci/run
-at commit 8d1e9cf (a clean clone on two cores) ended SIGNOFF OPEN.
+at commit 78a5d0e (a clean clone on two cores) ended SIGNOFF OPEN.
 The items that were run and passed are listed below, with what each leaves
 out as sign-off itself notes.
 

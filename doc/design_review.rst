@@ -649,10 +649,11 @@ commit 8d1e9cf, seven processes on 8 cores; its output is not kept.
      - Widening stops at the width already routed. A cell that need not be
        core is placed with 5, 1 and 1 deterministic seconds, 4 ties and
        16 router runs, and its spread placements with 2, 1, 0.5 and 0.5 s.
-       ``make regress`` then took 258 s on the same 2 cores, and 227 s in
-       .ci/run at commit 8d1e9cf.
+       ``make regress`` then took 258 s on the same 2 cores, and 227 s and
+       269 s in .ci/run at commits 8d1e9cf and 78a5d0e.
      - tests/test_build.py::test_widening_stops_at_the_width_already_routed;
-       the regression stage time of .ci/run (227 s, budget 5 minutes)
+       the regression stage time of .ci/run (269 s at commit 78a5d0e,
+       budget 5 minutes)
    * - DR-44
      - rnd_2_3 was written with exit 0 and li.6 broken at (0.23, 1.19): its
        pin crossing, reached through a via, was an li1 square of
@@ -722,6 +723,20 @@ commit 8d1e9cf, seven processes on 8 cores; its output is not kept.
        found none under 5, the room of the met1 tracks, within its break
        limit and work. It stands on the pending list.
      - regression sign-off, on the pending list
+
+   * - DR-50
+     - With the spread placements' demand made exact, mux2i_cmos routed at
+       12 sites and was written with exit 0, and the regression sign-off of
+       .ci/run at commit 5379651 failed on m1.7: its met1 closed a hole of
+       0.031 um2 round (3.825, 1.042), under the 0.14 um2 that the rule
+       asks.
+     - DRC-dirty cell written
+     - A hole that a net's met1 encloses under the least area is filled
+       with the net's met1, since no other net's met1 fits in it with its
+       spacing. A fill that would come near one fails the pass all the
+       same.
+     - tests/test_geometry.py (a hole at the limit, 5 nm short, the hole of
+       mux2i_cmos, a fill beside another net); regression sign-off drc
 
 7. Changes found by the decks in the first part
 ===============================================
