@@ -738,7 +738,123 @@ commit 8d1e9cf, seven processes on 8 cores; its output is not kept.
      - tests/test_geometry.py (a hole at the limit, 5 nm short, the hole of
        mux2i_cmos, a fill beside another net); regression sign-off drc
 
-7. Changes found by the decks in the first part
+7. Review of hostile inputs
+===========================
+
+97 careless or hostile inputs were tried at commit 18ac23d; the cases below
+did not refuse cleanly. Each case was run again by a probe script outside
+the repository (one process per case, with HOME and TMPDIR in the case's
+own folder), at commit ea59171 before the change and on the change; its
+output is not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-51
+     - An inverter whose output net is VPB was built with exit 0 and LVS
+       against the same file failed. VNB, VPWR and VGND as the output, and
+       VPB on a gate, were built the same way.
+     - wrong cell written
+     - Each supply is read in its role only: VPB and VNB are bodies and
+       nothing else, VPWR and VGND are never bodies, and a channel that
+       joins VPWR to VGND (an output named after a rail) is refused.
+     - tests/cases/bad/supply_vpb_output.cdl, supply_vnb_gate.cdl,
+       supply_vpwr_output.cdl; tests/test_cdl.py
+   * - DR-52
+     - Lines were split with str.splitlines(), which also breaks at
+       \\x0b, \\x0c, \\x1c to \\x1e, U+0085, U+2028 and U+2029: a card after
+       one of them inside a comment was built as a device that netgen does
+       not see, and every line number after a form feed was one too high.
+     - wrong cell written
+     - Only a line feed ends a line (CR LF and a lone CR too). A card may
+       hold only printable ASCII, spaces and tabs; any other character
+       outside a comment is refused with its line and column, named by its
+       code point.
+     - tests/test_cdl.py (eight separators, seven characters, the byte
+       order mark, form feed line numbers)
+   * - DR-53
+     - OR-Tools' CpSolver took SIGINT as "stop the search", so Ctrl-C in
+       placement gave exit 0 with the tie search cut short; after
+       placement the interrupt left a traceback or killed the process.
+     - cut-short cell written
+     - The command takes SIGINT and SIGTERM itself (src/skcellsynth/
+       interrupt.py): CP-SAT's catch is off, a watcher thread stops the
+       running search on the wakeup pipe, and the handler raises in the
+       main thread so that every clean-up runs. The command ends with one
+       line and status 130 or 143.
+     - tests/test_interrupts.py (each signal in placement and with the
+       views half written, and SIGTERM to a batch)
+   * - DR-54
+     - SIGINT, SIGTERM and SIGKILL while the views were written left
+       out/.views-XXXXXXXX behind, and no later build removed it.
+     - files left behind
+     - Each staging folder has a lock file held with flock while it lives;
+       the next build into the same folder removes every staging folder
+       whose lock is free or missing and leaves a live build's alone. A
+       signal is held back while the pair is made or removed.
+     - tests/test_interrupts.py (SIGKILL then a rebuild, the sweep with a
+       live, a dead and a lockless folder)
+   * - DR-55
+     - /dev/zero was read whole and ended in a MemoryError traceback after
+       19 s; a FIFO waited for a writer until killed.
+     - hang, traceback
+     - Only a regular file is read, opened without waiting and checked
+       before a byte is taken, and the read stops one byte past 8 MiB; a
+       file of more than 100,000 lines is refused.
+     - tests/test_cdl.py (FIFO, /dev/zero, a folder, each limit and one
+       past it)
+   * - DR-56
+     - A refused rebuild left the earlier GDS and LEF in --out, where
+       they pass for the new output (batch removed them, build did not).
+     - stale views
+     - Every failed or interrupted build removes the cell's views; for a
+       refused file the cell's name is found by a lenient scan of its
+       cards, or else the file's stem.
+     - tests/test_refusals.py
+   * - DR-57
+     - batch with two netlists of one cell name reported "2 of 2 cells
+       built" and one overwrote the other.
+     - silent overwrite
+     - batch reads every cell's name first and refuses the pair before
+       any build.
+     - tests/test_refusals.py
+   * - DR-58
+     - A bad card was echoed raw and whole: a 20 MB line, NUL bytes,
+       terminal escape sequences and a byte order mark.
+     - terminal garbled
+     - Every name or card quoted from the file, and the file's own name,
+       is shown with each character that is not printable ASCII escaped
+       and cut after 80 characters with the full length given.
+     - tests/test_cdl.py, tests/test_refusals.py
+   * - DR-59
+     - A full disk gave the error without the file, a dangling --out link
+       was reported as "File exists", and whole-file errors said "line 0".
+     - misleading message
+     - The LEF write and klayout's GDS write name the file and the
+       system's reason (klayout's errno=28 becomes "No space left on
+       device"); a dangling link is named with its target; a whole-file
+       error names the file and no line.
+     - tests/test_refusals.py, tests/test_cdl.py
+   * - DR-60
+     - Found while the batch was interrupted: a worker that ended with
+       os._exit on a signal while it waited for a task kept the pool's
+       queue lock, and the parent then waited for that lock for ever as
+       it terminated the pool.
+     - hang
+     - A worker with no build raises SystemExit, which lets go of the lock
+       and ends the worker without a traceback; one with a build raises
+       Interrupted and cleans up.
+     - tests/test_interrupts.py (SIGTERM to a batch); SIGINT and SIGTERM
+       sent to the whole process group of a batch of five netlists in five
+       runs of a script outside pytest
+
+8. Changes found by the decks in the first part
 ===============================================
 
 The first cells were taken through sign-off's Magic and KLayout decks, which
@@ -798,7 +914,7 @@ template and the rule named, and no check was eased.
        and the build refuses any drawn vertex off the grid
        (tests/test_grid.py, tests/test_route.py).
 
-8. Found sound
+9. Found sound
 ==============
 
 The nwell spacings, the 0.43 um contacted pitch, the li1 rail with an mcon

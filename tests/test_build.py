@@ -54,7 +54,10 @@ def check_refusal(path, code, stderr):
     assert "Traceback" not in stderr
     assert len(stderr.splitlines()) == 1, stderr
     match = re.search(re.escape(str(path)) + r":(\d+):", stderr)
-    assert match, stderr
+    if match is None:
+        # a whole-file refusal names the file and no line
+        assert stderr.startswith(f"skcellsynth: error: {path}: "), stderr
+        return None
     return int(match.group(1))
 
 
@@ -108,7 +111,7 @@ def test_bad_netlist_refused(path, tmp_path, capsys):
     code = main(["build", str(path), "--out", str(out)])
     captured = capsys.readouterr()
     line = check_refusal(path, code, captured.err)
-    assert 1 <= line <= len(path.read_text().splitlines())
+    assert line is None or 1 <= line <= len(path.read_text().splitlines())
     assert captured.out == ""
     assert untouched(out)
 
@@ -365,12 +368,14 @@ def test_batch_builds_the_rest_when_one_fails(tmp_path):
 
 def test_batch_reports_a_crash_and_goes_on(monkeypatch, tmp_path):
     from skcellsynth import __main__ as command
+    from skcellsynth import build as build_module
 
     def crash(cdl, out):
         raise KeyError("planted")
 
-    monkeypatch.setattr(command, "build", crash)
-    cdl, report, error = command._build_one((str(CASES / "skcell7t_inv_x1.cdl"), str(tmp_path)))
+    monkeypatch.setattr(build_module, "build", crash)
+    cdl, report, error = command._build_one((str(CASES / "skcell7t_inv_x1.cdl"), str(tmp_path),
+                                             "skcell7t_inv_x1"))
     assert report is None
     assert "skcell7t_inv_x1.cdl: KeyError: 'planted'" in error
 
@@ -379,6 +384,8 @@ def test_batch_of_good_cells_passes(tmp_path):
     result = command_line("batch", CASES / "skcell7t_inv_x1.cdl", CASES / "skcell7t_tap.cdl", "--out", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "2 of 2 cells built" in result.stderr
+    # the pool ends its idle workers with SIGTERM, quietly
+    assert "Traceback" not in result.stderr
 
 
 def test_every_regression_netlist_is_signed_off():

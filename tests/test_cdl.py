@@ -2,6 +2,7 @@
 # test_cdl.py  CDL reader on good, bad and limit netlists
 # ----------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import pytest
 from skcellsynth import cdl, fold
 from skcellsynth.build import synthesise
 from skcellsynth.cdl import read_cdl
-from skcellsynth.model import Device, NetlistError
+from skcellsynth.model import Device, NetlistError, shown
 
 CASES = Path(__file__).parent / "cases"
 BAD = CASES / "bad"
@@ -28,7 +29,7 @@ REFUSALS = {
     "unknown_subckt.cdl":        (6,  "unknown subcircuit"),
     "instance_nets.cdl":         (6,  "5 nets for the 6 ports"),
     "missing_ends.cdl":          (7,  "missing .ENDS"),
-    "no_subckt.cdl":             (4,  "no .SUBCKT"),
+    "no_subckt.cdl":             (None, "no .SUBCKT"),
     "w_underscore.cdl":          (6,  "cannot read W=0.5_1"),
 
     # top subcircuit and its name
@@ -74,6 +75,11 @@ REFUSALS = {
     "pass_only_port.cdl":        (10, "pass devices"),
     "input_on_pass_device.cdl":  (10, "input port A"),
     "one_rail_output.cdl":       (8,  "output port Y has a channel path to VPWR but none to VGND"),
+
+    # supplies in their roles
+    "supply_vpb_output.cdl":     (6,  "MN0: VPB is the pfet body supply and may only be a body terminal, not the drain"),
+    "supply_vnb_gate.cdl":       (7,  "MN1: VNB is the nfet body supply and may only be a body terminal, not the gate"),
+    "supply_vpwr_output.cdl":    (7,  "MN0: the channel joins VPWR to VGND, so one supply would be an output"),
     "net_clash.cdl":             (11, "net MID of XI0 and net XI0_MID both become XI0_MID"),
 }
 
@@ -161,7 +167,8 @@ def test_bad_case_refused(name):
         read_cdl(BAD / name)
     message = str(info.value)
     assert name in message
-    assert f":{line}:" in message
+    # a whole-file refusal names the file only
+    assert (f":{line}:" in message) if line is not None else message.startswith(f"{BAD / name}: ")
     assert keyword in message
     assert info.value.line == line
 
@@ -536,11 +543,19 @@ def test_name_too_long(tmp_path, length):
                             f"more than the 64 allowed")
 
 
-@pytest.mark.parametrize("name", ["../../escaped_cell", "a/b", "cell.gds", "nand-2", "café", "x\\y", "~"])
+@pytest.mark.parametrize("name", ["../../escaped_cell", "a/b", "cell.gds", "nand-2", "x\\y", "~"])
 def test_name_not_an_identifier(tmp_path, name):
     error = refusal(write(tmp_path, inverters(name, 1)))
     assert error.line == 1
     assert f".SUBCKT {name}: the cell name must be a plain identifier" in error.reason
+
+
+def test_name_not_ascii(tmp_path):
+    # refused with the other characters outside a comment, before the name check
+    error = refusal(write(tmp_path, inverters("café", 1)))
+    assert error.line == 1
+    assert error.reason == ("character U+00E9 (LATIN SMALL LETTER E WITH ACUTE) at column 12 outside a "
+                            "comment, where a card holds only printable ASCII, spaces and tabs")
 
 
 def test_helper_name_stays_free(tmp_path):
@@ -720,3 +735,229 @@ def test_tie_cells_drive_one_rail(name):
     netlist = read_cdl(CASES / name)
     assert "input" not in netlist.directions.values()
     assert "output" in netlist.directions.values()
+
+
+# ----------------------------------------------------------------------------
+# Line ends, characters outside comments and the file's limits
+# ----------------------------------------------------------------------------
+# Only a line feed ends a line (CR LF and a lone CR too), as for netgen, so
+# a separator that Python's splitlines() would take as a line end neither
+# hides a card in a comment nor shifts later line numbers.
+
+PLAIN = INVERTER.format(n="0.51", p="0.80")
+HIDDEN_CARD = f"MN1 Y A VGND VNB {NFET} W=0.42 L=0.15"
+
+
+@pytest.mark.parametrize("end", ["\r\n", "\r"])
+def test_crlf_and_cr_end_lines(tmp_path, end):
+    netlist = read_cdl(write(tmp_path, PLAIN.replace("\n", end)))
+    assert [device.line for device in netlist.devices] == [2, 3]
+
+
+@pytest.mark.parametrize("separator", ["\u2028", "\u2029", "\x85", "\x0b", "\x0c", "\x1c", "\x1d", "\x1e"])
+def test_separator_inside_a_comment_hides_no_card(tmp_path, separator):
+    # the whole line is a comment, as netgen reads it
+    text = PLAIN.replace(".ENDS", f"* note{separator}{HIDDEN_CARD}\n.ENDS")
+    netlist = read_cdl(write(tmp_path, text))
+    assert [device.name for device in netlist.devices] == ["MN0", "MP0"]
+
+
+def test_line_numbers_after_a_form_feed_in_a_comment(tmp_path):
+    text = "* page one\x0c\n" + PLAIN.replace("W=0.80 L=0.15", "W=0.80 L=0.18")
+    error = refusal(write(tmp_path, text))
+    assert error.line == 4
+    assert error.reason == "MP0: L = 0.18 um, the library's L is 0.15 um"
+
+
+@pytest.mark.parametrize("character,shown", [
+    ("\x00", "control character U+0000"),
+    ("\x0c", "control character U+000C"),
+    ("\x1b", "control character U+001B"),
+    ("\x7f", "control character U+007F"),
+    ("\x85", "control character U+0085"),
+    ("\u2028", "character U+2028 (LINE SEPARATOR)"),
+    ("\xa0", "character U+00A0 (NO-BREAK SPACE)"),
+])
+def test_character_outside_a_comment_refused(tmp_path, character, shown):
+    text = PLAIN.replace("MP0 Y A", f"MP0 Y{character}A")
+    error = refusal(write(tmp_path, text))
+    assert error.line == 3
+    assert error.reason == (f"{shown} at column 6 outside a comment, where a card holds only printable "
+                            f"ASCII, spaces and tabs")
+    assert character not in str(error)
+
+
+def test_byte_order_mark_refused(tmp_path):
+    error = refusal(write(tmp_path, "\ufeff* netlist\n" + PLAIN))
+    assert error.line == 1
+    assert error.reason.startswith("invisible character U+FEFF (a byte order mark) at column 1")
+
+
+def test_tab_is_a_space(tmp_path):
+    netlist = read_cdl(write(tmp_path, PLAIN.replace(" ", "\t")))
+    assert len(netlist.devices) == 2
+
+
+def test_not_utf8_names_the_line(tmp_path):
+    path = tmp_path / "latin1.cdl"
+    path.write_bytes(b"* ok\n* caf\xe9\n" + PLAIN.encode())
+    error = refusal(path)
+    assert error.line == 2
+    assert error.reason == "byte 0xe9 is not UTF-8 text"
+
+
+def padded(size):
+    """The inverter netlist with a comment that brings it to size bytes."""
+    head = PLAIN.encode()
+    filler = size - len(head) - 3
+    return head + b"* " + b"x" * filler + b"\n"
+
+
+def test_file_at_the_byte_limit_is_read(tmp_path):
+    path = tmp_path / "big.cdl"
+    path.write_bytes(padded(cdl.BYTES_MAX))
+    assert path.stat().st_size == cdl.BYTES_MAX
+    assert read_cdl(path).name == "inv"
+
+
+def test_file_one_byte_over_the_limit_refused(tmp_path):
+    path = tmp_path / "big.cdl"
+    path.write_bytes(padded(cdl.BYTES_MAX + 1))
+    error = refusal(path)
+    assert error.line is None
+    assert error.reason == f"the file is larger than the {cdl.BYTES_MAX} bytes a netlist may have, so it is not read"
+
+
+@pytest.mark.parametrize("extra,accepted", [(0, True), (1, False)])
+def test_line_limit(tmp_path, extra, accepted):
+    lines = PLAIN.count("\n")
+    path = write(tmp_path, PLAIN + "*\n" * (cdl.LINES_MAX - lines + extra))
+    if accepted:
+        assert read_cdl(path).name == "inv"
+        return
+    error = refusal(path)
+    assert error.line == cdl.LINES_MAX + 1
+    assert f"more than the {cdl.LINES_MAX} lines" in error.reason
+
+
+def test_fifo_refused_without_waiting(tmp_path):
+    # opened without waiting for a writer, and refused before a byte is read
+    path = tmp_path / "pipe.cdl"
+    os.mkfifo(path)
+    error = refusal(path)
+    assert error.line is None
+    assert error.reason == "the file is a FIFO, not a regular file, so it is not read"
+
+
+@pytest.mark.parametrize("path,kind", [("/dev/zero", "a character device"), (".", "a directory")])
+def test_special_files_refused(path, kind):
+    error = refusal(path)
+    assert error.line is None
+    assert error.reason == f"the file is {kind}, not a regular file, so it is not read"
+
+
+@pytest.mark.parametrize("text", ["", "\n\n"])
+def test_whole_file_errors_name_no_line(tmp_path, text):
+    error = refusal(write(tmp_path, text))
+    assert error.line is None
+    assert str(error) == f"{tmp_path / 'cell.cdl'}: no .SUBCKT in the file"
+
+
+def test_missing_file_names_no_line(tmp_path):
+    error = refusal(tmp_path / "absent.cdl")
+    assert error.line is None
+    assert str(error) == f"{tmp_path / 'absent.cdl'}: cannot read the file (No such file or directory)"
+
+
+def test_long_card_is_cut(tmp_path):
+    text = "Q" * 1_000_000 + "\n" + PLAIN
+    error = refusal(write(tmp_path, text))
+    assert error.line == 1
+    assert error.reason == f"syntax error: unknown card {'Q' * 80}... (1000000 characters)"
+
+
+def test_long_name_in_a_later_check_is_cut(tmp_path):
+    # a net of 500 characters on one gate only
+    net = "N" * 500
+    text = PLAIN.replace("MP0 Y A", f"MP0 Y {net}")
+    error = refusal(write(tmp_path, text))
+    assert error.reason == f"dangling net {'N' * 80}... (500 characters): it reaches only device MP0"
+
+
+def test_file_name_is_shown_escaped(tmp_path):
+    path = tmp_path / "bad\x1b[31m.cdl"
+    error = refusal(path)
+    assert "\x1b" not in str(error)
+    assert str(error).startswith(f"{tmp_path}/bad\\x1b[31m.cdl: cannot read the file")
+
+
+@pytest.mark.parametrize("body,reason", [
+    ("VPWR", "MP0: body terminal is VPWR, but every pfet body must be VPB"),
+    ("VNB", "MP0: body terminal is VNB, but every pfet body must be VPB"),
+])
+def test_rail_as_body_refused(tmp_path, body, reason):
+    error = refusal(write(tmp_path, PLAIN.replace("VPWR VPB", f"VPWR {body}")))
+    assert error.line == 3
+    assert error.reason == reason
+
+
+@pytest.mark.parametrize("supply,terminal,line", [
+    ("VPB", "drain", 2), ("VNB", "drain", 2), ("VPB", "source", 2), ("VNB", "gate", 2),
+])
+def test_body_supply_on_a_channel_or_gate_refused(tmp_path, supply, terminal, line):
+    card = {"drain": f"MN0 {supply} A N1 VNB", "source": f"MN0 Y A {supply} VNB",
+            "gate": f"MN0 Y {supply} VGND VNB"}[terminal]
+    text = PLAIN.replace("MN0 Y A VGND VNB", card)
+    error = refusal(write(tmp_path, text))
+    assert error.line == line
+    kind = "pfet" if supply == "VPB" else "nfet"
+    assert error.reason == f"MN0: {supply} is the {kind} body supply and may only be a body terminal, not the {terminal}"
+
+
+def test_rail_to_rail_channel_refused(tmp_path):
+    # an output named VGND: the pfet joins VPWR to VGND
+    text = PLAIN.replace(" Y\n", "\n", 1).replace("MN0 Y", "MN0 VGND").replace("MP0 Y", "MP0 VGND")
+    error = refusal(write(tmp_path, text))
+    assert error.line == 3
+    assert error.reason == "MP0: the channel joins VPWR to VGND, so one supply would be an output"
+
+
+def test_rail_on_a_gate_and_on_an_nfet_drain_is_read(tmp_path):
+    # a gate held at a rail, and an nfet whose drain is VPWR (the Schmitt
+    # inverter's feedback device), are in their roles
+    text = PLAIN.replace(".ENDS", f"MN1 VPWR Y N2 VNB {NFET} W=0.42 L=0.15\n"
+                                  f"MN2 N2 VPWR VGND VNB {NFET} W=0.42 L=0.15\n.ENDS")
+    assert len(read_cdl(write(tmp_path, text)).devices) == 4
+
+
+@pytest.mark.parametrize("length,expected", [(80, "x" * 80), (81, "x" * 80 + "... (81 characters)")])
+def test_shown_cuts_after_80_characters(length, expected):
+    assert shown("x" * length) == expected
+
+
+def test_shown_escapes_what_is_not_printable_ascii():
+    assert shown("a\tb\x00\x1b[2J\u2028\ufeff\U0001f600~") == "a\\tb\\x00\\x1b[2J\\u2028\\ufeff\\U0001f600~"
+    assert shown("y" * 200, None) == "y" * 200
+
+
+# ----------------------------------------------------------------------------
+# The cell of a refused file
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text,cell,expected", [
+    (PLAIN.replace("W=0.80 L=0.15", "W=0.80 L=0.18"), None, "inv"),
+    (PLAIN.replace("W=0.80 L=0.15", "W=0.80 L=0.18"), "other", "other"),
+    # two tops: no name can be told, so the file's stem
+    (PLAIN + PLAIN.replace("inv", "inv_b"), None, "cell"),
+    # the helper is instantiated, so the top is the other one
+    (PLAIN.replace("inv", "helper") + ".SUBCKT top A VGND VNB VPB VPWR Y\n"
+     "XI0 A VGND VNB VPB VPWR Y helper\nXI1 A VGND VNB VPB VPWR\n.ENDS\n", None, "top"),
+    ("\x1b[2J\n" + PLAIN, None, "cell"),
+    ("", None, "cell"),
+])
+def test_cell_name_of_a_refused_file(tmp_path, text, cell, expected):
+    assert cdl.cell_name(write(tmp_path, text), cell) == expected
+
+
+def test_cell_name_of_a_missing_file(tmp_path):
+    assert cdl.cell_name(tmp_path / "gone.cdl") == "gone"

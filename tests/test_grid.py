@@ -137,7 +137,7 @@ def test_guard_refuses_an_off_grid_pin_shape():
 def test_build_refuses_an_off_grid_drawing_and_writes_nothing(tmp_path, monkeypatch):
     drawing = small_drawing()
     drawing.add("li1", (990, 515, 1065, 748), "A")
-    monkeypatch.setattr(build_module, "synthesise", lambda path, core=False, cell=None: (drawing, {"cell": drawing.name}))
+    monkeypatch.setattr(build_module, "synthesise", lambda path, core=False, cell=None, netlist=None: (drawing, {"cell": drawing.name}))
     out = tmp_path / "out"
     with pytest.raises(GridError) as error:
         build(CASES / "one_nfet.cdl", out)

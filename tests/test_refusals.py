@@ -183,16 +183,34 @@ def test_views_replace_old_ones(tmp_path, capsys, fresh):
     assert (out / "gds" / f"{name}.gds").stat().st_size > 1000
 
 
-def test_gds_writer_failure(tmp_path, capsys, monkeypatch):
-    def failing(drawing, path):
+@pytest.mark.parametrize("view,error,reason", [
+    ("gds", "disk full in Cell.write", "disk full in Cell.write"),
+    # klayout gives the error number inside its own text
+    ("gds", "Write error on file: {path} (errno=28), writing layer 67/44, writing cell 'c' in Cell.write",
+     "No space left on device"),
+    # Python names no file when write() itself fails, as on a full disk
+    ("lef", None, "No space left on device"),
+])
+def test_view_writer_failure(tmp_path, capsys, monkeypatch, view, error, reason):
+    def failing_gds(drawing, path):
         Path(path).write_text("half")
-        raise RuntimeError("disk full in Cell.write")
+        raise RuntimeError(error.format(path=path))
 
-    monkeypatch.setattr(build_module, "write_gds", failing)
+    real = Path.write_text
+
+    def failing_lef(self, text, *arguments, **keywords):
+        if self.suffix == ".lef":
+            raise OSError(28, "No space left on device")
+        return real(self, text, *arguments, **keywords)
+
+    if view == "gds":
+        monkeypatch.setattr(build_module, "write_gds", failing_gds)
+    else:
+        monkeypatch.setattr(Path, "write_text", failing_lef)
     out = tmp_path / "out"
     message = refused(capsys, ["build", INVERTER, "--out", out])
     assert message.startswith(f"{INVERTER}: {CELL}: cannot write {out / '.views-'}")
-    assert message.endswith(f"{CELL}.gds (disk full in Cell.write)")
+    assert message.endswith(f"/{CELL}.{view} ({reason})")
     assert everything(tmp_path) == []
 
 
@@ -241,9 +259,9 @@ def test_unproved_core_cell_names_file_and_cell(tmp_path, capsys, monkeypatch):
 def test_batch_names_file_and_cell(tmp_path):
     out = tmp_path / "out"
     out.write_text("kept")
-    cdl, report, error = _build_one((str(INVERTER), str(out)))
+    cdl, report, error = _build_one((str(INVERTER), str(out), CELL))
     assert report is None
-    assert error == f"{INVERTER}: {CELL}: cannot write {out / 'gds' / f'{CELL}.gds'} (Not a directory)"
+    assert error == f"{INVERTER}: {CELL}: cannot write {out} (Not a directory)"
 
 
 def test_batch_removes_the_old_views_of_the_cell(tmp_path, monkeypatch):
@@ -258,7 +276,7 @@ def test_batch_removes_the_old_views_of_the_cell(tmp_path, monkeypatch):
     for view in ("gds/my_inv.gds", "lef/my_inv.lef", "reports/my_inv.json"):
         (out / view).parent.mkdir(parents=True, exist_ok=True)
         (out / view).write_text("stale")
-    _, report, error = _build_one((str(cdl), str(out)))
+    _, report, error = _build_one((str(cdl), str(out), "my_inv"))
     assert report is None
     assert error == f"{cdl}: my_inv: CP-SAT ended with status INFEASIBLE on the diffusion breaks"
     assert everything(out) == [Path("gds"), Path("lef"), Path("reports")]
@@ -269,7 +287,72 @@ def test_batch_stage_error(tmp_path, monkeypatch):
         raise PlaceError("CP-SAT ended with status INFEASIBLE on the diffusion breaks")
 
     monkeypatch.setattr(build_module, "place_all", failing)
-    _, report, error = _build_one((str(INVERTER), str(tmp_path / "out")))
+    _, report, error = _build_one((str(INVERTER), str(tmp_path / "out"), CELL))
     assert report is None
     assert error == f"{INVERTER}: {CELL}: CP-SAT ended with status INFEASIBLE on the diffusion breaks"
     assert os.listdir(tmp_path) == []
+
+
+# ----------------------------------------------------------------------------
+# Earlier views, duplicate cells, and the file system's true reasons
+# ----------------------------------------------------------------------------
+
+def earlier_views(out, name):
+    for view in (f"gds/{name}.gds", f"lef/{name}.lef"):
+        (out / view).parent.mkdir(parents=True, exist_ok=True)
+        (out / view).write_text("earlier")
+
+
+def test_refused_netlist_removes_the_earlier_views(tmp_path, capsys):
+    # the file's name is not the cell's, which is found in the refused file
+    cdl = tmp_path / "rebuilt.cdl"
+    cdl.write_text(inverter("my_inv").replace("W=0.80 L=0.15", "W=0.80 L=0.18"))
+    out = tmp_path / "out"
+    earlier_views(out, "my_inv")
+    earlier_views(out, "other")
+    message = refused(capsys, ["build", cdl, "--out", out])
+    assert message == f"{cdl}:3: MP0: L = 0.18 um, the library's L is 0.15 um"
+    assert everything(out) == [Path("gds"), Path("gds/other.gds"), Path("lef"), Path("lef/other.lef")]
+
+
+def test_failed_stage_removes_the_earlier_views(tmp_path, capsys, monkeypatch, fresh):
+    def failing(fingers, **limits):
+        raise PlaceError("CP-SAT ended with status INFEASIBLE on the diffusion breaks")
+
+    monkeypatch.setattr(build_module, "place_all", failing)
+    cdl, name = fresh
+    out = tmp_path / "out"
+    earlier_views(out, name)
+    message = refused(capsys, ["build", cdl, "--out", out])
+    assert message == f"{cdl}: {name}: CP-SAT ended with status INFEASIBLE on the diffusion breaks"
+    assert everything(out) == [Path("gds"), Path("lef")]
+
+
+@pytest.mark.parametrize("same_file", [False, True])
+def test_batch_refuses_two_netlists_of_one_cell(tmp_path, capsys, same_file):
+    first = tmp_path / "a" / "x.cdl"
+    second = first if same_file else tmp_path / "b" / "y.cdl"
+    for path in (first, second):
+        path.parent.mkdir(exist_ok=True)
+        path.write_text(inverter("twice"))
+    out = tmp_path / "out"
+    message = refused(capsys, ["batch", first, second, "--out", out])
+    assert message == (f"{first} and {second} both hold cell twice, so one build would overwrite "
+                       f"the other; no cell was built")
+    assert not out.exists()
+
+
+def test_dangling_out_link_names_its_target(tmp_path, capsys):
+    out = tmp_path / "out"
+    out.symlink_to(tmp_path / "missing")
+    message = refused(capsys, ["build", INVERTER, "--out", out])
+    assert message == (f"{INVERTER}: {CELL}: cannot write {out} (a symbolic link to "
+                       f"{tmp_path / 'missing'}, which does not exist)")
+    assert everything(tmp_path) == [Path("out")]
+
+
+def test_message_shows_the_file_name_escaped(tmp_path, capsys):
+    cdl = tmp_path / "inv\x1b[2J.cdl"
+    cdl.write_text(inverter("escaped_name").replace("W=0.80 L=0.15", "W=0.80 L=0.18"))
+    message = refused(capsys, ["build", cdl, "--out", tmp_path / "out"])
+    assert message == f"{tmp_path}/inv\\x1b[2J.cdl:3: MP0: L = 0.18 um, the library's L is 0.15 um"

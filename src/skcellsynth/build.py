@@ -5,18 +5,18 @@
 import errno
 import os
 import re
-import shutil
-import tempfile
 import time
 from pathlib import Path
 
 from . import template as tp
-from .cdl import read_cdl
+from .cdl import cell_name, read_cdl
 from .compact import CompactionError, check_room, compact, compact_with_straps, strap_candidates
 from .draw import GridError, check_grid, check_licons, fill_cell, logic_cell, tap_cell, write_gds
+from .files import make_folders, remove_folders, remove_views, staging, sweep_staging, write_text
 from .fold import FoldError, fold_netlist
+from .interrupt import Interrupted
 from .lef import write_lef
-from .model import NetlistError
+from .model import NetlistError, shown
 from .place import NAMES, OTHER_TIE_WORK, OTHER_TIES, OTHER_WORK, PlaceError, place_all, place_spread
 from .place import track_demand as demand
 from .route import RouteError, UnjoinedError, route
@@ -46,17 +46,20 @@ class Stages:
         self._mark = (wall, cpu)
 
 
-def synthesise(cdl_path, core=False, cell=None):
+def synthesise(cdl_path, core=False, cell=None, netlist=None):
     """Returns the drawing and a report, and writes nothing. Raises
-    NetlistError, or one of STAGE_ERRORS marked with the file and the cell.
-    A core cell must have a placement whose cost was proved least."""
+    NetlistError, or one of STAGE_ERRORS or Interrupted marked with the
+    file and the cell. A core cell must have a placement whose cost was
+    proved least. netlist is the file as read_cdl gave it, when the caller
+    has read it already."""
     start = time.process_time()
     stages = Stages()
-    netlist = read_cdl(cdl_path, cell)
+    if netlist is None:
+        netlist = read_cdl(cdl_path, cell)
     stages.done("read")
     try:
         drawing, report = _draw(netlist, core, stages)
-    except STAGE_ERRORS as error:
+    except STAGE_ERRORS + (Interrupted,) as error:
         _mark(error, cdl_path, netlist.name)
         raise
     drawing.ports = list(netlist.ports)
@@ -320,15 +323,26 @@ def _special_cell(netlist):
                                          "or a filler named ..._xN with the four supply ports")
 
 
-def build(cdl_path, out, core=False, cell=None):
-    drawing, report = synthesise(cdl_path, core, cell)
-    stages = Stages()
+def build(cdl_path, out, core=False, cell=None, netlist=None):
+    """Synthesises the cell and writes its GDS and LEF into out. Staging
+    folders that killed builds left in out go first. A build that fails or
+    is interrupted removes the cell's earlier views from out, so that none
+    passes for its output; the cell is the one read, or else the one that
+    cdl.cell_name finds."""
+    out = Path(out)
+    sweep_staging(out)
     try:
-        check_grid(drawing)
-        check_licons(drawing)
-        _write_views(drawing, Path(out))
-    except (GridError, OSError) as error:
-        _mark(error, cdl_path, drawing.name)
+        drawing, report = synthesise(cdl_path, core, cell, netlist)
+        stages = Stages()
+        try:
+            check_grid(drawing)
+            check_licons(drawing)
+            _write_views(drawing, out)
+        except (GridError, OSError, Interrupted) as error:
+            _mark(error, cdl_path, drawing.name)
+            raise
+    except BaseException as error:
+        remove_views(out, getattr(error, "cell", None) or cell_name(cdl_path, cell))
         raise
     stages.done("write")
     report["stages"] += stages.times
@@ -340,72 +354,39 @@ def build(cdl_path, out, core=False, cell=None):
 # ----------------------------------------------------------------------------
 
 def _write_views(drawing, out):
-    """GDS and LEF are written to a temporary folder inside out, so that
-    moving them into out/gds and out/lef is a rename on one file system.
-    They are moved only when both are complete, and a failure takes away
-    whatever this build made."""
-    made = _make_folders(out)
-    try:
-        staging = Path(tempfile.mkdtemp(prefix=".views-", dir=out))
-    except OSError as error:
-        _remove_folders(made)
-        raise OSError(error.errno, error.strerror, str(out)) from None
-
+    """GDS and LEF are written to a staging folder inside out (files.py),
+    so that moving them into out/gds and out/lef is a rename on one file
+    system. They are moved only when both are complete, and a failure or
+    an interrupt takes away whatever this build made."""
+    made = make_folders(out)
     moved = []
     try:
-        gds = staging / f"{drawing.name}.gds"
-        try:
-            write_gds(drawing, gds)
-        except RuntimeError as error:
-            # klayout reports a failed write as RuntimeError
-            raise OSError(errno.EIO, str(error), str(gds)) from None
-        lef = staging / f"{drawing.name}.lef"
-        lef.write_text(write_lef(drawing))
+        with staging(out) as folder:
+            gds = folder / f"{drawing.name}.gds"
+            try:
+                write_gds(drawing, gds)
+            except RuntimeError as error:
+                # klayout reports a failed write as RuntimeError, with the
+                # system's error number inside its text (errno=28 for a
+                # full disk)
+                code = re.search(r"errno=(\d+)", str(error))
+                if code is not None:
+                    raise OSError(int(code.group(1)), os.strerror(int(code.group(1))), str(gds)) from None
+                raise OSError(errno.EIO, str(error), str(gds)) from None
+            lef = folder / f"{drawing.name}.lef"
+            write_text(lef, write_lef(drawing))
 
-        targets = [(gds, out / "gds"), (lef, out / "lef")]
-        for _, folder in targets:
-            made[:0] = _make_folders(folder)
-        for view, folder in targets:
-            os.replace(view, folder / view.name)
-            moved.append(folder / view.name)
+            targets = [(gds, out / "gds"), (lef, out / "lef")]
+            for _, place in targets:
+                made[:0] = make_folders(place)
+            for view, place in targets:
+                os.replace(view, place / view.name)
+                moved.append(place / view.name)
     except BaseException:
         for path in moved:
             path.unlink(missing_ok=True)
-        shutil.rmtree(staging, ignore_errors=True)
-        _remove_folders(made)
+        remove_folders(made)
         raise
-    shutil.rmtree(staging, ignore_errors=True)
-
-
-def _make_folders(folder):
-    """Makes folder and its missing parents, and returns the ones made,
-    innermost first."""
-    if folder.exists() and not folder.is_dir():
-        raise NotADirectoryError(errno.ENOTDIR, os.strerror(errno.ENOTDIR), str(folder))
-    missing = []
-    path = folder
-    while not path.exists():
-        missing.append(path)
-        path = path.parent
-    made = []
-    for path in reversed(missing):
-        try:
-            path.mkdir()
-        except FileExistsError:
-            # another worker of the batch made it first
-            if not path.is_dir():
-                raise
-            continue
-        made.insert(0, path)
-    return made
-
-
-def _remove_folders(folders):
-    for folder in folders:
-        try:
-            folder.rmdir()
-        except OSError:
-            return
 
 
 # ----------------------------------------------------------------------------
@@ -423,12 +404,20 @@ def failure(error, cdl_path=None, cell=None):
     if isinstance(error, NetlistError):
         return str(error)
     path, cell = getattr(error, "cdl", cdl_path), getattr(error, "cell", cell)
+    path = shown(path, None) if path else path
     if isinstance(error, OSError) and error.strerror:
         target = error.filename2 or error.filename
-        reason = f"cannot write {target} ({error.strerror})" if target else error.strerror
+        reason = f"cannot write {shown(target, None)} ({error.strerror})" if target else error.strerror
     else:
         reason = str(error) or type(error).__name__
     # most stage messages begin with the cell already
     if cell and reason.startswith(f"{cell}: "):
         reason = reason[len(cell) + 2:]
     return ": ".join(str(part) for part in (path, cell, reason) if part)
+
+
+def stopped(stop, cdl_path, cell=None):
+    """The one line of a build stopped by a signal."""
+    path, cell = getattr(stop, "cdl", cdl_path), getattr(stop, "cell", cell)
+    where = ": ".join(part for part in (shown(path, None), cell) if part)
+    return f"{where}: stopped by {stop.name}; no view of the cell is left in the output folder"

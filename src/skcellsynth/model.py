@@ -10,15 +10,42 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 
+SHOWN_MAX = 80       # characters of a quoted card, name or path before it is cut
+
+
+def shown(text, limit=SHOWN_MAX):
+    """text as it may go into a message: every character that is not
+    printable ASCII written as an escape (\\t, \\x1b, \\u2028, \\ufeff), so
+    that no byte of a file reaches the terminal raw, and cut after limit
+    characters with the full length given. None gives no cut."""
+    text = str(text)
+    escaped = []
+    for character in text[:limit] if limit is not None else text:
+        code = ord(character)
+        if 0x20 <= code < 0x7f:
+            escaped.append(character)
+        elif character == "\t":
+            escaped.append("\\t")
+        elif code < 0x100:
+            escaped.append(f"\\x{code:02x}")
+        elif code < 0x10000:
+            escaped.append(f"\\u{code:04x}")
+        else:
+            escaped.append(f"\\U{code:08x}")
+    cut = f"... ({len(text)} characters)" if limit is not None and len(text) > limit else ""
+    return "".join(escaped) + cut
+
+
 class NetlistError(Exception):
     """A netlist that cannot be built. The message gives file, line and
-    reason, or file and reason when line is None."""
+    reason, or file and reason when line is None (a whole-file error).
+    The path is shown escaped, as a file name may hold any byte."""
 
     def __init__(self, path, line, reason):
         self.path = str(path)
         self.line = line
         self.reason = reason
-        where = self.path if line is None else f"{self.path}:{line}"
+        where = shown(self.path, None) if line is None else f"{shown(self.path, None)}:{line}"
         super().__init__(f"{where}: {reason}")
 
 

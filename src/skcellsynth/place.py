@@ -9,6 +9,7 @@ import networkx as nx
 from ortools.sat.python import cp_model
 
 from . import model
+from .interrupt import solving
 
 ROWS           = ("n", "p")
 SEED           = 1
@@ -506,6 +507,8 @@ def solver_for(seed, work_limit, core=False):
     solver.parameters.random_seed = seed
     solver.parameters.max_deterministic_time = work_limit
     solver.parameters.optimize_with_core = core
+    # the command takes SIGINT itself (interrupt.py)
+    solver.parameters.catch_sigint_signal = False
     return solver
 
 
@@ -568,7 +571,8 @@ def _minimise(layout, terms, names, current, seed, work_limit, core_first=False,
             layout.hint(current)
         layout.cp.Minimize(term)
         solver = solver_for(seed, work_limit[number], core=core_first and number == 0)
-        status = solver.Solve(layout.cp)
+        with solving(solver):
+            status = solver.Solve(layout.cp)
         if status == cp_model.UNKNOWN and current is not None:
             statuses.append("UNKNOWN")
         elif status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -598,7 +602,8 @@ def _ties(layout, found, terms, values, seed, tie_limit, tie_work, same_cost):
         layout.exclude(found.placements[-1])
         layout.exclude(mirror(found.placements[-1]))
         solver = solver_for(seed, tie_work)
-        status = solver.Solve(layout.cp)
+        with solving(solver):
+            status = solver.Solve(layout.cp)
         if status == cp_model.INFEASIBLE:
             found.complete = True
             break

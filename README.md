@@ -13,7 +13,7 @@ Every cell is rebuilt from its CDL on every run, so the netlist and the synthesi
 | route | route.py | routes every net in li1 with met1 on the block's five met1 tracks, vias on every li1 row and poly contact pad, and one pin crossing per port kept clear of other nets' met1, by negotiated congestion; grows li1 and met1 pieces under their least area, refuses pieces under their least width, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
 | draw | draw.py, lef.py | draws the cell with gdsfactory, refuses a licon that does not lie on diffusion, tap or poly, and writes GDS and LEF, with each port's in-cell met1 in its PIN |
 
-The tied placements are routed in order of their track demand (the most nets with terminals on both sides of one gate or column boundary), then of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell (24 for a cell built without `--core`). A placement where more nets must cross a boundary or a gate than there are tracks there is passed over with that place named. A placement that does not route gets up to six frames: the straps dropped next to the place where the router ran out of room come back first, and then the gaps beside every place with a contested element grow, by twice as much each time. A widening that leaves the frame unchanged is not counted as one of them, and a frame as wide as the cell already routed is not routed. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, the least break count of the ties, whether a spread placement was chosen, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties.
+The tied placements are routed in order of their track demand (the most nets with terminals on both sides of one gate or column boundary), then of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell (16 for a cell built without `--core`). A placement where more nets must cross a boundary or a gate than there are tracks there is passed over with that place named. A placement that does not route gets up to six frames: the straps dropped next to the place where the router ran out of room come back first, and then the gaps beside every place with a contested element grow, by twice as much each time. A widening that leaves the frame unchanged is not counted as one of them, and a frame as wide as the cell already routed is not routed. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, the least break count of the ties, whether a spread placement was chosen, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties.
 
 The router negotiates congestion: every net may take any element at a price that grows with the other nets near it and with the element's history, and after the first pass only the nets with a contested element are routed again. A frame is given up after 20 passes without a new least count of contested elements, or after 80 passes. Shortest paths come from SciPy's compiled Dijkstra search.
 
@@ -65,7 +65,15 @@ The commands below are used while working.
 | `make skew` | runs `signoff run signoff/skcell7t_skew.toml --only spec -v`, which judges the specification rows at the sign-off corners and at the two skew corners (section 4), then prints every row's figure at every corner from sign-off's spec/values.csv |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/ [--cell NAME]` | builds one cell into build/gds/ and build/lef/ and prints its report |
 
-The cell is the subcircuit named by `--cell`, or else the only subcircuit of the file that no other instantiates, and its name must be a plain identifier of at most 64 characters. A continuation line (`+`) is joined to its card before the card is split, as SPICE does, so `W=` at the end of one line and `+0.51` on the next are one parameter. A cell holds at most 64 devices and 128 fingers, after m is expanded, and subcircuits nest at most 8 levels deep. A netlist that cannot be built, a failure of any later stage and a file system error each stop the synthesiser with one line that gives the file, the line where there is one (or the cell, after reading) and the reason. GDS and LEF are written to a temporary folder inside --out and moved into gds/ and lef/ only when both are complete, so a failed build leaves nothing behind. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
+The cell is the subcircuit named by `--cell`, or else the only subcircuit of the file that no other instantiates, and its name must be a plain identifier of at most 64 characters. A continuation line (`+`) is joined to its card before the card is split, as SPICE does, so `W=` at the end of one line and `+0.51` on the next are one parameter. A cell holds at most 64 devices and 128 fingers, after m is expanded, and subcircuits nest at most 8 levels deep. A supply is read in its role only: VPB and VNB are bodies and nothing else, VPWR and VGND are never bodies, and no channel joins VPWR to VGND.
+
+The netlist must be a regular file of at most 8 MiB (8,388,608 bytes) and 100,000 lines; the kit's whole sky130_fd_sc_hd CDL is about 1 MB in 20,908 lines. Only a line feed ends a line, as for netgen, with CR LF and a lone CR taken as line ends too. A comment line (first character `*`) may hold anything; any other line may hold only printable ASCII, spaces and tabs, so a form feed, a NUL, a terminal escape, a byte order mark or a Unicode line separator outside a comment is refused with its line and column.
+
+A netlist that cannot be built, a failure of any later stage and a file system error each stop the synthesiser with one line that gives the file, the line where there is one (or the cell, after reading) and the reason. A name or card quoted from the file, and the file's own name, is shown with every character that is not printable ASCII escaped (`\x1b`, `\u2028`) and cut after 80 characters with its full length. GDS and LEF are written to a staging folder `.views-XXXXXXXX` inside --out, held by a lock file beside it, and moved into gds/ and lef/ only when both are complete. A failed build leaves no staging folder and removes the cell's earlier views from --out, so that none passes for its output; a staging folder that a killed build left (SIGKILL, a power cut) is removed by the next build into the same --out, while a live build's folder is left alone. `skcellsynth batch` refuses two netlists of one cell name before it builds any. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
+
+SIGINT (Ctrl-C) and SIGTERM (which `timeout` sends) stop the command at once, in placement too, and it ends with one line and status 130 or 143, after removing its staging folder and the cell's views. In a batch, the workers stop and clean up the same way. Only a signal in the first moments of the interpreter's start, before the command has installed its handlers, still ends in Python's own traceback.
+
+Besides --out, a run that gets past reading writes caches of the libraries it loads: gdsfactory's folder `gdsfactory-USER` under TMPDIR (or /tmp) and matplotlib's `.cache/matplotlib` and `.config/matplotlib` under HOME. Both libraries make them on import, and they stay after the run. A netlist refused at reading writes nothing at all, as gdsfactory is imported only after the netlist is read.
 
 ## 3. Required tools
 
