@@ -69,7 +69,7 @@ The cell is the subcircuit named by `--cell`, or else the only subcircuit of the
 
 The netlist must be a regular file of at most 8 MiB (8,388,608 bytes) and 100,000 lines; the kit's whole sky130_fd_sc_hd CDL is about 1 MB in 20,908 lines. Only a line feed ends a line, as for netgen, with CR LF and a lone CR taken as line ends too. A comment line (first character `*`) may hold anything; any other line may hold only printable ASCII, spaces and tabs, so a form feed, a NUL, a terminal escape, a byte order mark or a Unicode line separator outside a comment is refused with its line and column.
 
-A netlist that cannot be built, a failure of any later stage and a file system error each stop the synthesiser with one line that gives the file, the line where there is one (or the cell, after reading) and the reason. A name or card quoted from the file, and the file's own name, is shown with every character that is not printable ASCII escaped (`\x1b`, `\u2028`) and cut after 80 characters with its full length. GDS and LEF are written to a staging folder `.views-XXXXXXXX` inside --out, held by a lock file beside it, and moved into gds/ and lef/ only when both are complete. A failed build leaves no staging folder and removes the cell's earlier views from --out, so that none passes for its output; a staging folder that a killed build left (SIGKILL, a power cut) is removed by the next build into the same --out, while a live build's folder is left alone. `skcellsynth batch` refuses two netlists of one cell name before it builds any. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
+A netlist that cannot be built, a failure of any later stage and a file system error each stop the synthesiser with one line that gives the file, the line where there is one (or the cell, after reading) and the reason. A name or card quoted from the file, and the file's own name, is shown with every character that is not printable ASCII escaped (`\x1b`, `\u2028`) and cut after 80 characters with its full length. GDS and LEF are written to a staging folder `.views-XXXXXXXX` inside --out, held by a lock file beside it, and moved into gds/ and lef/ only when both are complete. A failed build leaves no staging folder and removes the cell's earlier views from --out, so that none passes for its output; a staging folder that a killed build left (by SIGKILL, for example) is removed by the next build into the same --out, while a live build's folder is left alone. `skcellsynth batch` refuses two netlists of one cell name before it builds any. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
 
 SIGINT (Ctrl-C) and SIGTERM (which `timeout` sends) stop the command at once, in placement too, and it ends with one line and status 130 or 143, after removing its staging folder and the cell's views. In a batch, the workers stop and clean up the same way. Only a signal in the first moments of the interpreter's start, before the command has installed its handlers, still ends in Python's own traceback.
 
