@@ -802,7 +802,8 @@ output is not kept.
        live, a dead and a lockless folder)
    * - DR-55
      - /dev/zero was read whole and ended in a MemoryError traceback after
-       19 s; a FIFO waited for a writer until killed.
+       19 s at commit 18ac23d (12.5 s in the probe at commit ea59171); a
+       FIFO waited for a writer until killed.
      - hang, traceback
      - Only a regular file is read, opened without waiting and checked
        before a byte is taken, and the read stops one byte past 8 MiB; a

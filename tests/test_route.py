@@ -397,10 +397,18 @@ def test_search_ends_on_negative_steps():
     grid = FakeGrid()
     grid.edges = [[(1, 0)], [(2, 1), (0, 2)], [(1, 1), (0, 2)]]
     costs = [1.0, -5.0, -5.0]
-    try:
+    with pytest.raises(RouteError, match="net Q costs less than nothing") as error:
         route.search(grid, costs, {0}, {2: 0.0}, "Q")
-    except RouteError as error:
-        assert error.net == "Q"
+    assert error.value.net == "Q"
+
+
+def test_search_refuses_parallel_edges():
+    # a step is traced back to its edge by its two nodes, so two edges
+    # between one pair of nodes would be confused
+    grid = FakeGrid()
+    grid.edges = [[(1, 0), (1, 1)], [(0, 0), (0, 1), (2, 2)], [(1, 2)]]
+    with pytest.raises(RouteError, match="two edges join nodes 0 and 1"):
+        route.search(grid, [5.0, 1.0, 1.0], {0}, {2: 0.0}, "Q")
 
 
 ROW_FAULT = Path(__file__).parent / "faults" / "template_row_2_low.patch"

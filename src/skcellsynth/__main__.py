@@ -96,8 +96,9 @@ def _build_one(job):
     except Exception as error:
         # a crash of one build is reported with its place and the others go on
         import traceback
+        from .model import shown
         where = traceback.extract_tb(error.__traceback__)[-1]
-        return cdl, None, (f"{cdl}: {type(error).__name__}: {error} "
+        return cdl, None, (f"{shown(cdl, None)}: {type(error).__name__}: {shown(error)} "
                            f"(at {Path(where.filename).name}:{where.lineno})")
     return cdl, report, None
 

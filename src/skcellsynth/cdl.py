@@ -40,11 +40,13 @@ FINGERS_MAX = 128
 
 IDENTIFIER  = re.compile(r"[A-Za-z0-9_]+")
 UNPRINTABLE = re.compile(r"[^\t\x20-\x7e]")
-
-# limits of one file, counted before a card is read
-BYTES_MAX   = 8 * 1024 * 1024                # the kit's whole CDL library is about 1 MB
-LINES_MAX   = 100_000                        # and 20,908 lines
 NUMBER      = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+
+# limits of one file, counted before a card is read; the kit's whole
+# sky130_fd_sc_hd CDL under PDK_ROOT has 1,038,807 bytes in 20,908 lines
+# (wc -c and wc -l)
+BYTES_MAX   = 8 * 1024 * 1024
+LINES_MAX   = 100_000
 
 
 @dataclass

@@ -145,11 +145,10 @@ def received():
 @contextmanager
 def solving(solver):
     """Holds solver in the set that the watcher stops, while its Solve
-    runs. A signal that came before the search starts stops it at once."""
+    runs. A signal that comes before the search begins needs no stop: the
+    main thread is still in Python then, and the handler raises there."""
     with _lock:
         _solvers.add(solver)
-        if _received:
-            solver.StopSearch()
     try:
         yield solver
     finally:

@@ -583,6 +583,11 @@ def _graph(grid):
         indices = numpy.array([end for _, end, _ in entries], dtype=numpy.int32)
         order = numpy.array([number for _, _, number in entries], dtype=numpy.int64)
         between = {(start, end): number for start, end, number in entries}
+        if len(between) < len(entries):
+            # the trace maps a step back to its edge by its two nodes
+            start, end = next((start, end) for (start, end, _), (start_2, end_2, _) in zip(entries, entries[1:])
+                              if (start, end) == (start_2, end_2))
+            raise RouteError(f"{grid.frame.name}: two edges join nodes {start} and {end} of the grid", None)
         matrix = csr_matrix((numpy.zeros(len(order)), indices, indptr), shape=(len(grid.edges),) * 2)
         graph = grid._csr = (matrix, order, between)
     return graph

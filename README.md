@@ -67,7 +67,7 @@ The commands below are used while working.
 
 The cell is the subcircuit named by `--cell`, or else the only subcircuit of the file that no other instantiates, and its name must be a plain identifier of at most 64 characters. A continuation line (`+`) is joined to its card before the card is split, as SPICE does, so `W=` at the end of one line and `+0.51` on the next are one parameter. A cell holds at most 64 devices and 128 fingers, after m is expanded, and subcircuits nest at most 8 levels deep. A supply is read in its role only: VPB and VNB are bodies and nothing else, VPWR and VGND are never bodies, and no channel joins VPWR to VGND.
 
-The netlist must be a regular file of at most 8 MiB (8,388,608 bytes) and 100,000 lines; the kit's whole sky130_fd_sc_hd CDL is about 1 MB in 20,908 lines. Only a line feed ends a line, as for netgen, with CR LF and a lone CR taken as line ends too. A comment line (first character `*`) may hold anything; any other line may hold only printable ASCII, spaces and tabs, so a form feed, a NUL, a terminal escape, a byte order mark or a Unicode line separator outside a comment is refused with its line and column.
+The netlist must be a regular file of at most 8 MiB (8,388,608 bytes) and 100,000 lines; the kit's whole sky130_fd_sc_hd CDL under PDK_ROOT has 1,038,807 bytes in 20,908 lines (`wc -c` and `wc -l`). Only a line feed ends a line, as for netgen, with CR LF and a lone CR taken as line ends too. A comment line (first character `*`) may hold anything; any other line may hold only printable ASCII, spaces and tabs, so a form feed, a NUL, a terminal escape, a byte order mark or a Unicode line separator outside a comment is refused with its line and column.
 
 A netlist that cannot be built, a failure of any later stage and a file system error each stop the synthesiser with one line that gives the file, the line where there is one (or the cell, after reading) and the reason. A name or card quoted from the file, and the file's own name, is shown with every character that is not printable ASCII escaped (`\x1b`, `\u2028`) and cut after 80 characters with its full length. GDS and LEF are written to a staging folder `.views-XXXXXXXX` inside --out, held by a lock file beside it, and moved into gds/ and lef/ only when both are complete. A failed build leaves no staging folder and removes the cell's earlier views from --out, so that none passes for its output; a staging folder that a killed build left (by SIGKILL, for example) is removed by the next build into the same --out, while a live build's folder is left alone. `skcellsynth batch` refuses two netlists of one cell name before it builds any. A successful build prints the elapsed and CPU time of each stage on standard error and its report as JSON on standard output.
 
