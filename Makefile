@@ -21,7 +21,7 @@ SYNTH   := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m skcellsynth
 
 REGRESS_CDL := $(sort $(wildcard tests/cases/regress/*.cdl))
 
-.PHONY: all env cells views regress test pytest signoff skew bench clean
+.PHONY: all env cells views regress adder test pytest signoff skew bench clean
 
 all: views
 
@@ -65,6 +65,20 @@ regress: $(VENV)/ready
 	$(SYNTH) batch $(REGRESS_CDL) --out $(BUILD)/regress --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
+# The full adder
+# ----------------------------------------------------------------------------
+
+# skcell7t_fa_tg is placed within the template's room at its least break
+# count, but no frame of it routes yet, so it is not one of CELLS: this
+# target tries it as make cells would and never fails, and its rows stand
+# in signoff/pending until it builds.
+adder: $(VENV)/ready
+	@mkdir -p $(BUILD)/adder
+	@$(SYNTH) build tests/cases/skcell7t_fa_tg.cdl --core --out $(BUILD)/adder \
+	  > $(BUILD)/adder/skcell7t_fa_tg.json && echo "skcell7t_fa_tg built" \
+	  || echo "skcell7t_fa_tg not built (listed in signoff/pending)"
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -78,6 +92,8 @@ test: cells
 	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory skew; status=$$?; \
 	  echo "stage signoff skew: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory adder; \
+	  echo "stage adder: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory regress; \
 	  echo "stage regress: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/regress.toml --only drc,lvs,lef; status=$$?; \
@@ -95,7 +111,7 @@ skew: cells
 	cat $(BUILD)/signoff/skcell7t_skew/spec/values.csv
 
 bench: env
-	$(BIN)/python scripts/bench_synth.py $(CELLS:%=tests/cases/%.cdl) $(REGRESS_CDL)
+	$(BIN)/python scripts/bench_synth.py $(CELLS:%=tests/cases/%.cdl) tests/cases/skcell7t_fa_tg.cdl $(REGRESS_CDL)
 
 clean:
 	rm -rf $(BUILD)

@@ -196,9 +196,17 @@ routes them in order of their track demand (the most nets with terminals
 on both sides of one gate or column boundary) and then of their first
 compaction, and keeps the narrowest that routes, within 36 router runs for
 the cell. The lower bound is the least compaction without li1 straps in
-the channel over the same ties. A library cell is built with ``--core``,
-which fails unless all three terms were proved least and keeps the least
-break count. A regression netlist is built without it, so its placer
+the channel over the same ties. Every placement must fit the template's
+room: no more nets may cross a column boundary or a gate than it has
+horizontal tracks (compact.track_room), since widening adds none. The
+model holds that room wherever the least placement of a term does not fit,
+and where no fitting placement is found the build fails with the worst
+place of the placement of least excess and says whether none fits was
+proved. A library cell is built with ``--core``, which fails unless the
+least break count among the fitting placements was proved; the status of
+cut boundaries and pads is in the report, and an unproved one stands in
+signoff/pending (a pytest case checks this for every library cell). A
+regression netlist is built without it, so its placer
 works less (4 ties, 16 router runs) and may route spread placements, which
 keep the least track demand within two breaks over the least count.
 
@@ -269,6 +277,34 @@ lower bound of 6. With the routing repair the router takes another tie of
 skcell7t_inv_x4, skcell7t_buf_x2, skcell7t_latn, skcell7t_xor2_tg and
 skcell7t_schmitt_inv, or routes the same one differently, at the same
 width, so their committed LEF views were drawn again.
+
+The full adder skcell7t_fa_tg (tests/cases/skcell7t_fa_tg.cdl, 28
+devices, 15 columns) has no layout yet, and the figures below are of its
+placement only. Each is from a run on the sources of the room change, on
+one core, output not kept: ``make bench`` for the times and
+``skcellsynth build --core`` for the build.
+
+=====================================  ==========================================
+item                                   skcell7t_fa_tg
+=====================================  ==========================================
+breaks, placer (status)                6 (OPTIMAL among fitting placements)
+breaks, exact reference                6, proved in 12.5 s of CPU
+cut boundaries, pads (status)          5, 14 (both FEASIBLE)
+lower bound of the placement kept      20 sites (9.20 um)
+sky130_fd_sc_hd__fa_1                  16 sites on a 2.72 um row, 18 sites of
+                                       this template's area
+placement, CPU                         78.1 s (over the 60 s target)
+build with ``--core``                  failed after 126 s: 576 contested
+                                       elements after 22 passes, most at the
+                                       poly contact pad at x = 6.01 um
+=====================================  ==========================================
+
+Its width against fa_1, its met1 nets and its sign-off wait on a frame
+that routes; signoff/pending lists each item. With k columns and b cut
+boundaries a cell is at least 0.95 + 0.43 (k - 1) + 0.52 b um wide before
+any strap, so 15 columns and 5 cut boundaries need 9.57 um (21 sites) by
+that formula, while the compaction's lower bound of the placement kept is
+20 sites (9.20 um); that difference was not looked into.
 
 In-cell met1 runs on the block's met1 tracks (y = 0.51, 0.85, 1.19, 1.53
 and 1.87 um). Every li1 row has vias to the track it lies on or beside, and

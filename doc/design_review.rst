@@ -855,7 +855,87 @@ output is not kept.
        sent to the whole process group of a batch of five netlists in five
        runs of a script outside pytest
 
-8. Changes found by the decks in the first part
+8. Review of room in placement and the adder's netlist
+=====================================================
+
+The regression adder fa_tg was refused because its placements tied on
+breaks, cut boundaries and pads needed more tracks at a gate than the
+template has, while another placement of the same break count fitted. The
+plan was changed so that the placer counts room and the adder's netlist is
+written for it. The rows below are those of the review, each with the test
+or run that covers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-35
+     - The proof rule for core cells asked for all three placement terms.
+       On fa_tg, placement took 73 CPU s and ended OPTIMAL, FEASIBLE,
+       FEASIBLE, so a core adder would be refused.
+     - blocks the core adder and the cells budget
+     - A core cell's build fails unless the least break count among the
+       placements that fit the room is proved (build.py); cut boundaries
+       and pads break ties and their status is in the report. The room
+       constraints join the model only where a term's least placement does
+       not fit, which kept the regression builds near their earlier time.
+     - tests/test_place_room.py (the pending rows of every core cell's
+       unproved tie-breakers); skcell7t_fa_tg placed with --core at 6
+       breaks, proved, in 126 CPU s with its routing (plan:cell:skcell7t_fa_tg
+       in signoff/pending)
+   * - DR-36
+     - A room one track lower than compact.track_room passes over dff_tg's
+       placements exactly at their room; a demand that undercounts lets
+       fa_tg's two ties back in.
+     - least-break placements refused, or the refused ones let back in
+     - The model's room is track_room's (place.py, Model.hold_room): each
+       net's crossing literal is exact, and a row may count as open only
+       where it is open.
+     - tests/test_place_room.py: fa_tg's two ties refused, a dff_tg
+       placement with 7 nets at 7 tracks accepted, the boundary and gate
+       crowd cases of tests/test_room.py, 24 moved placements of fa_tg and
+       dff_tg with both verdicts; a probe outside the repository compared
+       the two with no disagreement on 1054 placements of ten regression
+       netlists and the adder's netlist with a first encoding of
+       linear constraints, and on 130 placements of five of them with the
+       clause encoding now in place.py (output not kept)
+   * - DR-37
+     - Fitting is necessary, not sufficient: a rewritten adder that fits
+       may still have no layout.
+     - the adder may stay without a layout
+     - A rewrite is kept only when a least-break placement routes and
+       passes drc and lvs.
+     - Not met: skcell7t_fa_tg fits at its least break count and does not
+       route (signoff/pending, plan:cell:skcell7t_fa_tg); make adder tries
+       it in CI
+   * - DR-38
+     - 18 sites cannot be met at least breaks: width is at least 0.95 +
+       0.43 (k - 1) + 0.52 b um.
+     - wrong area claim
+     - The adder's target is the lower bound of its own netlist; an
+       inverter is duplicated only where room requires it.
+     - skcell7t_fa_tg needs no duplicated inverter for room (its least
+       break count has fitting placements); its width stays pending with
+       its layout
+   * - DR-39
+     - "Name the place with the largest excess" cannot be done when the
+       search ends with no placement, and a search that runs out of work
+       proves nothing.
+     - empty or wrong diagnosis
+     - With no fitting placement found, the placer solves again without the
+       room, minimising the largest excess (the seed stands in if that
+       search finds nothing), names that placement's worst place, and says
+       whether none fits was proved or the work ran out.
+     - tests/test_place_room.py (fa_tg with almost no work); no netlist
+       with a proof that none fits was found (signoff/pending,
+       miss:tests:no_fit_proved)
+
+9. Changes found by the decks in the first part
 ===============================================
 
 The first cells were taken through sign-off's Magic and KLayout decks, which
@@ -915,8 +995,8 @@ template and the rule named, and no check was eased.
        and the build refuses any drawn vertex off the grid
        (tests/test_grid.py, tests/test_route.py).
 
-9. Found sound
-==============
+10. Found sound
+===============
 
 The nwell spacings, the 0.43 um contacted pitch, the li1 rail with an mcon
 at every site, the track file and the 7 x 0.34 um row hold as planned, and

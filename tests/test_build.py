@@ -22,8 +22,8 @@ BAD = sorted((CASES / "bad").glob("*.cdl"))
 CELLS = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap", "skcell7t_fill_x1", "skcell7t_fill_x2"]
 TWICE = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap"]
 REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "boundaries", "pads", "met1_nets", "cpu_s", "stages"}
-PLACEMENT_FIELDS = {"status", "statuses", "ties", "all_ties_found", "least_breaks", "chosen", "compacted",
-                    "routes_tried", "routed", "router_runs", "demand", "spread", "spread_chosen", "lower_bound_sites",
+PLACEMENT_FIELDS = {"status", "statuses", "ties", "all_ties_found", "least_breaks", "least_breaks_any", "chosen",
+                    "compacted", "routes_tried", "routed", "router_runs", "demand", "spread", "spread_chosen", "lower_bound_sites",
                     "lower_bound_width_um"}
 LOGIC_STAGES = ["read", "fold", "place", "compact and route", "draw", "write"]
 CLASSES = {"skcell7t_tap": "CORE WELLTAP", "skcell7t_fill_x1": "CORE SPACER", "skcell7t_fill_x2": "CORE SPACER",
@@ -575,13 +575,13 @@ def test_no_tie_routes_raises(monkeypatch):
 # Proof of the placement
 # ----------------------------------------------------------------------------
 
-def unproved(monkeypatch):
+def unproved(monkeypatch, term=1):
     from skcellsynth import build as build_module
     real = build_module.place_all
 
     def place_all(fingers, **limits):
         placed = real(fingers, **limits)
-        placed.statuses[1] = "FEASIBLE"
+        placed.statuses[term] = "FEASIBLE"
         placed.status = "FEASIBLE"
         return placed
 
@@ -589,11 +589,22 @@ def unproved(monkeypatch):
     return build_module
 
 
-def test_unproved_core_cell_is_refused(monkeypatch):
+def test_core_cell_with_unproved_breaks_is_refused(monkeypatch):
     from skcellsynth.place import PlaceError
-    build_module = unproved(monkeypatch)
-    with pytest.raises(PlaceError, match="cut boundaries of this core cell was not proved"):
+    build_module = unproved(monkeypatch, term=0)
+    with pytest.raises(PlaceError, match="the least diffusion breaks among the placements that fit the room of "
+                                         "this core cell was not proved"):
         build_module.synthesise(CASES / "skcell7t_inv_x1.cdl", core=True)
+
+
+@pytest.mark.parametrize("term, name", [(1, "cut boundaries"), (2, "poly contact pads")])
+def test_core_cell_with_an_unproved_tie_breaker_is_built_and_marked(monkeypatch, term, name):
+    # the proof rule asks for the break count only; the tie-breakers'
+    # status goes in the report, and signoff/pending lists it
+    build_module = unproved(monkeypatch, term=term)
+    _, report = build_module.synthesise(CASES / "skcell7t_inv_x1.cdl", core=True)
+    assert report["placement"]["statuses"][name] == "FEASIBLE"
+    assert report["placement"]["statuses"]["diffusion breaks"] == "OPTIMAL"
 
 
 def test_unproved_placement_is_marked(monkeypatch):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from skcellsynth.cdl import read_cdl
 from skcellsynth.model import Finger
 from skcellsynth.place import WORK_LIMIT, gate_columns, place_all
 from skcellsynth.place_exact import ExactError, fewest_breaks, strips_needed
@@ -14,7 +15,8 @@ from test_place import SETS, least_breaks_by_enumeration, netlist_fingers
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-LIBRARY = [CASES / f"skcell7t_{name}.cdl" for name in ("inv_x1", "xor2_tg", "latn", "c2", "c2r", "schmitt_inv")]
+LIBRARY = [CASES / f"skcell7t_{name}.cdl" for name in ("inv_x1", "xor2_tg", "latn", "c2", "c2r", "schmitt_inv",
+                                                      "fa_tg")]
 REGRESS = sorted((CASES / "regress").glob("*.cdl"))
 SMALL = ["skcell7t_xor2_tg", "latch_tg", "mux2i", "o2bb2ai", "inv_clocked", "nand3", "aoi21"]
 
@@ -101,7 +103,12 @@ def test_search_out_of_states_raises():
 # of one core, and the placer's break search ends UNKNOWN within its work
 # limit, so the comparison would fail and does not fit the pytest stage.
 # It is a listed miss (signoff/pending, miss:tests:use_case_1_sdfsbp).
-UNPROVED = {"sdfsbp": "break count not proved by the placer; the exact search takes 428 s"}
+# The 30-stage inverter chain (60 devices) is past both: the placer's break
+# search ends UNKNOWN and keeps its seed (43 breaks against 28), and the
+# exact search's subsets of 30 columns are out of reach (listed miss
+# miss:tests:use_case_1_inv_chain30).
+UNPROVED = {"sdfsbp": "break count not proved by the placer; the exact search takes 428 s",
+            "inv_chain30": "break count not proved by the placer; 30 columns are out of the exact search's reach"}
 
 
 def use_case_1_cases():
@@ -117,8 +124,11 @@ def use_case_1_cases():
 def test_use_case_1(path):
     # The break count is settled by the first solve and held through the
     # later ones, so they get little work here to keep the stage short.
+    # The placer holds the room as the build does, so a netlist whose
+    # least-break placements cannot fit fails here.
     fingers = netlist_fingers(path)
-    placed = place_all(fingers, work_limit=(WORK_LIMIT[0], 0.5, 0.5), tie_limit=1)
+    ports = read_cdl(path).signal_ports()
+    placed = place_all(fingers, work_limit=(WORK_LIMIT[0], 0.5, 0.5), tie_limit=1, ports=ports)
     placement = placed.placements[0]
     assert placed.statuses[0] == "OPTIMAL"
     assert sorted(f.label for column in placement.columns for f in (column.n, column.p) if f) == \

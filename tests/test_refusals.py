@@ -240,7 +240,7 @@ def test_stage_error_names_file_and_cell(tmp_path, capsys, monkeypatch, stage, e
 
 def test_unproved_core_cell_names_file_and_cell(tmp_path, capsys, monkeypatch):
     # the placement error that a netlist can give: --core on a cell whose
-    # least cost was not proved within the work limit
+    # least break count was not proved within the work limit
     real = build_module.place_all
 
     def place_all(fingers, **limits):
@@ -251,8 +251,8 @@ def test_unproved_core_cell_names_file_and_cell(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(build_module, "place_all", place_all)
     out = tmp_path / "out"
     message = refused(capsys, ["build", INVERTER, "--core", "--out", out])
-    assert message == (f"{INVERTER}: {CELL}: the least diffusion breaks of this core cell was not proved "
-                       f"within the work limit")
+    assert message == (f"{INVERTER}: {CELL}: the least diffusion breaks among the placements that fit the room "
+                       f"of this core cell was not proved within the work limit")
     assert not out.exists()
 
 

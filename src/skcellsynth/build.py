@@ -17,7 +17,7 @@ from .fold import FoldError, fold_netlist
 from .interrupt import Interrupted
 from .lef import write_lef
 from .model import NetlistError, shown
-from .place import NAMES, OTHER_TIE_WORK, OTHER_TIES, OTHER_WORK, PlaceError, place_all, place_spread
+from .place import NAMES, OTHER_ROOM_WORK, OTHER_TIE_WORK, OTHER_TIES, OTHER_WORK, PlaceError, place_all, place_spread
 from .place import track_demand as demand
 from .route import RouteError, UnjoinedError, route
 
@@ -49,9 +49,10 @@ class Stages:
 def synthesise(cdl_path, core=False, cell=None, netlist=None):
     """Returns the drawing and a report, and writes nothing. Raises
     NetlistError, or one of STAGE_ERRORS or Interrupted marked with the
-    file and the cell. A core cell must have a placement whose cost was
-    proved least. netlist is the file as read_cdl gave it, when the caller
-    has read it already."""
+    file and the cell. A core cell must have a placement whose break
+    count was proved least among the placements that fit the room.
+    netlist is the file as read_cdl gave it, when the caller has read it
+    already."""
     start = time.process_time()
     stages = Stages()
     if netlist is None:
@@ -85,16 +86,20 @@ def _draw(netlist, core, stages):
     else:
         fingers = fold_netlist(netlist)
         stages.done("fold")
+        ports = netlist.signal_ports()
         if core:
-            placed = place_all(fingers)
+            placed = place_all(fingers, ports=ports)
         else:
-            placed = place_all(fingers, work_limit=OTHER_WORK, tie_limit=OTHER_TIES, tie_work=OTHER_TIE_WORK)
-        if core and placed.status != "OPTIMAL":
-            unproved = ", ".join(name for name, status in zip(NAMES, placed.statuses) if status != "OPTIMAL")
-            raise PlaceError(f"{netlist.name}: the least {unproved} of this core cell was not proved "
-                             f"within the work limit")
+            placed = place_all(fingers, work_limit=OTHER_WORK, tie_limit=OTHER_TIES, tie_work=OTHER_TIE_WORK,
+                               ports=ports, room_work=OTHER_ROOM_WORK)
+        # the proof rule: a core cell's least break count among the
+        # placements that fit the room is proved; cut boundaries and pads
+        # break ties, and their status goes in the report
+        if core and placed.statuses[0] != "OPTIMAL":
+            raise PlaceError(f"{netlist.name}: the least {NAMES[0]} among the placements that fit the room of "
+                             f"this core cell was not proved within the work limit")
         stages.done("place")
-        # a cell that need not be core may trade breaks for room
+        # a cell that need not be core may trade breaks for track demand
         spread = None if core else (lambda: place_spread(fingers, placed.cost[0]).placements)
         frame, routed, placement, choice = _narrowest(netlist, placed, spread, ROUTE_RUNS if core else OTHER_RUNS)
         stages.done("compact and route")
@@ -106,7 +111,7 @@ def _draw(netlist, core, stages):
                   "columns": [column.gate for column in placement.columns],
                   "placement": {"status": placed.status, "statuses": dict(zip(NAMES, placed.statuses)),
                                 "ties": len(placed.placements), "all_ties_found": placed.complete,
-                                "least_breaks": placed.cost[0],
+                                "least_breaks": placed.cost[0], "least_breaks_any": placed.least_any,
                                 **choice},
                   "met1_nets": drawing.report["met1_nets"]}
     return drawing, report

@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import itertools
+from collections import Counter
 from dataclasses import dataclass
 
 import networkx as nx
-from ortools.sat.python import cp_model
+from ortools.sat.python import cp_model, cp_model_helper
 
 from . import model
+from .compact import MET1_TRACKS, check_room, track_room
 from .interrupt import solving
 
 ROWS           = ("n", "p")
@@ -18,8 +20,15 @@ TIE_LIMIT      = 16                      # tied placements handed on to compacti
 TIE_WORK       = 1.0                     # CP-SAT deterministic time for each further tie
 NAMES          = ("diffusion breaks", "cut boundaries", "poly contact pads")
 
+# the search for the least break count among placements that fit the room,
+# where the least over all placements does not fit, and the search for the
+# least excess where none is found
+ROOM_WORK      = 30.0
+EXCESS_WORK    = 10.0
+
 # a cell that need not be core is placed with less work, and no proof
 OTHER_WORK     = (5.0, 1.0, 1.0)
+OTHER_ROOM_WORK = 5.0
 OTHER_TIES     = 4
 OTHER_TIE_WORK = 0.5
 
@@ -31,7 +40,14 @@ SPREAD_NAMES   = ("track demand",) + NAMES
 
 
 class PlaceError(Exception):
-    """Fingers that cannot be placed, or a solver run that found no placement."""
+    """Fingers that cannot be placed, or a solver run that found no
+    placement. Where no placement fits the room, placement and worst are
+    the placement of least excess and its worst place."""
+
+    def __init__(self, message, placement=None, worst=None):
+        super().__init__(message)
+        self.placement = placement
+        self.worst = worst
 
 
 @dataclass
@@ -48,6 +64,7 @@ class Placed:
     complete: bool
     statuses: list                 # of each term in turn
     demand: int = None             # the least track demand, for spread placements
+    least_any: int = None          # the least break count over all placements, fitting or not
 
 
 # ----------------------------------------------------------------------------
@@ -243,6 +260,91 @@ def mirror(placement):
 
 
 # ----------------------------------------------------------------------------
+# 0/1 expressions
+# ----------------------------------------------------------------------------
+# Parts are Python integers or 0/1 linear expressions of the model. A part
+# that is a constant needs no variable.
+
+def _constant(part):
+    return isinstance(part, int)
+
+
+def _literal(cp, part, name):
+    """part as a literal: itself, its negation, or a new literal equal to
+    a sum of exclusive literals."""
+    if isinstance(part, (cp_model.IntVar, cp_model_helper.Literal)) or _constant(part):
+        return part
+    literal = cp.NewBoolVar(name)
+    cp.Add(literal == part)
+    return literal
+
+
+def _negated(cp, part, name):
+    if _constant(part):
+        return 1 - part
+    return _literal(cp, part, name).Not()
+
+
+def _any(cp, parts, name):
+    """A literal equal to the OR of parts."""
+    return _joined(cp, parts, name, conjunction=False)
+
+
+def _all(cp, parts, name):
+    """A literal equal to the AND of parts."""
+    return _joined(cp, parts, name, conjunction=True)
+
+
+def _joined(cp, parts, name, conjunction):
+    """The AND or the OR of parts. A constant part that cannot change the
+    result is dropped, and one that decides it is the result."""
+    neutral = 1 if conjunction else 0
+    parts = [part for part in parts if not (_constant(part) and part == neutral)]
+    if any(_constant(part) for part in parts):
+        return 1 - neutral
+    if not parts:
+        return neutral
+    parts = [_literal(cp, part, f"{name}_{number}") for number, part in enumerate(parts)]
+    if len(parts) == 1:
+        return parts[0]
+    literal = cp.NewBoolVar(name)
+    for part in parts:
+        if conjunction:
+            cp.AddImplication(literal, part)
+        else:
+            cp.AddImplication(part, literal)
+    if conjunction:
+        cp.AddBoolOr([part.Not() for part in parts] + [literal])
+    else:
+        cp.AddBoolOr(parts + [literal.Not()])
+    return literal
+
+
+def _opened(cp, name, *bounds):
+    """A literal that may be true only where every bound is at least 1."""
+    if any(_constant(bound) and bound <= 0 for bound in bounds):
+        return 0
+    bounds = [bound for bound in bounds if not _constant(bound)]
+    literal = cp.NewBoolVar(name)
+    for bound in bounds:
+        cp.Add(literal <= bound)
+    return literal
+
+
+def net_uses(fingers, ports):
+    """The terminal count of compact.net_use, which does not depend on the
+    placement: both sides of every finger, a gate for each column of its
+    net, and the ports."""
+    use = Counter()
+    for finger in fingers:
+        use.update((finger.left, finger.right))
+    for gate, columns in gate_columns(fingers).items():
+        use[gate] += columns
+    use.update(ports)
+    return use
+
+
+# ----------------------------------------------------------------------------
 # CP-SAT model
 # ----------------------------------------------------------------------------
 
@@ -266,6 +368,8 @@ class Model:
         self.cp = cp_model.CpModel()
         self._beside = {}
         self.exact = False
+        self.x = None
+        self.excess = None
         self._columns()
         self._joins()
         self._cost()
@@ -447,6 +551,185 @@ class Model:
         cp.AddMaxEquality(demand, counts or [0])
         return demand
 
+
+    # ------------------------------------------------------------------------
+    # Room
+    # ------------------------------------------------------------------------
+
+    def _at_columns(self):
+        """x[finger][column], true exactly when the finger takes the column,
+        and the same for the finger unflipped and flipped there."""
+        if self.x is not None:
+            return
+        cp, count = self.cp, self.count
+        self.x = []
+        for index in range(len(self.fingers)):
+            literals = [cp.NewBoolVar(f"x_{index}_{column}") for column in range(count)]
+            cp.AddExactlyOne(literals)
+            cp.Add(self.column[index] == sum(column * literal for column, literal in enumerate(literals)))
+            self.x.append(literals)
+        for members in self.rows.values():
+            for column in range(count):
+                cp.AddAtMostOne([self.x[index][column] for index in members])
+        self.straight, self.turned = [], []
+        for index, finger in enumerate(self.fingers):
+            if len(flip_choices(finger)) == 1:
+                self.straight.append(self.x[index])
+                self.turned.append([0] * count)
+                continue
+            self.straight.append([_all(cp, [self.x[index][column], self.flip[index].Not()], f"u_{index}_{column}")
+                                  for column in range(count)])
+            self.turned.append([_all(cp, [self.x[index][column], self.flip[index]], f"v_{index}_{column}")
+                                for column in range(count)])
+
+    def _side(self, row, net, column, side):
+        """0/1: the finger of row in column has net at its left junction
+        (side 0, position 2 column) or its right one (side 1)."""
+        parts = []
+        for index in self.rows[row]:
+            finger = self.fingers[index]
+            if (finger.left, finger.right)[side] == net:
+                parts.append(self.straight[index][column])
+            if (finger.right, finger.left)[side] == net:
+                parts.append(self.turned[index][column])
+        return sum(part for part in parts if not isinstance(part, int)) if parts else 0
+
+    def hold_room(self, ports):
+        """Holds the nets that must cross each column boundary and gate to
+        the tracks that compact.track_room counts there, on the positions
+        of terminal_positions(). Every crossing literal is exact, and an
+        open row may be true only where the row is open, so a placement
+        satisfies the model exactly when check_room() finds no crowded
+        place. The excess at each place, crossing nets less tracks, is kept
+        for least_excess(), which leaves the room out."""
+        if self.excess is not None:
+            return
+        self._at_columns()
+        cp, count, fingers = self.cp, self.count, self.fingers
+        top = 2 * count
+        uses = net_uses(fingers, ports)
+        # a net between two fingers and nothing else has no contact where
+        # they abut (compact.junctions)
+        free = {net for net, use in uses.items() if use <= 2 and net not in RAILS and net not in ports}
+        nets = sorted(uses)
+
+        gate_at = {}
+        for gate in self.columns:
+            sides = [[index for index in self.rows[row] if fingers[index].gate == gate] for row in ROWS]
+            anchors = max(sides, key=len)
+            gate_at[gate] = [sum(self.x[index][column] for index in anchors) for column in range(count)]
+        left = {(row, net, column): self._side(row, net, column, 0)
+                for row in ROWS for net in nets for column in range(count)}
+        right = {(row, net, column): self._side(row, net, column, 1)
+                 for row in ROWS for net in nets for column in range(count)}
+
+        terminal = {}
+        for net in nets:
+            for position in range(top + 1):
+                column, odd = divmod(position, 2)
+                if odd:
+                    parts = [gate_at[net][column]] if net in gate_at else []
+                else:
+                    parts = [left[row, net, column] for row in ROWS if column < count] + \
+                            [right[row, net, column - 1] for row in ROWS if column > 0]
+                terminal[net, position] = _any(cp, parts, f"t_{net}_{position}")
+
+        # a pad group joins its gate net across the boundaries inside it
+        group = {(gate, boundary): _all(cp, [gate_at[gate][boundary], gate_at[gate][boundary + 1]],
+                                        f"g_{gate}_{boundary}")
+                 for gate in gate_at for boundary in range(count - 1)}
+
+        self.crossing = {}
+        for net in nets:
+            if net in RAILS:
+                continue
+            before, after = {0: 0}, {top: 0}
+            for place in range(1, top):
+                before[place] = _any(cp, [before[place - 1], terminal[net, place - 1]], f"l_{net}_{place}")
+            for place in range(top - 1, 0, -1):
+                after[place] = _any(cp, [after[place + 1], terminal[net, place + 1]], f"r_{net}_{place}")
+            for place in range(1, top):
+                at = terminal[net, place]
+                if place % 2 == 0:
+                    at = _any(cp, [at, group.get((net, place // 2 - 1), 0)], f"a_{net}_{place}")
+                across = _all(cp, [before[place], after[place], _negated(cp, at, f"na_{net}_{place}")],
+                              f"c_{net}_{place}")
+                if not isinstance(across, int) or across:
+                    self.crossing[net, place] = across
+
+        def occupied(row, column):
+            return sum(self.x[index][column] for index in self.rows[row])
+
+        # diffusion goes on over a boundary where the nets on either side are equal
+        joined, free_joined = {}, {}
+        for row in ROWS:
+            for boundary in range(count - 1):
+                pairs = {net: _all(cp, [right[row, net, boundary], left[row, net, boundary + 1]],
+                                   f"j_{row}_{net}_{boundary}") for net in nets}
+                joined[row, boundary] = _any(cp, list(pairs.values()), f"joined_{row}_{boundary}")
+                free_joined[row, boundary] = sum(pairs[net] for net in free)
+
+        self.tracks = {}
+        for boundary in range(count - 1):
+            opened = []
+            for row in ROWS:
+                # no contact: no finger either side, or one uncontacted junction
+                empty = _all(cp, [_negated(cp, occupied(row, boundary), f"ne_{row}_{boundary}"),
+                                  _negated(cp, occupied(row, boundary + 1), f"nf_{row}_{boundary}")],
+                             f"e_{row}_{boundary}")
+                opened.append(_opened(cp, f"o_{row}_{boundary}", empty + free_joined[row, boundary]))
+            # the row above the p contacts is closed by a VPWR contact
+            opened.append(_opened(cp, f"o_upper_{boundary}", 1 - right.get(("p", "VPWR", boundary), 0),
+                                  1 - left.get(("p", "VPWR", boundary + 1), 0)))
+            self.tracks[2 * boundary + 2] = MET1_TRACKS + 2 + sum(opened)
+
+        for column in range(count):
+            place = 2 * column + 1
+            grouped = _opened(cp, f"grouped_{column}",
+                              sum(group[gate, boundary] for gate in gate_at for boundary in (column - 1, column)
+                                  if 0 <= boundary < count - 1))
+            opened = []
+            for row in ROWS:
+                def crossing_with(sides, name):
+                    return _any(cp, [_all(cp, [side[row, net, column] for side in sides] +
+                                          [self.crossing[net, place]], f"{name}_{net}")
+                                     for net in nets if (net, place) in self.crossing], name)
+                on_left = crossing_with([left], f"kl_{row}_{column}")
+                on_right = crossing_with([right], f"kr_{row}_{column}")
+                on_both = crossing_with([left, right], f"kb_{row}_{column}")
+                before, after = joined.get((row, column - 1), 0), joined.get((row, column), 0)
+                # the contact at a run's end beside the gate closes the row,
+                # unless its net is the one crossing net there
+                not_before, not_after = _negated(cp, before, "nb"), _negated(cp, after, "na")
+                cases = [1 - occupied(row, column),
+                         _all(cp, [before, after], f"k1_{row}_{column}"),
+                         _all(cp, [not_before, after, on_left], f"k2_{row}_{column}"),
+                         _all(cp, [before, not_after, on_right], f"k3_{row}_{column}"),
+                         _all(cp, [not_before, not_after, on_both], f"k4_{row}_{column}")]
+                opened.append(_opened(cp, f"og_{row}_{column}", sum(cases)))
+            before, after = joined.get(("p", column - 1), 0), joined.get(("p", column), 0)
+            opened.append(_opened(cp, f"og_upper_{column}", 1 - left.get(("p", "VPWR", column), 0) + before,
+                                  1 - right.get(("p", "VPWR", column), 0) + after))
+            self.tracks[place] = MET1_TRACKS + 2 * grouped + sum(opened)
+
+        self.excess = {}
+        for place in range(1, top):
+            crossing = [literal for (net, at), literal in self.crossing.items() if at == place]
+            self.excess[place] = sum(crossing) - self.tracks[place]
+
+    def fit_room(self, ports):
+        """Every place within its room."""
+        self.hold_room(ports)
+        for place, excess in self.excess.items():
+            self.cp.Add(excess <= 0)
+
+    def fix(self, placement):
+        """Only this placement (for tests of the model's verdict)."""
+        for index, (column, flipped) in self.assignment(placement).items():
+            self.cp.Add(self.column[index] == column)
+            if len(flip_choices(self.fingers[index])) == 2:
+                self.cp.Add(self.flip[index] == int(flipped))
+
     # ------------------------------------------------------------------------
 
     def assignment(self, placement):
@@ -512,21 +795,122 @@ def solver_for(seed, work_limit, core=False):
     return solver
 
 
-def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, tie_work=TIE_WORK):
+def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, tie_work=TIE_WORK, ports=None,
+              room_work=ROOM_WORK):
     """The placements of least cost, up to tie_limit. The terms are
     minimised in turn, each held at its value for the next. The break count
     is searched from its lower bound up (core-based search), because the
     default search finds the least count early but takes long to prove it.
+    With ports given, only placements that fit the template's room
+    (hold_room) are taken: the least break count over all placements is
+    found first, and where its placement does not fit, the fitting ones
+    are searched from that count up within room_work. When none is found,
+    PlaceError names the worst place of the placement of least excess.
     Each further tie is found with the earlier ones and their mirror images
     excluded."""
     check_fingers(fingers)
     layout = Model(fingers)
     current = seed_placement(layout.fingers)
-    current, statuses = _minimise(layout, layout.terms, NAMES, current, seed, work_limit, core_first=True)
+    current, first = _minimise(layout, layout.terms[:1], NAMES, current, seed, work_limit, core_first=True,
+                               hold=ports is None)
+    least_any = current.breaks
+    held = False
+    if ports is not None:
+        if check_room(current, ports) is not None:
+            layout.fit_room(ports)
+            held = True
+            if first[0] == "OPTIMAL":
+                layout.cp.Add(layout.breaks >= least_any)
+            current, first = _least_fitting(layout, current, ports, seed, room_work, first[0])
+        layout.cp.Add(layout.breaks <= current.breaks)
+
+    # The room is added to the model once a term's least placement does
+    # not fit; until then the least over all placements fits and is the
+    # least among those that fit, and the searches are about twice as fast.
+    rest = []
+    for number in (1, 2):
+        term, measure = layout.terms[number], (lambda placement, number=number: cost(placement)[number:])
+        found, status = _minimise(layout, [term], NAMES[number:], current, seed, work_limit[number:],
+                                  measure=measure, hold=False)
+        if ports is not None and not held and check_room(found, ports) is not None:
+            layout.fit_room(ports)
+            held = True
+            found, status = _minimise(layout, [term], NAMES[number:], current, seed, work_limit[number:],
+                                      measure=measure, hold=False)
+        layout.cp.Add(term <= cost(found)[number])
+        current = found
+        rest += status
+    statuses = first + rest
     status = "OPTIMAL" if all(status == "OPTIMAL" for status in statuses) else "FEASIBLE"
-    found = Placed([current], status, cost(current), complete=False, statuses=statuses)
-    _ties(layout, found, layout.terms, found.cost, seed, tie_limit, tie_work, lambda tie: cost(tie) == found.cost)
+    found = Placed([current], status, cost(current), complete=False, statuses=statuses, least_any=least_any)
+    fits = (lambda tie: True) if ports is None or held else (lambda tie: check_room(tie, ports) is None)
+    _ties(layout, found, layout.terms, found.cost, seed, tie_limit, tie_work,
+          lambda tie: cost(tie) == found.cost, fits)
+    if ports is not None:
+        for placement in found.placements:
+            crowded = check_room(placement, ports)
+            if crowded is not None:
+                raise PlaceError(f"a placement of the room model needs {len(crowded[3])} tracks at "
+                                 f"{place_name(crowded[0], crowded[1])}, which has {crowded[2]}")
     return found
+
+
+def _least_fitting(layout, current, ports, seed, work, bound_status):
+    """The least break count among placements that fit, searched with the
+    room held. The status is OPTIMAL only when the bound below was proved
+    too. No placement found raises PlaceError with the worst place of the
+    placement of least excess, and says whether none fits was proved."""
+    layout.cp.ClearHints()
+    layout.hint(current)
+    layout.cp.Minimize(layout.breaks)
+    solver = solver_for(seed, work, core=True)
+    with solving(solver):
+        status = solver.Solve(layout.cp)
+    layout.cp.ClearObjective()
+    if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        found = layout.read(solver)
+        proved = status == cp_model.OPTIMAL and bound_status == "OPTIMAL"
+        return found, ["OPTIMAL" if proved else "FEASIBLE"]
+    if status == cp_model.INFEASIBLE and bound_status == "OPTIMAL":
+        verdict = "none fits, which the search proved"
+    elif status == cp_model.INFEASIBLE:
+        verdict = "none fits at or over the break count that the search found, which is not proved least"
+    else:
+        verdict = f"the search ran out of work ({work} deterministic seconds) before finding one, so none fits " \
+                  f"is not proved"
+    placement, worst = least_excess(layout.fingers, ports, seed, min(EXCESS_WORK, work))
+    kind, index, tracks, nets = worst
+    raise PlaceError(f"no placement fits the template's room: {verdict}; the placement of least excess has "
+                     f"{len(nets)} nets ({', '.join(sorted(nets))}) to cross {place_name(kind, index)}, which has "
+                     f"{tracks} tracks", placement=placement, worst=worst)
+
+
+def least_excess(fingers, ports, seed=SEED, work=EXCESS_WORK):
+    """The placement whose largest excess of crossing nets over tracks is
+    least, without the room held, and its worst place as (kind, index,
+    tracks, nets): the first place of the largest excess. Where the search
+    finds nothing within its work, the Euler trail seed stands in."""
+    layout = Model(fingers)
+    layout.hold_room(ports)
+    lowest = -len(layout.fingers) - 2 * MET1_TRACKS - 4
+    worst = layout.cp.NewIntVar(lowest, 4 * len(layout.fingers), "worst")
+    layout.cp.AddMaxEquality(worst, list(layout.excess.values()))
+    seed_found = seed_placement(layout.fingers)
+    layout.hint(seed_found)
+    layout.cp.Minimize(worst)
+    solver = solver_for(seed, work)
+    with solving(solver):
+        status = solver.Solve(layout.cp)
+    placement = layout.read(solver) if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) else seed_found
+    room = track_room(placement, ports)
+    largest = max(len(nets) - tracks for _, _, tracks, nets in room)
+    return placement, next(entry for entry in room if len(entry[3]) - entry[2] == largest)
+
+
+def place_name(kind, index):
+    if kind == "boundary":
+        return f"the boundary between columns {index} and {index + 1}"
+    return f"the gate of column {index}"
 
 
 def place_spread(fingers, least_breaks, seed=SEED, work_limit=SPREAD_WORK, tie_limit=SPREAD_TIES,
@@ -534,7 +918,9 @@ def place_spread(fingers, least_breaks, seed=SEED, work_limit=SPREAD_WORK, tie_l
     """Placements that keep the track demand least, with at most
     SPREAD_BREAKS breaks over least_breaks, and then the usual cost. The
     demand is the largest number of nets whose terminals lie on both sides
-    of one gate or column boundary."""
+    of one gate or column boundary. The room is not held here: with it,
+    the search took about twice the CPU on the regression set, and a
+    spread placement that does not fit is passed over before routing."""
     check_fingers(fingers)
     layout = Model(fingers)
     layout.cp.Add(layout.breaks <= least_breaks + SPREAD_BREAKS)
@@ -559,10 +945,10 @@ def place_spread(fingers, least_breaks, seed=SEED, work_limit=SPREAD_WORK, tie_l
     return found
 
 
-def _minimise(layout, terms, names, current, seed, work_limit, core_first=False, measure=None):
-    """Each term minimised in turn and then held at its value. A search
-    that ends without a placement keeps the one before it, and its term is
-    held at that placement's value."""
+def _minimise(layout, terms, names, current, seed, work_limit, core_first=False, measure=None, hold=True):
+    """Each term minimised in turn and then held at its value, unless hold
+    is false. A search that ends without a placement keeps the one before
+    it, and its term is held at that placement's value."""
     measure = measure or cost
     statuses = []
     for number, term in enumerate(terms):
@@ -586,21 +972,27 @@ def _minimise(layout, terms, names, current, seed, work_limit, core_first=False,
         else:
             raise PlaceError(f"CP-SAT ended with status {solver.StatusName(status)} on the {names[number]}")
         layout.cp.ClearObjective()
-        layout.cp.Add(term <= measure(current)[number])
+        if hold:
+            layout.cp.Add(term <= measure(current)[number])
     return current, statuses
 
 
-def _ties(layout, found, terms, values, seed, tie_limit, tie_work, same_cost):
+def _ties(layout, found, terms, values, seed, tie_limit, tie_work, same_cost, fits=None):
     """Further placements of the found cost, each with the earlier ones
     and their mirror images excluded. With the exact clauses every term
-    is the drawn count, so the terms are held at the found placement's."""
+    is the drawn count, so the terms are held at the found placement's.
+    A tie that fits() refuses is excluded and not kept; the searches stop
+    after twice tie_limit."""
     layout.make_exact()
     for term, value in zip(terms, values):
         layout.cp.Add(term == value)
     layout.cp.ClearHints()
-    while len(found.placements) < tie_limit:
-        layout.exclude(found.placements[-1])
-        layout.exclude(mirror(found.placements[-1]))
+    last = found.placements[-1]
+    for _ in range(2 * tie_limit):
+        if len(found.placements) >= tie_limit:
+            break
+        layout.exclude(last)
+        layout.exclude(mirror(last))
         solver = solver_for(seed, tie_work)
         with solving(solver):
             status = solver.Solve(layout.cp)
@@ -609,10 +1001,11 @@ def _ties(layout, found, terms, values, seed, tie_limit, tie_work, same_cost):
             break
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             break
-        tie = layout.read(solver)
-        if not same_cost(tie):
-            raise PlaceError(f"a tie of cost {cost(tie)} differs from the least cost {found.cost}")
-        found.placements.append(tie)
+        last = layout.read(solver)
+        if not same_cost(last):
+            raise PlaceError(f"a tie of cost {cost(last)} differs from the least cost {found.cost}")
+        if fits is None or fits(last):
+            found.placements.append(last)
 
 
 def place(fingers, seed=SEED, work_limit=WORK_LIMIT):

@@ -17,7 +17,7 @@ The tied placements are routed in order of their track demand (the most nets wit
 
 The router negotiates congestion: every net may take any element at a price that grows with the other nets near it and with the element's history, and after the first pass only the nets with a contested element are routed again. A frame is given up after 20 passes without a new least count of contested elements, or after 80 passes. Shortest paths come from SciPy's compiled Dijkstra search.
 
-A library cell is built with `--core`, which fails the build unless CP-SAT proved all three terms least, and which keeps the least break count. A cell built without `--core` (the regression netlists, and any user's netlist) is placed with less work and no proof, and when its least-cost placements ask for six or more tracks at one place, or none of them routes at its lower bound, up to two spread placements are routed too. A spread placement keeps the least track demand with at most two breaks over the least count. Folded series stacks show why: the least-break placement of a three-input NAND with two fingers a device nests the two internal nodes, so six nets must pass its middle gate over the five met1 tracks, while a placement with two more breaks asks for two. When a search ends without a placement within its work limit (a 40-device scan flip-flop does), the Euler trail seed or the placement found before stands, unproved, so every netlist within the device limit is placed.
+Every placement must fit the template's room: no more nets may cross a column boundary or a gate than it has horizontal tracks, since widening adds none. The placer's model holds that room wherever a term's least placement does not fit, and when it finds no fitting placement the build fails with the worst place of the placement of least excess and says whether none fits was proved or the work ran out. A library cell is built with `--core`, which fails the build unless CP-SAT proved the least break count among the placements that fit; the status of cut boundaries and pads is in the cell's report, and an unproved one stands in signoff/pending. A cell built without `--core` (the regression netlists, and any user's netlist) is placed with less work and no proof, and when its least-cost placements ask for six or more tracks at one place, or none of them routes at its lower bound, up to two spread placements are routed too. A spread placement keeps the least track demand with at most two breaks over the least count. Folded series stacks show why: the least-break placement of a three-input NAND with two fingers a device nests the two internal nodes, so six nets must pass its middle gate over the five met1 tracks, while a placement with two more breaks asks for two. When a search ends without a placement within its work limit (a 40-device scan flip-flop does), the Euler trail seed or the placement found before stands, unproved, so every netlist within the device limit is placed.
 
 src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist but the scan flip-flop (section 4).
 
@@ -52,7 +52,7 @@ On a fresh machine the library is built and checked with two commands, run from 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment in .venv and builds every listed cell into build/, then copies the LEF views into lef/ |
-| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built, then `make skew` for the benches at the skew corners, then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
+| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built, then `make skew` for the benches at the skew corners, then `make adder`, then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
 
 Note that `make test` does not refresh lef/, so sign-off compares the committed views with the rebuilt ones. After a change that alters a view, `make` must be run and the new view committed.
 
@@ -61,6 +61,7 @@ The commands below are used while working.
 | command | what it does |
 |---|---|
 | `make bench` | prints, for every library cell and regression netlist, its width and lower bound in sites, its break count beside the exact reference's least, the placer's status and ties, and the CPU time of placement, of the exact reference and of the whole synthesis on one core, a library cell built with `--core` as `make` builds it (scripts/bench_synth.py); it fails when a synthesis takes 10 s or more, when placement or the exact reference takes 60 s or more, or when a break count is not the least |
+| `make adder` | tries to build the full adder skcell7t_fa_tg with `--core` into build/adder/; it has no layout yet (no frame routes), so it is not one of the cells that `make` builds, and this target prints its failure and never fails (its rows stand in signoff/pending) |
 | `make regress` | builds every regression netlist into build/regress/ with `skcellsynth batch`, which forks one worker per core after a single import |
 | `make skew` | runs `signoff run signoff/skcell7t_skew.toml --only spec -v`, which judges the specification rows at the sign-off corners and at the two skew corners (section 4), then prints every row's figure at every corner from sign-off's spec/values.csv |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/ [--cell NAME]` | builds one cell into build/gds/ and build/lef/ and prints its report |
@@ -103,7 +104,7 @@ signoff/pending also names every cell, bench, fault and study of the specificati
 
 The benches of the library also run at two skew corners, sf_n40C_1v60 and fs_n40C_1v60 (sf and fs, 1.60 V, -40 C), because the ratioed fights of the Schmitt inverter and the C-elements are hardest cold at the low supply. signoff/skcell7t_skew.toml includes the library's configuration and adds those corners, and `make test` runs it with `--only spec`, so every specification row is judged at tt, ss, sf and fs. The planted faults run only in the library's own run, where the Schmitt fault is caught at ss, the corner of least hysteresis. The project runs no bench and judges no row itself.
 
-A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two to four inputs, AOI and OAI gates, static XOR and XNOR, parallel devices of equal and unequal width, m = 2 to 4, folded devices and folded series stacks, tapered stacks, the narrowest pfet, a transmission-gate latch and flip-flop, a cross-coupled SR latch, a mirror majority gate, a clocked inverter, a two-input multiplexer of clocked inverters, stacks of same-gate minimum devices (a weak inverter), C-elements of two and three inputs with stacked keepers, a Schmitt buffer whose feedback devices reach the opposite rail, a latch whose feedback gate is driven from its output, two netlists from a random draw of ordinary netlists (a clocked latch and a multiplexer, both with folded devices), and the shapes of an ordinary library sized for a taller row, so that most devices fold in two: NAND3 and NOR3 with an inverted input, four- and five-input AND-OR and OR-AND gates, a static inverting multiplexer, a tristate inverter, a 22-device three-input XOR of transmission gates, a 40-device scan flip-flop with set, and three more netlists of a random draw. Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
+A synthesiser is judged on netlists it was not shaped on, so tests/cases/regress/ holds netlists that are not library cells but carry the shapes every library has: NAND and NOR gates of two to four inputs, AOI and OAI gates, static XOR and XNOR, parallel devices of equal and unequal width, m = 2 to 4, folded devices and folded series stacks, tapered stacks, the narrowest pfet, a transmission-gate latch and flip-flop, a cross-coupled SR latch, a mirror majority gate, a clocked inverter, a two-input multiplexer of clocked inverters, stacks of same-gate minimum devices (a weak inverter), C-elements of two and three inputs with stacked keepers, a Schmitt buffer whose feedback devices reach the opposite rail, a latch whose feedback gate is driven from its output, two netlists from a random draw of ordinary netlists (a clocked latch and a multiplexer, both with folded devices), and the shapes of an ordinary library sized for a taller row, so that most devices fold in two: NAND3 and NOR3 with an inverted input, four- and five-input AND-OR and OR-AND gates, a static inverting multiplexer, a tristate inverter, a 22-device three-input XOR of transmission gates, a 40-device scan flip-flop with set, three more netlists of a random draw, and inverter chains of 12 and 30 stages (24 and 60 devices) that test the placer's size. Each shape that a new cell brings is added there. signoff/regress.toml signs them off for drc, lvs and lef only, and a netlist that fails stays in the set with its row in signoff/pending.
 
 ## 5. Repository layout
 
