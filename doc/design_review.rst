@@ -912,7 +912,10 @@ or run that covers it here.
        passes drc and lvs.
      - Not met: skcell7t_fa_tg fits at its least break count and does not
        route (signoff/pending, plan:cell:skcell7t_fa_tg); make adder tries
-       it in CI
+       it in CI. A probe found one cause that the room does not count: a
+       gate whose net must reach its pad over its own output's strap lands
+       on the pad's via, which takes two of the five met1 tracks there,
+       and an output pin beside it takes a third
    * - DR-38
      - 18 sites cannot be met at least breaks: width is at least 0.95 +
        0.43 (k - 1) + 0.52 b um.

@@ -234,3 +234,36 @@ def test_unproved_tie_breakers_of_core_cells_are_pending(cell):
                                                                    f"least and no pending row says so"
     else:
         assert not rows, f"{cell}: every term is proved, and the pending row should go"
+
+
+# ----------------------------------------------------------------------------
+# The worst place named
+# ----------------------------------------------------------------------------
+
+def crowds_side_by_side(first, second):
+    """Two crowd placements in one, their nets kept apart by a prefix."""
+    def renamed(drawn, prefix):
+        def finger(old):
+            if old is None:
+                return None
+            name = lambda net: net if net in ("VGND", "VPWR") else prefix + net
+            return type(old)(prefix + old.device, old.index, old.kind, name(old.gate), name(old.left),
+                             name(old.right), old.w)
+        return [Column(prefix + entry.gate, finger(entry.n), finger(entry.p)) for entry in drawn.columns]
+    return placement(renamed(first, "a_") + renamed(second, "b_"))
+
+
+@pytest.mark.parametrize("order", ["boundary_first", "gate_first"])
+def test_worst_place_is_the_larger_excess_in_either_order(order):
+    from skcellsynth.place import worst_place
+    wide, narrow = boundary_crowd(9), lone_gate_crowd()      # 9 for 7 at a boundary, 6 for 5 at a gate
+    pair = (wide, narrow) if order == "boundary_first" else (narrow, wide)
+    kind, _, tracks, nets = worst_place(crowds_side_by_side(*pair), [])
+    assert (kind, tracks, len(nets)) == ("boundary", 7, 9)
+
+
+def test_worst_place_on_equal_excess_is_the_first():
+    from skcellsynth.place import worst_place
+    drawn = crowds_side_by_side(boundary_crowd(8), boundary_crowd(8))
+    kind, index, tracks, nets = worst_place(drawn, [])
+    assert (kind, index, tracks, len(nets)) == ("boundary", 7, 7, 8)

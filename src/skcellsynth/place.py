@@ -858,8 +858,9 @@ def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, ti
 def _least_fitting(layout, current, ports, seed, work, bound_status):
     """The least break count among placements that fit, searched with the
     room held. The status is OPTIMAL only when the bound below was proved
-    too. No placement found raises PlaceError with the worst place of the
-    placement of least excess, and says whether none fits was proved."""
+    too. Where that search finds nothing, the placement of least excess
+    is taken if it fits (status FEASIBLE); otherwise PlaceError names its
+    worst place and says whether none fits was proved."""
     layout.cp.ClearHints()
     layout.hint(current)
     layout.cp.Minimize(layout.breaks)
@@ -880,6 +881,10 @@ def _least_fitting(layout, current, ports, seed, work, bound_status):
                   f"is not proved"
     placement, worst = least_excess(layout.fingers, ports, seed, min(EXCESS_WORK, work))
     kind, index, tracks, nets = worst
+    if len(nets) <= tracks and status != cp_model.INFEASIBLE:
+        # the search of least excess found a placement that fits, which
+        # the search of least breaks had not reached: it stands, unproved
+        return placement, ["FEASIBLE"]
     raise PlaceError(f"no placement fits the template's room: {verdict}; the placement of least excess has "
                      f"{len(nets)} nets ({', '.join(sorted(nets))}) to cross {place_name(kind, index)}, which has "
                      f"{tracks} tracks", placement=placement, worst=worst)
@@ -902,9 +907,16 @@ def least_excess(fingers, ports, seed=SEED, work=EXCESS_WORK):
     with solving(solver):
         status = solver.Solve(layout.cp)
     placement = layout.read(solver) if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) else seed_found
+    return placement, worst_place(placement, ports)
+
+
+def worst_place(placement, ports):
+    """The place of the largest excess of crossing nets over tracks, the
+    first from the left on equal excess, as (kind, index, tracks, nets);
+    a gate comes after the boundaries in track_room's order."""
     room = track_room(placement, ports)
     largest = max(len(nets) - tracks for _, _, tracks, nets in room)
-    return placement, next(entry for entry in room if len(entry[3]) - entry[2] == largest)
+    return next(entry for entry in room if len(entry[3]) - entry[2] == largest)
 
 
 def place_name(kind, index):
