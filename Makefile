@@ -85,9 +85,16 @@ adder: $(VENV)/ready
 # The committed views are not refreshed here, so that sign-off compares
 # them with the cells just built. A regression cell that does not build
 # has no layout, so its own sign-off fails it and decides the status.
+# pytest runs as two processes, one core each: the placer's exact and use
+# case 1 tests (tests/test_place_exact.py, about half the stage's time) and
+# the rest. Both must pass.
 test: cells
-	@start=$$(date +%s); $(BIN)/python -m pytest -q; status=$$?; \
-	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); mkdir -p $(BUILD); \
+	  $(BIN)/python -m pytest -q -p no:cacheprovider tests/test_place_exact.py > $(BUILD)/pytest_exact.txt 2>&1 & \
+	  exact=$$!; $(BIN)/python -m pytest -q --ignore=tests/test_place_exact.py; status=$$?; \
+	  wait $$exact; exact_status=$$?; echo "=== tests/test_place_exact.py"; cat $(BUILD)/pytest_exact.txt; \
+	  echo "stage pytest: $$(( $$(date +%s) - start )) s"; \
+	  [ $$status -eq 0 ] && [ $$exact_status -eq 0 ]
 	@start=$$(date +%s); signoff run signoff/skcell7t.toml; status=$$?; \
 	  echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory skew; status=$$?; \

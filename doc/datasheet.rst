@@ -472,8 +472,9 @@ gives each netlist's width and lower bound in sites, the break count of the
 placement kept and the least break count of its ties, whether a spread
 placement was kept, the CPU time of its synthesis and its sign-off. All of
 it comes from the reports of ``make regress`` in the ``make test`` stage of
-.ci/run at commit 78a5d0e on a clean clone on two cores (two worker
-processes), and the sign-off from the next stage of that run, which ended
+.ci/run at commit 8e72aaf on a clean clone on two cores (two worker
+processes; other work ran on the machine's other cores), and the sign-off
+from the next stage of that run, which ended
 SIGNOFF PARTIAL (only drc, lvs and lef are run) with every failing item
 listed in signoff/pending. The lower bound is taken over the ties that the
 build lists, 4 for a regression netlist against 16 before the routing
@@ -483,76 +484,80 @@ repair, so o2bb2ai's is 8 sites where it was 7.
 netlist         shape                                        sites  bound  breaks  least  spread  CPU (s)  drc, lvs, lef
 ==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
 a31oi           three-high stack beside one device           5      5      0       0      no      0.30     pass
-a32oi           AOI32, every device folded in two            13     11     2       0      yes     14.02    pass
-a41oi           AOI41, every device folded in two            13     11     2       0      yes     15.08    pass
-aoi21           series-parallel stacks                       4      4      0       0      no      0.19     pass
-aoi22           two series pairs in parallel                 5      5      0       0      no      0.60     pass
-aoi222          three series pairs, pfets folded             14     13     3       1      yes     29.28    pass
-buf_fold        two stages, the second folded                5      5      0       0      no      0.24     pass
-buf_x4          output stage of four fingers                 6      6      0       0      no      0.22     pass
-c2_balanced     C-element with balanced stacks               12     12     1       1      no      4.18     pass
-c2r_outer       reset C-element, A outer in both stacks      12     13     2       0      yes     12.09    pass
-c3              three-input C-element, stacked keeper        12     11     3       1      yes     10.97    pass
-conb            two diode-connected devices, HI and LO       4      4      0       0      no      0.12     pass
-dff_tg          transmission-gate flip-flop                  21     18     7       6      yes     47.41    pass
-einvp           tristate inverter, folded stack              9      8      1       1      no      3.05     pass
+a32oi           AOI32, every device folded in two            13     11     2       0      yes     12.57    pass
+a41oi           AOI41, every device folded in two            13     11     2       0      yes     14.27    pass
+aoi21           series-parallel stacks                       4      4      0       0      no      0.30     pass
+aoi22           two series pairs in parallel                 5      5      0       0      no      0.59     pass
+aoi222          three series pairs, pfets folded             14     13     3       1      yes     18.77    pass
+buf_fold        two stages, the second folded                5      5      0       0      no      0.23     pass
+buf_x4          output stage of four fingers                 6      6      0       0      no      0.32     pass
+c2_balanced     C-element with balanced stacks               12     12     1       1      no      4.98     pass
+c2r_outer       reset C-element, A outer in both stacks      12     13     2       0      yes     15.93    pass
+c3              three-input C-element, stacked keeper        12     11     3       1      yes     8.46     pass
+conb            two diode-connected devices, HI and LO       4      4      0       0      no      0.15     pass
+dff_tg          transmission-gate flip-flop                  21     18     7       6      yes     46.92    pass
+einvp           tristate inverter, folded stack              9      8      1       1      no      4.20     pass
 fa_mirror       mirror full adder, 28 devices                none   -      -       -      -       failed   no layout
 fa_tg           transmission-gate full adder, 30 devices     none   -      -       -      -       failed   no layout
-inv_clocked     clocked inverter                             6      6      1       1      no      0.25     pass
-inv_fold4       four fingers per device below the strip      5      5      0       0      no      0.22     pass
-inv_fold_n      nfet folded into two fingers                 3      3      0       0      no      0.12     pass
-inv_m2          devices with m = 2                           3      3      0       0      no      0.12     pass
+inv_chain12     chain of 12 inverters, 24 devices            21     18     10      10     yes     32.15    pass
+inv_chain30     chain of 30 inverters, 60 devices            none   -      -       -      -       failed   no layout
+inv_clocked     clocked inverter                             6      6      1       1      no      0.36     pass
+inv_fold4       four fingers per device below the strip      5      5      0       0      no      0.26     pass
+inv_fold_n      nfet folded into two fingers                 3      3      0       0      no      0.14     pass
+inv_m2          devices with m = 2                           3      3      0       0      no      0.15     pass
 inv_p0p42       pfet of 0.42 um, the narrowest accepted      3      3      0       0      no      0.11     pass
 inv_p3          pfet folded into three fingers               4      4      0       0      no      0.20     pass
-inv_par_mixed   parallel nfets of unequal width              4      4      0       0      no      0.18     pass
-inv_par_n       two parallel nfets on VGND                   3      3      0       0      no      0.11     pass
-inv_weak        three same-gate devices in series per row    4      4      0       0      no      0.30     pass
-latch_loop      latch whose feedback gate is fed by Q_N      11     11     3       3      yes     5.23     pass
-latch_tg        transmission-gate latch                      11     10     2       2      no      7.85     pass
-maj_mirror      mirror majority gate                         8      7      0       0      yes     3.64     pass
-mux2i           two clocked inverters on one output          9      9      2       2      no      0.87     pass
-mux2i_cmos      static inverting mux, AOI22 folded           12     11     2       1      yes     20.65    pass
-nand2           two series nfets                             3      3      0       0      no      0.13     pass
-nand2_fold      series nfets, each folded in two             5      5      0       0      no      0.34     pass
-nand3           three series nfets                           4      4      0       0      no      0.20     pass
-nand3_fold_n    more n fingers than p fingers per gate       8      7      2       0      yes     3.47     pass
-nand3_taper     stacks of tapered widths                     5      5      0       0      no      0.20     pass
-nand3b          NAND3 with an inverted input, folded         10     8      2       0      yes     1.67     pass
-nand4           four series nfets                            5      5      0       0      no      0.24     pass
-nor2            two series pfets                             3      3      0       0      no      0.13     pass
-nor2_m3         devices with m = 3                           7      7      0       0      no      0.80     pass
-nor2_m4         devices with m = 4                           9      9      0       0      no      0.85     pass
-nor3            three series pfets                           4      4      0       0      no      0.19     pass
-nor3b           NOR3 with an inverted input, folded          10     8      2       0      yes     1.98     pass
-nor4            four series pfets, each folded               9      9      0       0      no      1.68     pass
-o2111ai         OAI2111, every device folded in two          13     11     2       0      yes     16.15    pass
-o211ai          OAI211, every device folded in two           10     9      2       0      yes     7.42     pass
-o2bb2ai         inverted inputs into an OAI                  8      8      1       1      no      0.44     pass
-oai21           series-parallel stacks                       4      4      0       0      no      0.19     pass
-rnd_2_11        transmission-gate XOR2 (random draw)         14     12     2       2      yes     20.62    pass
-rnd_2_2         OAI21 of unequal devices (random draw)       9      9      2       0      yes     1.80     pass
-rnd_2_3         AND-OR with output inverter (random draw)    12     12     1       1      no      3.41     pass
-rnd_latch_fold  clocked latch, folded devices (random draw)  15     14     2       2      no      34.95    pass
-rnd_mux2_fold   multiplexer, a folded pfet (random draw)     11     11     3       3      no      5.50     pass
-schmitt_buf     Schmitt stage and output inverter            7      7      2       1      yes     2.38     pass
+inv_par_mixed   parallel nfets of unequal width              4      4      0       0      no      0.17     pass
+inv_par_n       two parallel nfets on VGND                   3      3      0       0      no      0.14     pass
+inv_weak        three same-gate devices in series per row    4      4      0       0      no      0.22     pass
+latch_loop      latch whose feedback gate is fed by Q_N      11     11     3       3      yes     4.07     pass
+latch_tg        transmission-gate latch                      11     10     2       2      no      5.64     pass
+maj_mirror      mirror majority gate                         8      7      0       0      yes     3.87     pass
+mux2i           two clocked inverters on one output          9      9      2       2      no      0.52     pass
+mux2i_cmos      static inverting mux, AOI22 folded           12     11     2       1      yes     17.12    pass
+nand2           two series nfets                             3      3      0       0      no      0.16     pass
+nand2_fold      series nfets, each folded in two             5      5      0       0      no      0.33     pass
+nand3           three series nfets                           4      4      0       0      no      0.30     pass
+nand3_fold_n    more n fingers than p fingers per gate       8      7      2       0      yes     3.01     pass
+nand3_taper     stacks of tapered widths                     5      5      0       0      no      0.30     pass
+nand3b          NAND3 with an inverted input, folded         10     8      2       0      yes     1.87     pass
+nand4           four series nfets                            5      5      0       0      no      0.34     pass
+nor2            two series pfets                             3      3      0       0      no      0.14     pass
+nor2_m3         devices with m = 3                           7      7      0       0      no      0.81     pass
+nor2_m4         devices with m = 4                           9      9      0       0      no      1.08     pass
+nor3            three series pfets                           4      4      0       0      no      0.29     pass
+nor3b           NOR3 with an inverted input, folded          10     8      2       0      yes     1.71     pass
+nor4            four series pfets, each folded               9      9      0       0      no      1.35     pass
+o2111ai         OAI2111, every device folded in two          13     11     2       0      yes     13.56    pass
+o211ai          OAI211, every device folded in two           10     9      2       0      yes     9.23     pass
+o2bb2ai         inverted inputs into an OAI                  8      8      1       1      no      0.69     pass
+oai21           series-parallel stacks                       4      4      0       0      no      0.29     pass
+rnd_2_11        transmission-gate XOR2 (random draw)         14     12     2       2      yes     18.11    pass
+rnd_2_2         OAI21 of unequal devices (random draw)       9      9      2       0      yes     2.67     pass
+rnd_2_3         AND-OR with output inverter (random draw)    12     12     1       1      no      3.63     pass
+rnd_latch_fold  clocked latch, folded devices (random draw)  15     14     2       2      no      29.81    pass
+rnd_mux2_fold   multiplexer, a folded pfet (random draw)     11     11     3       3      no      5.26     pass
+schmitt_buf     Schmitt stage and output inverter            7      7      2       1      yes     3.54     pass
 sdfsbp          scan flip-flop with set, 40 devices          none   -      -       -      -       failed   no layout
-sr_nand         cross-coupled NAND2 pair                     7      5      0       0      no      0.75     pass
+sr_nand         cross-coupled NAND2 pair                     7      5      0       0      no      1.11     pass
 tiehi_fold      diode-connected nfet, output pfet folded     3      3      0       0      no      0.14     pass
-xnor2_cmos      static XNOR with input inverters             10     9      2       1      yes     4.95     pass
-xor2_cmos       static XOR with input inverters              9      9      1       1      no      2.01     pass
-xor3            three-input XOR of transmission gates        21     18     7       6      yes     36.93    pass
+xnor2_cmos      static XNOR with input inverters             10     9      2       1      yes     4.01     pass
+xor2_cmos       static XOR with input inverters              9      9      1       1      no      1.61     pass
+xor3            three-input XOR of transmission gates        21     18     7       6      yes     36.94    pass
 ==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
 
-Three netlists have no layout, and each stands in signoff/pending with its
-reason. Both least-break placements of fa_tg need 6 horizontal tracks at a
-gate that has 5, and its spread placements leave 392 contested elements or
-more. Each of the three tied placements of sdfsbp needs one track more than
-one of its boundaries has, and no spread placement is found within its work
-limit, so it is placed (11 breaks against the least 10 of the exact
-reference, the placer's break search UNKNOWN within its work limit) but
-never routed. fa_mirror, which routed at 31 sites before the routing
-repair, has none of its frames routed; the nearest left 97 contested
-elements (design review, DR-49).
+Four netlists have no layout, and each stands in signoff/pending with its
+reason. fa_tg is placed within the room at its least break count, 6, but
+no frame of it routes (2119 contested elements); its two placements of
+least cost without the room both needed 6 tracks at a gate that has 5. No
+frame of fa_mirror routes (624 contested elements); it routed at 31 sites
+before the routing repair (design review, DR-49). sdfsbp's searches find
+no fitting placement within the work limit of a cell that need not be
+core, so its build fails at placement with the worst place of its
+placement of least excess. The 30-stage inverter chain keeps its Euler
+trail seed (43 breaks against the least of 28) and does not route (162
+contested elements). The 12-stage chain routes at 21 sites against a lower
+bound of 18.
 
 The netlists nand3b, nor3b, a41oi, a32oi, o2111ai, o211ai, mux2i_cmos,
 einvp, xor3, rnd_2_2, rnd_2_3 and rnd_2_11 stand for a held-out set of
@@ -564,8 +569,8 @@ and the others came out at 43 (a32oi), 31 (mux2i_cmos), 25 (o2111ai), 18
 (o211ai), 17 (rnd_2_2), 12 (rnd_2_3) and 9 (einvp) sites. All twelve now
 route and pass drc, lvs and lef, each within 1.5 times its lower bound plus
 one site, and rnd_2_2 takes 9 sites. Of the netlists that routed before,
-dff_tg has a layout now (21 sites), c2r_outer, c3, latch_loop, maj_mirror,
-nor4, rnd_mux2_fold, schmitt_buf and xnor2_cmos are narrower, and aoi222,
+dff_tg has a layout (21 sites, as before the room was held), c2r_outer,
+c3, latch_loop, maj_mirror, nor4, rnd_mux2_fold, schmitt_buf and xnor2_cmos are narrower, and aoi222,
 nand3_fold_n, o2bb2ai and rnd_latch_fold are one site wider, as listed in
 signoff/pending.
 

@@ -17,7 +17,8 @@ from .fold import FoldError, fold_netlist
 from .interrupt import Interrupted
 from .lef import write_lef
 from .model import NetlistError, shown
-from .place import NAMES, OTHER_ROOM_WORK, OTHER_TIE_WORK, OTHER_TIES, OTHER_WORK, PlaceError, place_all, place_spread
+from .place import (NAMES, OTHER_EXCESS_WORK, OTHER_ROOM_WORK, OTHER_TIE_WORK, OTHER_TIES, OTHER_WORK, PlaceError,
+                    place_all, place_spread)
 from .place import track_demand as demand
 from .route import RouteError, UnjoinedError, route
 
@@ -91,7 +92,7 @@ def _draw(netlist, core, stages):
             placed = place_all(fingers, ports=ports)
         else:
             placed = place_all(fingers, work_limit=OTHER_WORK, tie_limit=OTHER_TIES, tie_work=OTHER_TIE_WORK,
-                               ports=ports, room_work=OTHER_ROOM_WORK)
+                               ports=ports, room_work=OTHER_ROOM_WORK, excess_work=OTHER_EXCESS_WORK)
         # the proof rule: a core cell's least break count among the
         # placements that fit the room is proved; cut boundaries and pads
         # break ties, and their status goes in the report

@@ -29,6 +29,7 @@ EXCESS_WORK    = 10.0
 # a cell that need not be core is placed with less work, and no proof
 OTHER_WORK     = (5.0, 1.0, 1.0)
 OTHER_ROOM_WORK = 5.0
+OTHER_EXCESS_WORK = 2.0   # 5.0 found sdfsbp a fitting placement in 29 CPU s, which then took 75 s not to route
 OTHER_TIES     = 4
 OTHER_TIE_WORK = 0.5
 
@@ -796,7 +797,7 @@ def solver_for(seed, work_limit, core=False):
 
 
 def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, tie_work=TIE_WORK, ports=None,
-              room_work=ROOM_WORK):
+              room_work=ROOM_WORK, excess_work=EXCESS_WORK):
     """The placements of least cost, up to tie_limit. The terms are
     minimised in turn, each held at its value for the next. The break count
     is searched from its lower bound up (core-based search), because the
@@ -821,7 +822,7 @@ def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, ti
             held = True
             if first[0] == "OPTIMAL":
                 layout.cp.Add(layout.breaks >= least_any)
-            current, first = _least_fitting(layout, current, ports, seed, room_work, first[0])
+            current, first = _least_fitting(layout, current, ports, seed, room_work, first[0], excess_work)
         layout.cp.Add(layout.breaks <= current.breaks)
 
     # The room is added to the model once a term's least placement does
@@ -855,7 +856,7 @@ def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, ti
     return found
 
 
-def _least_fitting(layout, current, ports, seed, work, bound_status):
+def _least_fitting(layout, current, ports, seed, work, bound_status, excess_work=EXCESS_WORK):
     """The least break count among placements that fit, searched with the
     room held. The status is OPTIMAL only when the bound below was proved
     too. Where that search finds nothing, the placement of least excess
@@ -879,7 +880,7 @@ def _least_fitting(layout, current, ports, seed, work, bound_status):
     else:
         verdict = f"the search ran out of work ({work} deterministic seconds) before finding one, so none fits " \
                   f"is not proved"
-    placement, worst = least_excess(layout.fingers, ports, seed, min(EXCESS_WORK, work))
+    placement, worst = least_excess(layout.fingers, ports, seed, min(excess_work, work))
     kind, index, tracks, nets = worst
     if len(nets) <= tracks and status != cp_model.INFEASIBLE:
         # the search of least excess found a placement that fits, which

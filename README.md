@@ -52,7 +52,7 @@ On a fresh machine the library is built and checked with two commands, run from 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment in .venv and builds every listed cell into build/, then copies the LEF views into lef/ |
-| `make test` | runs pytest, then `signoff run signoff/skcell7t.toml` on the cells just built, then `make skew` for the benches at the skew corners, then `make adder`, then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
+| `make test` | runs pytest (tests/test_place_exact.py in a second process beside the rest, one core each), then `signoff run signoff/skcell7t.toml` on the cells just built, then `make skew` for the benches at the skew corners, then `make adder`, then builds the regression netlists (section 4) and runs `signoff run signoff/regress.toml --only drc,lvs,lef` on them |
 
 Note that `make test` does not refresh lef/, so sign-off compares the committed views with the rebuilt ones. After a change that alters a view, `make` must be run and the new view committed.
 
