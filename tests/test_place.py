@@ -274,11 +274,13 @@ def test_non_finger_raises():
 
 
 def test_solver_without_work_keeps_the_seed():
-    # no search finds anything, so the Euler trail seed stands, unproved
+    # no search finds anything, so the better Euler trail seed stands,
+    # unproved: here the one whose second row is flipped for least cuts
     placed = place_all(TG_PAIR, work_limit=(0.0, 0.0, 0.0), tie_limit=1)
     assert placed.statuses == ["UNKNOWN"] * 3
     assert placed.status == "FEASIBLE"
-    seed = seed_placement(TG_PAIR)
+    seed = min(seed_placement(TG_PAIR), seed_placement(TG_PAIR, least=True), key=cost)
+    assert cost(seed) < cost(seed_placement(TG_PAIR))
     assert cost(placed.placements[0]) == cost(seed)
     assert placed.placements[0].columns == seed.columns
 
@@ -448,3 +450,56 @@ def test_old_cost_order_fails_use_case_1(tmp_path):
 def test_unpatched_copy_meets_use_case_1(tmp_path):
     placed, least = breaks_with_copy(tmp_path, patch=False)
     assert placed == least == 2
+
+
+# ----------------------------------------------------------------------------
+# Flips of the seed's second row
+# ----------------------------------------------------------------------------
+
+def _cuts_of(fingers, flips):
+    from skcellsynth.model import Column
+    columns = [Column(finger.gate if finger else "G", finger, None) for finger in fingers]
+    return len(model_row_cuts(columns, [(flip, False) for flip in flips]))
+
+
+def model_row_cuts(columns, flips):
+    from skcellsynth.model import row_cuts
+    return row_cuts(columns, flips, "n")
+
+
+def test_row_flips_turn_the_earlier_finger_too():
+    # a greedy pass keeps the first finger as drawn (VPWR|N1) and cuts
+    # before VPWR|N2; the least turns the first to N1|VPWR
+    from skcellsynth.model import Finger
+    from skcellsynth.place import row_flips
+    row = [Finger("MP0", 0, "n", "A", "VPWR", "N1", 800), Finger("MP1", 0, "n", "N1", "VPWR", "N2", 800)]
+    assert row_flips(row) == [True, False]
+    assert _cuts_of(row, row_flips(row)) == 0
+    assert _cuts_of(row[::-1], row_flips(row[::-1])) == 0
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_row_flips_match_every_flip_tried(seed):
+    import random
+    from skcellsynth.model import Finger
+    from skcellsynth.place import flip_choices, row_flips
+    rng = random.Random(seed)
+    nets = ["a", "b", "c", "VPWR"]
+    row = [None if rng.random() < 0.15 else Finger(f"M{i}", 0, "n", "G", rng.choice(nets), rng.choice(nets), 500)
+           for i in range(7)]
+    choices = [flip_choices(finger) if finger else (False,) for finger in row]
+    least = min(_cuts_of(row, list(flips)) for flips in itertools.product(*choices))
+    assert _cuts_of(row, row_flips(row)) == least
+
+
+def test_search_without_a_placement_keeps_the_better_seed():
+    # with almost no work the break search finds nothing; the greedy seed
+    # of the 12-stage chain has 16 breaks and the seed of least flips 10,
+    # the least (five cuts a row)
+    from skcellsynth.place import place_all, seed_placement
+    fingers = netlist_fingers(CASES / "regress" / "inv_chain12.cdl")
+    assert seed_placement(fingers).breaks == 16
+    assert seed_placement(fingers, least=True).breaks == 10
+    placed = place_all(fingers, work_limit=(0.0001, 0.0001, 0.0001), tie_limit=1)
+    assert placed.statuses[0] == "UNKNOWN"
+    assert placed.cost[0] == 10

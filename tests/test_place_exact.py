@@ -104,11 +104,11 @@ def test_search_out_of_states_raises():
 # limit, so the comparison would fail and does not fit the pytest stage.
 # It is a listed miss (signoff/pending, miss:tests:use_case_1_sdfsbp).
 # The 30-stage inverter chain (60 devices) is past both: the placer's break
-# search ends UNKNOWN and keeps its seed (43 breaks against 28), and the
-# exact search's subsets of 30 columns are out of reach (listed miss
-# miss:tests:use_case_1_inv_chain30).
+# search ends UNKNOWN and its seed stands (28 breaks, the least that its
+# Euler trails allow), and the exact search's subsets of 30 columns are out
+# of reach (listed miss miss:tests:use_case_1_inv_chain30).
 UNPROVED = {"sdfsbp": "break count not proved by the placer; the exact search takes 428 s",
-            "inv_chain30": "break count not proved by the placer; 30 columns are out of the exact search's reach"}
+            "inv_chain30": "break search UNKNOWN; 30 columns are out of the exact search's reach"}
 
 
 def use_case_1_cases():

@@ -172,36 +172,68 @@ def trail_count(fingers, row):
                for component in nx.connected_components(graph))
 
 
+def row_flips(fingers):
+    """Flips of one row's fingers, in a fixed column order (None where a
+    column has no finger of the row), with the fewest cuts as row_cuts()
+    counts them: a dynamic program over each finger's two flips."""
+    best = {None: (0, [])}               # right net of the last finger -> (cuts, flips)
+    gap = False
+    for finger in fingers:
+        if finger is None:
+            gap = True
+            best = {net: (cuts, flips + [False]) for net, (cuts, flips) in best.items()}
+            continue
+        found = {}
+        for flipped in flip_choices(finger):
+            left, right = finger.nets(flipped)
+            for net, (cuts, flips) in best.items():
+                total = cuts + (net is not None and (gap or net != left))
+                if right not in found or total < found[right][0]:
+                    found[right] = (total, flips + [flipped])
+        best, gap = found, False
+    return min(best.values(), key=lambda entry: entry[0])[1]
+
+
 def greedy_flip(previous, finger):
     if finger is None or previous is None:
         return False
     return finger.left != previous and finger.right == previous
 
 
-def trail_order(columns, row):
+def trail_order(columns, row, least=False):
     """Order from one row's trails, one-sided columns of the other row last,
-    and the other row flipped greedily to abut where it can."""
+    and the other row flipped greedily to abut where it can, or for the
+    fewest cuts in that order (row_flips) when least is true."""
     trail = row_trail(columns, row)
     placed = {index for index, _ in trail}
     trail += [(index, False) for index in range(len(columns)) if index not in placed]
 
     other = "p" if row == "n" else "n"
-    order, flips, previous = [], [], None
-    for index, flipped in trail:
-        finger = columns[index].finger(other)
-        other_flip = greedy_flip(previous, finger)
-        if finger is not None:
-            previous = finger.nets(other_flip)[1]
+    if least:
+        other_flips = row_flips([columns[index].finger(other) for index, _ in trail])
+    else:
+        other_flips, previous = [], None
+        for index, _ in trail:
+            finger = columns[index].finger(other)
+            other_flips.append(greedy_flip(previous, finger))
+            if finger is not None:
+                previous = finger.nets(other_flips[-1])[1]
+    order, flips = [], []
+    for (index, flipped), other_flip in zip(trail, other_flips):
         order.append(index)
         flips.append((flipped, other_flip) if row == "n" else (other_flip, flipped))
     return order, flips
 
 
-def seed_placement(fingers):
+def seed_placement(fingers, least=False):
+    """The Euler trail seed. The first searches are hinted with the greedy
+    flips (least false), as every layout of the library was made with
+    that hint; least=True gives the seed with the other row's flips for
+    the fewest cuts, which stands where a search finds nothing."""
     columns = first_pairing(fingers)
     candidates = []
     for row in ROWS:
-        order, flips = trail_order(columns, row)
+        order, flips = trail_order(columns, row, least)
         candidates.append(make_placement([columns[index] for index in order], flips))
     return min(candidates, key=cost)
 
@@ -814,6 +846,11 @@ def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, ti
     current = seed_placement(layout.fingers)
     current, first = _minimise(layout, layout.terms[:1], NAMES, current, seed, work_limit, core_first=True,
                                hold=ports is None)
+    if first[0] == "UNKNOWN":
+        # the search found nothing: the better of the two seeds stands
+        current = min(current, seed_placement(layout.fingers, least=True), key=cost)
+        if ports is None:
+            layout.cp.Add(layout.breaks <= current.breaks)
     least_any = current.breaks
     held = False
     if ports is not None:

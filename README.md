@@ -17,9 +17,9 @@ The tied placements are routed in order of their track demand (the most nets wit
 
 The router negotiates congestion: every net may take any element at a price that grows with the other nets near it and with the element's history, and after the first pass only the nets with a contested element are routed again. A frame is given up after 20 passes without a new least count of contested elements, or after 80 passes. Shortest paths come from SciPy's compiled Dijkstra search.
 
-Every placement must fit the template's room: no more nets may cross a column boundary or a gate than it has horizontal tracks, since widening adds none. The placer's model holds that room wherever a term's least placement does not fit, and when it finds no fitting placement the build fails with the worst place of the placement of least excess and says whether none fits was proved or the work ran out. A library cell is built with `--core`, which fails the build unless CP-SAT proved the least break count among the placements that fit; the status of cut boundaries and pads is in the cell's report, and an unproved one stands in signoff/pending. A cell built without `--core` (the regression netlists, and any user's netlist) is placed with less work and no proof, and when its least-cost placements ask for six or more tracks at one place, or none of them routes at its lower bound, up to two spread placements are routed too. A spread placement keeps the least track demand with at most two breaks over the least count. Folded series stacks show why: the least-break placement of a three-input NAND with two fingers a device nests the two internal nodes, so six nets must pass its middle gate over the five met1 tracks, while a placement with two more breaks asks for two. When a search ends without a placement within its work limit (a 40-device scan flip-flop does), the Euler trail seed or the placement found before stands, unproved, so every netlist within the device limit is placed.
+Every placement must fit the template's room: no more nets may cross a column boundary or a gate than it has horizontal tracks, since widening adds none. The placer's model holds that room wherever a term's least placement does not fit, and when it finds no fitting placement the build fails with the worst place of the placement of least excess and says whether none fits was proved or the work ran out. A library cell is built with `--core`, which fails the build unless CP-SAT proved the least break count among the placements that fit; the status of cut boundaries and pads is in the cell's report, and an unproved one stands in signoff/pending. A cell built without `--core` (the regression netlists, and any user's netlist) is placed with less work and no proof, and when its least-cost placements ask for six or more tracks at one place, or none of them routes at its lower bound, up to two spread placements are routed too. A spread placement keeps the least track demand with at most two breaks over the least count. Folded series stacks show why: the least-break placement of a three-input NAND with two fingers a device nests the two internal nodes, so six nets must pass its middle gate over the five met1 tracks, while a placement with two more breaks asks for two. When a search ends without a placement within its work limit, the Euler trail seed (the better of two: the other row flipped greedily, or for the fewest cuts) or the placement found before stands, unproved, if it fits the room; a 40-device scan flip-flop of the regression set fails at placement that way, and a 30-stage inverter chain keeps its seed (signoff/pending).
 
-src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count to it on every library and regression netlist but the scan flip-flop (section 4).
+src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count, with the room held, to it on every library and regression netlist but the scan flip-flop and the 30-stage inverter chain (section 4).
 
 Every diffusion junction whose net leaves the two fingers that share it gets a contact, the supplies included, so a source shared by two fingers is tied to its rail. The template's heights and distances come from the rule table in src/skcellsynth/rules.py, each value with the name of its rule, and are given in doc/datasheet.rst (section 1).
 
