@@ -854,6 +854,18 @@ output is not kept.
      - tests/test_interrupts.py (SIGTERM to a batch); SIGINT and SIGTERM
        sent to the whole process group of a batch of five netlists in five
        runs of a script outside pytest
+   * - DR-61
+     - Found in .ci/run at commit 0fa6bc6: pytest's batch test with two
+       jobs waited for ever. A new pool worker waited in the queue lock
+       that the ending pool holds, and its SIGTERM went to the worker's
+       watcher thread, so the main thread never woke to raise SystemExit.
+     - hang
+     - The watcher thread blocks SIGINT and SIGTERM, so the kernel gives
+       them to the main thread, whose wait they interrupt.
+     - tests/test_interrupts.py (the watcher's blocked signals read from
+       /proc, which fails without the fix; a forked worker waiting on a
+       held lock ends with 143 on SIGTERM, which passed without the fix
+       too, as the kernel gave the signal to the main thread there)
 
 8. Review of room in placement and the adder's netlist
 =====================================================

@@ -318,3 +318,61 @@ def test_a_signal_stops_the_running_search(clean_state):
         interrupt.restore(previous)
     assert interrupt.received() == signal.SIGTERM
     assert stops == ["interrupt-watch"]
+
+
+# ----------------------------------------------------------------------------
+# Signals go to the main thread
+# ----------------------------------------------------------------------------
+
+MASKS = r"""
+import threading
+from skcellsynth import interrupt
+interrupt.install()
+watcher = next(thread for thread in threading.enumerate() if thread.name == "interrupt-watch")
+while watcher.native_id is None:
+    pass
+import time
+time.sleep(0.2)
+def blocked(tid):
+    for line in open(f"/proc/self/task/{tid}/status"):
+        if line.startswith("SigBlk:"):
+            return int(line.split()[1], 16)
+print(blocked(watcher.native_id), blocked(threading.main_thread().native_id))
+"""
+
+
+def test_the_watcher_blocks_the_signals_it_watches():
+    # a batch worker whose main thread waits on the pool's queue lock as
+    # the pool ends wakes only if SIGTERM comes to that thread; taken by
+    # the watcher, it left the worker and the batch waiting for ever
+    result = subprocess.run([sys.executable, "-c", MASKS], capture_output=True, text=True, timeout=60,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
+    assert result.returncode == 0, result.stderr
+    watcher, main = (int(value) for value in result.stdout.split())
+    for signum in (signal.SIGINT, signal.SIGTERM):
+        assert watcher & (1 << (signum - 1))
+        assert not main & (1 << (signum - 1))
+
+
+LOCKED = r"""
+import multiprocessing, os, signal, sys, time
+from skcellsynth import interrupt
+lock = multiprocessing.get_context("fork").Lock()
+lock.acquire()
+def wait():
+    interrupt.install_worker()
+    lock.acquire()
+worker = multiprocessing.get_context("fork").Process(target=wait)
+worker.start()
+time.sleep(1.0)
+os.kill(worker.pid, signal.SIGTERM)
+worker.join(20)
+print(worker.exitcode)
+"""
+
+
+def test_a_worker_waiting_on_a_lock_ends_on_sigterm():
+    result = subprocess.run([sys.executable, "-c", LOCKED], capture_output=True, text=True, timeout=60,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["143"]

@@ -80,7 +80,16 @@ def deferred():
     _raise()
 
 
+WATCHED = (signal.SIGINT, signal.SIGTERM)
+
+
 def _watch(descriptor):
+    # The watcher blocks the signals it watches for, so that the kernel
+    # gives them to the main thread: a main thread blocked in a lock (a
+    # batch worker waiting on the pool's queue as the pool ends) wakes
+    # only if the signal comes to it, and a signal taken by this thread
+    # would leave it blocked for ever.
+    signal.pthread_sigmask(signal.SIG_BLOCK, WATCHED)
     while True:
         try:
             data = os.read(descriptor, 64)
