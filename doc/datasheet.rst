@@ -500,7 +500,7 @@ einvp           tristate inverter, folded stack              9      8      1    
 fa_mirror       mirror full adder, 28 devices                none   -      -       -      -       failed   no layout
 fa_tg           transmission-gate full adder, 30 devices     none   -      -       -      -       failed   no layout
 inv_chain12     chain of 12 inverters, 24 devices            21     18     10      10     yes     32.15    pass
-inv_chain30     chain of 30 inverters, 60 devices            46     45     28      28     no      128.80   pass
+inv_chain30     chain of 30 inverters, 60 devices            46     45     28      28     no      63.07    pass
 inv_clocked     clocked inverter                             6      6      1       1      no      0.36     pass
 inv_fold4       four fingers per device below the strip      5      5      0       0      no      0.26     pass
 inv_fold_n      nfet folded into two fingers                 3      3      0       0      no      0.14     pass
@@ -557,9 +557,9 @@ core, so its build fails at placement with the worst place of its
 placement of least excess. The 30-stage inverter chain had no layout in
 that run (its seed of 43 breaks, 162 contested elements); the seed that
 now stands where the break search finds nothing, its second row flipped
-for the fewest cuts, has 28 breaks, the least, and routed at 46 sites in a
-batch of the regression set on six workers (output not kept), so its row
-above is from that run. The 12-stage chain routes at 21 sites against a
+for the fewest cuts, has 28 breaks, the least, and its row above is from
+make regress in .ci/run at commit cd630b7, where it routed at 46 sites
+and passed drc, lvs and lef. The 12-stage chain routes at 21 sites against a
 lower bound of 18.
 
 The netlists nand3b, nor3b, a41oi, a32oi, o2111ai, o211ai, mux2i_cmos,
