@@ -280,9 +280,10 @@ width, so their committed LEF views were drawn again.
 
 The full adder skcell7t_fa_tg (tests/cases/skcell7t_fa_tg.cdl, 28
 devices, 15 columns) has no layout yet, and the figures below are of its
-placement only. Each is from a run on the sources of the room change, on
-one core, output not kept: ``make bench`` for the times and
-``skcellsynth build --core`` for the build.
+placement only. Each is from a run on the working sources before commit
+dc71abe, on one core, output not kept: ``make bench`` for the times and
+``skcellsynth build --core`` for the build; ``make adder`` in .ci/run at
+commits dc71abe to 630ba68 failed with the same 576 contested elements.
 
 =====================================  ==========================================
 item                                   skcell7t_fa_tg

@@ -478,6 +478,16 @@ def test_row_flips_turn_the_earlier_finger_too():
     assert _cuts_of(row[::-1], row_flips(row[::-1])) == 0
 
 
+def test_row_flips_count_a_gap_as_a_cut():
+    # across the empty column b meets b, yet the strip is cut there; only
+    # the second finger turned (c|b) lets the third abut, one cut in all
+    from skcellsynth.model import Finger
+    from skcellsynth.place import row_flips
+    row = [Finger("M0", 0, "n", "G", "a", "b", 500), None, Finger("M1", 0, "n", "G", "b", "c", 500),
+           Finger("M2", 0, "n", "G", "b", "d", 500)]
+    assert _cuts_of(row, row_flips(row)) == 1
+
+
 @pytest.mark.parametrize("seed", range(6))
 def test_row_flips_match_every_flip_tried(seed):
     import random

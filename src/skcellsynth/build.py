@@ -18,7 +18,7 @@ from .interrupt import Interrupted
 from .lef import write_lef
 from .model import NetlistError, shown
 from .place import (NAMES, OTHER_EXCESS_WORK, OTHER_ROOM_WORK, OTHER_TIE_WORK, OTHER_TIES, OTHER_WORK, PlaceError,
-                    place_all, place_spread)
+                    place_all, place_name, place_spread)
 from .place import track_demand as demand
 from .route import RouteError, UnjoinedError, route
 
@@ -232,11 +232,9 @@ def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, faile
     crowded = check_room(placement, ports)
     if crowded is not None:
         kind, index, tracks, nets = crowded
-        if kind == "boundary":
-            place, where = f"the boundary between columns {index} and {index + 1}", ("boundary", index)
-        else:
-            place, where = f"the gate of column {index}", None
-        error = RouteError(f"{netlist.name}: {len(nets)} nets ({', '.join(sorted(nets))}) must cross {place}, "
+        where = ("boundary", index) if kind == "boundary" else None
+        error = RouteError(f"{netlist.name}: {len(nets)} nets ({', '.join(sorted(nets))}) must cross "
+                           f"{place_name(kind, index)}, "
                            f"which has {tracks} tracks", nets=nets, where=where)
         error.passed_over = True
         raise error

@@ -629,8 +629,9 @@ class Model:
 
     def hold_room(self, ports):
         """Holds the nets that must cross each column boundary and gate to
-        the tracks that compact.track_room counts there, on the positions
-        of terminal_positions(). Every crossing literal is exact, and an
+        the tracks that compact.track_room counts there, on the half-column
+        positions of compact._spans (a pad group is one interval). Every
+        crossing literal is exact, and an
         open row may be true only where the row is open, so a placement
         satisfies the model exactly when check_room() finds no crowded
         place. The excess at each place, crossing nets less tracks, is kept
@@ -949,9 +950,9 @@ def least_excess(fingers, ports, seed=SEED, work=EXCESS_WORK):
 
 
 def worst_place(placement, ports):
-    """The place of the largest excess of crossing nets over tracks, the
-    first from the left on equal excess, as (kind, index, tracks, nets);
-    a gate comes after the boundaries in track_room's order."""
+    """The place of the largest excess of crossing nets over tracks, as
+    (kind, index, tracks, nets). On equal excess it is the first in
+    track_room's order: the boundaries from the left, then the gates."""
     room = track_room(placement, ports)
     largest = max(len(nets) - tracks for _, _, tracks, nets in room)
     return next(entry for entry in room if len(entry[3]) - entry[2] == largest)
