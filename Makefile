@@ -21,7 +21,7 @@ SYNTH   := PYTHONPATH=$(CURDIR)/src $(BIN)/python -m skcellsynth
 
 REGRESS_CDL := $(sort $(wildcard tests/cases/regress/*.cdl))
 
-.PHONY: all env cells views regress adder test pytest signoff skew bench clean
+.PHONY: all env cells views regress adder test pytest signoff skew bench clean study-route
 
 all: views
 
@@ -68,14 +68,16 @@ regress: $(VENV)/ready
 # The full adder
 # ----------------------------------------------------------------------------
 
-# skcell7t_fa_tg is placed within the template's room at its least break
-# count, but no frame of it routes yet, so it is not one of CELLS: this
-# target tries it as make cells would and never fails, and its rows stand
-# in signoff/pending until it builds.
-adder: $(VENV)/ready
+# skcell7t_fa_tg builds with --core, but its build takes several minutes
+# of CPU, over the cells stage's budget, so it is not one of CELLS yet:
+# this target builds it as make cells would, runs the drawn checks of
+# signoff/adder.toml on it and never fails; its rows stand in
+# signoff/pending until it joins the library.
+adder: $(VENV)/ready $(BUILD)/gds/skcell7t_tap.gds
 	@mkdir -p $(BUILD)/adder
 	@$(SYNTH) build tests/cases/skcell7t_fa_tg.cdl --core --out $(BUILD)/adder \
 	  > $(BUILD)/adder/skcell7t_fa_tg.json && echo "skcell7t_fa_tg built" \
+	  && { signoff run signoff/adder.toml --only drc,lvs,lef || true; } \
 	  || echo "skcell7t_fa_tg not built (listed in signoff/pending)"
 
 # ----------------------------------------------------------------------------
@@ -122,3 +124,13 @@ bench: env
 
 clean:
 	rm -rf $(BUILD)
+
+# The exact routing study of one cell's frames (not in CI), for example
+# make study-route CELL=skcell7t_fa_tg
+STUDY_WORK    ?= 120
+STUDY_WORKERS ?= 4
+STUDY_CDL      = $(firstword $(wildcard tests/cases/$(CELL).cdl tests/cases/regress/$(CELL).cdl))
+
+study-route: $(VENV)/ready
+	@test -n "$(STUDY_CDL)" || { echo "study-route: no tests/cases/$(CELL).cdl or tests/cases/regress/$(CELL).cdl" >&2; exit 2; }
+	PYTHONPATH=$(CURDIR)/src $(BIN)/python -m skcellsynth.study $(STUDY_CDL) --work $(STUDY_WORK) --workers $(STUDY_WORKERS)

@@ -907,7 +907,7 @@ or run that covers it here.
      - least-break placements refused, or the refused ones let back in
      - The model's room is track_room's (place.py, Model.hold_room): each
        net's crossing literal is exact, and a row may count as open only
-       where it is open.
+       where it is open. track_room was replaced by the matching of DR-62.
      - tests/test_place_room.py: fa_tg's two ties refused, a dff_tg
        placement with 7 nets at 7 tracks accepted, the boundary and gate
        crowd cases of tests/test_room.py, 24 moved placements of fa_tg and
@@ -950,8 +950,82 @@ or run that covers it here.
        with a proof that none fits was found (signoff/pending,
        miss:tests:no_fit_proved)
 
-9. Changes found by the decks in the first part
-===============================================
+9. Review of the change for dense cells
+=======================================
+
+At commit 141759f no netlist of 22 to 40 devices with many nets crossing
+the middle of the cell routed. An exact model of routing on the router's
+grid proved the adder's chosen frame unroutable, and a count of the nodes
+at each x of the grid showed why. The room count was rewritten on the
+router's grid and placement now learns from the places where a frame is
+short. The rows below are those of that review, each with the test or run
+that covers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-62
+     - The room count gave one net more than one node: the nodes that a
+       net's own contact or pad closes were each counted, though the net
+       crosses on one. In the adder's unwidened frame, x = 3.910 um counted
+       9 nodes for 8 nets where a matching gives 7.
+     - frames with no routing were routed; the licon rule never fired
+     - src/skcellsynth/room.py matches the crossing nets at every x of the
+       grid to the nodes each may use: a net's own closed nodes serve it
+       once, R1, PAD and R2 together serve at most two nets, and a node
+       within spacing of two nets' shapes serves none. The frame count runs
+       on every compacted frame before the router, and the placer's model
+       holds the same matching at each boundary and gate side
+       (room.placement_room, place.Model.hold_room). compact.track_room is
+       gone.
+     - tests/test_room.py (x = 3.795 um, 8 nets for 5 nodes; x = 3.910 um,
+       9 by a plain count and 7 by the matching; a place at its count and
+       one net over); tests/test_place_room.py (the model's verdict against
+       room.check_placement on stored and moved placements);
+       tests/test_cuts.py (no frame reaches the router short of nodes).
+       The exact study's answer on the adder's frames is in the datasheet
+       (section 2.2)
+   * - DR-63
+     - A single licon on the VPWR contact at 3.915 um frees no node: XN's
+       and CINB's p contacts at 3.130 and 4.345 um confine VPWR's row P to
+       3.470 to 4.005 um, so its climb to the rail takes P2 at 3.795 um.
+     - the promised node is taken by VPWR itself
+     - A VPWR contact is kept to one licon (compact.Frame.single_licons)
+       only where its second licon closes P2 at a short place and row P
+       leaves it an exit to the rail at least 0.34 um from every such
+       place; the count charges P2 to VPWR elsewhere (room.vpwr_exits).
+     - tests/test_room.py (the single-licon contact at 3.915 um charged to
+       VPWR at 3.795 um, and not far from its window)
+   * - DR-64
+     - Widening opens li1 nodes where it moves pads and contacts apart,
+       so a placement short in its unwidened frame can fit when wider. The
+       adder's placement of commit 141759f was short at 9 places at 20
+       sites and at 7 at 44 sites.
+     - a placement that fits when wider is cut, and use case 1 may fail
+       for nothing
+     - The placer's model counts only the shapes that no widening moves
+       off a place (the most room any width gives). A frame short at a
+       place is widened beside it, with no router run, up to the lower
+       bound plus ROOM_CAP sites (4); a placement still short there, or
+       still contested on the widest frame tried, is cut at that place
+       (the columns on either side and the nets that cross there), and the
+       placer solves again at the same break count, up to CUTS cuts (4).
+       A core cell whose least-break placements are all cut fails.
+     - tests/test_cuts.py (a placement short unwidened and routed within
+       the cap; one short at its cap passed over with its places; the
+       model's cut against cut_forbids on moved placements; o211ai cut
+       once and routed; schmitt_buf at and past the cut limit; nand2 with
+       every least-break placement cut fails); skcell7t_fa_tg routed after
+       two cuts (datasheet, section 2.2)
+
+10. Changes found by the decks in the first part
+================================================
 
 The first cells were taken through sign-off's Magic and KLayout decks, which
 moved the template in the places listed below. Each change was made in the
@@ -1010,7 +1084,7 @@ template and the rule named, and no check was eased.
        and the build refuses any drawn vertex off the grid
        (tests/test_grid.py, tests/test_route.py).
 
-10. Found sound
+11. Found sound
 ===============
 
 The nwell spacings, the 0.43 um contacted pitch, the li1 rail with an mcon

@@ -24,7 +24,7 @@ TWICE = ["skcell7t_xor2_tg", "skcell7t_inv_x1", "skcell7t_tap"]
 REPORT_FIELDS = {"cell", "sites", "width_um", "breaks", "boundaries", "pads", "met1_nets", "cpu_s", "stages"}
 PLACEMENT_FIELDS = {"status", "statuses", "ties", "all_ties_found", "least_breaks", "least_breaks_any", "chosen",
                     "compacted", "routes_tried", "routed", "router_runs", "demand", "spread", "spread_chosen", "lower_bound_sites",
-                    "lower_bound_width_um"}
+                    "lower_bound_width_um", "cuts"}
 LOGIC_STAGES = ["read", "fold", "place", "compact and route", "draw", "write"]
 CLASSES = {"skcell7t_tap": "CORE WELLTAP", "skcell7t_fill_x1": "CORE SPACER", "skcell7t_fill_x2": "CORE SPACER",
            "skcell7t_xor2_tg": "CORE", "skcell7t_inv_x1": "CORE"}
@@ -341,7 +341,8 @@ def test_widening_that_never_moves_ends(monkeypatch):
     with pytest.raises(RouteError):
         build_module._compact_and_route(netlist, placement)
     assert len(routed) == 1
-    assert len(calls) == build_module.ATTEMPTS * build_module.WIDENINGS
+    assert len(calls) == build_module.ATTEMPTS * build_module.WIDENINGS + build_module.ROOM_WIDENINGS + \
+        build_module.LICON_STEPS
 
 
 # ----------------------------------------------------------------------------
@@ -429,7 +430,7 @@ def narrowest(monkeypatch, stubs, runs=None, spread=None):
     def fake_compact(name, placement, ports, straps=None, **_):
         return SimpleNamespace(width=placement.loose_width if straps == set() else placement.first_width)
 
-    def fake_route(netlist, placement, attempts, budget, failed=None, limit=None):
+    def fake_route(netlist, placement, attempts, budget, failed=None, limit=None, cap=None):
         # an unwidened frame routes at the first compaction or not at all
         assert budget.take()
         routed.append((placement.name, attempts))

@@ -10,12 +10,12 @@ import pytest
 from ortools.sat.python import cp_model
 
 from skcellsynth.cdl import read_cdl
-from skcellsynth.compact import check_room, track_room
+from skcellsynth.room import check_placement, placement_room
 from skcellsynth.fold import fold_netlist
 from skcellsynth.model import Column
 from skcellsynth.place import Model, PlaceError, flip_choices, make_placement, place_all, solver_for
 
-from test_room import boundary_crowd, chain, column, gate_crowd, lone_gate_crowd, placement
+from test_room import boundary_crowd, chain, column, gate_crowd, placement
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -57,11 +57,19 @@ def verdict(fingers, ports, drawn):
 
 
 def worst(drawn, ports):
-    return max(len(nets) - tracks for _, _, tracks, nets in track_room(drawn, ports))
+    return max(len(place.nets) - place.room for place in placement_room(drawn, ports))
+
+
+def lone_gate_crowd():
+    """Six gate nets cross column 6, a run of its own whose end contacts
+    (VGND and a, b and VPWR) close N, P and P2 beside its gate."""
+    gates = [f"G{i}" for i in range(6)]
+    lone = column("X", ("VGND", "a"), ("b", "VPWR"), 50)
+    return placement(chain(gates, 0) + [lone] + chain(gates, 100))
 
 
 # ----------------------------------------------------------------------------
-# The model's verdict against check_room, both ways
+# The model's verdict against check_placement, both ways
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["fa_tg_tie_1", "fa_tg_tie_2"])
@@ -69,17 +77,17 @@ def test_fa_tg_ties_refused(name):
     netlist, fingers = netlist_and_fingers("fa_tg")
     ports = netlist.signal_ports()
     drawn = rebuilt(fingers, PLACEMENTS[name])
-    kind, _, tracks, nets = check_room(drawn, ports)
-    assert (kind, tracks, len(nets)) == ("gate", 5, 6)
+    place = check_placement(drawn, ports)
+    assert (place.kind, len(place.nets), place.room) == ("left", 7, 6)
     assert not verdict(fingers, ports, drawn)
 
 
-def test_fa_tg_fitting_placement_of_the_same_breaks_accepted():
-    netlist, fingers = netlist_and_fingers("fa_tg")
+def test_a_placement_of_the_same_breaks_that_fits_accepted():
+    netlist, fingers = netlist_and_fingers("rnd_latch_fold")
     ports = netlist.signal_ports()
-    drawn = rebuilt(fingers, PLACEMENTS["fa_tg_fit"])
-    assert check_room(drawn, ports) is None
-    assert drawn.breaks == rebuilt(fingers, PLACEMENTS["fa_tg_tie_1"]).breaks == 6
+    drawn = rebuilt(fingers, PLACEMENTS["rnd_latch_fold_fit"])
+    assert check_placement(drawn, ports) is None
+    assert drawn.breaks == rebuilt(fingers, PLACEMENTS["rnd_latch_fold_over"]).breaks
     assert verdict(fingers, ports, drawn)
 
 
@@ -87,26 +95,26 @@ def test_dff_tg_at_its_room_accepted():
     netlist, fingers = netlist_and_fingers("dff_tg")
     ports = netlist.signal_ports()
     drawn = rebuilt(fingers, PLACEMENTS["dff_tg_at_room"])
-    assert any(len(nets) == tracks == 7 for _, _, tracks, nets in track_room(drawn, ports))
-    assert check_room(drawn, ports) is None
+    assert any(len(place.nets) == place.room == 7 for place in placement_room(drawn, ports))
+    assert check_placement(drawn, ports) is None
     assert verdict(fingers, ports, drawn)
 
 
 @pytest.mark.parametrize("crowd, fits", [
-    (boundary_crowd(), False),          # 8 nets for 7 tracks at a boundary
-    (boundary_crowd(7), True),          # 7 for 7, exactly at the room
-    (gate_crowd(), False),              # 9 for 8 at a gate inside a run
-    (lone_gate_crowd(), False),         # 6 for 5 at a run of one column
-], ids=["boundary_over", "boundary_at_room", "gate_over", "lone_gate_over"])
+    (boundary_crowd(7), False),         # 7 nets for 6 right of the gate before the VGND and VPWR contacts
+    (gate_crowd(8), True),              # 8 for 8 beside a gate inside a run, exactly at the room
+    (gate_crowd(9), False),             # 9 for 8 there
+    (lone_gate_crowd(), False),         # 6 for 5 beside a run of one column
+], ids=["boundary_over", "gate_at_room", "gate_over", "lone_gate_over"])
 def test_crowd_cases(crowd, fits):
-    assert (check_room(crowd, []) is None) == fits
+    assert (check_placement(crowd, []) is None) == fits
     assert verdict(fingers_of(crowd), [], crowd) == fits
 
 
 def test_group_gate_keeps_its_channel_rows_in_the_model():
     gates = [f"G{i}" for i in range(3)]
     drawn = placement(chain(gates + ["X", "X"] + gates))
-    assert check_room(drawn, []) is None
+    assert check_placement(drawn, []) is None
     assert verdict(fingers_of(drawn), [], drawn)
 
 
@@ -125,13 +133,13 @@ def moves(base, rng, count):
     return found
 
 
-@pytest.mark.parametrize("name, start", [("fa_tg", "fa_tg_fit"), ("dff_tg", "dff_tg_at_room")])
+@pytest.mark.parametrize("name, start", [("rnd_latch_fold", "rnd_latch_fold_over"), ("dff_tg", "dff_tg_at_room")])
 def test_moved_placements_agree(name, start):
     # placements a move or two from one that fits, some of which do not
     netlist, fingers = netlist_and_fingers(name)
     ports = netlist.signal_ports()
     drawn = moves(rebuilt(fingers, PLACEMENTS[start]), random.Random(7), 12)
-    truth = [check_room(each, ports) is None for each in drawn]
+    truth = [check_placement(each, ports) is None for each in drawn]
     assert True in truth and False in truth
     assert [verdict(fingers, ports, each) for each in drawn] == truth
 
@@ -170,7 +178,6 @@ def same(first, second):
 
 
 @pytest.mark.parametrize("name, over, fit, kind", [
-    ("fa_tg", "fa_tg_tie_1", "fa_tg_fit", "gate"),
     ("rnd_latch_fold", "rnd_latch_fold_over", "rnd_latch_fold_fit", "boundary"),
 ])
 @pytest.mark.parametrize("over_first", [True, False], ids=["over_first", "fit_first"])
@@ -179,7 +186,7 @@ def test_one_over_passed_by(name, over, fit, kind, over_first):
     ports = netlist.signal_ports()
     crowded, fitting = rebuilt(fingers, PLACEMENTS[over]), rebuilt(fingers, PLACEMENTS[fit])
     assert crowded.breaks == fitting.breaks
-    assert worst(crowded, ports) == 1 and check_room(crowded, ports)[0] == kind
+    assert worst(crowded, ports) == 1 and check_placement(crowded, ports).kind == kind
     assert worst(fitting, ports) <= 0
     candidates = [crowded, fitting] if over_first else [fitting, crowded]
     assert same(chosen(fingers, ports, candidates), fitting)
@@ -199,15 +206,15 @@ def test_no_fitting_placement_found_names_the_place_and_says_it_ran_out():
     ports = netlist.signal_ports()
     with pytest.raises(PlaceError, match=r"no placement fits the template's room: the search ran out of work "
                                          r"\(0\.01 deterministic seconds\) before finding one, so none fits is "
-                                         r"not proved; the placement of least excess has \d+ nets \(.*\) to cross "
-                                         r"the (gate of column \d+|boundary between columns \d+ and \d+), which has "
-                                         r"\d+ tracks") as error:
+                                         r"not proved; in the placement of least excess \d+ nets \(.*\) must cross "
+                                         r"the (left side of the gate of column \d+|right side of the gate of column "
+                                         r"\d+|boundary between columns \d+ and \d+), where the nodes serve \d+") \
+            as error:
         place_all(fingers, work_limit=(30.0, 0.5, 0.5), tie_limit=1, ports=ports, room_work=0.01)
-    kind, index, tracks, nets = error.value.worst
-    assert len(nets) > tracks
-    assert check_room(error.value.placement, ports) is not None
-    largest = max(len(crossing) - room for _, _, room, crossing in track_room(error.value.placement, ports))
-    assert len(nets) - tracks == largest
+    place = error.value.worst
+    assert place.short > 0
+    assert check_placement(error.value.placement, ports) is not None
+    assert len(place.nets) - place.room == worst(error.value.placement, ports)
 
 
 # ----------------------------------------------------------------------------
@@ -253,17 +260,17 @@ def crowds_side_by_side(first, second):
     return placement(renamed(first, "a_") + renamed(second, "b_"))
 
 
-@pytest.mark.parametrize("order", ["boundary_first", "gate_first"])
+@pytest.mark.parametrize("order", ["wide_first", "narrow_first"])
 def test_worst_place_is_the_larger_excess_in_either_order(order):
     from skcellsynth.place import worst_place
-    wide, narrow = boundary_crowd(9), lone_gate_crowd()      # 9 for 7 at a boundary, 6 for 5 at a gate
-    pair = (wide, narrow) if order == "boundary_first" else (narrow, wide)
-    kind, _, tracks, nets = worst_place(crowds_side_by_side(*pair), [])
-    assert (kind, tracks, len(nets)) == ("boundary", 7, 9)
+    wide, narrow = boundary_crowd(9), lone_gate_crowd()      # 8 for 5 left of a gate, 6 for 5
+    pair = (wide, narrow) if order == "wide_first" else (narrow, wide)
+    place = worst_place(crowds_side_by_side(*pair), [])
+    assert (place.kind, place.room, len(place.nets)) == ("left", 5, 8)
 
 
 def test_worst_place_on_equal_excess_is_the_first():
     from skcellsynth.place import worst_place
     drawn = crowds_side_by_side(boundary_crowd(8), boundary_crowd(8))
-    kind, index, tracks, nets = worst_place(drawn, [])
-    assert (kind, index, tracks, len(nets)) == ("boundary", 7, 7, 8)
+    place = worst_place(drawn, [])
+    assert (place.kind, place.index, place.room, len(place.nets)) == ("left", 7, 5, 7)

@@ -1,12 +1,24 @@
 # ----------------------------------------------------------------------------
-# test_room.py  Demand for horizontal tracks and the room for it
+# test_room.py  Room for crossing nets on the grid and in placement
 # ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
+from skcellsynth import room
 from skcellsynth import template as tp
-from skcellsynth.compact import check_room, crossing_nets, demand, track_room
+from skcellsynth.cdl import read_cdl
+from skcellsynth.compact import compact_with_straps
+from skcellsynth.fold import fold_netlist
 from skcellsynth.model import Column, Finger, Placement
+from skcellsynth.place import make_placement
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PLACEMENTS = json.loads((CASES / "room" / "placements.json").read_text())
 
 
 def column(gate, n_nets, p_nets, index=0):
@@ -18,53 +30,6 @@ def column(gate, n_nets, p_nets, index=0):
 def placement(columns):
     return Placement(columns, [(False, False)] * len(columns))
 
-
-def unique(gate, index):
-    """A column whose diffusion nets appear nowhere else."""
-    return column(gate, (f"a{index}", f"b{index}"), (f"c{index}", f"d{index}"), index)
-
-
-# ----------------------------------------------------------------------------
-# Demand
-# ----------------------------------------------------------------------------
-
-def test_crossing_by_hand():
-    # G spans columns 0 to 2; Y sits at the shared junction of columns 1
-    # and 2 and in column 0, so it crosses boundary 0 only
-    columns = [column("G", ("Y", "VGND"), None), column("H", ("VGND", "Y"), None, 1),
-               column("G", ("Y", "Z"), None, 2)]
-    crossing = crossing_nets(placement(columns))
-    assert crossing == [{"G", "Y"}, {"G"}]
-
-
-def test_pad_group_joins_across_its_boundary():
-    columns = [unique("G", 0), unique("G", 1), unique("H", 2), unique("G", 3)]
-    crossing = crossing_nets(placement(columns))
-    assert "G" not in crossing[0]
-    assert "G" in crossing[1] and "G" in crossing[2]
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_demand_is_the_largest_in_either_order(reverse):
-    # boundary demands 1, 2, 3, 1, 0, or mirrored 0, 1, 3, 2, 1
-    columns = [unique("A", 0), unique("B", 1), unique("C", 2), unique("B", 3), unique("C", 4), unique("A", 5),
-               unique("E", 6)]
-    expected = [1, 2, 3, 2, 1, 0]
-    if reverse:
-        columns, expected = columns[::-1], expected[::-1]
-    counts = [len(nets) for nets in crossing_nets(placement(columns))]
-    assert counts == expected
-    assert demand(placement(columns)) == 3
-
-
-def test_rails_never_cross():
-    columns = [column("A", ("VGND", "x"), ("VPWR", "y")), unique("B", 1), column("C", ("VGND", "z"), ("VPWR", "w"), 2)]
-    assert all(not ({"VGND", "VPWR"} & nets) for nets in crossing_nets(placement(columns)))
-
-
-# ----------------------------------------------------------------------------
-# Room
-# ----------------------------------------------------------------------------
 
 def chain(gates, first=0, n_ends=None, p_ends=None):
     """Columns on one diffusion run per row whose inner junction nets join
@@ -82,81 +47,200 @@ def chain(gates, first=0, n_ends=None, p_ends=None):
 
 def boundary_crowd(count=8):
     """count gate nets cross the middle boundary, where a shared VGND and
-    a shared VPWR contact close the n, p and upper p rows: five met1
-    tracks and two channel rows, seven in all."""
+    a shared VPWR contact close N, P and P2, leaving the five met1 tracks
+    and the two channel rows."""
     gates = [f"G{i}" for i in range(count)]
     left = chain(gates, 0, n_ends=("e0", "VGND"), p_ends=("f0", "VPWR"))
     right = chain(gates, 100, n_ends=("VGND", "e1"), p_ends=("VPWR", "f1"))
     return placement(left + right)
 
 
-def gate_crowd():
-    """Nine gate nets cross the gate of column 9 inside one run: the gate
-    has the five met1 tracks and the n, p and upper p rows, eight in all,
-    and the boundaries beside it have ten."""
-    gates = [f"G{i}" for i in range(9)]
+def gate_crowd(count=9):
+    """count gate nets cross the lone gate X inside one run, whose
+    junctions are not contacted: its sides have the five met1 tracks and
+    N, P and P2, eight in all, since its pad holds the channel rows."""
+    gates = [f"G{i}" for i in range(count)]
     return placement(chain(gates + ["X"] + gates))
 
 
-def lone_gate_crowd():
-    """Six gate nets cross column 6, a run of its own whose end contacts
-    (VGND and a, b and VPWR) close the n, p and upper p rows there: five
-    tracks."""
+def places_of(drawn, ports=()):
+    return {(place.kind, place.index): place for place in room.placement_room(drawn, list(ports))}
+
+
+# ----------------------------------------------------------------------------
+# The matching
+# ----------------------------------------------------------------------------
+
+OPEN = {node: None for node in room.LI_CROSSING + room.MET1_TRACKS}
+
+
+def owners(**closed):
+    found = dict(OPEN)
+    found.update(closed)
+    return found
+
+
+def test_own_nodes_serve_their_net_once():
+    # A owns N, P and P2: a plain count gives it three nodes, the matching one
+    found = owners(N="A", P="A", P2="A", R1=room.CLOSED, PAD=room.CLOSED, R2=room.CLOSED)
+    assert room.match(["A", "B"], found) == (6, 8)
+
+
+def test_channel_rows_serve_two_nets():
+    assert room.match(["A"], owners())[0] == 5 + 3 + 2
+    assert room.match(["A"], owners(PAD="B"))[0] == 5 + 3 + 2          # R1 and R2 clear each other
+    assert room.match(["A"], owners(R1="B", R2="B"))[0] == 5 + 3 + 1   # PAD alone serves one
+    assert room.match(["A"], owners(R1="B", PAD="B", R2="B"))[0] == 5 + 3
+
+
+def test_a_node_closed_by_two_nets_serves_neither():
+    found = owners(N=room.CLOSED)
+    assert room.match(["A"], found)[0] == room.match(["A"], owners(N="B"))[0] == 5 + 2 + 2
+
+
+def test_closed_by_a_net_that_does_not_cross_serves_none():
+    assert room.match(["A"], owners(N="VGND"))[0] == 5 + 2 + 2
+    assert room.match(["A"], owners(N="A"))[0] == 5 + 2 + 2 + 1
+
+
+@pytest.mark.parametrize("count, short", [(9, 0), (10, 1)], ids=["at_its_count", "one_over"])
+def test_place_at_its_count_and_one_over(count, short):
+    # N is VGND's; the five tracks, P, P2 and the two channel rows are open
+    found = owners(N="VGND")
+    nets = [f"G{i}" for i in range(count)]
+    place = room.Place("x", 0, 0, nets, found, *room.match(nets, found))
+    assert place.room == 9 and place.short == short
+
+
+# ----------------------------------------------------------------------------
+# On a placement
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, short", [(7, False), (8, True)], ids=["at_its_room", "one_over"])
+def test_boundary_crowd(count, short):
+    place = places_of(boundary_crowd(count))["boundary", count - 1]
+    assert place.owners["N"] == "VGND" and place.owners["P"] == place.owners["P2"] == "VPWR"
+    assert place.room == 7 and len(place.nets) == count and bool(place.short) == short
+
+
+@pytest.mark.parametrize("count, short", [(8, False), (9, True)], ids=["at_its_room", "one_over"])
+def test_gate_crowd(count, short):
+    found = places_of(gate_crowd(count))
+    for kind in ("left", "right"):
+        place = found[kind, count]
+        assert place.room == 8 and len(place.nets) == count and bool(place.short) == short
+    assert (room.check_placement(gate_crowd(count), []) is not None) == short
+
+
+def test_end_contacts_close_their_rows_beside_the_gate():
+    # a run of one column, X, whose end contacts are VGND and a, b and VPWR
     gates = [f"G{i}" for i in range(6)]
     lone = column("X", ("VGND", "a"), ("b", "VPWR"), 50)
-    return placement(chain(gates, 0) + [lone] + chain(gates, 100))
+    found = places_of(placement(chain(gates, 0) + [lone] + chain(gates, 100)))
+    for kind in ("left", "right"):
+        place = found[kind, 6]
+        assert place.owners["N"] == place.owners["P"] == room.CLOSED and place.owners["P2"] == "VPWR"
+        assert place.room == 5 and len(place.nets) == 6
 
 
-def test_boundary_room_by_hand():
-    room = {(kind, index): (tracks, nets) for kind, index, tracks, nets in track_room(boundary_crowd(), [])}
-    tracks, nets = room["boundary", 7]
-    assert tracks == 7 and len(nets) == 8
-    tracks, nets = room["boundary", 6]
-    assert tracks == 10 and len(nets) == 7
-    tracks, nets = room["gate", 7]
-    assert tracks == 8 and len(nets) == 7
-
-
-def test_boundary_over_its_room_is_named():
-    kind, index, tracks, nets = check_room(boundary_crowd(), [])
-    assert (kind, index, tracks, len(nets)) == ("boundary", 7, 7, 8)
-
-
-def test_room_one_short_of_the_limit_passes():
-    assert check_room(boundary_crowd(7), []) is None
-
-
-def test_gate_over_its_room_is_named():
-    room = {(kind, index): (tracks, nets) for kind, index, tracks, nets in track_room(gate_crowd(), [])}
-    assert room["boundary", 8][0] == 10 and len(room["boundary", 8][1]) == 9
-    assert check_room(gate_crowd(), []) == ("gate", 9, 8, set(f"G{i}" for i in range(9)))
-
-
-def test_end_contacts_close_the_rows_at_their_gate():
-    room = {(kind, index): (tracks, nets) for kind, index, tracks, nets in track_room(lone_gate_crowd(), [])}
-    assert room["gate", 6] == (5, set(f"G{i}" for i in range(6)))
-    assert check_room(lone_gate_crowd(), [])[:3] == ("gate", 6, 5)
-
-
-def test_group_gate_keeps_the_channel_rows():
-    # the two X columns share one pad; the room at each of their gates
-    # counts the channel rows, since the pad may lie at the other gate
+def test_a_group_pad_lies_by_its_first_gate():
     gates = [f"G{i}" for i in range(3)]
-    columns = chain(gates + ["X", "X"] + gates)
-    room = {(kind, index): tracks for kind, index, tracks, _ in track_room(placement(columns), [])}
-    assert room["gate", 3] == room["gate", 4] == 10
-    assert room["gate", 2] == 8
+    found = places_of(placement(chain(gates + ["X", "X"] + gates)))
+    assert found["left", 3].owners["R1"] == found["right", 3].owners["R1"] == "X"
+    assert found["boundary", 3].owners["R1"] == "X"
+    assert found["left", 4].owners["R1"] is None and found["right", 4].owners["R1"] is None
 
 
-def test_passed_over_without_a_router_run():
-    from types import SimpleNamespace
+def test_rails_never_cross():
+    columns = [column("A", ("VGND", "x"), ("VPWR", "y")), column("B", ("u", "v"), ("s", "t"), 1),
+               column("C", ("VGND", "z"), ("VPWR", "w"), 2)]
+    assert all(not ({"VGND", "VPWR"} & set(place.nets)) for place in room.placement_room(placement(columns), []))
 
-    from skcellsynth import build as build_module
-    from skcellsynth.route import RouteError
 
-    netlist = SimpleNamespace(name="crowd", signal_ports=lambda: [])
-    budget = build_module.Budget(3)
-    with pytest.raises(RouteError, match="9 nets .* must cross the gate of column 9, which has 8 tracks") as error:
-        build_module._compact_and_route(netlist, gate_crowd(), budget=budget)
-    assert error.value.passed_over
-    assert budget.used == 0
+# ----------------------------------------------------------------------------
+# On the frame of skcell7t_fa_tg chosen at commit 141759f
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def adder():
+    netlist = read_cdl(CASES / "skcell7t_fa_tg.cdl")
+    by_label = {finger.label: finger for finger in fold_netlist(netlist)}
+    columns, flips = [], []
+    for n_label, p_label, n_flip, p_flip in PLACEMENTS["skcell7t_fa_tg_141759f"]:
+        n_finger, p_finger = by_label.get(n_label), by_label.get(p_label)
+        columns.append(Column((n_finger or p_finger).gate, n_finger, p_finger))
+        flips.append((n_flip, p_flip))
+    drawn = make_placement(columns, flips)
+    ports = netlist.signal_ports()
+    frame = compact_with_straps(netlist.name, drawn, ports)
+    return SimpleNamespace(placement=drawn, ports=ports, frame=frame,
+                           places={place.x: place for place in room.frame_room(frame)})
+
+
+EIGHT = ["A", "AN", "CIN", "CINB", "KN", "SN", "X", "XN"]
+
+
+def test_adder_frame_is_its_lower_bound(adder):
+    assert adder.frame.width == 20 * tp.SITE_WIDTH
+
+
+def test_adder_eight_nets_for_five_nodes(adder):
+    # the KN and CINB n contacts close N, the VPWR p contact with its second
+    # licon P and P2, and the X and CIN pads the channel rows
+    place = adder.places[3795]
+    assert place.nets == EIGHT
+    assert place.owners["N"] == place.owners["R1"] == place.owners["PAD"] == place.owners["R2"] == room.CLOSED
+    assert place.owners["P"] == place.owners["P2"] == "VPWR"
+    assert place.room == 5 and place.short == 3
+
+
+def test_adder_nine_by_a_plain_count_seven_by_the_matching(adder):
+    place = adder.places[3910]
+    assert place.nets == EIGHT
+    assert place.owners["N"] == "CINB" and place.owners["R1"] == "CIN"
+    assert place.plain == 9 and place.room == 7 and place.short == 1
+
+
+def test_adder_places_in_the_placement_model(adder):
+    # both xs lie right of the gate of column 5 (X at 3.70 um); the model
+    # counts there what no widening moves off: CINB's and KN's contacts
+    # 0.215 um either side of the gate close N, VPWR's P and P2, X's own
+    # pad the channel rows. The CIN pad that also closes them at 3.795 um
+    # in the unwidened frame is what widening can move
+    assert room.model_place(adder.frame, 3795) == room.model_place(adder.frame, 3910) == ("right", 5)
+    place = places_of(adder.placement, adder.ports)["right", 5]
+    assert place.nets == EIGHT
+    assert place.owners["N"] == room.CLOSED and place.owners["R1"] == "X"
+    assert place.plain == 8 and place.room == 6 and place.short == 2
+
+
+def test_adder_single_licon_charged_to_vpwr(adder):
+    # with one licon, the VPWR contact at 3.915 um frees P2 by its shape,
+    # but XN's and CINB's p contacts at 3.130 and 4.345 um hold its row P
+    # to 3.470 to 4.005 um, so its climb to the rail takes P2 at 3.795 um
+    frame = adder.frame
+    frame.single_licons = {3915}
+    try:
+        places = {place.x: place for place in room.frame_room(frame)}
+        assert places[3795].owners["P2"] == "VPWR" and places[3795].room == 5
+        # far from the window the climb leaves P2 alone
+        assert places[2990].owners["P2"] != "VPWR"
+    finally:
+        frame.single_licons = set()
+
+
+def test_adder_is_short_where_the_frame_is(adder):
+    short = room.short_places(list(adder.places.values()))
+    assert len(short) == 9
+    assert short[0].x == 3795 and short[0].short == 3
+    assert room.check_placement(adder.placement, adder.ports) is not None
+
+
+# ----------------------------------------------------------------------------
+# Garbled input
+# ----------------------------------------------------------------------------
+
+def test_a_frame_without_columns_is_refused():
+    frame = SimpleNamespace(width=0, gates=[], contacts=[], pads=[], single_licons=set())
+    with pytest.raises((ValueError, IndexError, AttributeError)):
+        room.frame_room(frame)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import template as tp
 from .cdl import cell_name, read_cdl
-from .compact import CompactionError, check_room, compact, compact_with_straps, strap_candidates
+from .compact import CompactionError, compact, compact_with_straps, strap_candidates
 from .draw import GridError, check_grid, check_licons, fill_cell, logic_cell, tap_cell, write_gds
 from .files import make_folders, remove_folders, remove_views, staging, sweep_staging, write_text
 from .fold import FoldError, fold_netlist
@@ -18,14 +18,19 @@ from .interrupt import Interrupted
 from .lef import write_lef
 from .model import NetlistError, shown
 from .place import (NAMES, OTHER_EXCESS_WORK, OTHER_ROOM_WORK, OTHER_TIE_WORK, OTHER_TIES, OTHER_WORK, PlaceError,
-                    place_all, place_name, place_spread)
+                    place_all, place_spread)
 from .place import track_demand as demand
+from .room import frame_room, model_place, placement_room, short_places, single_licons
 from .route import RouteError, UnjoinedError, route
 
 ATTEMPTS   = 6       # frames routed for one placement
 WIDENING   = 115     # nm of a gap's first widening, doubled each time
 WIDENINGS  = 4       # compactions for each frame routed, at most
+ROOM_WIDENINGS = 6   # compactions that widen a frame short of nodes, at most
+LICON_STEPS = 2      # compactions counted again after second licons are dropped
 ROUTE_RUNS = 36      # router runs for one cell over all its tied placements
+ROOM_CAP   = 4       # sites over the lower bound that a frame short of nodes may grow to
+CUTS       = 4       # placements cut at their most contested place and placed again
 OTHER_RUNS = 16      # the same for a cell that need not be core
 SPREAD_DEMAND = 6    # least tie demand at which spread placements are routed first
 
@@ -88,21 +93,34 @@ def _draw(netlist, core, stages):
         fingers = fold_netlist(netlist)
         stages.done("fold")
         ports = netlist.signal_ports()
-        if core:
-            placed = place_all(fingers, ports=ports)
-        else:
-            placed = place_all(fingers, work_limit=OTHER_WORK, tie_limit=OTHER_TIES, tie_work=OTHER_TIE_WORK,
-                               ports=ports, room_work=OTHER_ROOM_WORK, excess_work=OTHER_EXCESS_WORK)
-        # the proof rule: a core cell's least break count among the
-        # placements that fit the room is proved; cut boundaries and pads
-        # break ties, and their status goes in the report
-        if core and placed.statuses[0] != "OPTIMAL":
-            raise PlaceError(f"{netlist.name}: the least {NAMES[0]} among the placements that fit the room of "
-                             f"this core cell was not proved within the work limit")
-        stages.done("place")
-        # a cell that need not be core may trade breaks for track demand
-        spread = None if core else (lambda: place_spread(fingers, placed.cost[0]).placements)
-        frame, routed, placement, choice = _narrowest(netlist, placed, spread, ROUTE_RUNS if core else OTHER_RUNS)
+        budget = Budget(ROUTE_RUNS if core else OTHER_RUNS)
+        cuts, least = [], None
+        while True:
+            try:
+                placed = _placed(netlist, fingers, ports, core, cuts, least)
+            except PlaceError as error:
+                if not cuts:
+                    raise
+                raise PlaceError(f"{netlist.name}: no placement of {least} {NAMES[0]} is left that fits and is not "
+                                 f"cut ({error}); the cuts: {_cut_names(cuts)}; the last cut because "
+                                 f"{cuts[-1]['reason']}") from None
+            if least is None:
+                stages.done("place")
+            # a cell that need not be core may trade breaks for track demand
+            spread = None if core or cuts else (lambda: place_spread(fingers, placed.cost[0]).placements)
+            try:
+                frame, routed, placement, choice = _narrowest(netlist, placed, spread, budget)
+            except (RouteError, CompactionError) as error:
+                found = getattr(error, "cuts", [])
+                if not found or len(cuts) == CUTS or budget.left == 0:
+                    if cuts:
+                        error.args = (f"{error}; after {len(cuts)} cuts ({_cut_names(cuts)})",)
+                    raise
+                cuts.append(_cut(*found[0], ports))
+                least = placed.cost[0]
+                continue
+            break
+        choice["cuts"] = [_cut_name(cut) for cut in cuts]
         stages.done("compact and route")
         drawing = logic_cell(frame, routed, netlist.directions)
         stages.done("draw")
@@ -133,7 +151,59 @@ class Budget:
         return True
 
 
-def _narrowest(netlist, placed, spread=None, runs=None):
+def _placed(netlist, fingers, ports, core, cuts, least):
+    """The placements of least cost with the cuts held, the break count
+    held at least where cuts were made: a cell's break count never rises
+    above the least that its first search found. The proof rule: a core
+    cell's least break count among the placements that fit the room is
+    proved; cut boundaries and pads break ties, and their status goes in
+    the report."""
+    if core:
+        placed = place_all(fingers, ports=ports, cuts=cuts, breaks=least)
+    else:
+        placed = place_all(fingers, work_limit=OTHER_WORK, tie_limit=OTHER_TIES, tie_work=OTHER_TIE_WORK,
+                           ports=ports, room_work=OTHER_ROOM_WORK, excess_work=OTHER_EXCESS_WORK,
+                           cuts=cuts, breaks=least)
+    if core and placed.statuses[0] != "OPTIMAL":
+        raise PlaceError(f"{netlist.name}: the least {NAMES[0]} among the placements that fit the room of "
+                         f"this core cell was not proved within the work limit")
+    return placed
+
+
+def _cut(placement, error, ports):
+    """The cut that forbids a placement's arrangement at its most contested
+    place: the columns on either side of it, each as its gate and the nets
+    of its two diffusions, and the nets that cross there. offset is the
+    place's quarter-column position from the first of those columns."""
+    kind, index = error.cut_place
+    count = len(placement.columns)
+    if kind == "boundary":
+        first, offset = index, 4
+        window = [index, index + 1]
+    elif kind == "right":
+        first, offset = index, 3
+        window = [index, index + 1] if index + 1 < count else [index]
+    else:
+        first, offset = (index - 1, 5) if index > 0 else (index, 1)
+        window = [first, index] if index > 0 else [index]
+    place = next(place for place in placement_room(placement, ports)
+                 if (place.kind, place.index) == (kind, index))
+    columns = [(placement.columns[column].gate, placement.row_nets(column, "n"), placement.row_nets(column, "p"))
+               for column in window]
+    return {"kind": kind, "index": index, "columns": columns, "offset": offset, "nets": place.nets,
+            "reason": str(error)}
+
+
+def _cut_name(cut):
+    gates = " and ".join(gate for gate, _, _ in cut["columns"])
+    return f"columns of {gates} with {', '.join(cut['nets'])} crossing"
+
+
+def _cut_names(cuts):
+    return "; ".join(_cut_name(cut) for cut in cuts)
+
+
+def _narrowest(netlist, placed, spread=None, budget=None):
     """The narrowest routed cell over the tied placements. They are routed
     in order of their track demand, then of their first compaction, each
     first in its unwidened frame. A tie that compacts no narrower than the
@@ -167,8 +237,9 @@ def _narrowest(netlist, placed, spread=None, runs=None):
             entries.append((demand(placement), width, number))
         return sorted(entries)
 
-    budget = Budget(ROUTE_RUNS if runs is None else runs)
+    budget = budget or Budget(ROUTE_RUNS)
     best, tried, failed = None, set(), []
+    cuttable = {}
     routed = 0
 
     def route_each(entries, attempts):
@@ -182,15 +253,19 @@ def _narrowest(netlist, placed, spread=None, runs=None):
             try:
                 frame, wires = _compact_and_route(netlist, candidates[number], attempts, budget,
                                                   before[0] if before else None,
-                                                  None if best is None else best[0].width)
+                                                  None if best is None else best[0].width,
+                                                  None if lower is None else lower + ROOM_CAP * tp.SITE_WIDTH)
             except UnjoinedError:
                 raise
             except (RouteError, CompactionError) as error:
                 # a frame whose straps cannot come back is a failed tie too
                 errors.append(error)
+                if getattr(error, "cut_place", None) is not None:
+                    cuttable[number] = error
                 if attempts == 1 and not getattr(error, "passed_over", True):
                     failed.append((demand(candidates[number]), width, number, error))
                 continue
+            cuttable.pop(number, None)
             routed += 1
             if best is None or frame.width < best[0].width:
                 best = (frame, wires, candidates[number], number)
@@ -209,7 +284,11 @@ def _narrowest(netlist, placed, spread=None, runs=None):
         route_each(compacted(extra, bound=False), 1)
     route_each(sorted(failed, key=lambda entry: entry[:3]), ATTEMPTS)
     if best is None:
-        raise errors[-1]
+        error = errors[-1]
+        # the placement to cut: the first tie that was short at its cap or
+        # still contested on the widest frame tried
+        error.cuts = [(candidates[number], cuttable[number]) for number in sorted(cuttable)]
+        raise error
     frame, wires, placement, number = best
     choice = {"chosen": number, "compacted": len(candidates), "routes_tried": len(tried), "routed": routed,
               "router_runs": budget.used, "demand": demand(placement), "spread": spread_count,
@@ -218,43 +297,56 @@ def _narrowest(netlist, placed, spread=None, runs=None):
     return frame, wires, placement, choice
 
 
-def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, failed=None, limit=None):
-    """A placement with more nets to cross a boundary or a gate than there
-    are tracks is passed over without a router run. A frame that fails
-    gets back the straps dropped next to the places where the router ran
-    out of room, or else is widened there, up to a fixed number of frames
-    or until the cell's router runs are spent. Widening stops at a frame
-    as wide as limit, the width already routed with another placement. The
-    router is deterministic, so a frame equal to the one that just failed
-    is not routed again, nor the unwidened frame when failed holds its
-    error. Such a frame does not count as one of the attempts."""
+def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, failed=None, limit=None, cap=None):
+    """Every compacted frame is counted first (room.frame_room). A frame
+    with a place short of nodes is widened beside its short places, with no
+    router run, until none is short; at cap (a width in nm) the placement
+    is passed over, and the error names the places and the place for a
+    cut. A frame that fails to route gets back the straps dropped next to
+    the places where the router ran out of room, or else is widened there,
+    up to a fixed number of frames or until the cell's router runs are
+    spent. Widening stops at a frame as wide as limit, the width already
+    routed with another placement. The router is deterministic, so a frame
+    equal to the one that just failed is not routed again, nor the frame
+    that failed holds. Such a frame does not count as one of the
+    attempts."""
     ports = netlist.signal_ports()
-    crowded = check_room(placement, ports)
-    if crowded is not None:
-        kind, index, tracks, nets = crowded
-        where = ("boundary", index) if kind == "boundary" else None
-        error = RouteError(f"{netlist.name}: {len(nets)} nets ({', '.join(sorted(nets))}) must cross "
-                           f"{place_name(kind, index)}, "
-                           f"which has {tracks} tracks", nets=nets, where=where)
-        error.passed_over = True
-        raise error
-    extra, keep, returned, widenings = {}, set(), set(), 0
-    last_error, last_shape = failed, None
+    extra, keep, returned, widenings, room_widenings = {}, set(), set(), 0, 0
+    singles, refused = set(), set()
+    last_error = failed
+    last_shape = getattr(failed, "shape", None)
     routed = 0 if failed is None else 1
-    for step in range(attempts * WIDENINGS):
+    for step in range(attempts * WIDENINGS + ROOM_WIDENINGS + LICON_STEPS):
         if routed == attempts:
             break
         try:
             frame = compact_with_straps(netlist.name, placement, ports, extra_space=extra, keep=keep)
         except CompactionError:
-            # the straps brought back cannot all fit: widen instead
+            # the straps brought back cannot all fit: widen instead, and
+            # never ask for them again
             keep -= returned
+            refused |= returned
             frame = compact_with_straps(netlist.name, placement, ports, extra_space=extra, keep=keep)
-        shape = (frame.width, frame.gates, [c.x for c in frame.contacts], [p.x for p in frame.pads])
-        if step == 0 and failed is not None:
-            last_shape = shape
+        frame.single_licons = {contact.x for contact in frame.contacts if contact.key in singles}
+        shape = (frame.width, frame.gates, [c.x for c in frame.contacts], [p.x for p in frame.pads],
+                 sorted(frame.single_licons))
         if limit is not None and frame.width >= limit:
             break
+
+        # short of nodes: a second licon dropped where that frees the node,
+        # else widened there, never routed
+        short = short_places(frame_room(frame))
+        if short and single_licons(frame, short) - singles:
+            singles |= single_licons(frame, short)
+            continue
+        if short:
+            if (cap is not None and frame.width >= cap) or room_widenings == ROOM_WIDENINGS:
+                raise _short_error(netlist, frame, short, last_error)
+            room_widenings += 1
+            for index in _beside(frame, [place.x for place in short]):
+                extra[index] = extra.get(index, 0) + WIDENING * 2 ** (room_widenings - 1)
+            continue
+
         if shape != last_shape:
             if budget is not None and not budget.take():
                 break
@@ -264,11 +356,15 @@ def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, faile
             except UnjoinedError:
                 raise
             except RouteError as error:
+                error.shape = shape
+                error.width = frame.width
+                places = [_router_place(frame, where) for where, _ in error.places]
+                error.cut_place = places[0] if places else None
                 last_error, last_shape = error, shape
         # straps dropped next to the failure come back first, then the gap
         # there grows
         boundaries = _boundaries_to_widen(frame, last_error)
-        returned = {key for key in strap_candidates(placement, ports) - frame.straps - keep
+        returned = {key for key in strap_candidates(placement, ports) - frame.straps - keep - refused
                     if any(column in (index, index + 1) for index in boundaries for column in key[1:])}
         if returned:
             keep |= returned
@@ -280,6 +376,41 @@ def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, faile
     if last_error is None:
         raise RouteError(f"{netlist.name}: no router run left for this cell")
     raise last_error
+
+
+def _short_error(netlist, frame, short, routed_error):
+    """The error of a placement whose frame is still short of nodes at its
+    cap: the worst place named, the number of short places, and the place
+    of placement_room that a cut forbids."""
+    worst = short[0]
+    kind, index = model_place(frame, worst.x)
+    error = RouteError(f"{netlist.name}: at {frame.width // tp.SITE_WIDTH} sites, the most this placement may "
+                       f"take, {len(short)} places are short of nodes; at the worst, {worst.describe()}",
+                       nets=worst.nets, where=("boundary", index) if kind == "boundary" else None)
+    error.passed_over = True
+    error.short = short
+    error.cut_place = (kind, index)
+    error.width = frame.width
+    return error
+
+
+def _beside(frame, xs):
+    """The column boundaries on either side of each x."""
+    found = set()
+    last = len(frame.gates) - 2
+    for x in xs:
+        right = next((index for index, gate in enumerate(frame.gates) if gate >= x), len(frame.gates))
+        found.update(index for index in (right - 1, right) if 0 <= index <= last)
+    return sorted(found)
+
+
+def _router_place(frame, where):
+    """A place where the router left contested elements, as a place of
+    placement_room."""
+    kind, key = where
+    if kind == "boundary":
+        return ("boundary", key)
+    return model_place(frame, key)
 
 
 def _boundaries_to_widen(frame, error):

@@ -56,6 +56,7 @@ class Frame:
     straps: set = field(default_factory=set)
     tight_width: int = 0
     critical_straps: list = field(default_factory=list)
+    single_licons: set = field(default_factory=set)   # x of VPWR p contacts kept to one licon
 
 
 class CompactionError(Exception):
@@ -343,116 +344,6 @@ def compact_with_straps(name, placement, ports, extra_space=None, keep=frozenset
 def _strap_order(key):
     row, left, right = key
     return row, -1 if left is None else left, -1 if right is None else right
-
-
-# ----------------------------------------------------------------------------
-# Demand for horizontal tracks
-# ----------------------------------------------------------------------------
-
-def _spans(placement):
-    """Positions of each net's terminals on a half-column scale: the gate
-    of column c at 2c + 1, the junction after it at 2c + 2. A pad group is
-    one interval, since its poly joins its columns."""
-    spans = {}
-    for index in range(len(placement.columns)):
-        for row in ("n", "p"):
-            nets = placement.row_nets(index, row)
-            if nets:
-                spans.setdefault(nets[0], []).append((2 * index, 2 * index))
-                spans.setdefault(nets[1], []).append((2 * index + 2, 2 * index + 2))
-    for group in pad_groups(placement):
-        gate = placement.columns[group[0]].gate
-        spans.setdefault(gate, []).append((2 * group[0] + 1, 2 * group[-1] + 1))
-    return spans
-
-
-def crossing_at(spans, position):
-    """Nets other than the rails with terminals on both sides of the
-    position and none at it."""
-    nets = set()
-    for net, intervals in spans.items():
-        if net in RAIL_NETS:
-            continue
-        left = any(high < position for _, high in intervals)
-        right = any(low > position for low, _ in intervals)
-        at = any(low <= position <= high for low, high in intervals)
-        if left and right and not at:
-            nets.add(net)
-    return nets
-
-
-def crossing_nets(placement):
-    """For each column boundary, the nets that must cross it. A net at the
-    boundary (its diffusion junction there, or the poly of one pad group
-    across it) is joined there and needs no track."""
-    spans = _spans(placement)
-    return [crossing_at(spans, 2 * boundary + 2) for boundary in range(len(placement.columns) - 1)]
-
-
-def demand(placement):
-    """The largest number of nets that must cross one column boundary."""
-    return max((len(nets) for nets in crossing_nets(placement)), default=0)
-
-
-MET1_TRACKS = 5
-
-
-def track_room(placement, ports):
-    """Horizontal tracks at every column boundary and every gate that no
-    widening of the frame can add to, as (kind, index, tracks, nets that
-    must cross). Every place has the five met1 tracks. A boundary also has
-    the two channel rows, which widening can clear of pads. The n and p
-    rows are closed by a contact of another net where it cannot move off
-    the place: at a boundary, any contact there; at a gate, the contact at
-    the end of a run that the gate starts or ends, which always sits
-    0.215 um from it, and the channel rows belong to the gate's pad unless
-    the pad serves a group of gates. The row above the p contacts is closed
-    the same way by a VPWR contact, whose li1 climbs to the rail. A row
-    closed only by one crossing net counts for it."""
-    spans = _spans(placement)
-    at_boundary, beside_gate = {}, {}
-    for row, left, right, net, contacted in junctions(placement, ports):
-        if not contacted:
-            continue
-        position = 2 * left + 2 if left is not None else 2 * right
-        at_boundary.setdefault(position, []).append((row, net))
-        # the contact at either end of a run sits 0.215 um from its gate
-        if left is None:
-            beside_gate.setdefault(right, []).append((row, net))
-        elif right is None:
-            beside_gate.setdefault(left, []).append((row, net))
-
-    def rows_open(closing, crossing):
-        tracks = 0
-        for row in ("n", "p", "upper"):
-            nets = {net for contact_row, net in closing
-                    if contact_row == row or (row == "upper" and contact_row == "p" and net == "VPWR")}
-            if not nets or (len(nets) == 1 and nets <= crossing):
-                tracks += 1
-        return tracks
-
-    room = []
-    for boundary in range(len(placement.columns) - 1):
-        position = 2 * boundary + 2
-        crossing = crossing_at(spans, position)
-        tracks = MET1_TRACKS + 2 + rows_open(at_boundary.get(position, []), crossing)
-        room.append(("boundary", boundary, tracks, crossing))
-    grouped = {index for group in pad_groups(placement) if len(group) > 1 for index in group}
-    for index, column in enumerate(placement.columns):
-        crossing = crossing_at(spans, 2 * index + 1) - {column.gate}
-        # the pad of a group may lie at another of its gates
-        tracks = MET1_TRACKS + 2 * (index in grouped) + rows_open(beside_gate.get(index, []), crossing)
-        room.append(("gate", index, tracks, crossing))
-    return room
-
-
-def check_room(placement, ports):
-    """The first boundary or gate where more nets must cross than there
-    are tracks, as (kind, index, tracks, nets), or None."""
-    for kind, index, tracks, nets in track_room(placement, ports):
-        if len(nets) > tracks:
-            return kind, index, tracks, nets
-    return None
 
 
 # ----------------------------------------------------------------------------

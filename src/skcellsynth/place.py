@@ -10,7 +10,7 @@ import networkx as nx
 from ortools.sat.python import cp_model, cp_model_helper
 
 from . import model
-from .compact import MET1_TRACKS, check_room, track_room
+from .room import CHANNEL_NETS, MET1_TRACKS, check_placement, placement_room
 from .interrupt import solving
 
 ROWS           = ("n", "p")
@@ -28,7 +28,7 @@ EXCESS_WORK    = 10.0
 
 # a cell that need not be core is placed with less work, and no proof
 OTHER_WORK     = (5.0, 1.0, 1.0)
-OTHER_ROOM_WORK = 5.0
+OTHER_ROOM_WORK = 20.0   # 5.0 left dff_tg UNKNOWN and fa_tg with no fitting placement; 20.0 proves dff_tg in about 13 CPU s
 OTHER_EXCESS_WORK = 2.0   # 5.0 found sdfsbp a fitting placement in 29 CPU s, which then took 75 s not to route
 OTHER_TIES     = 4
 OTHER_TIE_WORK = 0.5
@@ -403,6 +403,8 @@ class Model:
         self.exact = False
         self.x = None
         self.excess = None
+        self.cuts = []
+        self.ports = []
         self._columns()
         self._joins()
         self._cost()
@@ -628,30 +630,34 @@ class Model:
         return sum(part for part in parts if not isinstance(part, int)) if parts else 0
 
     def hold_room(self, ports):
-        """Holds the nets that must cross each column boundary and gate to
-        the tracks that compact.track_room counts there, on the half-column
-        positions of compact._spans (a pad group is one interval). Every
-        crossing literal is exact, and an
-        open row may be true only where the row is open, so a placement
-        satisfies the model exactly when check_room() finds no crowded
-        place. The excess at each place, crossing nets less tracks, is kept
-        for least_excess(), which leaves the room out."""
+        """Holds the nets that must cross every place of room.placement_room
+        (each boundary, and each side of every gate, on its quarter-column
+        positions) to the matching that it counts there: the crossing nets
+        that own a node at the place, plus the open nodes, the channel rows
+        counting for two. Every crossing, closing and owning literal is
+        exact, so a placement satisfies the model exactly when
+        room.check_placement() finds no short place. The excess at each
+        place, crossing nets less room, is kept for least_excess(), which
+        leaves the room out."""
         if self.excess is not None:
             return
+        self.ports = list(ports)
         self._at_columns()
         cp, count, fingers = self.cp, self.count, self.fingers
-        top = 2 * count
+        top = 4 * count
         uses = net_uses(fingers, ports)
         # a net between two fingers and nothing else has no contact where
         # they abut (compact.junctions)
         free = {net for net, use in uses.items() if use <= 2 and net not in RAILS and net not in ports}
         nets = sorted(uses)
+        signal = [net for net in nets if net not in RAILS]
 
         gate_at = {}
         for gate in self.columns:
             sides = [[index for index in self.rows[row] if fingers[index].gate == gate] for row in ROWS]
             anchors = max(sides, key=len)
             gate_at[gate] = [sum(self.x[index][column] for index in anchors) for column in range(count)]
+        gate_is = lambda net, column: gate_at[net][column] if net in gate_at and 0 <= column < count else 0
         left = {(row, net, column): self._side(row, net, column, 0)
                 for row in ROWS for net in nets for column in range(count)}
         right = {(row, net, column): self._side(row, net, column, 1)
@@ -659,97 +665,179 @@ class Model:
 
         terminal = {}
         for net in nets:
-            for position in range(top + 1):
-                column, odd = divmod(position, 2)
-                if odd:
+            for position in range(0, top + 1, 2):
+                column, gate = divmod(position, 4)
+                if gate:
                     parts = [gate_at[net][column]] if net in gate_at else []
                 else:
                     parts = [left[row, net, column] for row in ROWS if column < count] + \
                             [right[row, net, column - 1] for row in ROWS if column > 0]
                 terminal[net, position] = _any(cp, parts, f"t_{net}_{position}")
 
-        # a pad group joins its gate net across the boundaries inside it
+        # a pad group joins its gate net over the boundary inside it
         group = {(gate, boundary): _all(cp, [gate_at[gate][boundary], gate_at[gate][boundary + 1]],
                                         f"g_{gate}_{boundary}")
                  for gate in gate_at for boundary in range(count - 1)}
+        same = {boundary: _any(cp, [group[gate, boundary] for gate in gate_at], f"same_{boundary}")
+                for boundary in range(count - 1)}
+        first = [_negated(cp, same[column - 1], f"first_{column}") if column > 0 else 1
+                 for column in range(count)]
 
+        places = [position for column in range(count) for position in (4 * column + 1, 4 * column + 3)]
+        places += [4 * boundary + 4 for boundary in range(count - 1)]
         self.crossing = {}
-        for net in nets:
-            if net in RAILS:
-                continue
+        for net in signal:
             before, after = {0: 0}, {top: 0}
             for place in range(1, top):
-                before[place] = _any(cp, [before[place - 1], terminal[net, place - 1]], f"l_{net}_{place}")
+                before[place] = _any(cp, [before[place - 1], terminal.get((net, place - 1), 0)],
+                                     f"l_{net}_{place}")
             for place in range(top - 1, 0, -1):
-                after[place] = _any(cp, [after[place + 1], terminal[net, place + 1]], f"r_{net}_{place}")
-            for place in range(1, top):
-                at = terminal[net, place]
-                if place % 2 == 0:
-                    at = _any(cp, [at, group.get((net, place // 2 - 1), 0)], f"a_{net}_{place}")
-                across = _all(cp, [before[place], after[place], _negated(cp, at, f"na_{net}_{place}")],
+                after[place] = _any(cp, [after[place + 1], terminal.get((net, place + 1), 0)],
+                                    f"r_{net}_{place}")
+            for place in places:
+                column, offset = divmod(place, 4)
+                # inside a pad group's span the net is at the place
+                if offset == 0:
+                    at = [terminal[net, place], group.get((net, column - 1), 0)]
+                elif offset == 1:
+                    at = [group.get((net, column - 1), 0)]
+                else:
+                    at = [group.get((net, column), 0)]
+                across = _all(cp, [before[place], after[place], _negated(cp, _any(cp, at, f"at_{net}_{place}"),
+                                                                         f"na_{net}_{place}")],
                               f"c_{net}_{place}")
-                if not isinstance(across, int) or across:
+                if not _constant(across) or across:
                     self.crossing[net, place] = across
 
-        def occupied(row, column):
-            return sum(self.x[index][column] for index in self.rows[row])
-
         # diffusion goes on over a boundary where the nets on either side are equal
-        joined, free_joined = {}, {}
+        pair, joined = {}, {}
         for row in ROWS:
             for boundary in range(count - 1):
-                pairs = {net: _all(cp, [right[row, net, boundary], left[row, net, boundary + 1]],
-                                   f"j_{row}_{net}_{boundary}") for net in nets}
-                joined[row, boundary] = _any(cp, list(pairs.values()), f"joined_{row}_{boundary}")
-                free_joined[row, boundary] = sum(pairs[net] for net in free)
+                for net in nets:
+                    pair[row, net, boundary] = _all(cp, [right[row, net, boundary], left[row, net, boundary + 1]],
+                                                    f"j_{row}_{net}_{boundary}")
+                joined[row, boundary] = _any(cp, [pair[row, net, boundary] for net in nets],
+                                             f"joined_{row}_{boundary}")
+        # contacts: a column's right junction (a run's end, or a shared
+        # junction that is not a free net's), and a run's first junction
+        right_contact, start_contact = {}, {}
+        for row in ROWS:
+            for net in nets:
+                for column in range(count):
+                    shared = pair.get((row, net, column), 0)
+                    if net in free and not _constant(shared):
+                        right_contact[row, net, column] = _all(cp, [right[row, net, column],
+                                                                    shared.Not()], f"rc_{row}_{net}_{column}")
+                    else:
+                        right_contact[row, net, column] = right[row, net, column]
+                    start = joined.get((row, column - 1), 0)
+                    start_contact[row, net, column] = _all(cp, [left[row, net, column],
+                                                                _negated(cp, start, f"nst_{row}_{column}")],
+                                                           f"sc_{row}_{net}_{column}")
 
-        self.tracks = {}
-        for boundary in range(count - 1):
-            opened = []
-            for row in ROWS:
-                # no contact: no finger either side, or one uncontacted junction
-                empty = _all(cp, [_negated(cp, occupied(row, boundary), f"ne_{row}_{boundary}"),
-                                  _negated(cp, occupied(row, boundary + 1), f"nf_{row}_{boundary}")],
-                             f"e_{row}_{boundary}")
-                opened.append(_opened(cp, f"o_{row}_{boundary}", empty + free_joined[row, boundary]))
-            # the row above the p contacts is closed by a VPWR contact
-            opened.append(_opened(cp, f"o_upper_{boundary}", 1 - right.get(("p", "VPWR", boundary), 0),
-                                  1 - left.get(("p", "VPWR", boundary + 1), 0)))
-            self.tracks[2 * boundary + 2] = MET1_TRACKS + 2 + sum(opened)
-
-        for column in range(count):
-            place = 2 * column + 1
-            grouped = _opened(cp, f"grouped_{column}",
-                              sum(group[gate, boundary] for gate in gate_at for boundary in (column - 1, column)
-                                  if 0 <= boundary < count - 1))
-            opened = []
-            for row in ROWS:
-                def crossing_with(sides, name):
-                    return _any(cp, [_all(cp, [side[row, net, column] for side in sides] +
-                                          [self.crossing[net, place]], f"{name}_{net}")
-                                     for net in nets if (net, place) in self.crossing], name)
-                on_left = crossing_with([left], f"kl_{row}_{column}")
-                on_right = crossing_with([right], f"kr_{row}_{column}")
-                on_both = crossing_with([left, right], f"kb_{row}_{column}")
-                before, after = joined.get((row, column - 1), 0), joined.get((row, column), 0)
-                # the contact at a run's end beside the gate closes the row,
-                # unless its net is the one crossing net there
-                not_before, not_after = _negated(cp, before, "nb"), _negated(cp, after, "na")
-                cases = [1 - occupied(row, column),
-                         _all(cp, [before, after], f"k1_{row}_{column}"),
-                         _all(cp, [not_before, after, on_left], f"k2_{row}_{column}"),
-                         _all(cp, [before, not_after, on_right], f"k3_{row}_{column}"),
-                         _all(cp, [not_before, not_after, on_both], f"k4_{row}_{column}")]
-                opened.append(_opened(cp, f"og_{row}_{column}", sum(cases)))
-            before, after = joined.get(("p", column - 1), 0), joined.get(("p", column), 0)
-            opened.append(_opened(cp, f"og_upper_{column}", 1 - left.get(("p", "VPWR", column), 0) + before,
-                                  1 - right.get(("p", "VPWR", column), 0) + after))
-            self.tracks[place] = MET1_TRACKS + 2 * grouped + sum(opened)
+        def node(closing, name):
+            """open, and the net that owns the node alone, from one literal
+            or constant per net that closes it."""
+            parts = {net: part for net, part in closing.items() if not (_constant(part) and not part)}
+            total = sum(parts.values())
+            opened = _literal(cp, 0, name) if any(_constant(part) for part in parts.values()) else None
+            if opened is None:
+                opened = cp.NewBoolVar(f"open_{name}") if parts else 1
+                if parts:
+                    cp.Add(total == 0).OnlyEnforceIf(opened)
+                    cp.Add(total >= 1).OnlyEnforceIf(opened.Not())
+            owns = {}
+            for net, part in parts.items():
+                others = total - part
+                if _constant(others):
+                    owns[net] = part if others == 0 else 0
+                    continue
+                alone = cp.NewBoolVar(f"alone_{name}_{net}")
+                cp.Add(others == 0).OnlyEnforceIf(alone)
+                cp.Add(others >= 1).OnlyEnforceIf(alone.Not())
+                owns[net] = _all(cp, [part, alone], f"own_{name}_{net}")
+            return opened, owns
 
         self.excess = {}
-        for place in range(1, top):
+        for place in places:
+            column, offset = divmod(place, 4)
+            rows, channel = {}, {}
+            for row in ROWS:
+                if offset == 0:
+                    boundary = column - 1
+                    closing = {net: _any(cp, [right_contact[row, net, boundary], start_contact[row, net, boundary + 1]],
+                                         f"cl_{row}_{net}_{place}") for net in nets}
+                else:
+                    closing = {net: _any(cp, [right_contact[row, net, column], start_contact[row, net, column]],
+                                         f"cl_{row}_{net}_{place}") for net in nets}
+                rows[row] = closing
+            # the channel rows: a pad by its own gate, a group's by its first
+            if offset == 0:
+                boundary = column - 1
+                inner = _all(cp, [same[boundary], first[boundary]], f"inner_{place}")
+                for net in signal:
+                    channel[net] = _all(cp, [inner, gate_is(net, boundary)], f"ch_{net}_{place}")
+            else:
+                for net in signal:
+                    channel[net] = _all(cp, [first[column], gate_is(net, column)], f"ch_{net}_{place}")
+            open_n, own_n = node(rows["n"], f"n_{place}")
+            open_p, own_p = node(rows["p"], f"p_{place}")
+            open_p2 = _negated(cp, rows["p"].get("VPWR", 0), f"p2_{place}")
+            open_channel, own_channel = node(channel, f"ch_{place}")
+            served = []
+            for net in signal:
+                across = self.crossing.get((net, place), 0)
+                if _constant(across) and not across:
+                    continue
+                owned = _any(cp, [own_n.get(net, 0), own_p.get(net, 0), own_channel.get(net, 0)],
+                             f"ow_{net}_{place}")
+                served.append(_all(cp, [across, owned], f"sv_{net}_{place}"))
             crossing = [literal for (net, at), literal in self.crossing.items() if at == place]
-            self.excess[place] = sum(crossing) - self.tracks[place]
+            room = len(MET1_TRACKS) + sum(served) + open_n + open_p + open_p2 + CHANNEL_NETS * open_channel
+            self.excess[place] = sum(crossing) - room
+
+    def forbid(self, ports, cut):
+        """Forbids, at every position, the arrangement that a cut names:
+        its columns side by side, each with its gate and the nets of its
+        two diffusions in that order (None for an empty row), and every
+        one of its nets crossing at its place."""
+        self.hold_room(ports)
+        self.cuts.append(cut)
+        cp, width = self.cp, len(cut["columns"])
+        for start in range(self.count - width + 1):
+            place = 4 * start + cut["offset"]
+            parts = [self._column_is(start + number, column) for number, column in enumerate(cut["columns"])]
+            parts += [self.crossing.get((net, place), 0) for net in cut["nets"]]
+            if any(_constant(part) and not part for part in parts):
+                continue
+            cp.AddBoolOr([_negated(cp, part, f"cut_{len(self.cuts)}_{start}_{number}")
+                          for number, part in enumerate(parts) if not _constant(part)])
+
+    def _column_is(self, column, described):
+        """A literal true exactly when the column holds the described
+        fingers."""
+        gate, *rows = described
+        parts = []
+        for row, nets in zip(ROWS, rows):
+            if nets is None:
+                parts.append(_negated(cp=self.cp, part=sum(self.x[index][column] for index in self.rows[row]),
+                                      name=f"empty_{row}_{column}"))
+                continue
+            matching = []
+            for index in self.rows[row]:
+                finger = self.fingers[index]
+                if finger.gate != gate:
+                    continue
+                if (finger.left, finger.right) == tuple(nets):
+                    matching.append(self.straight[index][column])
+                elif (finger.right, finger.left) == tuple(nets):
+                    matching.append(self.turned[index][column])
+            parts.append(_any(self.cp, matching, f"holds_{row}_{column}"))
+        return _all(self.cp, parts, f"column_is_{column}")
+
+    def is_cut(self, placement):
+        """Whether one of the cuts forbids the placement."""
+        return any(cut_forbids(cut, placement, self.ports) for cut in self.cuts)
 
     def fit_room(self, ports):
         """Every place within its room."""
@@ -814,6 +902,20 @@ class Model:
         return make_placement(columns, flips)
 
 
+def cut_forbids(cut, placement, ports):
+    """Whether the placement holds the cut's columns side by side with all
+    its nets crossing at its place, at some position."""
+    width = len(cut["columns"])
+    crossing = {place.x: set(place.nets) for place in placement_room(placement, ports)}
+    for start in range(len(placement.columns) - width + 1):
+        held = all((placement.columns[start + number].gate, placement.row_nets(start + number, "n"),
+                    placement.row_nets(start + number, "p")) == tuple(column)
+                   for number, column in enumerate(cut["columns"]))
+        if held and set(cut["nets"]) <= crossing.get(4 * start + cut["offset"], set()):
+            return True
+    return False
+
+
 # ----------------------------------------------------------------------------
 # Solving
 # ----------------------------------------------------------------------------
@@ -830,7 +932,7 @@ def solver_for(seed, work_limit, core=False):
 
 
 def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, tie_work=TIE_WORK, ports=None,
-              room_work=ROOM_WORK, excess_work=EXCESS_WORK):
+              room_work=ROOM_WORK, excess_work=EXCESS_WORK, cuts=(), breaks=None):
     """The placements of least cost, up to tie_limit. The terms are
     minimised in turn, each held at its value for the next. The break count
     is searched from its lower bound up (core-based search), because the
@@ -841,21 +943,31 @@ def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, ti
     are searched from that count up within room_work. When none is found,
     PlaceError names the worst place of the placement of least excess.
     Each further tie is found with the earlier ones and their mirror images
-    excluded."""
+    excluded. cuts are placements' arrangements that the build found short
+    of room or unroutable (Model.forbid), and breaks an upper limit on the
+    break count."""
     check_fingers(fingers)
     layout = Model(fingers)
+    for cut in cuts:
+        layout.forbid(ports or [], cut)
+    if breaks is not None:
+        layout.cp.Add(layout.breaks <= breaks)
     current = seed_placement(layout.fingers)
+    if cuts and (layout.is_cut(current) or current.breaks > (breaks if breaks is not None else current.breaks)):
+        current = None
     current, first = _minimise(layout, layout.terms[:1], NAMES, current, seed, work_limit, core_first=True,
                                hold=ports is None)
     if first[0] == "UNKNOWN":
         # the search found nothing: the better of the two seeds stands
-        current = min(current, seed_placement(layout.fingers, least=True), key=cost)
+        other = seed_placement(layout.fingers, least=True)
+        if not cuts or not (layout.is_cut(other) or (breaks is not None and other.breaks > breaks)):
+            current = min(current, other, key=cost)
         if ports is None:
             layout.cp.Add(layout.breaks <= current.breaks)
     least_any = current.breaks
     held = False
     if ports is not None:
-        if check_room(current, ports) is not None:
+        if check_placement(current, ports) is not None:
             layout.fit_room(ports)
             held = True
             if first[0] == "OPTIMAL":
@@ -871,7 +983,7 @@ def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, ti
         term, measure = layout.terms[number], (lambda placement, number=number: cost(placement)[number:])
         found, status = _minimise(layout, [term], NAMES[number:], current, seed, work_limit[number:],
                                   measure=measure, hold=False)
-        if ports is not None and not held and check_room(found, ports) is not None:
+        if ports is not None and not held and check_placement(found, ports) is not None:
             layout.fit_room(ports)
             held = True
             found, status = _minimise(layout, [term], NAMES[number:], current, seed, work_limit[number:],
@@ -882,15 +994,14 @@ def place_all(fingers, seed=SEED, work_limit=WORK_LIMIT, tie_limit=TIE_LIMIT, ti
     statuses = first + rest
     status = "OPTIMAL" if all(status == "OPTIMAL" for status in statuses) else "FEASIBLE"
     found = Placed([current], status, cost(current), complete=False, statuses=statuses, least_any=least_any)
-    fits = (lambda tie: True) if ports is None or held else (lambda tie: check_room(tie, ports) is None)
+    fits = (lambda tie: True) if ports is None or held else (lambda tie: check_placement(tie, ports) is None)
     _ties(layout, found, layout.terms, found.cost, seed, tie_limit, tie_work,
           lambda tie: cost(tie) == found.cost, fits)
     if ports is not None:
         for placement in found.placements:
-            crowded = check_room(placement, ports)
+            crowded = check_placement(placement, ports)
             if crowded is not None:
-                raise PlaceError(f"a placement of the room model needs {len(crowded[3])} tracks at "
-                                 f"{place_name(crowded[0], crowded[1])}, which has {crowded[2]}")
+                raise PlaceError(f"a placement of the room model is short: {crowded.describe()}")
     return found
 
 
@@ -919,25 +1030,23 @@ def _least_fitting(layout, current, ports, seed, work, bound_status, excess_work
         verdict = f"the search ran out of work ({work} deterministic seconds) before finding one, so none fits " \
                   f"is not proved"
     placement, worst = least_excess(layout.fingers, ports, seed, min(excess_work, work))
-    kind, index, tracks, nets = worst
-    if len(nets) <= tracks and status != cp_model.INFEASIBLE:
+    if not worst.short and status != cp_model.INFEASIBLE:
         # the search of least excess found a placement that fits, which
         # the search of least breaks had not reached: it stands, unproved
         return placement, ["FEASIBLE"]
-    raise PlaceError(f"no placement fits the template's room: {verdict}; the placement of least excess has "
-                     f"{len(nets)} nets ({', '.join(sorted(nets))}) to cross {place_name(kind, index)}, which has "
-                     f"{tracks} tracks", placement=placement, worst=worst)
+    raise PlaceError(f"no placement fits the template's room: {verdict}; in the placement of least excess "
+                     f"{worst.describe()}", placement=placement, worst=worst)
 
 
 def least_excess(fingers, ports, seed=SEED, work=EXCESS_WORK):
-    """The placement whose largest excess of crossing nets over tracks is
-    least, without the room held, and its worst place as (kind, index,
-    tracks, nets): the first place of the largest excess. Where the search
-    finds nothing within its work, the Euler trail seed stands in."""
+    """The placement whose largest excess of crossing nets over room is
+    least, without the room held, and its worst place (worst_place). Where
+    the search finds nothing within its work, the Euler trail seed stands
+    in."""
     layout = Model(fingers)
     layout.hold_room(ports)
-    lowest = -len(layout.fingers) - 2 * MET1_TRACKS - 4
-    worst = layout.cp.NewIntVar(lowest, 4 * len(layout.fingers), "worst")
+    lowest = -len(layout.fingers) - len(MET1_TRACKS) - 2 * len(layout.fingers) - 8
+    worst = layout.cp.NewIntVar(lowest, 4 * len(layout.fingers) + 8, "worst")
     layout.cp.AddMaxEquality(worst, list(layout.excess.values()))
     seed_found = seed_placement(layout.fingers)
     layout.hint(seed_found)
@@ -950,18 +1059,12 @@ def least_excess(fingers, ports, seed=SEED, work=EXCESS_WORK):
 
 
 def worst_place(placement, ports):
-    """The place of the largest excess of crossing nets over tracks, as
-    (kind, index, tracks, nets). On equal excess it is the first in
-    track_room's order: the boundaries from the left, then the gates."""
-    room = track_room(placement, ports)
-    largest = max(len(nets) - tracks for _, _, tracks, nets in room)
-    return next(entry for entry in room if len(entry[3]) - entry[2] == largest)
-
-
-def place_name(kind, index):
-    if kind == "boundary":
-        return f"the boundary between columns {index} and {index + 1}"
-    return f"the gate of column {index}"
+    """The place of room.placement_room with the largest excess of crossing
+    nets over room, the first in its order on equal excess: the
+    boundaries from the left, then the sides of the gates."""
+    places = placement_room(placement, ports)
+    largest = max(len(place.nets) - place.room for place in places)
+    return next(place for place in places if len(place.nets) - place.room == largest)
 
 
 def place_spread(fingers, least_breaks, seed=SEED, work_limit=SPREAD_WORK, tie_limit=SPREAD_TIES,

@@ -123,10 +123,11 @@ def too_close(boxes, box, space):
 
 def second_licon(frame, x):
     """A VPWR contact gets a second licon where its diffusion is tall
-    enough. Other p contacts keep one, which leaves the li1 row above them
-    free for routing. The top enclosure is licon.5c's, because at the end
+    enough, unless the frame keeps it to one (room.single_licons). Other p
+    contacts keep one, which leaves the li1 row above them free for
+    routing. The top enclosure is licon.5c's, because at the end
     of a diffusion the side enclosure is only licon.5a's."""
-    if not any(c.x == x and c.row == "p" and c.net == "VPWR" for c in frame.contacts):
+    if x in frame.single_licons or not any(c.x == x and c.row == "p" and c.net == "VPWR" for c in frame.contacts):
         return False
     top_needed = tp.ROW_P_SECOND + MCON_HALF + rv("diff_licon_enc_dir")
     half = MCON_HALF + rv("diff_licon_enc")
@@ -134,7 +135,10 @@ def second_licon(frame, x):
                for d in frame.diffusion)
 
 
-class Grid:
+class Columns:
+    """The grid's x positions and the rectangles of its nodes, without
+    its edges and conflicts."""
+
     def __init__(self, frame):
         self.frame = frame
         self.width = frame.width
@@ -145,6 +149,29 @@ class Grid:
         xs |= set(range(tp.PIN_X0 // 2, frame.width, tp.SITE_WIDTH // 4))
         self.xs = sorted(x for x in xs if 2 * HALF_LI <= x <= frame.width - 2 * HALF_LI)
 
+    def second_licon(self, x):
+        return (x, "p") in self.contacts and second_licon(self.frame, x)
+
+    def li_rect(self, x, row):
+        if row == "N" and (x, "n") in self.contacts:
+            return (x - HALF_LI, tp.ROW_N - 165, x + HALF_LI, tp.ROW_N + 165)
+        if row == "P" and (x, "p") in self.contacts:
+            top = tp.ROW_P_SECOND + 165 if self.second_licon(x) else tp.ROW_P + 165
+            return (x - HALF_LI, tp.ROW_P - 165, x + HALF_LI, top)
+        if row == "PAD" and x in self.pads:
+            return (x - HALF_LI, tp.PCON_BOTTOM - 80, x + HALF_LI, tp.PCON_TOP + 80)
+        y = ROW_Y[row]
+        return (x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI)
+
+    @staticmethod
+    def m1_rect(x, row):
+        y = M1_Y[row]
+        return (x - HALF_M1, y - HALF_M1, x + HALF_M1, y + HALF_M1)
+
+
+class Grid(Columns):
+    def __init__(self, frame):
+        super().__init__(frame)
         self.elements = []            # (layer, rect)
         self.element_index = {}
         self.nodes = {}               # (layer, x, row) -> node number
@@ -180,25 +207,6 @@ class Grid:
             self.edge_elements.append(extra + (self.node_element[end],))
             self.edge_step.append(cost)
             self.edges[start].append((end, number))
-
-    def second_licon(self, x):
-        return (x, "p") in self.contacts and second_licon(self.frame, x)
-
-    def li_rect(self, x, row):
-        if row == "N" and (x, "n") in self.contacts:
-            return (x - HALF_LI, tp.ROW_N - 165, x + HALF_LI, tp.ROW_N + 165)
-        if row == "P" and (x, "p") in self.contacts:
-            top = tp.ROW_P_SECOND + 165 if self.second_licon(x) else tp.ROW_P + 165
-            return (x - HALF_LI, tp.ROW_P - 165, x + HALF_LI, top)
-        if row == "PAD" and x in self.pads:
-            return (x - HALF_LI, tp.PCON_BOTTOM - 80, x + HALF_LI, tp.PCON_TOP + 80)
-        y = ROW_Y[row]
-        return (x - HALF_LI, y - HALF_LI, x + HALF_LI, y + HALF_LI)
-
-    @staticmethod
-    def m1_rect(x, row):
-        y = M1_Y[row]
-        return (x - HALF_M1, y - HALF_M1, x + HALF_M1, y + HALF_M1)
 
     @staticmethod
     def via_pad(x, y):

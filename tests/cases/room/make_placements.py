@@ -3,20 +3,20 @@
 # ----------------------------------------------------------------------------
 """Run from the repository root: .venv/bin/python tests/cases/room/make_placements.py
 
-placements.json holds, for regression netlists, placements written as one
-entry per column: the n finger's label, the p finger's label (or null) and
-their flips. They are found once here, since the placer's runs that give
-them take minutes:
-- fa_tg_tie_1, fa_tg_tie_2: the placements of least cost without the room
-  (place_all with no ports, the core work limits), each 6 nets for 5 tracks
-  at one gate;
-- fa_tg_fit: place_all with the room on fa_tg, the same break count;
+placements.json holds placements written as one entry per column: the n
+finger's label, the p finger's label (or null) and their flips. They are
+found once here, since the placer's runs that give them take minutes:
+- fa_tg_tie_1, fa_tg_tie_2: fa_tg's placements of least cost without the
+  room (place_all with no ports, the core work limits);
+- skcell7t_fa_tg_141759f: the placement of skcell7t_fa_tg that place_all
+  chose at commit 141759f, with the room count of that commit, written
+  here as it was found; its unwidened frame is 20 sites wide;
 - rnd_latch_fold_over, rnd_latch_fold_fit: two placements of one break
-  count, one a track over the room at one boundary and nowhere else, one
-  that fits, from moves of the placer's ties (swaps of nearby columns and
-  flips, random.Random(5));
-- dff_tg_at_room: a dff_tg placement that fits with 7 nets at a place of 7
-  tracks, from the same moves.
+  count, one a net over its room (room.placement_room) at one boundary and
+  nowhere else, one that fits, from moves of the placer's ties (swaps of
+  nearby columns and flips, random.Random(5));
+- dff_tg_at_room: a dff_tg placement that fits with 7 nets or more at a
+  place of exactly that room, from the same moves.
 """
 
 import json
@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "src"))
 
 from skcellsynth.cdl import read_cdl                              # noqa: E402
-from skcellsynth.compact import track_room                        # noqa: E402
+from skcellsynth.room import placement_room                     # noqa: E402
 from skcellsynth.fold import fold_netlist                         # noqa: E402
 from skcellsynth.place import flip_choices, make_placement, place_all  # noqa: E402
 
@@ -61,7 +61,18 @@ def moves(base, rng, count):
 
 
 def excesses(placement, ports):
-    return [(kind, len(nets) - tracks, len(nets), tracks) for kind, _, tracks, nets in track_room(placement, ports)]
+    return [(place.kind, len(place.nets) - place.room, len(place.nets), place.room)
+            for place in placement_room(placement, ports)]
+
+
+# skcell7t_fa_tg as place_all chose it at commit 141759f
+ADDER_141759F = [
+    ["MNA.0", "MPA.0", True, True], ["MNCO.0", "MPCO.0", False, False], ["MNXN.0", None, False, False],
+    ["MNS0.0", "MPS1.0", True, True], ["MNS1.0", "MPS0.0", False, False], ["MNP.0", "MPXN.0", False, True],
+    ["MNC.0", "MPC.0", True, False], [None, "MPP.0", False, True], ["MNG1.0", "MPK1.0", True, True],
+    ["MNG2.0", "MPK2.0", True, True], ["MNB.0", "MPB.0", False, False], ["MNX1.0", "MPX0.0", True, True],
+    ["MNX0.0", "MPX1.0", False, False], ["MNBB.0", "MPBB.0", True, True], ["MNSO.0", "MPSO.0", False, False],
+]
 
 
 def candidates(name):
@@ -83,7 +94,7 @@ def main():
     fingers = fold_netlist(netlist)
     ties = place_all(fingers).placements
     out["fa_tg_tie_1"], out["fa_tg_tie_2"] = written(ties[0]), written(ties[1])
-    out["fa_tg_fit"] = written(place_all(fingers, tie_limit=1, ports=netlist.signal_ports()).placements[0])
+    out["skcell7t_fa_tg_141759f"] = ADDER_141759F
 
     found, ports = candidates("rnd_latch_fold")
     over = [placement for placement in found
@@ -97,7 +108,7 @@ def main():
     found, ports = candidates("dff_tg")
     exact = next(placement for placement in found
                  if all(excess <= 0 for _, excess, _, _ in excesses(placement, ports))
-                 and any(excess == 0 and count == 7 for _, excess, count, _ in excesses(placement, ports)))
+                 and any(excess == 0 and count >= 7 for _, excess, count, _ in excesses(placement, ports)))
     out["dff_tg_at_room"] = written(exact)
 
     target = Path(__file__).with_name("placements.json")

@@ -13,11 +13,11 @@ Every cell is rebuilt from its CDL on every run, so the netlist and the synthesi
 | route | route.py | routes every net in li1 with met1 on the block's five met1 tracks, vias on every li1 row and poly contact pad, and one pin crossing per port kept clear of other nets' met1, by negotiated congestion; grows li1 and met1 pieces under their least area, refuses pieces under their least width, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
 | draw | draw.py, lef.py | draws the cell with gdsfactory, refuses a licon that does not lie on diffusion, tap or poly, and writes GDS and LEF, with each port's in-cell met1 in its PIN |
 
-The tied placements are routed in order of their track demand (the most nets with terminals on both sides of one gate or column boundary), then of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell (16 for a cell built without `--core`). A placement where more nets must cross a boundary or a gate than there are tracks there is passed over with that place named. A placement that does not route gets up to six frames: the straps dropped next to the place where the router ran out of room come back first, and then the gaps beside every place with a contested element grow, by twice as much each time. A widening that leaves the frame unchanged is not counted as one of them, and a frame as wide as the cell already routed is not routed. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, the least break count of the ties, whether a spread placement was chosen, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties.
+The tied placements are routed in order of their track demand (the most nets with terminals on both sides of one gate or column boundary), then of their first compaction, each first in its unwidened frame, and the narrowest cell that routes is kept, within 36 router runs per cell (16 for a cell built without `--core`). Every compacted frame is counted before the router (src/skcellsynth/room.py): at each x of the router's grid the nets that must cross are matched to the nodes each may use, a net's own contacts and pads serving it once and the three channel rows serving at most two nets. A frame short of nodes at some x is never routed. A VPWR contact there loses its second licon where that frees a node, and otherwise the gaps beside the short places grow, up to the lower bound plus 4 sites. A placement still short at that width is passed over with its places named. A placement that does not route gets up to six frames: the straps dropped next to the place where the router ran out of room come back first, and then the gaps beside every place with a contested element grow, by twice as much each time. A widening that leaves the frame unchanged is not counted as one of them, and a frame as wide as the cell already routed is not routed. The cell's report (the JSON that `skcellsynth build` prints) gives its break count, cut boundaries and pads, the solver's status for each, the number of ties, how many were routed, the least break count of the ties, whether a spread placement was chosen, and the lower-bound width, which is the least compaction with no li1 strap in the channel over the same ties.
 
 The router negotiates congestion: every net may take any element at a price that grows with the other nets near it and with the element's history, and after the first pass only the nets with a contested element are routed again. A frame is given up after 20 passes without a new least count of contested elements, or after 80 passes. Shortest paths come from SciPy's compiled Dijkstra search.
 
-Every placement must fit the template's room: no more nets may cross a column boundary or a gate than it has horizontal tracks, since widening adds none. The placer's model holds that room wherever a term's least placement does not fit, and when it finds no fitting placement the build fails with the worst place of the placement of least excess and says whether none fits was proved or the work ran out. A library cell is built with `--core`, which fails the build unless CP-SAT proved the least break count among the placements that fit; the status of cut boundaries and pads is in the cell's report, and an unproved one stands in signoff/pending. A cell built without `--core` (the regression netlists, and any user's netlist) is placed with less work and no proof, and when its least-cost placements ask for six or more tracks at one place, or none of them routes at its lower bound, up to two spread placements are routed too. A spread placement keeps the least track demand with at most two breaks over the least count. Folded series stacks show why: the least-break placement of a three-input NAND with two fingers a device nests the two internal nodes, so six nets must pass its middle gate over the five met1 tracks, while a placement with two more breaks asks for two. When a search ends without a placement within its work limit, the Euler trail seed (the better of two: the other row flipped greedily, or for the fewest cuts) or the placement found before stands, unproved, if it fits the room; a 40-device scan flip-flop of the regression set fails at placement that way, and a 30-stage inverter chain keeps its seed (signoff/pending).
+Every placement must fit the template's room. The placer's model holds the same matching at every column boundary and on both sides of every gate, counting only the contacts and pads that no widening moves off the place, wherever a term's least placement does not fit. When every tie fails, the first that was short at its cap or still contested on its widest frame is cut at that place (the two columns there and the nets that cross), and the placer solves again at the same break count, up to four cuts; a cell whose least-break placements are all cut fails rather than take more breaks. When the placer finds no fitting placement the build fails with the worst place of the placement of least excess and says whether none fits was proved or the work ran out. A library cell is built with `--core`, which fails the build unless CP-SAT proved the least break count among the placements that fit; the status of cut boundaries and pads is in the cell's report, and an unproved one stands in signoff/pending. A cell built without `--core` (the regression netlists, and any user's netlist) is placed with less work and no proof, and when its least-cost placements ask for six or more tracks at one place, or none of them routes at its lower bound, up to two spread placements are routed too. A spread placement keeps the least track demand with at most two breaks over the least count. Folded series stacks show why: the least-break placement of a three-input NAND with two fingers a device nests the two internal nodes, so six nets must pass its middle gate over the five met1 tracks, while a placement with two more breaks asks for two. When a search ends without a placement within its work limit, the Euler trail seed (the better of two: the other row flipped greedily, or for the fewest cuts) or the placement found before stands, unproved, if it fits the room; a 40-device scan flip-flop of the regression set fails at placement that way, and a 30-stage inverter chain keeps its seed (signoff/pending).
 
 src/skcellsynth/place_exact.py is the exact reference for the break count alone, a best-first search over columns with a lower bound from the Euler trails of each strip, and tests/test_place_exact.py holds the placer's break count, with the room held, to it on every library and regression netlist but the scan flip-flop and the 30-stage inverter chain (section 4).
 
