@@ -129,8 +129,9 @@ clean:
 # make study-route CELL=skcell7t_fa_tg
 STUDY_WORK    ?= 120
 STUDY_WORKERS ?= 4
+STUDY_FLAGS   ?= --build
 STUDY_CDL      = $(firstword $(wildcard tests/cases/$(CELL).cdl tests/cases/regress/$(CELL).cdl))
 
 study-route: $(VENV)/ready
 	@test -n "$(STUDY_CDL)" || { echo "study-route: no tests/cases/$(CELL).cdl or tests/cases/regress/$(CELL).cdl" >&2; exit 2; }
-	PYTHONPATH=$(CURDIR)/src $(BIN)/python -m skcellsynth.study $(STUDY_CDL) --work $(STUDY_WORK) --workers $(STUDY_WORKERS)
+	PYTHONPATH=$(CURDIR)/src $(BIN)/python -m skcellsynth.study $(STUDY_CDL) --work $(STUDY_WORK) --workers $(STUDY_WORKERS) $(STUDY_FLAGS)

@@ -196,13 +196,43 @@ routes them in order of their track demand (the most nets with terminals
 on both sides of one gate or column boundary) and then of their first
 compaction, and keeps the narrowest that routes, within 36 router runs for
 the cell. The lower bound is the least compaction without li1 straps in
-the channel over the same ties. Every placement must fit the template's
-room: no more nets may cross a column boundary or a gate than it has
-horizontal tracks (compact.track_room), since widening adds none. The
-model holds that room wherever the least placement of a term does not fit,
-and where no fitting placement is found the build fails with the worst
-place of the placement of least excess and says whether none fits was
-proved. A library cell is built with ``--core``, which fails unless the
+the channel over the same ties.
+
+Every compacted frame is counted before it is routed
+(src/skcellsynth/room.py). Every path of a net across an x of the router's
+grid meets a node at that x, and a node holds one net, so at each x the
+nets that must cross are matched to the nodes each may use: the five met1
+tracks and the li1 rows N, R1, PAD, R2, P and P2. A node within spacing
+of one net's contact, pad or licon serves that net only, and once however
+many such nodes it has; a node near two nets' shapes serves none; R1, PAD
+and R2 serve at most two nets together, since PAD's li1 comes within
+spacing of both channel rows. The count is a necessary condition only. A
+frame short of nodes is never routed: a VPWR contact there keeps one
+licon where its row P leaves it a way to the rail at least 0.34 um from
+the short place, and otherwise the gaps beside the short places grow, up
+to the lower bound plus 4 sites, where the placement is passed over. The
+placer's model holds the same matching at every column boundary and on
+both sides of every gate, counting only the contacts and pads that no
+widening moves off the place (a run's end contacts and the contact on a
+gate's right 0.215 um from it, and a column's own pad), wherever the least
+placement of a term does not fit. Where no fitting placement is found the
+build fails with the worst place of the placement of least excess and says
+whether none fits was proved. When no tie routes, the first tie that was
+still short at its cap or contested on the widest frame tried is cut: the
+placement model forbids its two columns at that place, with the nets that
+cross there, at any position, and the placer solves again at the same
+break count, up to 4 cuts.
+
+The model's count was compared with the frame's on the Euler trail seed
+and three random moves of it for every regression netlist and the adder
+(4,930 places, a script outside the repository at commit 3cff5d8, output
+not kept). The model called 31 places short whose unwidened frame is not,
+where the compaction pushed a strap's contact right of a pad or a VPWR
+contact had one licon and a way to the rail, and the frame was short at
+149 places that the model passes, where the next column's pad or a contact
+0.215 um before the gate closes a node that widening can free. On 186
+placements the model's verdict and every place's excess were equal to
+room.check_placement's. A library cell is built with ``--core``, which fails unless the
 least break count among the fitting placements was proved; the status of
 cut boundaries and pads is in the report, and an unproved one stands in
 signoff/pending (a pytest case checks this for every library cell). A
@@ -279,33 +309,63 @@ skcell7t_schmitt_inv, or routes the same one differently, at the same
 width, so their committed LEF views were drawn again.
 
 The full adder skcell7t_fa_tg (tests/cases/skcell7t_fa_tg.cdl, 28
-devices, 15 columns) has no layout yet, and the figures below are of its
-placement only. Each is from a run on the working sources before commit
-dc71abe, on one core, output not kept: ``make bench`` for the times and
-``skcellsynth build --core`` for the build; ``make adder`` in .ci/run at
-commits dc71abe to 630ba68 failed with the same 576 contested elements.
+devices, 15 columns) is built with ``--core`` by ``make adder``, outside the
+library, because its build is over the cells stage's budget. The table
+below gives its figures from ``make adder`` in .ci/run at commit 3cff5d8 on
+a clean clone on two cores, where ``signoff run signoff/adder.toml --only
+drc,lvs,lef`` passed every item, except where a row names another run.
 
 =====================================  ==========================================
 item                                   skcell7t_fa_tg
 =====================================  ==========================================
 breaks, placer (status)                6 (OPTIMAL among fitting placements)
-breaks, exact reference                6, proved in 12.5 s of CPU
+breaks, exact reference                6 (tests/test_place_exact.py, use case 1)
 cut boundaries, pads (status)          5, 14 (both FEASIBLE)
+placements cut                         2, each still contested on the widest
+                                       frame tried (58 and 42 sites)
+width                                  41 sites (18.86 um), 44.887 um2
 lower bound of the placement kept      20 sites (9.20 um)
 sky130_fd_sc_hd__fa_1                  16 sites on a 2.72 um row, 18 sites of
-                                       this template's area
-placement, CPU                         78.1 s (over the 60 s target)
-build with ``--core``                  failed after 126 s: 576 contested
-                                       elements after 22 passes, most at the
-                                       poly contact pad at x = 6.01 um
+                                       this template's area (20.0192 um2)
+placement, CPU                         140 s (over the 60 s target)
+compaction and routing, CPU            335 s, with the placements after each
+                                       cut and 18 router runs
 =====================================  ==========================================
 
-Its width against fa_1, its met1 nets and its sign-off wait on a frame
-that routes; signoff/pending lists each item. With k columns and b cut
-boundaries a cell is at least 0.95 + 0.43 (k - 1) + 0.52 b um wide before
-any strap, so 15 columns and 5 cut boundaries need 9.57 um (21 sites) by
-that formula, while the compaction's lower bound of the placement kept is
-20 sites (9.20 um); that difference was not looked into.
+The table below gives the room count on the frames of the three
+placements that the build tried, in order, from a run of
+study.build_frames at commit 3cff5d8 on one core (output not kept). The
+worst place is the x of least room over crossing nets, and the first frame
+is the unwidened one, except that a VPWR contact of the first placement
+was kept to one licon there, which clears its one short place.
+
+=========  ======  ===========  =============================================
+placement  frame   short        worst place
+=========  ======  ===========  =============================================
+1          20      1            x = 2.415 um, 6 nets for 5 nodes
+1          58      0            x = 12.88 um, 5 nets for 6 nodes
+2          21      12           x = 4.025 um, 7 nets for 5 nodes
+2          42      0            x = 7.36 um, 8 nets for 8 nodes
+3 (kept)   20      0            x = 3.795 um, 5 nets for 5 nodes
+3 (kept)   41      0            x = 8.51 um, 5 nets for 7 nodes
+=========  ======  ===========  =============================================
+
+STUDY_RESULTS
+
+The placement that the placer chose at commit 141759f has 9 short places
+in its unwidened frame of 20 sites, the worst at x = 3.795 um, where eight
+nets (A, AN, CIN, CINB, KN, SN, X and XN) meet five nodes: the KN and CINB
+n contacts close N, the VPWR p contact with its second licon closes P and
+P2, and the X and CIN pads close the channel rows. At x = 3.910 um a plain
+count of nodes gives 9 and the matching 7, for 8 nets. The placer's model
+now refuses that placement, since on the right side of the gate of column
+5 it counts 6 nodes for those 8 nets at any width (tests/test_room.py).
+
+With the room counted on the router's grid, the placements of least
+breaks that fit leave no place short of nodes once widened, and the adder
+routes, at about twice its lower bound. The router is what keeps it wide:
+the first two placements still had 440 and 836 contested elements on
+their widest frames, where the count found room at every x.
 
 In-cell met1 runs on the block's met1 tracks (y = 0.51, 0.85, 1.19, 1.53
 and 1.87 um). Every li1 row has vias to the track it lies on or beside, and
@@ -473,7 +533,7 @@ gives each netlist's width and lower bound in sites, the break count of the
 placement kept and the least break count of its ties, whether a spread
 placement was kept, the CPU time of its synthesis and its sign-off. All of
 it comes from the reports of ``make regress`` in the ``make test`` stage of
-.ci/run at commit 8e72aaf on a clean clone on two cores (two worker
+.ci/run at commit 3cff5d8 on a clean clone on two cores (two worker
 processes; other work ran on the machine's other cores), and the sign-off
 from the next stage of that run, which ended
 SIGNOFF PARTIAL (only drc, lvs and lef are run) with every failing item
@@ -484,84 +544,81 @@ repair, so o2bb2ai's is 8 sites where it was 7.
 ==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
 netlist         shape                                        sites  bound  breaks  least  spread  CPU (s)  drc, lvs, lef
 ==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
-a31oi           three-high stack beside one device           5      5      0       0      no      0.30     pass
-a32oi           AOI32, every device folded in two            13     11     2       0      yes     12.57    pass
-a41oi           AOI41, every device folded in two            13     11     2       0      yes     14.27    pass
-aoi21           series-parallel stacks                       4      4      0       0      no      0.30     pass
-aoi22           two series pairs in parallel                 5      5      0       0      no      0.59     pass
-aoi222          three series pairs, pfets folded             14     13     3       1      yes     18.77    pass
-buf_fold        two stages, the second folded                5      5      0       0      no      0.23     pass
-buf_x4          output stage of four fingers                 6      6      0       0      no      0.32     pass
-c2_balanced     C-element with balanced stacks               12     12     1       1      no      4.98     pass
-c2r_outer       reset C-element, A outer in both stacks      12     13     2       0      yes     15.93    pass
-c3              three-input C-element, stacked keeper        12     11     3       1      yes     8.46     pass
-conb            two diode-connected devices, HI and LO       4      4      0       0      no      0.15     pass
-dff_tg          transmission-gate flip-flop                  21     18     7       6      yes     46.92    pass
-einvp           tristate inverter, folded stack              9      8      1       1      no      4.20     pass
+a31oi           three-high stack beside one device           5      5      0       0      no      0.38     pass
+a32oi           AOI32, every device folded in two            13     11     2       0      yes     15.68    pass
+a41oi           AOI41, every device folded in two            13     11     2       0      yes     17.45    pass
+aoi21           series-parallel stacks                       4      4      0       0      no      0.20     pass
+aoi22           two series pairs in parallel                 5      5      0       0      no      0.47     pass
+aoi222          three series pairs, pfets folded             14     13     3       1      yes     21.92    pass
+buf_fold        two stages, the second folded                5      5      0       0      no      0.20     pass
+buf_x4          output stage of four fingers                 6      6      0       0      no      0.33     pass
+c2_balanced     C-element with balanced stacks               12     12     1       1      no      4.12     pass
+c2r_outer       reset C-element, A outer in both stacks      12     13     2       0      yes     14.29    pass
+c3              three-input C-element, stacked keeper        12     11     3       1      yes     12.70    pass
+conb            two diode-connected devices, HI and LO       4      4      0       0      no      0.17     pass
+dff_tg          transmission-gate flip-flop                  21     18     7       6      yes     45.47    pass
+einvp           tristate inverter, folded stack              9      8      1       1      no      4.47     pass
 fa_mirror       mirror full adder, 28 devices                none   -      -       -      -       failed   no layout
-fa_tg           transmission-gate full adder, 30 devices     none   -      -       -      -       failed   no layout
-inv_chain12     chain of 12 inverters, 24 devices            21     18     10      10     yes     32.15    pass
-inv_chain30     chain of 30 inverters, 60 devices            46     45     28      28     no      63.07    pass
-inv_clocked     clocked inverter                             6      6      1       1      no      0.36     pass
-inv_fold4       four fingers per device below the strip      5      5      0       0      no      0.26     pass
-inv_fold_n      nfet folded into two fingers                 3      3      0       0      no      0.14     pass
-inv_m2          devices with m = 2                           3      3      0       0      no      0.15     pass
-inv_p0p42       pfet of 0.42 um, the narrowest accepted      3      3      0       0      no      0.11     pass
-inv_p3          pfet folded into three fingers               4      4      0       0      no      0.20     pass
-inv_par_mixed   parallel nfets of unequal width              4      4      0       0      no      0.17     pass
-inv_par_n       two parallel nfets on VGND                   3      3      0       0      no      0.14     pass
-inv_weak        three same-gate devices in series per row    4      4      0       0      no      0.22     pass
-latch_loop      latch whose feedback gate is fed by Q_N      11     11     3       3      yes     4.07     pass
-latch_tg        transmission-gate latch                      11     10     2       2      no      5.64     pass
-maj_mirror      mirror majority gate                         8      7      0       0      yes     3.87     pass
-mux2i           two clocked inverters on one output          9      9      2       2      no      0.52     pass
-mux2i_cmos      static inverting mux, AOI22 folded           12     11     2       1      yes     17.12    pass
-nand2           two series nfets                             3      3      0       0      no      0.16     pass
-nand2_fold      series nfets, each folded in two             5      5      0       0      no      0.33     pass
-nand3           three series nfets                           4      4      0       0      no      0.30     pass
-nand3_fold_n    more n fingers than p fingers per gate       8      7      2       0      yes     3.01     pass
-nand3_taper     stacks of tapered widths                     5      5      0       0      no      0.30     pass
-nand3b          NAND3 with an inverted input, folded         10     8      2       0      yes     1.87     pass
-nand4           four series nfets                            5      5      0       0      no      0.34     pass
+fa_tg           transmission-gate full adder, 30 devices     60     21     7       6      yes     71.56    pass
+inv_chain12     chain of 12 inverters, 24 devices            21     18     10      10     yes     32.31    pass
+inv_chain30     chain of 30 inverters, 60 devices            46     45     28      28     no      50.41    pass
+inv_clocked     clocked inverter                             6      6      1       1      no      0.43     pass
+inv_fold4       four fingers per device below the strip      5      5      0       0      no      0.24     pass
+inv_fold_n      nfet folded into two fingers                 3      3      0       0      no      0.13     pass
+inv_m2          devices with m = 2                           3      3      0       0      no      0.12     pass
+inv_p0p42       pfet of 0.42 um, the narrowest accepted      3      3      0       0      no      0.10     pass
+inv_p3          pfet folded into three fingers               4      4      0       0      no      0.17     pass
+inv_par_mixed   parallel nfets of unequal width              4      4      0       0      no      0.16     pass
+inv_par_n       two parallel nfets on VGND                   3      3      0       0      no      0.12     pass
+inv_weak        three same-gate devices in series per row    4      4      0       0      no      0.24     pass
+latch_loop      latch whose feedback gate is fed by Q_N      11     11     3       3      yes     5.49     pass
+latch_tg        transmission-gate latch                      11     10     2       2      no      5.13     pass
+maj_mirror      mirror majority gate                         8      7      0       0      yes     4.02     pass
+mux2i           two clocked inverters on one output          9      9      2       2      no      0.75     pass
+mux2i_cmos      static inverting mux, AOI22 folded           12     11     2       1      yes     21.85    pass
+nand2           two series nfets                             3      3      0       0      no      0.14     pass
+nand2_fold      series nfets, each folded in two             5      5      0       0      no      0.28     pass
+nand3           three series nfets                           4      4      0       0      no      0.26     pass
+nand3_fold_n    more n fingers than p fingers per gate       8      7      2       0      yes     2.88     pass
+nand3_taper     stacks of tapered widths                     5      5      0       0      no      0.26     pass
+nand3b          NAND3 with an inverted input, folded         10     8      2       0      yes     2.68     pass
+nand4           four series nfets                            5      5      0       0      no      0.39     pass
 nor2            two series pfets                             3      3      0       0      no      0.14     pass
-nor2_m3         devices with m = 3                           7      7      0       0      no      0.81     pass
-nor2_m4         devices with m = 4                           9      9      0       0      no      1.08     pass
-nor3            three series pfets                           4      4      0       0      no      0.29     pass
-nor3b           NOR3 with an inverted input, folded          10     8      2       0      yes     1.71     pass
-nor4            four series pfets, each folded               9      9      0       0      no      1.35     pass
-o2111ai         OAI2111, every device folded in two          13     11     2       0      yes     13.56    pass
-o211ai          OAI211, every device folded in two           10     9      2       0      yes     9.23     pass
+nor2_m3         devices with m = 3                           7      7      0       0      no      0.65     pass
+nor2_m4         devices with m = 4                           9      9      0       0      no      1.32     pass
+nor3            three series pfets                           4      4      0       0      no      0.18     pass
+nor3b           NOR3 with an inverted input, folded          10     8      2       0      yes     2.62     pass
+nor4            four series pfets, each folded               9      9      0       0      no      1.11     pass
+o2111ai         OAI2111, every device folded in two          13     11     2       0      yes     21.53    pass
+o211ai          OAI211, every device folded in two           10     9      2       0      yes     8.72     pass
 o2bb2ai         inverted inputs into an OAI                  8      8      1       1      no      0.69     pass
-oai21           series-parallel stacks                       4      4      0       0      no      0.29     pass
-rnd_2_11        transmission-gate XOR2 (random draw)         14     12     2       2      yes     18.11    pass
-rnd_2_2         OAI21 of unequal devices (random draw)       9      9      2       0      yes     2.67     pass
-rnd_2_3         AND-OR with output inverter (random draw)    12     12     1       1      no      3.63     pass
-rnd_latch_fold  clocked latch, folded devices (random draw)  15     14     2       2      no      29.81    pass
-rnd_mux2_fold   multiplexer, a folded pfet (random draw)     11     11     3       3      no      5.26     pass
-schmitt_buf     Schmitt stage and output inverter            7      7      2       1      yes     3.54     pass
+oai21           series-parallel stacks                       4      4      0       0      no      0.26     pass
+rnd_2_11        transmission-gate XOR2 (random draw)         14     12     2       2      yes     17.48    pass
+rnd_2_2         OAI21 of unequal devices (random draw)       9      9      2       0      yes     2.72     pass
+rnd_2_3         AND-OR with output inverter (random draw)    12     12     1       1      no      3.86     pass
+rnd_latch_fold  clocked latch, folded devices (random draw)  15     14     2       2      no      32.79    pass
+rnd_mux2_fold   multiplexer, a folded pfet (random draw)     11     11     3       3      no      5.38     pass
+schmitt_buf     Schmitt stage and output inverter            7      7      2       1      yes     3.43     pass
 sdfsbp          scan flip-flop with set, 40 devices          none   -      -       -      -       failed   no layout
-sr_nand         cross-coupled NAND2 pair                     7      5      0       0      no      1.11     pass
-tiehi_fold      diode-connected nfet, output pfet folded     3      3      0       0      no      0.14     pass
-xnor2_cmos      static XNOR with input inverters             10     9      2       1      yes     4.01     pass
-xor2_cmos       static XOR with input inverters              9      9      1       1      no      1.61     pass
-xor3            three-input XOR of transmission gates        21     18     7       6      yes     36.94    pass
+sr_nand         cross-coupled NAND2 pair                     7      5      0       0      no      1.54     pass
+tiehi_fold      diode-connected nfet, output pfet folded     3      3      0       0      no      0.12     pass
+xnor2_cmos      static XNOR with input inverters             10     9      2       1      yes     4.24     pass
+xor2_cmos       static XOR with input inverters              9      9      1       1      no      1.49     pass
+xor3            three-input XOR of transmission gates        21     18     7       6      yes     27.57    pass
 ==============  ===========================================  =====  =====  ======  =====  ======  =======  =============
 
-Three netlists have no layout, and each stands in signoff/pending with its
-reason; the 30-stage chain had none in that run either. fa_tg is placed within the room at its least break count, 6, but
-no frame of it routes (2119 contested elements); its two placements of
-least cost without the room both needed 6 tracks at a gate that has 5. No
-frame of fa_mirror routes (624 contested elements); it routed at 31 sites
-before the routing repair (design review, DR-49). sdfsbp's searches find
-no fitting placement within the work limit of a cell that need not be
-core, so its build fails at placement with the worst place of its
-placement of least excess. The 30-stage inverter chain had no layout in
-that run (its seed of 43 breaks, 162 contested elements); the seed that
-now stands where the break search finds nothing, its second row flipped
-for the fewest cuts, has 28 breaks, the least, and its row above is from
-make regress in .ci/run at commit cd630b7, where it routed at 46 sites
-and passed drc, lvs and lef. The 12-stage chain routes at 21 sites against a
-lower bound of 18.
+Two netlists have no layout, and each stands in signoff/pending with its
+reason. fa_tg has one for the first time: the placer finds placements of
+its least break count, 6, that fit the room as it is now counted, none of
+them routes, and a spread placement of 7 breaks routes at 60 sites against
+a lower bound of 21. No frame of fa_mirror routes (509 contested elements), though no
+place of its frames is short of nodes, so its failure is the router's; it
+routed at 31 sites before the routing repair (design review, DR-49).
+sdfsbp's searches find no fitting placement within the work limit of a
+cell that need not be core, so its build fails at placement with the
+worst place of its placement of least excess. Every other netlist has the
+width that make regress gave it at commit 8e72aaf (the 30-stage chain at
+cd630b7), before the room was counted on the router's grid.
 
 The netlists nand3b, nor3b, a41oi, a32oi, o2111ai, o211ai, mux2i_cmos,
 einvp, xor3, rnd_2_2, rnd_2_3 and rnd_2_11 stand for a held-out set of

@@ -212,10 +212,11 @@ def _narrowest(netlist, placed, spread=None, budget=None):
     when the ties' least demand is SPREAD_DEMAND or more, and are routed
     after them when no tie routes at its lower bound. The placements that
     failed are then routed again in widened frames while the cell's router
-    runs last, unless more nets must cross one of their boundaries or
-    gates than there are tracks, which widening cannot mend. The lower
-    bound is the least compaction of the ties with no strap in the
-    channel."""
+    runs last. A tie whose frame is still short of nodes at the lower bound
+    plus ROOM_CAP sites is passed over. When none routes, the error lists
+    the ties that were short at their cap or still contested, for a cut.
+    The lower bound is the least compaction of the ties with no strap in
+    the channel."""
     ports = netlist.signal_ports()
     candidates, errors = [], []
     lower = None

@@ -379,8 +379,9 @@ def net_terminals(grid):
 
 def owners_of(grid, fixed, nets):
     """owners[e, k] is set where a fixed shape of nets[k] lies within
-    spacing of element e. Only that net may use e then. An mcon equal to a
-    rail's own mcon belongs to the rail alone."""
+    spacing of element e. Only that net may use e then. An mcon element
+    equal to one of a rail's own mcons is left out of the rail's, so no net
+    is kept off it by the rail; no mcon of the grid lies on a rail."""
     owners = numpy.zeros((len(grid.elements), len(nets)), dtype=bool)
     column = {net: k for k, net in enumerate(nets)}
     for net, layer, rect in fixed:

@@ -10,6 +10,7 @@ Every cell is rebuilt from its CDL on every run, so the netlist and the synthesi
 | fold | fold.py | splits a device wider than its strip (0.51 um n, 0.805 um p) into equal fingers of at least 0.42 um |
 | place | place.py | chooses the pairing of n and p fingers into columns of their gate net, the column order and every flip in one CP-SAT model, for the fewest diffusion breaks, then the fewest cut column boundaries, then the fewest poly contact pads, and lists up to 16 placements that tie on all three; for a cell built without `--core` it can also give spread placements, which trade up to two more breaks for the least track demand |
 | compact | compact.py | places gates, diffusion contacts and poly contact pads on the 5 nm grid at their rule distances (the least solution of difference constraints) and rounds the width up to whole sites, dropping an li1 strap across the channel where it costs width, so that its net crosses in met1 |
+| room | room.py | matches, at every x of a compacted frame's routing grid, the nets that must cross to the li1 and met1 nodes each may use, so that a frame short of nodes is widened or passed over before the router; the placer's model holds the same count |
 | route | route.py | routes every net in li1 with met1 on the block's five met1 tracks, vias on every li1 row and poly contact pad, and one pin crossing per port kept clear of other nets' met1, by negotiated congestion; grows li1 and met1 pieces under their least area, refuses pieces under their least width, then walks each net's wires from its first terminal and stops the build if any net is left in pieces or touches another |
 | draw | draw.py, lef.py | draws the cell with gdsfactory, refuses a licon that does not lie on diffusion, tap or poly, and writes GDS and LEF, with each port's in-cell met1 in its PIN |
 
@@ -61,7 +62,8 @@ The commands below are used while working.
 | command | what it does |
 |---|---|
 | `make bench` | prints, for every library cell and regression netlist, its width and lower bound in sites, its break count beside the exact reference's least, the placer's status and ties, and the CPU time of placement, of the exact reference and of the whole synthesis on one core, a library cell built with `--core` as `make` builds it (scripts/bench_synth.py); it fails when a synthesis takes 10 s or more, when placement or the exact reference takes 60 s or more, or when a break count is not the least |
-| `make adder` | tries to build the full adder skcell7t_fa_tg with `--core` into build/adder/; it has no layout yet (no frame routes), so it is not one of the cells that `make` builds, and this target prints its failure and never fails (its rows stand in signoff/pending) |
+| `make adder` | builds the full adder skcell7t_fa_tg with `--core` into build/adder/ and runs `signoff run signoff/adder.toml --only drc,lvs,lef` on it; its build takes several minutes of CPU, over the cells stage's budget, so it is not one of the cells that `make` builds, and this target never fails (its rows stand in signoff/pending) |
+| `make study-route CELL=...` | the exact routing study, not run in CI: builds the cell with `--core` as `make` does, recording its frames, and for each placement tried answers routed, proved unroutable or unknown on its first frame and on the widest frame the router tried, with the short places that the room count finds there and the CP-SAT work used (src/skcellsynth/study.py; STUDY_WORK deterministic seconds a frame, STUDY_WORKERS workers) |
 | `make regress` | builds every regression netlist into build/regress/ with `skcellsynth batch`, which forks one worker per core after a single import |
 | `make skew` | runs `signoff run signoff/skcell7t_skew.toml --only spec -v`, which judges the specification rows at the sign-off corners and at the two skew corners (section 4), then prints every row's figure at every corner from sign-off's spec/values.csv |
 | `.venv/bin/skcellsynth build tests/cases/CELL.cdl --out build/ [--cell NAME]` | builds one cell into build/gds/ and build/lef/ and prints its report |
