@@ -350,7 +350,27 @@ placement  frame   short        worst place
 3 (kept)   41      0            x = 8.51 um, 5 nets for 7 nodes
 =========  ======  ===========  =============================================
 
-STUDY_RESULTS
+The exact study (src/skcellsynth/study.py) was run on four of these
+frames and on the frame of commit 141759f's placement, each solved by
+CP-SAT with the deterministic work limit of 300 s. The runs were made at
+commit 3cff5d8 on the frames that study.build_frames recorded (output not
+kept). The study of the first placement's 58-site frame and of the
+41-site frame that the router routed were stopped before an answer, after
+about 30 and 17 minutes on four workers. The table below gives the
+answers.
+
+==================================  ===========  ============  =================  ========================
+frame                               short        workers       answer             deterministic time (s)
+==================================  ===========  ============  =================  ========================
+placement 1, 20 sites               1            4             proved unroutable  10.9
+placement 2, 21 sites               12           2             proved unroutable  46.4
+placement 3 (kept), 20 sites        0            2             proved unroutable  5.3
+commit 141759f's placement, 20      9            2             proved unroutable  5.0
+==================================  ===========  ============  =================  ========================
+
+No frame that the count calls short routed, in the study or in the build.
+The count is a necessary condition only: the kept placement's unwidened
+frame has no short x and still has no routing on the router's grid.
 
 The placement that the placer chose at commit 141759f has 9 short places
 in its unwidened frame of 20 sites, the worst at x = 3.795 um, where eight
@@ -621,9 +641,11 @@ width that make regress gave it at commit 8e72aaf (the 30-stage chain at
 cd630b7), before the room was counted on the router's grid.
 
 The netlists nand3b, nor3b, a41oi, a32oi, o2111ai, o211ai, mux2i_cmos,
-einvp, xor3, rnd_2_2, rnd_2_3 and rnd_2_11 stand for a held-out set of
-ordinary netlists sized for a taller row, in which most devices fold in
-two. At commit 18ac23d (``skcellsynth`` on each netlist, seven processes on
+einvp, xor3, rnd_2_2, rnd_2_3 and rnd_2_11 stand for a set of ordinary
+netlists sized for a taller row, in which most devices fold in two, that a
+review built at commit 18ac23d; the routing repair and the room count were
+changed with these netlists in view, so they no longer stand for
+netlists that the synthesiser was not shaped on. At commit 18ac23d (``skcellsynth`` on each netlist, seven processes on
 8 cores, output not kept) nand3b, nor3b, a41oi, rnd_2_11 and xor3 had no
 layout, sdfsbp found no placement, rnd_2_3 was written with li.6 broken,
 and the others came out at 43 (a32oi), 31 (mux2i_cmos), 25 (o2111ai), 18

@@ -146,3 +146,15 @@ def test_command_refuses_bad_input_in_one_line(arguments, status):
     assert len(run.stderr.splitlines()) == 1
     assert run.stderr.startswith("skcellsynth.study: error: ")
     assert "Traceback" not in run.stderr
+
+
+def test_frames_of_a_build_are_studied_beside_the_count():
+    run = command(INV, "--work", "10", "--build")
+    assert run.returncode == 0, run.stderr
+    assert "inv: built at 3 sites" in run.stderr
+    lines = run.stdout.splitlines()
+    assert lines and lines[0].startswith("placement  0  first")
+    # a frame that the count finds short is never called routed
+    for line in lines:
+        short = int(line.split("short places")[1].split()[0])
+        assert not (short and f"  {study.ROUTED}  " in line)
