@@ -1019,6 +1019,7 @@ that covers it here.
        A core cell whose least-break placements are all cut fails.
      - tests/test_cuts.py (a placement short unwidened and routed within
        the cap; one short at its cap passed over with its places; the
+       widenings for room at and one past their count; the
        model's cut against cut_forbids on moved placements; o211ai cut
        once and routed; schmitt_buf at and past the cut limit; nand2 with
        every least-break placement cut fails); skcell7t_fa_tg routed after

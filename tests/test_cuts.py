@@ -15,9 +15,10 @@ from skcellsynth.cdl import read_cdl
 from skcellsynth.compact import compact, compact_with_straps
 from skcellsynth.fold import fold_netlist
 from skcellsynth.model import Column
-from skcellsynth.place import (Model, PlaceError, cut_forbids, flip_choices, make_placement, place_all,
-                               seed_placement, solver_for)
+from skcellsynth.place import Model, PlaceError, cut_forbids, make_placement, place_all, seed_placement, solver_for
 from skcellsynth.route import RouteError
+
+from test_place_room import moves
 
 ROOT = Path(__file__).resolve().parent.parent
 REGRESS = ROOT / "tests" / "cases" / "regress"
@@ -96,24 +97,25 @@ def test_short_at_its_cap_is_passed_over_with_its_places():
     assert error.value.cut_place[0] in ("boundary", "left", "right")
 
 
+@pytest.mark.parametrize("widenings, routes", [(1, False), (2, True)], ids=["past_the_limit", "at_the_limit"])
+def test_widenings_for_room_are_counted(monkeypatch, widenings, routes):
+    # nor4's one short place clears after its second widening
+    netlist, fingers = netlist_and_fingers("nor4")
+    ports = netlist.signal_ports()
+    drawn = rebuilt(fingers, NOR4_SHORT)
+    monkeypatch.setattr(build, "ROOM_WIDENINGS", widenings)
+    budget = build.Budget(8)
+    if routes:
+        build._compact_and_route(netlist, drawn, budget=budget, cap=None)
+        return
+    with pytest.raises(RouteError, match=r"after 1 widenings, at \d+ sites, 1 places are short of nodes") as error:
+        build._compact_and_route(netlist, drawn, budget=budget, cap=None)
+    assert error.value.passed_over
+
+
 # ----------------------------------------------------------------------------
 # Cuts in the placer's model
 # ----------------------------------------------------------------------------
-
-def moves(base, rng, count):
-    found = []
-    for _ in range(count):
-        columns, flips = list(base.columns), list(base.flips)
-        first = rng.randrange(len(columns))
-        second = min(len(columns) - 1, first + rng.randint(1, 3))
-        columns[first], columns[second] = columns[second], columns[first]
-        flips[first], flips[second] = flips[second], flips[first]
-        finger = columns[first].n
-        if finger is not None and len(flip_choices(finger)) == 2 and rng.random() < 0.5:
-            flips[first] = (not flips[first][0], flips[first][1])
-        found.append(make_placement(columns, flips))
-    return found
-
 
 def allowed(fingers, ports, cut, drawn):
     layout = Model(fingers)

@@ -342,7 +342,8 @@ def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, faile
             continue
         if short:
             if (cap is not None and frame.width >= cap) or room_widenings == ROOM_WIDENINGS:
-                raise _short_error(netlist, frame, short, last_error)
+                raise _short_error(netlist, frame, short, room_widenings == ROOM_WIDENINGS and
+                                   (cap is None or frame.width < cap))
             room_widenings += 1
             for index in _beside(frame, [place.x for place in short]):
                 extra[index] = extra.get(index, 0) + WIDENING * 2 ** (room_widenings - 1)
@@ -379,14 +380,18 @@ def _compact_and_route(netlist, placement, attempts=ATTEMPTS, budget=None, faile
     raise last_error
 
 
-def _short_error(netlist, frame, short, routed_error):
+def _short_error(netlist, frame, short, out_of_widenings):
     """The error of a placement whose frame is still short of nodes at its
-    cap: the worst place named, the number of short places, and the place
-    of placement_room that a cut forbids."""
+    cap, or after its last widening for room: the worst place named, the
+    number of short places, and the place of placement_room that a cut
+    forbids."""
     worst = short[0]
     kind, index = model_place(frame, worst.x)
-    error = RouteError(f"{netlist.name}: at {frame.width // tp.SITE_WIDTH} sites, the most this placement may "
-                       f"take, {len(short)} places are short of nodes; at the worst, {worst.describe()}",
+    sites = frame.width // tp.SITE_WIDTH
+    where = (f"after {ROOM_WIDENINGS} widenings, at {sites} sites" if out_of_widenings
+             else f"at {sites} sites, the most this placement may take")
+    error = RouteError(f"{netlist.name}: {where}, {len(short)} places are short of nodes; at the worst, "
+                       f"{worst.describe()}",
                        nets=worst.nets, where=("boundary", index) if kind == "boundary" else None)
     error.passed_over = True
     error.short = short

@@ -276,7 +276,6 @@ def spacing_cliques(grid, present):
 class Model:
     def __init__(self, plan):
         self.plan = plan
-        grid = plan.grid
         self.cp = cp = cp_model.CpModel()
         self.link_used, self.pin_used, self.literals = [], [], []
         for net_plan, keys in zip(plan.nets, plan.literals):
