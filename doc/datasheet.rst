@@ -322,7 +322,8 @@ breaks, placer (status)                6 (OPTIMAL among fitting placements)
 breaks, exact reference                6 (tests/test_place_exact.py, use case 1)
 cut boundaries, pads (status)          5, 14 (both FEASIBLE)
 placements cut                         2, each still contested on the widest
-                                       frame tried (58 and 42 sites)
+                                       frame tried (58 and 42 sites in the
+                                       study.build_frames run below)
 width                                  41 sites (18.86 um), 44.887 um2
 lower bound of the placement kept      20 sites (9.20 um)
 sky130_fd_sc_hd__fa_1                  16 sites on a 2.72 um row, 18 sites of

@@ -1001,7 +1001,9 @@ that covers it here.
        leaves it an exit to the rail at least 0.34 um from every such
        place; the count charges P2 to VPWR elsewhere (room.vpwr_exits).
      - tests/test_room.py (the single-licon contact at 3.915 um charged to
-       VPWR at 3.795 um, and not far from its window)
+       VPWR at 3.795 um, and not far from its window); tests/test_cuts.py
+       (a second licon dropped where that frees the node on a c3
+       placement, kept where the row leaves no exit on a nor4 one)
    * - DR-64
      - Widening opens li1 nodes where it moves pads and contacts apart,
        so a placement short in its unwidened frame can fit when wider. The
@@ -1010,7 +1012,8 @@ that covers it here.
      - a placement that fits when wider is cut, and use case 1 may fail
        for nothing
      - The placer's model counts only the shapes that no widening moves
-       off a place (the most room any width gives). A frame short at a
+       off a place (nearly the most room any width gives; the datasheet,
+       section 2.2, names the two exceptions). A frame short at a
        place is widened beside it, with no router run, up to the lower
        bound plus ROOM_CAP sites (4); a placement still short there, or
        still contested on the widest frame tried, is cut at that place

@@ -613,3 +613,33 @@ def test_unproved_placement_is_marked(monkeypatch):
     _, report = build_module.synthesise(CASES / "skcell7t_inv_x1.cdl")
     assert report["placement"]["status"] == "FEASIBLE"
     assert report["placement"]["statuses"]["cut boundaries"] == "FEASIBLE"
+
+
+def test_a_strap_that_cannot_come_back_is_asked_for_once(monkeypatch):
+    # every compaction that keeps a strap fails: the straps are refused
+    # once and the frame then widens, so the router gets every attempt
+    from skcellsynth import build as build_module
+    from skcellsynth.compact import CompactionError
+    from skcellsynth.route import RouteError
+
+    netlist, placement = xor2_placement()
+    real_compact = build_module.compact_with_straps
+    asked, routed = [], []
+
+    def compact(name, placement, ports, extra_space=None, keep=frozenset(), **keywords):
+        if keep:
+            asked.append(frozenset(keep))
+            raise CompactionError("planted: the straps do not fit")
+        return real_compact(name, placement, ports, extra_space=extra_space, **keywords)
+
+    def route(frame):
+        routed.append(frame)
+        error = RouteError(f"planted failure {len(routed)}", net="Z", where=("boundary", 1))
+        raise error
+
+    monkeypatch.setattr(build_module, "compact_with_straps", compact)
+    monkeypatch.setattr(build_module, "route", route)
+    with pytest.raises(RouteError, match="planted failure"):
+        build_module._compact_and_route(netlist, placement)
+    assert len(routed) == build_module.ATTEMPTS
+    assert len(asked) == len(set(asked))

@@ -113,6 +113,37 @@ def test_widenings_for_room_are_counted(monkeypatch, widenings, routes):
     assert error.value.passed_over
 
 
+# c3 a few moves from its seed: one x is short, and the VPWR contact at
+# the end of column 6 can keep one licon there, since its row P leaves it
+# a way to the rail
+C3_LICON = [["MNY.0", "MPY.0", True, False], ["MNK3.0", None, False, False], ["MNK2.0", "MPK2.0", False, False],
+            ["MNK1.0", "MPK1.0", False, False], ["MNC.0", "MPC.0", True, True], [None, "MPA.1", False, True],
+            ["MNA.0", "MPA.0", True, True], ["MNB.0", "MPB.0", True, True], [None, "MPB.1", False, True],
+            [None, "MPC.1", False, True]]
+
+
+def test_a_second_licon_dropped_where_it_frees_the_node():
+    netlist, fingers = netlist_and_fingers("c3")
+    frame = compact_with_straps(netlist.name, rebuilt(fingers, C3_LICON), netlist.signal_ports())
+    short = room.short_places(room.frame_room(frame))
+    assert len(short) == 1
+    keys = room.single_licons(frame, short)
+    assert keys == {("p", 6, None)}
+    frame.single_licons = {contact.x for contact in frame.contacts if contact.key in keys}
+    assert not room.short_places(room.frame_room(frame))
+
+
+def test_a_second_licon_kept_where_its_row_leaves_no_exit():
+    # nor4's VPWR contact 0.1 um from the short place lies between two p
+    # contacts of other nets, so one licon would free nothing
+    netlist, fingers = netlist_and_fingers("nor4")
+    frame = compact_with_straps(netlist.name, rebuilt(fingers, NOR4_SHORT), netlist.signal_ports())
+    short = room.short_places(room.frame_room(frame))
+    assert any(contact.net == "VPWR" and contact.row == "p" and abs(contact.x - short[0].x) < room.EXIT_CLEAR
+               for contact in frame.contacts)
+    assert room.single_licons(frame, short) == set()
+
+
 # ----------------------------------------------------------------------------
 # Cuts in the placer's model
 # ----------------------------------------------------------------------------

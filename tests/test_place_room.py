@@ -118,6 +118,33 @@ def test_group_gate_keeps_its_channel_rows_in_the_model():
     assert verdict(fingers_of(drawn), [], drawn)
 
 
+def excesses(fingers, ports, drawn):
+    """The model's excess at every place, the placement fixed."""
+    layout = Model(fingers)
+    layout.fix(drawn)
+    layout.hold_room(ports)
+    solver = solver_for(1, 20.0)
+    assert solver.Solve(layout.cp) in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    return {place: excess if isinstance(excess, int) else solver.Value(excess)
+            for place, excess in layout.excess.items()}
+
+
+@pytest.mark.parametrize("case", ["boundary_crowd", "gate_crowd", "dff_tg_at_room", "rnd_latch_fold_over"])
+def test_model_excess_is_the_count_at_every_place(case):
+    if case == "boundary_crowd":
+        drawn, ports = boundary_crowd(8), []
+        fingers = fingers_of(drawn)
+    elif case == "gate_crowd":
+        drawn, ports = gate_crowd(9), []
+        fingers = fingers_of(drawn)
+    else:
+        netlist, fingers = netlist_and_fingers("dff_tg" if case.startswith("dff") else "rnd_latch_fold")
+        ports = netlist.signal_ports()
+        drawn = rebuilt(fingers, PLACEMENTS[case])
+    counted = {place.x: len(place.nets) - place.room for place in placement_room(drawn, ports)}
+    assert excesses(fingers, ports, drawn) == counted
+
+
 def moves(base, rng, count):
     found = []
     for _ in range(count):

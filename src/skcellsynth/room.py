@@ -84,7 +84,7 @@ def match(nets, owners):
     own = {owner for owner in owners.values() if owner in crossing}
     open_plain = [node for node, owner in owners.items() if owner is None and node not in CHANNEL]
     open_channel = [node for node in CHANNEL if node in owners and owners[node] is None]
-    room = len(own) + len(open_plain) + min(CHANNEL_NETS, _channel_capacity(open_channel))
+    room = len(own) + len(open_plain) + _channel_capacity(open_channel)
     plain = len(open_plain) + len(open_channel) + sum(1 for owner in owners.values() if owner in crossing)
     return room, plain
 
@@ -93,7 +93,7 @@ def _channel_capacity(open_nodes):
     """R1 and R2 clear each other, PAD clears neither."""
     nodes = set(open_nodes)
     if {"R1", "R2"} <= nodes:
-        return 2
+        return CHANNEL_NETS
     return 1 if nodes else 0
 
 
@@ -231,10 +231,13 @@ def placement_room(placement, ports):
     crossing nets have terminals on both sides of the place and none at
     it.
 
-    This count is the most room that any width of the frame gives, so a
-    placement short here is short at every width. The unwidened frame
-    closes more (the next column's pad, a contact 0.215 um from the gate
-    before), which frame_room counts and widening can free."""
+    The unwidened frame closes more (the next column's pad, a contact
+    0.215 um from the gate before), which frame_room counts and widening
+    can free, so this count is meant as the most room that any width
+    gives. It is not in two cases: the compaction may push a strap's
+    contact right of a pad, away from the gate, and a VPWR contact with
+    one licon may leave P2 free where its row gives it a way to the
+    rail."""
     spans = _quarter_spans(placement)
     count = len(placement.columns)
     groups = pad_groups(placement)
@@ -308,9 +311,10 @@ def model_place(frame, x):
 
 
 def single_licons(frame, short):
-    """Keys of the VPWR p contacts whose second licon closes P2 at a short
-    place, where one licon would leave row P an exit to the rail at least
-    EXIT_CLEAR from every such place, so that dropping it frees the node."""
+    """Keys of the VPWR p contacts with a second licon within twice
+    EXIT_CLEAR of a short place (its P2, or the climb that one licon would
+    need), where one licon leaves row P an exit to the rail at least
+    EXIT_CLEAR from every such place, so that dropping it frees P2 there."""
     from .route import Columns
     columns = Columns(frame)
     others = sorted(c.x for c in frame.contacts if c.row == "p" and c.net != "VPWR")
