@@ -570,6 +570,12 @@ working sources between commits 8439e60 and 8377ac8, and are not kept.
      - The component is deleted once its GDS is written.
      - tests/test_build.py (the same cell built twice in one process, with
        equal GDS bytes)
+   * - DR-65
+     - At -40 C schmitt_dc's 2 us ramps overstate the DC hysteresis; its
+       header said they followed the DC curve.
+     - wrong claim
+     - Its header and datasheet section 2.5 call them ramp figures.
+     - no DC sweep runs
 
 6. Review of the router's finish and the spread placements
 ==========================================================
