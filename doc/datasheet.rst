@@ -497,10 +497,10 @@ curve, so Y turns late on each branch and the table overstates the DC
 hysteresis there. The project runs no slower ramp at any corner. The
 thresholds and hysteresis are from the skew run in the ``make test`` stage
 of .ci/run at commit 8377ac8 (hysteresis from spec/values.csv, thresholds
-from the bench's run.log at each corner). The last column is the hysteresis with the feedback nfet at half width (one
-0.42 um finger), from the faults item of ``signoff run
-signoff/skcell7t.toml`` in the same stage, which runs the faulty copy at tt
-and ss only.
+from the bench's run.log at each corner). The last column is the
+hysteresis with the feedback nfet at half width (one 0.42 um finger), from
+the faults item of ``signoff run signoff/skcell7t.toml`` in the same stage,
+which runs the faulty copy at tt and ss only.
 
 ================  ===============  ===============  ==============  =====================
 corner            upper (V)        lower (V)        hysteresis (V)  at half width (V)
@@ -511,17 +511,16 @@ sf_n40C_1v60      1.111            0.428            0.683           not run
 fs_n40C_1v60      1.170            0.545            0.625           not run
 ================  ===============  ===============  ==============  =====================
 
-With the 2 us ramps the hysteresis is least at ss_100C_1v60, and there the
-window between the half-width device and the design runs from 0.447 to
-0.505 V, both 2 us ramp figures. The datasheet hysteresis, **0.477 V**, lies
-near the middle of that window (set from the 2 us ramp window of 0.448 to
-0.506 V at commit 3e7d570), and the row schmitt_hysteresis of
-signoff/skcell7t.toml holds the 2 us ramp figure to it at every corner of
-the skew run. The window is judged from both sides by sign-off. The row
-fails when the design falls below 0.477 V at any corner, and the faults item
-fails unless the half-width copy falls below it, which it does at
-ss_100C_1v60 only. At sf and fs the half-width copy gave 0.601 and 0.573 V
-with the same 2 us ramps (``make window`` in the ``make test`` stage of
+Every measured figure of this paragraph is from 2 us ramps. The hysteresis
+is least at ss_100C_1v60, and there the window between the half-width device
+and the design runs from 0.447 to 0.505 V. The datasheet hysteresis,
+**0.477 V**, lies near its middle (set from the window of 0.448 to 0.506 V
+at commit 3e7d570), and the row schmitt_hysteresis of signoff/skcell7t.toml
+holds it at every corner of the skew run. The window is judged from both
+sides by sign-off. The row fails when the design falls below 0.477 V at any
+corner, and the faults item fails unless the half-width copy falls below
+it, which it does at ss_100C_1v60 only. At sf and fs the half-width copy
+gave 0.601 and 0.573 V (``make window`` in the ``make test`` stage of
 .ci/run at commit c8ae0b5, a target since removed), so with these ramps it
 would not be caught there. It was not run at DC there.
 
